@@ -22,19 +22,28 @@ impl Lit {
     }
 }
 
+#[derive(Clone)]
 struct Variable {
     name: String,
     low: i64,
     high: i64,
 }
 
-#[derive(Default)]
+#[derive(Clone)]
+enum Constraint {
+    Linear { terms: Vec<(usize, i64)>, domain: Vec<i64>, enforce: Vec<Lit> },
+    BoolOr(Vec<Lit>),
+    ExactlyOne(Vec<Lit>),
+}
+
+#[derive(Default, Clone)]
 pub struct Model {
     variables: Vec<Variable>,
     names: HashMap<String, usize>,
-    constraints: Vec<String>,
+    constraints: Vec<Constraint>,
     objective: Vec<(usize, i64)>,
     hint: Vec<(usize, i64)>,
+    assumptions: Vec<Lit>,
 }
 
 const MIN: i64 = i64::MIN;
@@ -76,13 +85,7 @@ impl Model {
     /// Sum of terms lies in the domain (pairs of bounds), when every enforcing literal holds.
     pub fn linear_domain(&mut self, terms: &[(usize, i64)], domain: &[i64], enforce: &[Lit]) {
         let terms: Vec<(usize, i64)> = terms.iter().copied().filter(|(_, coeff)| *coeff != 0).collect();
-        self.constraints.push(format!(
-            "{}linear {{ vars: [{}] coeffs: [{}] domain: [{}] }}",
-            Self::enforcement(enforce),
-            list(terms.iter().map(|(var, _)| *var)),
-            list(terms.iter().map(|(_, coeff)| *coeff)),
-            list(domain.iter())
-        ));
+        self.constraints.push(Constraint::Linear { terms, domain: domain.to_vec(), enforce: enforce.to_vec() });
     }
 
     pub fn linear(&mut self, terms: &[(usize, i64)], low: i64, high: i64, enforce: &[Lit]) {
@@ -98,7 +101,7 @@ impl Model {
     }
 
     pub fn bool_or(&mut self, literals: &[Lit]) {
-        self.constraints.push(format!("bool_or {{ literals: [{}] }}", list(literals.iter().map(|lit| lit.0))));
+        self.constraints.push(Constraint::BoolOr(literals.to_vec()));
     }
 
     pub fn implies(&mut self, from: Lit, to: Lit) {
@@ -106,16 +109,54 @@ impl Model {
     }
 
     pub fn exactly_one(&mut self, literals: &[Lit]) {
-        self.constraints.push(format!("exactly_one {{ literals: [{}] }}", list(literals.iter().map(|lit| lit.0))));
+        self.constraints.push(Constraint::ExactlyOne(literals.to_vec()));
     }
 
     pub fn minimize(&mut self, var: usize, coeff: i64) {
         self.objective.push((var, coeff));
     }
 
+    /// Assume a literal, so that an infeasible model names the assumptions it cannot meet.
+    pub fn assume(&mut self, literal: Lit) {
+        self.assumptions.push(literal);
+    }
+
+    pub fn name(&self, var: usize) -> &str {
+        &self.variables[var].name
+    }
+
     /// Suggest a value that the search starts from.
     pub fn hint(&mut self, var: usize, value: i64) {
         self.hint.push((var, value));
+    }
+
+    pub fn clear_hint(&mut self) {
+        self.hint.clear();
+    }
+
+    /// Variables of the constraints that the hint breaks, with unhinted variables taken as zero.
+    pub fn broken_by_hint(&self) -> Vec<usize> {
+        let mut values = vec![0; self.variables.len()];
+        for &(var, value) in &self.hint {
+            values[var] = value;
+        }
+        let holds = |lit: &Lit| (values[lit.var()] != 0) == (lit.0 >= 0);
+        let mut broken = Vec::new();
+        for constraint in &self.constraints {
+            let (ok, vars): (bool, Vec<usize>) = match constraint {
+                Constraint::Linear { terms, domain, enforce } => {
+                    let sum: i64 = terms.iter().map(|(var, coeff)| coeff * values[*var]).sum();
+                    let inside = domain.chunks(2).any(|pair| pair[0] <= sum && sum <= pair[1]);
+                    (inside || !enforce.iter().all(holds), terms.iter().map(|(var, _)| *var).chain(enforce.iter().map(|lit| lit.var())).collect())
+                }
+                Constraint::BoolOr(literals) => (literals.iter().any(holds), literals.iter().map(|lit| lit.var()).collect()),
+                Constraint::ExactlyOne(literals) => (literals.iter().filter(|lit| holds(lit)).count() == 1, literals.iter().map(|lit| lit.var()).collect()),
+            };
+            if !ok {
+                broken.extend(vars);
+            }
+        }
+        broken
     }
 
     pub fn text(&self) -> String {
@@ -124,7 +165,18 @@ impl Model {
             let _ = writeln!(text, "variables {{ name: \"{}\" domain: [{}, {}] }}", variable.name, variable.low, variable.high);
         }
         for constraint in &self.constraints {
-            let _ = writeln!(text, "constraints {{ {constraint} }}");
+            let body = match constraint {
+                Constraint::Linear { terms, domain, enforce } => format!(
+                    "{}linear {{ vars: [{}] coeffs: [{}] domain: [{}] }}",
+                    Self::enforcement(enforce),
+                    list(terms.iter().map(|(var, _)| *var)),
+                    list(terms.iter().map(|(_, coeff)| *coeff)),
+                    list(domain.iter())
+                ),
+                Constraint::BoolOr(literals) => format!("bool_or {{ literals: [{}] }}", list(literals.iter().map(|lit| lit.0))),
+                Constraint::ExactlyOne(literals) => format!("exactly_one {{ literals: [{}] }}", list(literals.iter().map(|lit| lit.0))),
+            };
+            let _ = writeln!(text, "constraints {{ {body} }}");
         }
         if !self.objective.is_empty() {
             let _ = writeln!(
@@ -133,6 +185,9 @@ impl Model {
                 list(self.objective.iter().map(|(var, _)| *var)),
                 list(self.objective.iter().map(|(_, coeff)| *coeff))
             );
+        }
+        if !self.assumptions.is_empty() {
+            let _ = writeln!(text, "assumptions: [{}]", list(self.assumptions.iter().map(|lit| lit.0)));
         }
         if !self.hint.is_empty() {
             let _ = writeln!(
@@ -172,35 +227,69 @@ impl Answer {
     }
 }
 
+/// A solve that gave no answer, with the assumptions of an infeasible core where there are any.
+#[derive(Debug, Clone)]
+pub struct Failure {
+    pub message: String,
+    pub core: Vec<String>,
+    pub core_minimal: bool,
+}
+
+fn failure(message: String) -> Failure {
+    Failure { message, core: Vec::new(), core_minimal: false }
+}
+
 /// Error from a solve: the words unsatisfiable or undecided lead the message.
 pub fn read_answer(model: &Model, path: &Path, what: &str) -> Result<Answer, String> {
-    let text = std::fs::read_to_string(path).map_err(|error| format!("{what}: cannot read solver answer {}: {error}", path.display()))?;
-    let json: serde_json::Value =
-        serde_json::from_str(&text).map_err(|error| format!("{what}: garbled solver answer {}: {error}", path.display()))?;
-    let status = json["status"].as_str().ok_or_else(|| format!("{what}: solver answer has no status"))?;
+    read_outcome(model, path, what).map_err(|failure| failure.message)
+}
+
+pub fn read_outcome(model: &Model, path: &Path, what: &str) -> Result<Answer, Failure> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|error| failure(format!("{what}: cannot read solver answer {}: {error}", path.display())))?;
+    let json: serde_json::Value = serde_json::from_str(&text)
+        .map_err(|error| failure(format!("{what}: garbled solver answer {}: {error}", path.display())))?;
+    let status = json["status"].as_str().ok_or_else(|| failure(format!("{what}: solver answer has no status")))?;
     let status = match status {
         "OPTIMAL" => Status::Optimal,
         "FEASIBLE" => Status::Feasible,
-        "INFEASIBLE" => return Err(format!("{what} is unsatisfiable (solver proved that no solution exists)")),
-        "UNKNOWN" => return Err(format!("{what} is undecided at its solver limit")),
-        other => return Err(format!("{what}: solver returned status {other}")),
+        "INFEASIBLE" => {
+            let mut core = Vec::new();
+            if let Some(names) = json.get("core") {
+                let names = names.as_array().ok_or_else(|| failure(format!("{what}: solver answer has a garbled core")))?;
+                for name in names {
+                    let name = name.as_str().ok_or_else(|| failure(format!("{what}: solver answer has a garbled core")))?;
+                    if !model.names.contains_key(name) {
+                        return Err(failure(format!("{what}: core names '{name}', which is not a variable of the model")));
+                    }
+                    core.push(name.to_string());
+                }
+            }
+            return Err(Failure {
+                message: format!("{what} is unsatisfiable (solver proved that no solution exists)"),
+                core,
+                core_minimal: json["core_minimal"].as_bool().unwrap_or(false),
+            });
+        }
+        "UNKNOWN" => return Err(failure(format!("{what} is undecided at its solver limit"))),
+        other => return Err(failure(format!("{what}: solver returned status {other}"))),
     };
-    let values = json["values"].as_object().ok_or_else(|| format!("{what}: solver answer has no values"))?;
+    let values = json["values"].as_object().ok_or_else(|| failure(format!("{what}: solver answer has no values")))?;
     let mut result = vec![None; model.variables.len()];
     for (name, value) in values {
         let Some(&index) = model.names.get(name) else {
-            return Err(format!("{what}: solver answer uses '{name}', which is not a position of the model"));
+            return Err(failure(format!("{what}: solver answer uses '{name}', which is not a position of the model")));
         };
-        let value = value.as_i64().ok_or_else(|| format!("{what}: value of {name} is not an integer"))?;
+        let value = value.as_i64().ok_or_else(|| failure(format!("{what}: value of {name} is not an integer")))?;
         let variable = &model.variables[index];
         if value < variable.low || value > variable.high {
-            return Err(format!("{what}: value {value} of {name} lies outside its domain"));
+            return Err(failure(format!("{what}: value {value} of {name} lies outside its domain")));
         }
         result[index] = Some(value);
     }
     let mut values = Vec::with_capacity(result.len());
     for (index, value) in result.into_iter().enumerate() {
-        values.push(value.ok_or_else(|| format!("{what}: solver answer lacks {}", model.variables[index].name))?);
+        values.push(value.ok_or_else(|| failure(format!("{what}: solver answer lacks {}", model.variables[index].name)))?);
     }
     Ok(Answer {
         status,
@@ -218,33 +307,38 @@ pub fn python() -> Result<PathBuf, String> {
 
 /// Write the model, run the solver runner and read its answer.
 pub fn solve(model: &Model, folder: &Path, name: &str, limit: f64, what: &str) -> Result<Answer, String> {
-    std::fs::create_dir_all(folder).map_err(|error| format!("cannot create {}: {error}", folder.display()))?;
+    solve_outcome(model, folder, name, limit, 0.0, what).map_err(|failure| failure.message)
+}
+
+/// Solve, and shrink the infeasible core with solves of `core_limit` each where there is one.
+pub fn solve_outcome(model: &Model, folder: &Path, name: &str, limit: f64, core_limit: f64, what: &str) -> Result<Answer, Failure> {
+    std::fs::create_dir_all(folder).map_err(|error| failure(format!("cannot create {}: {error}", folder.display())))?;
     let model_path = folder.join(format!("{name}.pbtxt"));
     let answer_path = folder.join(format!("{name}.answer.json"));
     let _ = std::fs::remove_file(&answer_path);
-    std::fs::write(&model_path, model.text()).map_err(|error| format!("cannot write {}: {error}", model_path.display()))?;
+    std::fs::write(&model_path, model.text()).map_err(|error| failure(format!("cannot write {}: {error}", model_path.display())))?;
     // the runner is the project's own, read from the project root like the cells and tech files
     let runner = Path::new("solver/solve.py");
     if !runner.is_file() {
-        return Err(format!("{what}: no solver runner {} below the current folder", runner.display()));
+        return Err(failure(format!("{what}: no solver runner {} below the current folder", runner.display())));
     }
-    let output = Command::new(python()?)
-        .arg(&runner)
+    let python = python().map_err(failure)?;
+    let output = Command::new(python)
+        .arg(runner)
         .arg("--model")
         .arg(&model_path)
         .arg("--answer")
         .arg(&answer_path)
         .arg("--limit")
         .arg(format!("{limit}"))
+        .arg("--core-limit")
+        .arg(format!("{core_limit}"))
         .output()
-        .map_err(|error| format!("{what}: cannot run the solver runner: {error}"))?;
+        .map_err(|error| failure(format!("{what}: cannot run the solver runner: {error}")))?;
     if !output.status.success() {
-        return Err(format!(
-            "{what}: solver runner failed: {}",
-            String::from_utf8_lossy(&output.stderr).trim()
-        ));
+        return Err(failure(format!("{what}: solver runner failed: {}", String::from_utf8_lossy(&output.stderr).trim())));
     }
-    read_answer(model, &answer_path, what)
+    read_outcome(model, &answer_path, what)
 }
 
 #[cfg(test)]

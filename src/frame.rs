@@ -13,6 +13,7 @@ pub struct Frame {
     pub rail_half: i64,
     pub half_pitch: i64,
     pub diffusion_end: i64,
+    pub activ_extension: i64,
     pub margin: i64,
     pub break_extra: i64,
     pub nmos_bottom: i64,
@@ -32,6 +33,7 @@ pub struct Frame {
     pub activ_contact: i64,
     pub poly_contact: i64,
     pub gate_contact_activ: i64,
+    pub contact_gate: i64,
     pub poly_space: i64,
     pub poly_end: i64,
     pub poly_activ: i64,
@@ -48,6 +50,8 @@ pub struct Frame {
     pub m2_area: i64,
     pub via_m2: i64,
     pub via_m2_end: i64,
+    pub channels: [(i64, i64); 2],
+    pub stub_half: i64,
 }
 
 fn nm(um: f64) -> i64 {
@@ -124,20 +128,44 @@ impl Frame {
         let count = (last - first) / (m1_width + m1_space) + 1;
         let intervals = (count - 1).max(1);
 
-        // inner steps wide enough that a via pad clears the wires of both neighbouring tracks
+        // steps next to the contact rows wide enough that a via pad on a contact clears a wire
+        // on the next track; the inner steps share the rest evenly
         let wide = up(rule("V1_a")? / 2 + rule("V1_c")? + m1_space + m1_width / 2, grid);
-        let tracks: Vec<i64> = if intervals > 2 && (intervals - 2) * wide + 2 * (m1_width + m1_space) <= last - first {
-            let outer = down((last - first - (intervals - 2) * wide) / 2, grid);
-            let mut tracks = vec![first];
-            for index in 0..intervals {
-                let step = if index == 0 { outer } else if index == intervals - 1 { last - tracks[tracks.len() - 1] } else { wide };
-                tracks.push(tracks[tracks.len() - 1] + step);
+        let tracks: Vec<i64> = if intervals > 2 && 2 * wide + (intervals - 2) * (m1_width + m1_space) <= last - first {
+            let inner = last - first - 2 * wide;
+            let steps = intervals - 2;
+            let base = down(inner / steps, grid);
+            let spare = (inner - base * steps) / grid;
+            let mut tracks = vec![first, first + wide];
+            for index in 0..steps {
+                let extra = if index % 2 == 0 && index / 2 < spare { grid } else { 0 };
+                tracks.push(tracks[tracks.len() - 1] + base + extra);
             }
+            let shortfall = last - wide - tracks[tracks.len() - 1];
+            *tracks.last_mut().unwrap() += shortfall;
+            tracks.push(last);
             tracks
         } else {
             let pitch = down((last - first) / intervals, grid);
             (0..count).map(|index| first + index * pitch).collect()
         };
+
+        // rail-side poly channels, one poly width beyond the diffusion rows by the poly to Activ space
+        let poly_activ = rule("Gat_d")?;
+        let channels = [
+            (nmos_bottom - poly_activ - gate_length, nmos_bottom - poly_activ),
+            (pmos_top + poly_activ, pmos_top + poly_activ + gate_length),
+        ];
+
+        // Metal2 via pads stretched so that one track step between two vias meets the area rule
+        let m2_width = rule("Mn_a")?;
+        let m2_area = area("Mn_d")?;
+        let least_step = tracks.windows(2).map(|pair| pair[1] - pair[0]).min().unwrap_or(0);
+        let via = rule("V1_a")?;
+        let via_m2_end = up(((m2_area + m2_width - 1) / m2_width - least_step + 1) / 2, grid).max(via / 2 + rule("Vn_c1")?);
+
+        // block router's Metal2 stub at a pin, from the area rule
+        let stub_half = up((m2_area + m2_width - 1) / m2_width / 2, grid);
 
         Ok(Frame {
             grid,
@@ -148,6 +176,7 @@ impl Frame {
             rail_half,
             half_pitch,
             diffusion_end,
+            activ_extension: rule("Act_c")?,
             margin,
             break_extra,
             nmos_bottom,
@@ -167,22 +196,25 @@ impl Frame {
             activ_contact,
             poly_contact: rule("Cnt_d")?,
             gate_contact_activ: rule("Cnt_e")?,
+            contact_gate: gate_contact,
             poly_space: rule("Gat_b")?,
             poly_end: rule("Gat_c")?,
-            poly_activ: rule("Gat_d")?,
+            poly_activ,
             m1_width,
             m1_space,
             m1_end: rule("M1_c1")?,
             m1_area: area("M1_d")?,
-            via: rule("V1_a")?,
+            via,
             via_space: rule("V1_b")?,
             via_m1: rule("V1_c")?,
             via_m1_end: rule("V1_c1")?,
-            m2_width: rule("Mn_a")?,
+            m2_width,
             m2_space: rule("Mn_b")?,
-            m2_area: area("Mn_d")?,
-            via_m2: rule("Vn_c")?,
-            via_m2_end: rule("Vn_c1")?,
+            m2_area,
+            via_m2: rule("Mn_c")?,
+            via_m2_end,
+            channels,
+            stub_half,
         })
     }
 

@@ -13,6 +13,7 @@ struct Options {
     cell: String,
     sites: Option<i64>,
     source: Option<PathBuf>,
+    library: PathBuf,
     rules: PathBuf,
     template: PathBuf,
     out: PathBuf,
@@ -23,6 +24,7 @@ fn options(args: &[String]) -> Result<Options, String> {
         cell: String::new(),
         sites: None,
         source: None,
+        library: PathBuf::from("cells"),
         rules: PathBuf::from("tech/sg13g2_rules.toml"),
         template: PathBuf::from("tech/sg13g2_template.toml"),
         out: PathBuf::from("build"),
@@ -33,6 +35,7 @@ fn options(args: &[String]) -> Result<Options, String> {
         match word.as_str() {
             "--sites" => options.sites = Some(value("--sites")?.parse().map_err(|_| "layout: --sites takes a whole number".to_string())?),
             "--source" => options.source = Some(PathBuf::from(value("--source")?)),
+            "--library" => options.library = PathBuf::from(value("--library")?),
             "--rules" => options.rules = PathBuf::from(value("--rules")?),
             "--template" => options.template = PathBuf::from(value("--template")?),
             "--out" => options.out = PathBuf::from(value("--out")?),
@@ -83,7 +86,7 @@ fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template
     let cell = &options.cell;
     let template = tech::load_template(&options.template)?;
     let rules = tech::load_rules(&options.rules)?;
-    let cell_folder = Path::new("cells").join(cell);
+    let cell_folder = options.library.join(cell);
     let subckt = netlist::read(&cell_folder.join(format!("{cell}.cdl")), cell)?;
     let source_path = options.source.clone().unwrap_or_else(|| cell_folder.join("layout.toml"));
     let source = source::read(&source_path)?;
@@ -234,8 +237,24 @@ fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template
         ));
     }
 
-    // x of every slot and gate
-    let mut xs = vec![frame.margin];
+    // print the placement, a column a line
+    for (column, devices) in gate.iter().enumerate() {
+        let rows: Vec<String> = devices
+            .iter()
+            .map(|device| match device {
+                Some(index) => {
+                    let device = &subckt.devices[*index];
+                    let (left, right) = place::sides(device, flipped[*index]);
+                    format!("{} {left} [{}] {right}", device.name, device.gate)
+                }
+                None => "-".to_string(),
+            })
+            .collect();
+        eprintln!("layout {cell}: column {column}: {} | {}", rows[0], rows[1]);
+    }
+
+    // x of every slot and gate, with the columns centred in the cell
+    let mut xs = vec![0];
     for column in 0..columns {
         let empty = gate[column].iter().any(|device| device.is_none());
         let step = 2 * frame.half_pitch + if empty { frame.break_extra } else { 0 };
@@ -243,23 +262,29 @@ fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template
         xs.push(slot + step / 2);
         xs.push(slot + step);
     }
-    let needed = xs.last().unwrap() + frame.margin;
-    let width = (needed + frame.site - 1) / frame.site * frame.site;
-    if width > sites * frame.site {
-        return Err(format!("the placement needs {width} nm and {sites} sites give {}", sites * frame.site));
+    let needed = xs.last().unwrap() + 2 * frame.margin;
+    let width = sites * frame.site;
+    if needed > width {
+        return Err(format!("the placement needs {needed} nm and {sites} sites give {width}"));
     }
+    let offset = frame.margin + (width - needed) / 2 / frame.grid * frame.grid;
+    let xs: Vec<i64> = xs.iter().map(|x| x + offset).collect();
     let placed = Placed { columns, xs, width, gate, flipped };
 
     // route
-    let what = format!("routing model of {cell}");
-    let routed = route::route(&frame, &subckt, &placed, &source.pins, source.routing_limit, source.routing_rounds, folder, &what)?;
+    let what = format!("routing model of {cell} at {sites} sites");
+    let routed = route::route(&frame, &subckt, &placed, &source.pins, source.routing_limit, folder, &what)?;
     eprintln!(
-        "layout {cell}: routed ({} variables, {} constraints, deterministic time {:.2}, {}), {} Metal2 segments",
+        "layout {cell}: routed ({} items, {} variables, {} constraints, deterministic time {:.2}, {}), Metal2 {:.2} um with {} vias, channel poly {:.2} um, jogs {:.2} um",
+        routed.items,
         routed.variables,
         routed.constraints,
         routed.deterministic_time,
         if routed.optimal { "optimal" } else { "feasible at the limit" },
-        routed.metal2_segments
+        routed.usage.metal2_length as f64 / 1000.0,
+        routed.usage.vias,
+        routed.usage.channel_length as f64 / 1000.0,
+        routed.usage.jog_length as f64 / 1000.0
     );
 
     // wells and implants across the whole cell
@@ -289,14 +314,18 @@ fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template
 
     // short report of the solve
     let report = format!(
-        "cell {cell}\ndevices {}\nsites {}\nwidth_nm {width}\ncolumns {columns}\ncounting_bound {bound_total}\nplacement_variables {placement_variables}\nplacement_constraints {placement_constraints}\nplacement_deterministic_time {placement_time:.3}\nrouting_variables {}\nrouting_constraints {}\nrouting_deterministic_time {:.3}\nrouting_optimal {}\nmetal2_segments {}\nseconds {:.1}\n",
+        "cell {cell}\ndevices {}\nsites {}\nwidth_nm {width}\ncolumns {columns}\ncounting_bound {bound_total}\nplacement_variables {placement_variables}\nplacement_constraints {placement_constraints}\nplacement_deterministic_time {placement_time:.3}\nrouting_items {}\nrouting_variables {}\nrouting_constraints {}\nrouting_deterministic_time {:.3}\nrouting_optimal {}\nmetal2_nm {}\nvias {}\nchannel_poly_nm {}\njog_poly_nm {}\nseconds {:.1}\n",
         subckt.devices.len(),
         width / frame.site,
+        routed.items,
         routed.variables,
         routed.constraints,
         routed.deterministic_time,
         routed.optimal,
-        routed.metal2_segments,
+        routed.usage.metal2_length,
+        routed.usage.vias,
+        routed.usage.channel_length,
+        routed.usage.jog_length,
         start.elapsed().as_secs_f64()
     );
     std::fs::write(folder.join("report.txt"), report).map_err(|error| format!("cannot write report: {error}"))?;

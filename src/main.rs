@@ -1,15 +1,20 @@
 // iterflop command line
 
+mod conflict;
 mod cpsat;
+mod draw;
 mod frame;
 mod geom;
 mod gds_out;
+mod grid;
+mod hint;
 mod kit;
 mod layout;
 mod lef_out;
 mod netlist;
 mod place;
 mod route;
+mod route_model;
 mod rules;
 mod source;
 mod tech;
@@ -22,7 +27,7 @@ fn usage() -> String {
         "usage: iterflop COMMAND [ARGS]",
         "  template [--kit NAME] [--out FILE]    read the kit's row template",
         "  rules [--kit NAME] [--out FILE]       read the kit's DRC rule table",
-        "  layout CELL [--sites N] [--source FILE] [--rules FILE]   place, route and write GDS and LEF",
+        "  layout CELL [--sites N] [--library DIR] [--source FILE] [--rules FILE] [--out DIR]   place, route and write GDS and LEF",
         "  lef-library                           join build/lef/*.lef into build/lef/iterflop.lef",
     ]
     .join("\n")

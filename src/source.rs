@@ -20,10 +20,8 @@ pub struct LayoutSource {
     pub pins: Vec<String>,
     /// deterministic time of one placement solve
     pub placement_limit: f64,
-    /// deterministic time of one net's routing solve
+    /// deterministic time of the routing solve
     pub routing_limit: f64,
-    /// rounds of routing, each starting with the net that failed before
-    pub routing_rounds: usize,
     /// placement cost of one column, against 30 for crowded or split gate columns
     pub column_weight: i64,
     #[serde(default)]

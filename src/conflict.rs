@@ -1,0 +1,165 @@
+// Spacing conflicts between grid items
+
+use crate::frame::Frame;
+use crate::geom::Rect;
+use crate::grid::{distance, End, Grid, Layer};
+use std::collections::{BTreeSet, HashSet};
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Relation {
+    /// never both used, whatever their nets
+    Exclusive,
+    /// never used by two different nets
+    Foreign,
+    /// never used by two different nets, and by one net only together with an item that fills the gap
+    Bridged(Vec<usize>),
+}
+
+pub struct Conflicts {
+    pub pairs: Vec<(usize, usize, Relation)>,
+}
+
+fn touches(a: &Rect, b: &Rect) -> bool {
+    a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
+}
+
+/// The region between two separate rectangles, across their common span or their corners.
+fn gap(a: &Rect, b: &Rect) -> Rect {
+    let (x0, x1) = if a.x1 < b.x0 {
+        (a.x1, b.x0)
+    } else if b.x1 < a.x0 {
+        (b.x1, a.x0)
+    } else {
+        (a.x0.max(b.x0), a.x1.min(b.x1))
+    };
+    let (y0, y1) = if a.y1 < b.y0 {
+        (a.y1, b.y0)
+    } else if b.y1 < a.y0 {
+        (b.y1, a.y0)
+    } else {
+        (a.y0.max(b.y0), a.y1.min(b.y1))
+    };
+    Rect::new(x0, y0, x1, y1)
+}
+
+fn covers(outer: &Rect, inner: &Rect) -> bool {
+    outer.x0 <= inner.x0 && outer.x1 >= inner.x1 && outer.y0 <= inner.y0 && outer.y1 >= inner.y1
+}
+
+/// Shapes of the layers that one rule compares, sorted by their left edge.
+fn shapes_of(grid: &Grid, layers: &[Layer]) -> Vec<(usize, Rect)> {
+    let mut shapes: Vec<(usize, Rect)> = Vec::new();
+    for (index, item) in grid.items.iter().enumerate() {
+        for (layer, rect, _) in &item.shapes {
+            if layers.contains(layer) {
+                shapes.push((index, *rect));
+            }
+        }
+    }
+    shapes.sort_by_key(|(index, rect)| (rect.x0, *index));
+    shapes
+}
+
+/// Pairs of items with shapes closer than `space`, one shape from each list.
+fn close_pairs(first: &[(usize, Rect)], second: &[(usize, Rect)], space: i64) -> BTreeSet<(usize, usize)> {
+    let widest = second.iter().map(|(_, rect)| rect.x1 - rect.x0).max().unwrap_or(0);
+    let mut pairs = BTreeSet::new();
+    for (a, ra) in first {
+        let start = second.partition_point(|(_, rb)| rb.x0 < ra.x0 - widest - space);
+        for (b, rb) in &second[start..] {
+            if rb.x0 > ra.x1 + space {
+                break;
+            }
+            if a != b && distance(ra, rb) < space as f64 {
+                pairs.insert((*a.min(b), *a.max(b)));
+            }
+        }
+    }
+    pairs
+}
+
+pub fn build(frame: &Frame, grid: &Grid) -> Conflicts {
+    let mut pairs = Vec::new();
+
+    // metals and poly: other nets keep their space, one net fills its notches
+    for (layer, space) in [(Layer::Metal1, frame.m1_space), (Layer::Metal2, frame.m2_space), (Layer::GatPoly, frame.poly_space)] {
+        let shapes = shapes_of(grid, &[layer]);
+        for (a, b) in close_pairs(&shapes, &shapes, space) {
+            pairs.push((a, b, spacing_relation(grid, layer, space, a, b, &shapes)));
+        }
+    }
+
+    // cuts, contacts beside gates, and the router's room at pins
+    let contacts = shapes_of(grid, &[Layer::DiffCont, Layer::PolyCont]);
+    let exclusive = [
+        (contacts.clone(), contacts.clone(), frame.contact_space),
+        (shapes_of(grid, &[Layer::Via1]), shapes_of(grid, &[Layer::Via1]), frame.via_space),
+        (shapes_of(grid, &[Layer::DiffCont]), shapes_of(grid, &[Layer::GatPoly]), frame.contact_gate),
+        (shapes_of(grid, &[Layer::Keep2]), shapes_of(grid, &[Layer::Metal2]), frame.m2_space),
+    ];
+    for (first, second, space) in exclusive {
+        for (a, b) in close_pairs(&first, &second, space) {
+            pairs.push((a, b, Relation::Exclusive));
+        }
+    }
+    pairs.sort_by(|x, y| (x.0, x.1).cmp(&(y.0, y.1)));
+    Conflicts { pairs: without_implied(grid, pairs) }
+}
+
+/// Drop a pair that a node which one of the items needs already settles with the other item.
+fn without_implied(grid: &Grid, pairs: Vec<(usize, usize, Relation)>) -> Vec<(usize, usize, Relation)> {
+    let apart: HashSet<(usize, usize)> = pairs.iter().map(|(a, b, _)| (*a, *b)).collect();
+    let never: HashSet<(usize, usize)> =
+        pairs.iter().filter(|(_, _, relation)| *relation == Relation::Exclusive).map(|(a, b, _)| (*a, *b)).collect();
+    let nodes = |item: usize| grid.items[item].ends.iter().filter_map(|end| if let End::Node(node) = end { Some(*node) } else { None });
+    let implied = |a: usize, b: usize, set: &HashSet<(usize, usize)>| {
+        nodes(a).any(|node| node != b && set.contains(&(node.min(b), node.max(b))))
+            || nodes(b).any(|node| node != a && set.contains(&(node.min(a), node.max(a))))
+    };
+    pairs
+        .into_iter()
+        .filter(|(a, b, relation)| match relation {
+            Relation::Foreign => !implied(*a, *b, &apart),
+            Relation::Exclusive => !implied(*a, *b, &never),
+            Relation::Bridged(_) => true,
+        })
+        .collect()
+}
+
+/// Foreign where the two items touch, otherwise bridged by the items that fill every gap.
+fn spacing_relation(grid: &Grid, layer: Layer, space: i64, a: usize, b: usize, shapes: &[(usize, Rect)]) -> Relation {
+    let of = |item: usize| -> Vec<Rect> { grid.items[item].shapes.iter().filter(|(l, _, _)| *l == layer).map(|(_, rect, _)| *rect).collect() };
+    let (shapes_a, shapes_b) = (of(a), of(b));
+    if shapes_a.iter().any(|ra| shapes_b.iter().any(|rb| touches(ra, rb))) {
+        return Relation::Foreign;
+    }
+    let gaps: Vec<Rect> = shapes_a
+        .iter()
+        .flat_map(|ra| shapes_b.iter().map(move |rb| (ra, rb)))
+        .filter(|(ra, rb)| distance(ra, rb) < space as f64)
+        .map(|(ra, rb)| gap(ra, rb))
+        .collect();
+    let leftmost = gaps.iter().map(|g| g.x0).min().unwrap_or(i64::MAX);
+    let mut bridges = BTreeSet::new();
+    for (c, rc) in shapes {
+        if rc.x0 > leftmost {
+            break;
+        }
+        if *c == a || *c == b || grid.items[*c].fixed.is_some() {
+            continue;
+        }
+        let drawn: Vec<Rect> = grid.items[*c].shapes.iter().filter(|(l, _, drawn)| *l == layer && *drawn).map(|(_, rect, _)| *rect).collect();
+        let joins = shapes_a.iter().any(|ra| drawn.iter().any(|r| touches(ra, r))) && shapes_b.iter().any(|rb| drawn.iter().any(|r| touches(rb, r)));
+        let fills = gaps.iter().all(|g| drawn.iter().any(|r| covers(r, g)));
+        if joins && fills {
+            bridges.insert(*c);
+        }
+    }
+
+    // a notch that nothing can fill keeps the two items apart whatever their nets
+    if bridges.is_empty() {
+        Relation::Exclusive
+    } else {
+        Relation::Bridged(bridges.into_iter().collect())
+    }
+}

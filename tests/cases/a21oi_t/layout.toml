@@ -1,0 +1,7 @@
+# a21oi_t layout source
+cell = "a21oi_t"
+sites = 5
+pins = ["A1", "A2", "B1", "Y"]
+placement_limit = 10.0
+routing_limit = 60.0
+column_weight = 50

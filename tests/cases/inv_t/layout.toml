@@ -1,0 +1,7 @@
+# inv_t layout source
+cell = "inv_t"
+sites = 3
+pins = ["A", "Y"]
+placement_limit = 10.0
+routing_limit = 60.0
+column_weight = 50

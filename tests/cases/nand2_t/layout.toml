@@ -1,0 +1,7 @@
+# nand2_t layout source
+cell = "nand2_t"
+sites = 4
+pins = ["A", "B", "Y"]
+placement_limit = 10.0
+routing_limit = 60.0
+column_weight = 50

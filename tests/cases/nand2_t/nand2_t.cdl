@@ -1,0 +1,10 @@
+* nand2_t two-input NAND
+.SUBCKT nand2_t Y A B VDD VSS
+*.PININFO A:I B:I Y:O VDD:B VSS:B
+* series pull-down
+MNA Y A n1 VSS sg13_lv_nmos w=0.74u l=0.13u
+MNB n1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+* parallel pull-up
+MPA Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+MPB Y B VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS

@@ -1,0 +1,7 @@
+# nand3_t layout source
+cell = "nand3_t"
+sites = 5
+pins = ["A", "B", "C", "Y"]
+placement_limit = 10.0
+routing_limit = 60.0
+column_weight = 50

@@ -1,0 +1,7 @@
+# nor2_t layout source
+cell = "nor2_t"
+sites = 4
+pins = ["A", "B", "Y"]
+placement_limit = 10.0
+routing_limit = 60.0
+column_weight = 50
