@@ -7,6 +7,17 @@ CELLS := A_dfre_1
 MISSED_LAYOUTS := A_dfre_1
 BUILT_CELLS := $(filter-out $(MISSED_LAYOUTS),$(CELLS))
 
+CASES := inv_t invw_t nand2_t nor2_t nand3_t a21oi_t o21ai_t and2_t mux2_t xor2_t lat_t
+
+# Test cells whose layout does not build yet. make test tries each, prints the
+# result, and goes on.
+MISSED_CASES := nand3_t a21oi_t o21ai_t and2_t mux2_t xor2_t
+BUILT_CASES := $(filter-out $(MISSED_CASES),$(CASES))
+
+# Keep the checks in a variable, because a comma inside call would split its
+# arguments.
+CASE_CHECKS := drc,lvs,abutment,lef,pex,original
+
 JOBS := $(shell nproc)
 BIN := build/target/release/iterflop
 VENV := build/venv
@@ -52,13 +63,15 @@ endef
 SUBMAKE := $(MAKE) --no-print-directory
 
 .DELETE_ON_ERROR:
-.PHONY: all install packages rust layout missed library views tech test check unit benches models signoff clean FORCE
+.PHONY: all install packages rust layout missed cases missed-cases library views tech test check unit benches models \
+	cases-signoff signoff clean FORCE
 
 all:
 	@$(call stage,install,$(SUBMAKE) install)
 	@$(call stage,rust,$(SUBMAKE) rust)
 	@$(call stage,layout,$(SUBMAKE) $(LAYOUT_JOBS) layout)
 	@$(call stage,library,$(SUBMAKE) library)
+	@$(call stage,cases,$(SUBMAKE) $(LAYOUT_JOBS) cases)
 
 # Debian packages
 packages:
@@ -112,6 +125,31 @@ missed:
 	  fi; \
 	done
 
+# Test cell layouts
+define case_rules
+.PHONY: case-$(1)
+case-$(1): build/cases/gds/$(1).gds
+
+build/cases/gds/$(1).gds build/cases/lef/$(1).lef &: tests/cases/$(1)/$(1).cdl tests/cases/$(1)/layout.toml $(TECH) solver/solve.py $(BIN) $(VENV_STAMP)
+	@mkdir -p build/cases/gds build/cases/lef
+	@start=$$$$(date +%s); $(BIN) layout $(1) --library tests/cases --out build/cases; status=$$$$?; \
+	echo "layout $(1): $$$$(( $$$$(date +%s) - start )) s"; exit $$$$status
+endef
+
+$(foreach cell,$(CASES),$(eval $(call case_rules,$(cell))))
+
+cases: $(BUILT_CASES:%=case-%)
+
+# Try each missed test cell without failing the build
+missed-cases:
+	@for cell in $(MISSED_CASES); do \
+	  if $(SUBMAKE) case-$$cell; then \
+	    echo "listed miss now builds: layout of test cell $$cell (remove it from MISSED_CASES)"; \
+	  else \
+	    echo "listed miss: layout of test cell $$cell does not build yet"; \
+	  fi; \
+	done
+
 # Library LEF
 $(LIBRARY_LEF): $(CELL_LEFS) $(BIN)
 	$(BIN) lef-library --out $@ $(CELL_LEFS)
@@ -135,11 +173,12 @@ test:
 	@status=0; \
 	$(SUBMAKE) all || status=1; \
 	$(SUBMAKE) missed; \
+	$(SUBMAKE) missed-cases; \
 	$(SUBMAKE) -k check || status=1; \
 	exit $$status
 
 .NOTPARALLEL: check
-check: unit benches models signoff
+check: unit benches models cases-signoff signoff
 
 unit:
 	@$(call stage,unit,$(CARGO) test --release --locked -j $(JOBS))
@@ -152,6 +191,10 @@ models:
 
 # Clear make's own flags so that the fault builds that signoff starts in its
 # copies of the project do not join this make's job slots.
+cases-signoff:
+	@$(call stage,cases-signoff,env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+	signoff run signoff/cases.toml --only $(CASE_CHECKS))
+
 signoff:
 	@$(call stage,signoff,env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/iterflop.toml; \
 	status=$$?; echo "signoff/pending:"; cat signoff/pending || status=1; exit $$status)

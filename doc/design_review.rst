@@ -106,7 +106,7 @@ A second reading of the plan found five more cases. Each was checked with the sh
 Routing net by net
 ------------------
 
-One routing model for all nets of A_dfre_1 ran for minutes on one worker and ended undecided or infeasible, so the router now solves one CP-SAT model for each net. Each model leaves out what earlier nets took, keeps the single-place contacts of later nets and a step out of them free, and starts from a shortest-path tree. A net that fails makes the places that other nets took in its region dearer and is routed first in the next round. The Metal1 and Metal2 grid uses the contact positions alone, and close pieces of one net must be merged by an item that fills the whole gap. A review of this change found the cases below.
+The router that solved one CP-SAT model for each net is removed. The cases that its review found are kept below with their outcome under the single routing model of the next section.
 
 .. list-table::
    :header-rows: 1
@@ -118,37 +118,87 @@ One routing model for all nets of A_dfre_1 ran for minutes on one worker and end
      - Fix
      - Covered by
    * - 16
-     - Rebuilds were not reproducible. The literals of a net's model sat in a hash map, whose order changes from process to process, so three runs of the and_t test cell wrote three different models and, at a short limit, different GDS files.
+     - Rebuilds were not reproducible. The literals of a net's model sat in a hash map, whose order changes from process to process, so three runs of a test cell wrote three different models and, at a short limit, different GDS files.
      - high
      - Every map that sets the order of variables, constraints, hints or graph edges is ordered.
-     - The Rust test that builds and_t twice and compares the GDS and LEF files.
+     - The Rust tests that build nand2_t twice, and once under ``taskset -c 0,1``, and compare the GDS and LEF files.
    * - 17
      - A net whose model is infeasible after other nets were routed was reported as unsatisfiable, although nothing was proved about the cell.
      - high
-     - Only the counting bound of the placement says unsatisfiable. A net that fails is reported as not routed around the nets before it, and a cell that fails every round ends with no route found.
-     - The Rust test that gives and_t fewer sites than its counting bound. The wording of a routing failure has no test of its own yet.
+     - One model holds every net, so unsatisfiable is a proof about the cell at its placement, and the message names the infeasible core over the nets.
+     - The Rust tests that give nand2_t fewer sites than its counting bound and that lay out pins_t, whose four pins need four Metal2 tracks in a cell that has three.
    * - 18
-     - A_dfre_1 does not route. The clock nets clkn and clkp, whose split gate columns need contacts on the lowest and highest channel tracks, take turns failing, together with m, sx and dm, and more sites do not help because placement always packs the stages.
+     - A_dfre_1 does not route. The clock nets clkn and clkp take turns failing with m, sx and dm when each net is routed around the ones before it.
      - high
-     - Not fixed. Nets that compete for gate-contact tracks need one joint model, or a failed routing needs a new placement with more room.
+     - Not fixed. One model for the whole cell replaces the per-net rounds. A_dfre_1 is the subject of the sections and trunks of the layout generator.
      - signoff/pending (cell:A_dfre_1:layout).
    * - 19
-     - The pin stripes keep only Metal2 clear for the block router's via. The via's Metal1 pad (0.29 by 0.21 um) lies 0.175 um from a wire on the next track, below the 0.18 um of M1.b.
+     - The pin stripes kept only Metal2 clear for the block router's via, whose Metal1 pad (0.29 by 0.21 um) lay 0.175 um from a wire on the next track.
      - high
-     - Not fixed. Metal1 of other nets must stay clear of the via pad, which the test cell could not meet with its three pins.
-     - signoff/pending (review:pin_access_via). The routed check of the counter block will judge it.
+     - Each pin access point carries the router's via pad as Metal1 that other nets keep their space to (row 24).
+     - The test cells' drc, lef and abutment items in signoff/cases.toml. The routed check of the counter block is not built yet.
    * - 20
-     - The objective does not put Metal2 first. A Metal2 step with two vias costs less than the crowding and history costs, and the and_t test cell uses 14 Metal2 segments.
+     - The objective did not put Metal2 first, and a test cell used 14 Metal2 segments.
      - medium
-     - Not fixed. Metal2 needs a cost above any Metal1 cost, and a second pass that routes each net again with the others fixed.
-     - signoff/pending (review:routing_objective).
+     - The objective costs every via and Metal2 wire above any Metal1 wire of the cell. The gates of the test cells route with no Metal2 where their placement allows it.
+     - The Metal2 column of reports/routing_cases.md.
    * - 21
-     - Every net starts a Python process and loads OR-Tools (about 0.85 s), and the flow variables grow with the number of sinks, so a cell of 46 to 58 transistors would take of the order of an hour on one core.
+     - Every net started a Python process, so a cell of 46 to 58 transistors would take of the order of an hour on one core.
      - medium
-     - Not fixed. One solver process for the cell and a single-commodity flow.
-     - signoff/pending (review:routing_time).
+     - One solver process for the routing model of the cell, and one more for the soft model where the hint breaks a constraint.
+     - The CPU column of reports/routing_cases.md.
    * - 22
-     - A reserved contact or escape step stays blocked after its net is routed without it.
+     - A reserved contact or escape step stayed blocked after its net was routed without it.
      - low
-     - Not fixed. The reservation ends when its net is routed.
-     - signoff/pending (review:reservation_release).
+     - No reservations remain; every net competes for every position in one model.
+     - The single routing model.
+
+One routing model
+-----------------
+
+The router holds every net of a cell in one CP-SAT model on a grid of Metal1 stops at every slot and gate and on the block's Metal2 tracks, with diffusion contacts on every track that fits, gate pads at any clear stop between the neighbouring slots, poly jogs and rail-side channels between gates of one net, vias and Metal2 on the block's Metal2 tracks, and pin access points. An unsatisfiable model names its infeasible core over one assumption literal per net. Building and running it on the test cells of tests/cases found the cases below. Figures come from the layout runs listed in reports/routing_cases.md unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - CP-SAT's answer depends on its worker count, and with interleaved search on its batch size, so a LEF committed from an 8-core build would differ from a 2-core rebuild.
+     - high
+     - solver/solve.py fixes the seed, four workers, interleaved search and a batch size of four, and never reads the machine.
+     - The Rust test that lays out nand2_t under ``taskset -c 0,1`` and on every core and compares the GDS and LEF files.
+   * - 24
+     - A keep-out of Metal2 at the pin's access point alone was too small. The block router lands a Via1 with a 0.20 by 0.29 um Metal2 pad and, by the Metal2 area rule, a 0.72 um stub along its vertical track.
+     - medium
+     - Each pin access point keeps Metal2 of every net, its own included, 0.21 um away from a 0.2 by 0.72 um stub on its Metal2 track, which is 0.57 um either side of the access point. The point's Metal1 is as tall as the router's via pad and long enough (0.43 um) to meet the Metal1 area rule alone. A keep-out drawn along the track as well blocked the neighbouring Metal2 tracks and was dropped, because the block's Metal2 runs vertically.
+     - The test cells' drc, lef and abutment items in signoff/cases.toml. The routed check of the counter block is not built yet.
+   * - 25
+     - With stops at slots and gates alone, nand3_t, a21oi_t, o21ai_t and and2_t were unsatisfiable at 5 sites. Their kit widths (0.74 um NMOS, 1.12 um PMOS) leave one gap track that clears both diffusions for gate pads, and a pad at a gate and a riser at the next slot are 0.045 um apart in Metal1. The kit's sg13g2_nand3_1 sets its middle pad 0.085 um off its gate and its riser beside the slot.
+     - high
+     - A layout source may ask for finer Metal1 stops (``metal1_stops = 3`` adds the thirds of every half pitch) for risers and gate pads. The four cells route at 5 sites with it. The latch keeps stops at slots and gates, because the finer grid grew its model from 2145 to 3455 items and left it undecided at its limit.
+     - The coarse and committed rows of the four cells in reports/routing_cases.md, and their sign-off in signoff/cases.toml.
+   * - 26
+     - A pin joined its access points through the model's terminal node, although nothing drawn joins them. xor2_t and lat_t passed the routing model and failed LVS with their pins' nets in two pieces.
+     - high
+     - A pin and a diffusion take exactly one access point or contact, and only gates pass the tree on through their poly. Every answer is checked from its drawn shapes alone, net by net, before the GDS is written.
+     - The LVS items of signoff/cases.toml, and the connectivity check of every layout run.
+   * - 27
+     - Where a wide device shares a slot with a narrow one, its extra height ended at the slot, 0.19 um past its gate against the 0.23 um of Act.c (lat_t, in the kit's drc).
+     - medium
+     - Each device's Activ reaches the drain and source extension past its gate, beyond the slot where it is wider than its neighbour.
+     - The drc item of lat_t in signoff/cases.toml.
+   * - 28
+     - Without a start, CP-SAT found no solution of the mux and latch models within 60 deterministic seconds on four workers, or with eight workers and no interleaving, or on one worker without the objective, and its hint repair did not mend a route that broke eleven constraints.
+     - high
+     - A negotiated-congestion route over the same grid seeds the model. Where it still breaks a constraint, a soft copy of the model, in which a spacing or area constraint may break at a cost above any routing cost, starts from it and its answer becomes the hint. The model's own answer is the one written.
+     - The routed rows of reports/routing_cases.md.
+   * - 29
+     - Vias at slots and gates next to a Metal2 track of the block needed 0.015 to 0.06 um Metal1 jogs to it, which broke the via's Metal1 area and made notches.
+     - medium
+     - Vias, Metal2 and horizontal Metal2 lie on the block's Metal2 tracks only, and a via's node must carry Metal1 wire past the via pad that meets the area rule with the pad (0.182 um).
+     - The drc items of signoff/cases.toml.

@@ -33,7 +33,6 @@ struct Variable {
 enum Constraint {
     Linear { terms: Vec<(usize, i64)>, domain: Vec<i64>, enforce: Vec<Lit> },
     BoolOr(Vec<Lit>),
-    ExactlyOne(Vec<Lit>),
 }
 
 #[derive(Default, Clone)]
@@ -104,14 +103,6 @@ impl Model {
         self.constraints.push(Constraint::BoolOr(literals.to_vec()));
     }
 
-    pub fn implies(&mut self, from: Lit, to: Lit) {
-        self.bool_or(&[from.not(), to]);
-    }
-
-    pub fn exactly_one(&mut self, literals: &[Lit]) {
-        self.constraints.push(Constraint::ExactlyOne(literals.to_vec()));
-    }
-
     pub fn minimize(&mut self, var: usize, coeff: i64) {
         self.objective.push((var, coeff));
     }
@@ -123,6 +114,10 @@ impl Model {
 
     pub fn name(&self, var: usize) -> &str {
         &self.variables[var].name
+    }
+
+    pub fn find(&self, name: &str) -> Option<usize> {
+        self.names.get(name).copied()
     }
 
     /// Suggest a value that the search starts from.
@@ -150,7 +145,6 @@ impl Model {
                     (inside || !enforce.iter().all(holds), terms.iter().map(|(var, _)| *var).chain(enforce.iter().map(|lit| lit.var())).collect())
                 }
                 Constraint::BoolOr(literals) => (literals.iter().any(holds), literals.iter().map(|lit| lit.var()).collect()),
-                Constraint::ExactlyOne(literals) => (literals.iter().filter(|lit| holds(lit)).count() == 1, literals.iter().map(|lit| lit.var()).collect()),
             };
             if !ok {
                 broken.extend(vars);
@@ -174,7 +168,6 @@ impl Model {
                     list(domain.iter())
                 ),
                 Constraint::BoolOr(literals) => format!("bool_or {{ literals: [{}] }}", list(literals.iter().map(|lit| lit.0))),
-                Constraint::ExactlyOne(literals) => format!("exactly_one {{ literals: [{}] }}", list(literals.iter().map(|lit| lit.0))),
             };
             let _ = writeln!(text, "constraints {{ {body} }}");
         }
@@ -211,6 +204,7 @@ pub struct Answer {
     pub status: Status,
     pub values: Vec<i64>,
     pub deterministic_time: f64,
+    pub cpu_seconds: f64,
 }
 
 impl Answer {
@@ -240,6 +234,7 @@ fn failure(message: String) -> Failure {
 }
 
 /// Error from a solve: the words unsatisfiable or undecided lead the message.
+#[cfg(test)]
 pub fn read_answer(model: &Model, path: &Path, what: &str) -> Result<Answer, String> {
     read_outcome(model, path, what).map_err(|failure| failure.message)
 }
@@ -295,6 +290,7 @@ pub fn read_outcome(model: &Model, path: &Path, what: &str) -> Result<Answer, Fa
         status,
         values,
         deterministic_time: json["deterministic_time"].as_f64().unwrap_or(0.0),
+        cpu_seconds: json["cpu_seconds"].as_f64().unwrap_or(0.0),
     })
 }
 

@@ -38,13 +38,6 @@ pub enum Part {
     Pmos,
 }
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
-pub enum Side {
-    Left,
-    Gate,
-    Right,
-}
-
 #[derive(Clone, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum What {
     Node1(usize, usize),
@@ -55,7 +48,7 @@ pub enum What {
     Wire2H(usize, usize),
     Wire2V(usize, usize),
     Contact(usize, usize, usize),
-    GatePad(usize, Part, usize, Side),
+    GatePad(usize, Part, usize, usize),
     Jog(usize, Part, Part, usize),
     Channel(usize, usize, usize),
     Pin(usize, usize, usize),
@@ -78,8 +71,6 @@ pub struct Item {
     pub ends: Vec<End>,
     /// nets that may use the item
     pub nets: Vec<usize>,
-    /// items that must carry the same net when this one does
-    pub requires: Vec<usize>,
     /// net of a fixed shape
     pub fixed: Option<usize>,
     pub cost: i64,
@@ -116,9 +107,17 @@ pub struct Grid {
     pub index: HashMap<What, usize>,
     pub terminals: Vec<Terminal>,
     pub activ: Vec<Rect>,
+    /// Metal1 wire that a via's node needs beyond the via pad, and how far the pad reaches along a wire
+    pub via_need: i64,
+    pub via_reach: i64,
 }
 
 impl Grid {
+    /// Length of a Metal1 wire that lies past a via pad on one of its nodes.
+    pub fn beyond_pad(&self, item: usize) -> i64 {
+        (self.wire_length(item) - self.via_reach).max(0)
+    }
+
     /// Length of a Metal1 wire between its two nodes, zero for other items.
     pub fn wire_length(&self, item: usize) -> i64 {
         match self.items[item].what {
@@ -157,7 +156,7 @@ fn name_of(what: &What) -> String {
         What::Wire2H(s, j) => format!("m2h_{s}_{j}"),
         What::Wire2V(s, j) => format!("m2v_{s}_{j}"),
         What::Contact(slot, row, j) => format!("cont_{slot}_{row}_{j}"),
-        What::GatePad(column, part, j, side) => format!("pad_{column}_{part:?}_{j}_{side:?}"),
+        What::GatePad(column, part, j, s) => format!("pad_{column}_{part:?}_{j}_{s}"),
         What::Jog(column, a, b, j) => format!("jog_{column}_{a:?}_{b:?}_{j}"),
         What::Channel(row, from, to) => format!("chan_{row}_{from}_{to}"),
         What::Pin(net, s, j) => format!("pin_{net}_{s}_{j}"),
@@ -181,7 +180,7 @@ impl<'a> Builder<'a> {
         let x1 = shapes.iter().map(|(_, rect, _)| rect.x1).max().unwrap_or(0);
         let name = name_of(&what);
         self.grid.index.insert(what.clone(), index);
-        self.grid.items.push(Item { what, name, shapes, ends, nets, requires: Vec::new(), fixed: None, cost, span: (x0, x1) });
+        self.grid.items.push(Item { what, name, shapes, ends, nets, fixed: None, cost, span: (x0, x1) });
         index
     }
 
@@ -224,7 +223,7 @@ impl<'a> Builder<'a> {
     }
 }
 
-pub fn build<'a>(frame: &'a Frame, subckt: &'a Subckt, placed: &'a Placed, pins: &[String]) -> Result<Grid, String> {
+pub fn build<'a>(frame: &'a Frame, subckt: &'a Subckt, placed: &'a Placed, pins: &[String], fine: i64) -> Result<Grid, String> {
     let mut nets: Vec<String> = subckt.nets().into_iter().collect();
     for port in &subckt.ports {
         if !nets.contains(port) {
@@ -239,7 +238,7 @@ pub fn build<'a>(frame: &'a Frame, subckt: &'a Subckt, placed: &'a Placed, pins:
         }
     }
     let supply = [net_index["VSS"], net_index["VDD"]];
-    let stops = stops(frame, placed);
+    let stops = stops(frame, placed, fine);
     let stop_of = stops.iter().enumerate().map(|(index, stop)| (stop.x, index)).collect();
     let grid = Grid {
         nets,
@@ -250,8 +249,16 @@ pub fn build<'a>(frame: &'a Frame, subckt: &'a Subckt, placed: &'a Placed, pins:
         index: HashMap::new(),
         terminals: Vec::new(),
         activ: Vec::new(),
+        via_need: 0,
+        via_reach: 0,
     };
     let mut builder = Builder { frame, subckt, placed, grid, net_index, stop_of };
+
+    // a via pad alone is below the Metal1 area rule, so its node needs this much wire past the pad
+    let long = frame.via / 2 + frame.via_m1_end;
+    let short = frame.via / 2 + frame.via_m1;
+    builder.grid.via_need = (frame.m1_area - 4 * long * short + frame.m1_width - 1) / frame.m1_width;
+    builder.grid.via_reach = long - frame.m1_width / 2;
     builder.fixed_shapes()?;
     builder.metal()?;
     builder.contacts()?;
@@ -260,9 +267,15 @@ pub fn build<'a>(frame: &'a Frame, subckt: &'a Subckt, placed: &'a Placed, pins:
     Ok(builder.grid)
 }
 
-/// Slots, gates and the block's Metal2 tracks inside the cell, merged where they coincide.
-fn stops(frame: &Frame, placed: &Placed) -> Vec<Stop> {
+/// Slots, gates, the stops between them and the block's Metal2 tracks inside the cell, merged where they coincide.
+fn stops(frame: &Frame, placed: &Placed, fine: i64) -> Vec<Stop> {
     let mut stops: Vec<Stop> = placed.xs.iter().enumerate().map(|(p, &x)| Stop { x, position: Some(p), metal2: false }).collect();
+    for pair in placed.xs.windows(2) {
+        for part in 1..fine {
+            let x = pair[0] + (pair[1] - pair[0]) * part / fine / frame.grid * frame.grid;
+            stops.push(Stop { x, position: None, metal2: false });
+        }
+    }
     let mut k = 1;
     loop {
         let x = frame.vertical_offset + k * frame.vertical_pitch;
@@ -545,9 +558,11 @@ impl<'a> Builder<'a> {
         for column in 0..placed.columns {
             for &(part, net, terminal) in &parts[column].clone() {
                 let mut any = false;
+                let (left, right) = (placed.xs[2 * column], placed.xs[2 * column + 2]);
+                let stops: Vec<usize> = (0..self.grid.stops.len()).filter(|&s| (left..=right).contains(&self.grid.stops[s].x)).collect();
                 for j in 0..self.frame.tracks.len() {
-                    for side in [Side::Left, Side::Gate, Side::Right] {
-                        any |= self.gate_pad(column, part, net, terminal, j, side);
+                    for &s in &stops {
+                        any |= self.gate_pad(column, part, net, terminal, j, s);
                     }
                 }
                 if !any {
@@ -579,16 +594,12 @@ impl<'a> Builder<'a> {
         self.grid.activ.iter().all(|activ| distance(rect, activ) >= space as f64)
     }
 
-    fn gate_pad(&mut self, column: usize, part: Part, net: usize, terminal: usize, j: usize, side: Side) -> bool {
+    /// A gate contact at a stop beside or on the gate, its poly pad reaching back to the gate line.
+    fn gate_pad(&mut self, column: usize, part: Part, net: usize, terminal: usize, j: usize, s: usize) -> bool {
         let frame = self.frame;
-        let xs = &self.placed.xs;
         let y = frame.tracks[j];
-        let gate_x = xs[2 * column + 1];
-        let x = match side {
-            Side::Left => xs[2 * column],
-            Side::Gate => gate_x,
-            Side::Right => xs[2 * column + 2],
-        };
+        let gate_x = self.placed.xs[2 * column + 1];
+        let x = self.grid.stops[s].x;
         let half = frame.gate_length / 2;
         let pad_half = frame.contact / 2 + frame.poly_contact;
         let contact = around(x, y, frame.contact / 2, frame.contact / 2);
@@ -607,9 +618,9 @@ impl<'a> Builder<'a> {
             }
             shapes.push((Layer::GatPoly, line, true));
         }
-        let node = self.node1(self.stop(x), j);
-        let cost = if side == Side::Gate { 5 } else { 8 };
-        self.add(What::GatePad(column, part, j, side), shapes, vec![End::Terminal(terminal), End::Node(node)], vec![net], cost);
+        let node = self.node1(s, j);
+        let cost = 5 + (x - gate_x).abs() / 50;
+        self.add(What::GatePad(column, part, j, s), shapes, vec![End::Terminal(terminal), End::Node(node)], vec![net], cost);
         true
     }
 

@@ -6,7 +6,26 @@ use std::cmp::Reverse;
 use std::collections::{BTreeMap, BTreeSet, BinaryHeap, HashMap};
 
 /// Rounds of rip-up and reroute; the route only seeds the solver, so a few suffice.
-const ROUNDS: usize = 100;
+const ROUNDS: usize = 200;
+
+/// Starting pressure, its growth in each round and the history step of a clashing item.
+#[derive(Clone, Copy)]
+struct Setting {
+    pressure: i64,
+    growth: (i64, i64),
+    history: i64,
+}
+
+const SETTINGS: [Setting; 4] = [
+    Setting { pressure: 20, growth: (3, 2), history: 10 },
+    Setting { pressure: 10, growth: (4, 3), history: 5 },
+    Setting { pressure: 40, growth: (2, 1), history: 20 },
+    Setting { pressure: 5, growth: (5, 4), history: 10 },
+];
+
+/// Bounds that keep path costs far from overflow over many rounds.
+const PRESSURE_CEILING: i64 = 1 << 30;
+const COST_CEILING: i64 = 1 << 40;
 
 /// Rebuilds of one net's tree, each banning an item of every pair of its own that may not meet.
 const BANS: usize = 8;
@@ -18,8 +37,8 @@ pub struct Hint {
     pub report: Vec<String>,
     /// items of other nets, or exclusive ones, that the route still lets clash
     pub clashes: usize,
-    /// net names, for reports
-    pub names: Vec<String>,
+    /// nets whose tree misses a terminal
+    pub cut_off: usize,
     pub rounds: usize,
 }
 
@@ -29,13 +48,12 @@ struct Search<'a> {
     links: HashMap<End, Vec<(usize, End)>>,
     near: Vec<Vec<(usize, bool)>>,
     wires: HashMap<usize, Vec<usize>>,
-    via_wire: i64,
     owners: Vec<Vec<usize>>,
     history: Vec<i64>,
     pressure: i64,
 }
 
-pub fn route(grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<usize>>, via_wire: i64) -> Hint {
+pub fn route(grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<usize>>) -> Hint {
     let mut links: HashMap<End, Vec<(usize, End)>> = HashMap::new();
     for (index, item) in grid.items.iter().enumerate() {
         if item.ends.len() == 2 && !item.nets.is_empty() {
@@ -65,39 +83,27 @@ pub fn route(grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<us
         links,
         near,
         wires,
-        via_wire,
         owners: vec![Vec::new(); grid.items.len()],
         history: vec![0; grid.items.len()],
-        pressure: 20,
+        pressure: 0,
     };
-    let mut trees: BTreeMap<usize, BTreeSet<usize>> = BTreeMap::new();
-    let mut rounds = 0;
-    let mut clashes = usize::MAX;
+
+    // try the settings in turn and keep the first route without clashes, or the best
     let mut best: Option<(usize, BTreeMap<usize, BTreeSet<usize>>, Vec<usize>)> = None;
-    while rounds < ROUNDS && clashes > 0 {
-        rounds += 1;
-        for &net in routed.keys() {
-            if let Some(old) = trees.remove(&net) {
-                for item in old {
-                    search.owners[item].retain(|owner| *owner != net);
-                }
-            }
-            let tree = search.tree(net);
-            for &item in &tree {
-                search.owners[item].push(net);
-            }
-            trees.insert(net, tree);
+    let mut rounds = 0;
+    for setting in SETTINGS {
+        let attempt = search.negotiate(setting);
+        rounds += attempt.3;
+        if best.as_ref().map_or(true, |(fewest, _, _)| attempt.0 < *fewest) {
+            best = Some((attempt.0, attempt.1, attempt.2));
         }
-        clashes = search.clashing().len();
-        if best.as_ref().map_or(true, |(fewest, _, _)| clashes < *fewest) {
-            best = Some((clashes, trees.clone(), search.clashing()));
+        if best.as_ref().is_some_and(|(fewest, _, _)| *fewest == 0) {
+            break;
         }
-        for item in search.clashing() {
-            search.history[item] += 10;
-        }
-        search.pressure = search.pressure * 3 / 2;
     }
-    let (clashes, trees, clashing) = best.unwrap_or_default();
+    let (weight, trees, clashing) = best.unwrap_or_default();
+    let clashes = clashing.len();
+    let cut_off = weight / grid.items.len().max(1);
     let mut owners: Vec<Vec<usize>> = vec![Vec::new(); grid.items.len()];
     let mut used = vec![None; grid.items.len()];
     for (net, tree) in &trees {
@@ -118,10 +124,56 @@ pub fn route(grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<us
             format!("{} [{}] near {}", grid.items[item].name, names(&owners[item]), close.join(", "))
         })
         .collect();
-    Hint { used, report, clashes, names: grid.nets.clone(), rounds }
+    Hint { used, report, clashes, cut_off, rounds }
 }
 
 impl<'a> Search<'a> {
+    /// Rip up and reroute every net in rounds; give the round with the fewest clashes and the rounds run.
+    fn negotiate(&mut self, setting: Setting) -> (usize, BTreeMap<usize, BTreeSet<usize>>, Vec<usize>, usize) {
+        self.owners = vec![Vec::new(); self.grid.items.len()];
+        self.history = vec![0; self.grid.items.len()];
+        self.pressure = setting.pressure;
+        let mut trees: BTreeMap<usize, BTreeSet<usize>> = BTreeMap::new();
+        let mut best: (usize, BTreeMap<usize, BTreeSet<usize>>, Vec<usize>) = (usize::MAX, BTreeMap::new(), Vec::new());
+        let mut rounds = 0;
+        while rounds < ROUNDS && best.0 > 0 {
+            rounds += 1;
+
+            // start each round with another net, so that no net always routes last around the others
+            let mut order: Vec<usize> = self.routed.keys().copied().collect();
+            let turn = rounds % order.len().max(1);
+            order.rotate_left(turn);
+            let mut cut_off = 0;
+            for net in order {
+                if let Some(old) = trees.remove(&net) {
+                    for item in old {
+                        self.owners[item].retain(|owner| *owner != net);
+                    }
+                }
+                let (tree, complete) = self.tree(net);
+                for &item in &tree {
+                    self.owners[item].push(net);
+                }
+                if !complete {
+                    cut_off += 1;
+                }
+                trees.insert(net, tree);
+            }
+
+            // a net left incomplete weighs more than any count of clashing items
+            let clashing = self.clashing();
+            let weight = clashing.len() + cut_off * self.grid.items.len();
+            for &item in &clashing {
+                self.history[item] += setting.history;
+            }
+            if weight < best.0 {
+                best = (weight, trees.clone(), clashing);
+            }
+            self.pressure = (self.pressure * setting.growth.0 / setting.growth.1).min(PRESSURE_CEILING);
+        }
+        (best.0, best.1, best.2, rounds)
+    }
+
     /// Items whose owners clash with each other or with a close item's owners.
     fn clashing(&self) -> Vec<usize> {
         let mut found = Vec::new();
@@ -141,7 +193,8 @@ impl<'a> Search<'a> {
         for &(other, always) in &self.near[item] {
             penalty += self.owners[other].iter().filter(|&&owner| always || owner != net).count() as i64;
         }
-        1 + self.grid.items[item].cost + self.history[item] + penalty * self.pressure * (1 + self.history[item] / 10)
+        let base = 1 + self.grid.items[item].cost + self.history[item];
+        base.saturating_add(penalty.saturating_mul(self.pressure).saturating_mul(1 + self.history[item] / 10)).min(COST_CEILING)
     }
 
     /// A diffusion or pin, which takes one contact or access point and passes nothing on.
@@ -149,10 +202,11 @@ impl<'a> Search<'a> {
         matches!(vertex, End::Terminal(t) if matches!(self.grid.terminals[t].kind, TerminalKind::Diffusion(..) | TerminalKind::Pin))
     }
 
-    /// A tree for the net that keeps clear of its own exclusive pairs where it can, with area stubs at its vias.
-    fn tree(&self, net: usize) -> BTreeSet<usize> {
+    /// A tree for the net that keeps clear of its own exclusive pairs where it can, with area stubs at its vias,
+    /// and whether it reaches every terminal.
+    fn tree(&self, net: usize) -> (BTreeSet<usize>, bool) {
         let mut banned: BTreeSet<usize> = BTreeSet::new();
-        let mut tree = self.paths(net, &banned);
+        let (mut tree, complete) = self.paths(net, &banned);
         for _ in 0..BANS {
             let mut clashing: Vec<usize> = Vec::new();
             for &item in &tree {
@@ -165,11 +219,38 @@ impl<'a> Search<'a> {
             if clashing.is_empty() {
                 break;
             }
+
+            // a ban that cuts a terminal off leaves the clash in place
             banned.extend(clashing);
-            tree = self.paths(net, &banned);
+            let (next, reaches) = self.paths(net, &banned);
+            if complete && !reaches {
+                break;
+            }
+            tree = next;
         }
         self.stubs(net, &mut tree);
-        tree
+        let complete = self.reaches(net, &tree);
+        (tree, complete)
+    }
+
+    /// Whether the items join every terminal of the net.
+    fn reaches(&self, net: usize, tree: &BTreeSet<usize>) -> bool {
+        let terminals = &self.routed[&net];
+        let mut reached: BTreeSet<End> = BTreeSet::from([End::Terminal(terminals[0])]);
+        loop {
+            let before = reached.len();
+            for &item in tree {
+                let ends = &self.grid.items[item].ends;
+                if ends.len() == 2 && (reached.contains(&ends[0]) || reached.contains(&ends[1])) {
+                    reached.insert(ends[0]);
+                    reached.insert(ends[1]);
+                }
+            }
+            if reached.len() == before {
+                break;
+            }
+        }
+        terminals.iter().all(|&t| reached.contains(&End::Terminal(t)))
     }
 
     /// Add a Metal1 wire at each via whose node carries too little wire for the area rule.
@@ -178,15 +259,15 @@ impl<'a> Search<'a> {
         for via in vias {
             let End::Node(node) = self.grid.items[via].ends[0] else { continue };
             let wires = self.wires.get(&node).map(|list| list.as_slice()).unwrap_or(&[]);
-            let carried: i64 = wires.iter().filter(|wire| tree.contains(wire)).map(|&wire| self.grid.wire_length(wire)).sum();
-            if carried >= self.via_wire {
+            let carried: i64 = wires.iter().filter(|wire| tree.contains(wire)).map(|&wire| self.grid.beyond_pad(wire)).sum();
+            if carried >= self.grid.via_need {
                 continue;
             }
             let stub = wires
                 .iter()
                 .copied()
                 .filter(|wire| !tree.contains(wire) && self.grid.items[*wire].nets.contains(&net))
-                .filter(|&wire| carried + self.grid.wire_length(wire) >= self.via_wire)
+                .filter(|&wire| carried + self.grid.beyond_pad(wire) >= self.grid.via_need)
                 .filter(|&wire| !self.near[wire].iter().any(|&(other, always)| always && tree.contains(&other)))
                 .min_by_key(|&wire| (self.cost(wire, net), wire));
             if let Some(stub) = stub {
@@ -196,7 +277,7 @@ impl<'a> Search<'a> {
     }
 
     /// Grow a tree from the root by cheapest paths to the nearest terminal left.
-    fn paths(&self, net: usize, banned: &BTreeSet<usize>) -> BTreeSet<usize> {
+    fn paths(&self, net: usize, banned: &BTreeSet<usize>) -> (BTreeSet<usize>, bool) {
         let terminals = &self.routed[&net];
         let mut reached: BTreeSet<End> = BTreeSet::from([End::Terminal(terminals[0])]);
         let mut items = BTreeSet::new();
@@ -234,7 +315,7 @@ impl<'a> Search<'a> {
                             continue;
                         }
                     }
-                    let candidate = dist + self.cost(item, net);
+                    let candidate = dist.saturating_add(self.cost(item, net));
                     if distance.get(&next).map_or(true, |&known| candidate < known) {
                         distance.insert(next, candidate);
                         previous.insert(next, (vertex, item));
@@ -242,7 +323,7 @@ impl<'a> Search<'a> {
                     }
                 }
             }
-            let Some(target) = found else { break };
+            let Some(target) = found else { return (items, false) };
             let mut vertex = target;
             while !reached.contains(&vertex) {
                 let (before, item) = previous[&vertex];
@@ -252,6 +333,6 @@ impl<'a> Search<'a> {
             }
             left.remove(&target);
         }
-        items
+        (items, true)
     }
 }

@@ -273,7 +273,7 @@ fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template
 
     // route
     let what = format!("routing model of {cell} at {sites} sites");
-    let routed = route::route(&frame, &subckt, &placed, &source.pins, source.routing_limit, folder, &what)?;
+    let routed = route::route(&frame, &subckt, &placed, &source.pins, source.metal1_stops, source.routing_limit, folder, &what)?;
     eprintln!(
         "layout {cell}: routed ({} items, {} variables, {} constraints, deterministic time {:.2}, {}), Metal2 {:.2} um with {} vias, channel poly {:.2} um, jogs {:.2} um",
         routed.items,
@@ -314,13 +314,14 @@ fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template
 
     // short report of the solve
     let report = format!(
-        "cell {cell}\ndevices {}\nsites {}\nwidth_nm {width}\ncolumns {columns}\ncounting_bound {bound_total}\nplacement_variables {placement_variables}\nplacement_constraints {placement_constraints}\nplacement_deterministic_time {placement_time:.3}\nrouting_items {}\nrouting_variables {}\nrouting_constraints {}\nrouting_deterministic_time {:.3}\nrouting_optimal {}\nmetal2_nm {}\nvias {}\nchannel_poly_nm {}\njog_poly_nm {}\nseconds {:.1}\n",
+        "cell {cell}\ndevices {}\nsites {}\nwidth_nm {width}\ncolumns {columns}\ncounting_bound {bound_total}\nplacement_variables {placement_variables}\nplacement_constraints {placement_constraints}\nplacement_deterministic_time {placement_time:.3}\nrouting_items {}\nrouting_variables {}\nrouting_constraints {}\nrouting_deterministic_time {:.3}\nrouting_cpu_seconds {:.1}\nrouting_optimal {}\nmetal2_nm {}\nvias {}\nchannel_poly_nm {}\njog_poly_nm {}\nseconds {:.1}\n",
         subckt.devices.len(),
         width / frame.site,
         routed.items,
         routed.variables,
         routed.constraints,
         routed.deterministic_time,
+        routed.cpu_seconds,
         routed.optimal,
         routed.usage.metal2_length,
         routed.usage.vias,

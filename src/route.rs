@@ -19,13 +19,14 @@ pub struct Routed {
     pub variables: usize,
     pub constraints: usize,
     pub deterministic_time: f64,
+    pub cpu_seconds: f64,
     pub optimal: bool,
     pub usage: draw::Usage,
     pub items: usize,
 }
 
-pub fn route(frame: &Frame, subckt: &Subckt, placed: &Placed, pins: &[String], limit: f64, folder: &Path, what: &str) -> Result<Routed, String> {
-    let mut grid = grid::build(frame, subckt, placed, pins)?;
+pub fn route(frame: &Frame, subckt: &Subckt, placed: &Placed, pins: &[String], fine: i64, limit: f64, folder: &Path, what: &str) -> Result<Routed, String> {
+    let mut grid = grid::build(frame, subckt, placed, pins, fine)?;
     let conflicts = conflict::build(frame, &grid);
     let routed = route_model::routed_nets(&grid)?;
     route_model::restrict(&mut grid, &conflicts, &routed, 2 * frame.half_pitch, frame.vertical_pitch);
@@ -45,13 +46,22 @@ pub fn route(frame: &Frame, subckt: &Subckt, placed: &Placed, pins: &[String], l
         }
     }
 
-    let (mut model, variables) = route_model::build(&grid, &conflicts, &routed, via_wire(frame));
-    let seed = hint::route(&grid, &conflicts, &routed, via_wire(frame));
-    eprintln!("{what}: negotiated route for the hint after {} rounds leaves {} clashing items", seed.rounds, seed.clashes);
+    let (mut model, variables) = route_model::build(&grid, &conflicts, &routed, false);
+    let started = std::time::Instant::now();
+    let seed = hint::route(&grid, &conflicts, &routed);
+    eprintln!(
+        "{what}: negotiated route for the hint after {} rounds in {:.1} s leaves {} clashing items and {} nets cut off",
+        seed.rounds,
+        started.elapsed().as_secs_f64(),
+        seed.clashes,
+        seed.cut_off
+    );
     let _ = std::fs::create_dir_all(folder);
     let _ = std::fs::write(folder.join("hint_clashes.txt"), seed.report.join("\n") + "\n");
     route_model::hint(&mut model, &grid, &variables, &routed, &seed.used);
-    repair(&mut model, &variables, &seed, limit / 2.0, folder, what);
+    if seed.clashes > 0 || seed.cut_off > 0 || !model.broken_by_hint().is_empty() {
+        repair(&mut model, &grid, &conflicts, &routed, &seed, limit / 2.0, folder, what);
+    }
     eprintln!(
         "{what}: {} items, {} nets, {} variables, {} constraints",
         grid.items.len(),
@@ -92,57 +102,30 @@ pub fn route(frame: &Frame, subckt: &Subckt, placed: &Placed, pins: &[String], l
         variables: model.variable_count(),
         constraints: model.constraint_count(),
         deterministic_time: answer.deterministic_time,
+        cpu_seconds: answer.cpu_seconds,
         optimal: answer.status == cpsat::Status::Optimal,
         usage: draw::usage(&grid, &used),
         items: grid.items.len(),
     })
 }
 
-/// Solve the nets whose hint breaks a constraint with every other net held to its hinted route, and hint that answer.
-fn repair(model: &mut Model, variables: &route_model::Variables, seed: &hint::Hint, limit: f64, folder: &Path, what: &str) {
-    let mut net_of: BTreeMap<usize, usize> = BTreeMap::new();
-    for list in &variables.uses {
-        for &(net, literal) in list {
-            net_of.insert(literal.var(), net);
-        }
-    }
-    for (&(_, net), &(forward, backward)) in &variables.flows {
-        net_of.insert(forward, net);
-        net_of.insert(backward, net);
-    }
-    let released: BTreeSet<usize> = model.broken_by_hint().iter().filter_map(|var| net_of.get(var).copied()).collect();
-    if released.is_empty() {
-        return;
-    }
-    let mut held = model.clone();
-    for (index, list) in variables.uses.iter().enumerate() {
-        for &(net, literal) in list {
-            if !released.contains(&net) {
-                let value = i64::from(seed.used[index] == Some(net));
-                held.linear(&[(literal.var(), 1)], value, value, &[]);
-            }
-        }
-    }
-    let names: Vec<&str> = released.iter().map(|&net| seed.names[net].as_str()).collect();
-    match cpsat::solve(&held, folder, "repair", limit, what) {
+/// Start from the hint in a soft model, where breaking a spacing or area constraint only costs, and hint what that solve reaches.
+fn repair(model: &mut Model, grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<usize>>, seed: &hint::Hint, limit: f64, folder: &Path, what: &str) {
+    let (mut soft, soft_variables) = route_model::build(grid, conflicts, routed, true);
+    route_model::hint(&mut soft, grid, &soft_variables, routed, &seed.used);
+    match cpsat::solve(&soft, folder, "repair", limit, what) {
         Ok(answer) => {
+            let breaks = (0..soft.variable_count()).filter(|&var| soft.name(var).starts_with("break_") && answer.values[var] != 0).count();
             model.clear_hint();
-            for (var, value) in answer.values.iter().enumerate() {
-                model.hint(var, *value);
+            for var in 0..model.variable_count() {
+                if let Some(index) = soft.find(model.name(var)) {
+                    model.hint(var, answer.values[index]);
+                }
             }
-            eprintln!("{what}: the hint was repaired for nets {} with the other nets held", names.join(", "));
+            eprintln!("{what}: the soft model repaired the hint to {breaks} broken constraints");
         }
-        Err(message) => eprintln!("{what}: the hint for nets {} stays as routed ({message})", names.join(", ")),
+        Err(message) => eprintln!("{what}: the hint stays as routed ({message})"),
     }
-}
-
-/// Wire length that a via's Metal1 node needs beyond the via pad to meet the area rule.
-fn via_wire(frame: &Frame) -> i64 {
-    let long = frame.via / 2 + frame.via_m1_end;
-    let short = frame.via / 2 + frame.via_m1;
-    let beyond = (frame.m1_area - 4 * long * short + frame.m1_width - 1) / frame.m1_width;
-    let length = beyond + long - frame.m1_width / 2;
-    (length + frame.grid - 1) / frame.grid * frame.grid
 }
 
 fn describe(grid: &Grid, terminal: usize) -> String {

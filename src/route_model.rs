@@ -68,27 +68,39 @@ pub fn restrict(grid: &mut Grid, conflicts: &Conflicts, routed: &BTreeMap<usize,
         }
     }
 
-    // an item needs its nodes and required wires to allow its net
-    for _ in 0..2 {
-        for index in 0..grid.items.len() {
-            let mut needed: Vec<usize> = grid.items[index].requires.clone();
-            for end in &grid.items[index].ends {
-                if let End::Node(node) = end {
-                    needed.push(*node);
-                }
-            }
-            let allowed: Vec<usize> = grid.items[index]
-                .nets
-                .iter()
-                .copied()
-                .filter(|net| needed.iter().all(|&other| grid.items[other].nets.contains(net)))
-                .collect();
-            grid.items[index].nets = allowed;
-        }
+    // an item needs its nodes to allow its net
+    for index in 0..grid.items.len() {
+        let needed: Vec<usize> = grid.items[index].ends.iter().filter_map(|end| if let End::Node(node) = end { Some(*node) } else { None }).collect();
+        let allowed: Vec<usize> =
+            grid.items[index].nets.iter().copied().filter(|net| needed.iter().all(|&other| grid.items[other].nets.contains(net))).collect();
+        grid.items[index].nets = allowed;
     }
 }
 
-pub fn build(grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<usize>>, via_wire: i64) -> (Model, Variables) {
+/// Cost of one broken spacing or area constraint in the soft model, above any routing cost.
+const BREAK_COST: i64 = 1_000_000;
+
+/// Where a soft model lets a spacing or area constraint break at a cost.
+struct Slack {
+    soft: bool,
+    count: usize,
+}
+
+impl Slack {
+    /// A literal that may switch the constraint off, or none in the hard model.
+    fn literal(&mut self, model: &mut Model) -> Option<Lit> {
+        if !self.soft {
+            return None;
+        }
+        let literal = model.boolean(&format!("break_{}", self.count));
+        self.count += 1;
+        model.minimize(literal.var(), BREAK_COST);
+        Some(literal)
+    }
+}
+
+/// The routing model; a soft one lets spacing and area constraints break at a cost, so that any complete route is a solution.
+pub fn build(grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<usize>>, soft: bool) -> (Model, Variables) {
     let mut model = Model::default();
     let mut uses: Vec<Vec<(usize, Lit)>> = vec![Vec::new(); grid.items.len()];
     for (index, item) in grid.items.iter().enumerate() {
@@ -107,9 +119,10 @@ pub fn build(grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<us
     }
     let mut variables = Variables { uses, enable, flows: BTreeMap::new() };
 
+    let mut slack = Slack { soft, count: 0 };
     one_net_an_item(&mut model, &variables);
-    relations(&mut model, &variables, conflicts);
-    nodes_and_requirements(&mut model, grid, &variables, via_wire);
+    relations(&mut model, &variables, conflicts, &mut slack);
+    via_areas(&mut model, grid, &variables, &mut slack);
     access_limits(&mut model, grid, &variables);
     flows(&mut model, grid, &mut variables, routed);
 
@@ -136,7 +149,7 @@ fn one_net_an_item(model: &mut Model, variables: &Variables) {
     }
 }
 
-fn relations(model: &mut Model, variables: &Variables, conflicts: &Conflicts) {
+fn relations(model: &mut Model, variables: &Variables, conflicts: &Conflicts, slack: &mut Slack) {
     let count = variables.uses.len();
     let mut foreign: Vec<Vec<usize>> = vec![Vec::new(); count];
     let mut exclusive: Vec<Vec<usize>> = vec![Vec::new(); count];
@@ -155,6 +168,7 @@ fn relations(model: &mut Model, variables: &Variables, conflicts: &Conflicts) {
                     let Some(other) = lit(variables, *b, net) else { continue };
                     let mut terms = vec![(literal.var(), 1), (other.var(), 1)];
                     terms.extend(bridges.iter().filter_map(|&bridge| lit(variables, bridge, net)).map(|bridge| (bridge.var(), -1)));
+                    terms.extend(slack.literal(model).map(|broken| (broken.var(), -1)));
                     model.at_most(&terms, 1);
                 }
             }
@@ -172,27 +186,21 @@ fn relations(model: &mut Model, variables: &Variables, conflicts: &Conflicts) {
                 terms.extend(variables.uses[other].iter().map(|(_, l)| (l.var(), 1)));
             }
             if !terms.is_empty() {
-                model.linear(&terms, 0, 0, &[literal]);
+                let mut enforce = vec![literal];
+                enforce.extend(slack.literal(model).map(|broken| broken.not()));
+                model.linear(&terms, 0, 0, &enforce);
             }
         }
     }
 }
 
-fn nodes_and_requirements(model: &mut Model, grid: &Grid, variables: &Variables, via_wire: i64) {
+fn via_areas(model: &mut Model, grid: &Grid, variables: &Variables, slack: &mut Slack) {
     let mut wires: Vec<Vec<usize>> = vec![Vec::new(); grid.items.len()];
     for (index, item) in grid.items.iter().enumerate() {
         if matches!(item.what, What::Wire1H(..) | What::Wire1V(..)) {
             for end in &item.ends {
                 if let End::Node(node) = end {
                     wires[*node].push(index);
-                }
-            }
-        }
-        for &required in &item.requires {
-            for &(net, literal) in &variables.uses[index] {
-                match lit(variables, required, net) {
-                    Some(wire) => model.implies(literal, wire),
-                    None => model.bool_or(&[literal.not()]),
                 }
             }
         }
@@ -204,9 +212,11 @@ fn nodes_and_requirements(model: &mut Model, grid: &Grid, variables: &Variables,
         for &(net, literal) in &variables.uses[index] {
             let terms: Vec<(usize, i64)> = wires[*node]
                 .iter()
-                .filter_map(|&wire| lit(variables, wire, net).map(|wire_literal| (wire_literal.var(), grid.wire_length(wire))))
+                .filter_map(|&wire| lit(variables, wire, net).map(|wire_literal| (wire_literal.var(), grid.beyond_pad(wire))))
                 .collect();
-            model.linear(&terms, via_wire, i64::MAX, &[literal]);
+            let mut enforce = vec![literal];
+            enforce.extend(slack.literal(model).map(|broken| broken.not()));
+            model.linear(&terms, grid.via_need, i64::MAX, &enforce);
         }
     }
 }

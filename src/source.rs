@@ -24,8 +24,15 @@ pub struct LayoutSource {
     pub routing_limit: f64,
     /// placement cost of one column, against 30 for crowded or split gate columns
     pub column_weight: i64,
+    /// Metal1 stops in each half pitch: 1 for slots and gates alone, 3 to add the thirds between them
+    #[serde(default = "one")]
+    pub metal1_stops: i64,
     #[serde(default)]
     pub stage: Vec<Stage>,
+}
+
+fn one() -> i64 {
+    1
 }
 
 pub fn read(path: &Path) -> Result<LayoutSource, String> {
@@ -35,6 +42,9 @@ pub fn read(path: &Path) -> Result<LayoutSource, String> {
         toml::from_str(&text).map_err(|error| format!("cannot parse layout source {}: {error}", path.display()))?;
     if source.sites < 1 {
         return Err(format!("{}: sites must be at least 1", path.display()));
+    }
+    if !(1..=4).contains(&source.metal1_stops) {
+        return Err(format!("{}: metal1_stops must be 1 to 4", path.display()));
     }
     if !(source.placement_limit > 0.0 && source.routing_limit > 0.0) {
         return Err(format!("{}: solver limits must be positive", path.display()));

@@ -3,7 +3,10 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-const CELL: &str = "and_t";
+const CELL: &str = "nand2_t";
+const UNROUTABLE_CELL: &str = "pins_t";
+const UNROUTABLE_PINS: [&str; 4] = ["Y1", "Y2", "A1", "A2"];
+const LARGE_CELL: &str = "lat_t";
 
 // Helpers
 
@@ -33,36 +36,50 @@ fn copy_folder(from: &Path, to: &Path) {
     }
 }
 
-/// Make a run folder with the rule files and the test cell, and return it.
-fn scratch(name: &str) -> PathBuf {
+/// Make a run folder with the rule files, the solver runner and one test cell, and return it.
+fn scratch(name: &str, cell: &str) -> PathBuf {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("layout_failures").join(name);
     if folder.exists() {
         std::fs::remove_dir_all(&folder).unwrap();
     }
     copy_folder(&repository().join("tech"), &folder.join("tech"));
-    copy_folder(&repository().join("tests/cases").join(CELL), &folder.join("cells").join(CELL));
+    copy_folder(&repository().join("tests/cases").join(cell), &folder.join("cells").join(cell));
     copy_folder(&repository().join("solver"), &folder.join("solver"));
     folder
 }
 
-fn netlist(folder: &Path) -> PathBuf {
-    folder.join("cells").join(CELL).join(format!("{CELL}.cdl"))
+fn netlist(folder: &Path, cell: &str) -> PathBuf {
+    folder.join("cells").join(cell).join(format!("{cell}.cdl"))
 }
 
-fn gds(folder: &Path) -> PathBuf {
-    folder.join("build/gds").join(format!("{CELL}.gds"))
+fn source(folder: &Path, cell: &str) -> PathBuf {
+    folder.join("cells").join(cell).join("layout.toml")
 }
 
-fn lef(folder: &Path) -> PathBuf {
-    folder.join("build/lef").join(format!("{CELL}.lef"))
+fn gds(folder: &Path, cell: &str) -> PathBuf {
+    folder.join("build/gds").join(format!("{cell}.gds"))
 }
 
-fn layout(folder: &Path, extra: &[&str]) -> Output {
+fn lef(folder: &Path, cell: &str) -> PathBuf {
+    folder.join("build/lef").join(format!("{cell}.lef"))
+}
+
+fn layout_command(folder: &Path, cell: &str, extra: &[&str], prefix: &[&str]) -> Output {
     let python = python();
-    let mut args = vec!["layout", CELL, "--out", "build"];
+    let mut args = vec!["layout", cell, "--out", "build"];
     args.extend_from_slice(extra);
-    eprintln!("  run in {}: iterflop {}", folder.display(), args.join(" "));
-    Command::new(env!("CARGO_BIN_EXE_iterflop"))
+    let binary = env!("CARGO_BIN_EXE_iterflop");
+    let mut command = match prefix.split_first() {
+        Some((program, rest)) => {
+            let mut command = Command::new(program);
+            command.args(rest).arg(binary);
+            command
+        }
+        None => Command::new(binary),
+    };
+    let shown: Vec<&str> = prefix.iter().copied().chain(["iterflop"]).chain(args.iter().copied()).collect();
+    eprintln!("  run in {}: {}", folder.display(), shown.join(" "));
+    command
         .args(&args)
         .current_dir(folder)
         .env("ITERFLOP_PYTHON", python)
@@ -70,9 +87,18 @@ fn layout(folder: &Path, extra: &[&str]) -> Output {
         .expect("iterflop runs")
 }
 
+fn layout(folder: &Path, cell: &str, extra: &[&str]) -> Output {
+    layout_command(folder, cell, extra, &[])
+}
+
+fn layout_passes(folder: &Path, cell: &str, prefix: &[&str]) {
+    let output = layout_command(folder, cell, &[], prefix);
+    assert!(output.status.success(), "the layout of {cell} failed:\n{}", String::from_utf8_lossy(&output.stderr));
+}
+
 /// Run a layout that must fail, and return its message.
-fn layout_fails(folder: &Path, extra: &[&str]) -> String {
-    let output = layout(folder, extra);
+fn layout_fails(folder: &Path, cell: &str, extra: &[&str]) -> String {
+    let output = layout(folder, cell, extra);
     let message = String::from_utf8_lossy(&output.stderr).to_string();
     assert!(!output.status.success(), "the layout should fail but passed:\n{message}");
     eprintln!("  failed as expected: {}", message.trim().lines().last().unwrap_or(""));
@@ -80,85 +106,120 @@ fn layout_fails(folder: &Path, extra: &[&str]) -> String {
 }
 
 /// Put dummy files where the GDS and LEF go, as an earlier run would have left them.
-fn earlier_output(folder: &Path) {
-    for path in [gds(folder), lef(folder)] {
+fn earlier_output(folder: &Path, cell: &str) {
+    for path in [gds(folder, cell), lef(folder, cell)] {
         std::fs::create_dir_all(path.parent().unwrap()).unwrap();
         std::fs::write(&path, "earlier output\n").unwrap();
     }
     eprintln!("  placed earlier GDS and LEF");
 }
 
-fn no_output(folder: &Path) {
-    for path in [gds(folder), lef(folder)] {
+fn no_output(folder: &Path, cell: &str) {
+    for path in [gds(folder, cell), lef(folder, cell)] {
         eprintln!("  check: {} is absent", path.strip_prefix(folder).unwrap().display());
         assert!(!path.exists(), "a failed layout left {}", path.display());
     }
 }
 
-fn committed_sites() -> i64 {
-    let path = repository().join("tests/cases").join(CELL).join("layout.toml");
-    let text = std::fs::read_to_string(&path).unwrap_or_else(|error| panic!("cannot read {}: {error}", path.display()));
-    let table: toml::Table = text.parse().unwrap_or_else(|error| panic!("cannot parse {}: {error}", path.display()));
-    table["sites"].as_integer().unwrap_or_else(|| panic!("{} has no whole number sites", path.display()))
+fn same_output(first: &Path, second: &Path, cell: &str, what: &str) {
+    for (a, b) in [(gds(first, cell), gds(second, cell)), (lef(first, cell), lef(second, cell))] {
+        eprintln!("  check: {} is the same in both builds", a.strip_prefix(first).unwrap().display());
+        assert!(std::fs::read(&a).unwrap() == std::fs::read(&b).unwrap(), "{} differs {what}", a.display());
+    }
 }
 
 // Passing reference
 
 #[test]
-fn and_t_lays_out_at_its_committed_sites() {
+fn nand2_t_lays_out_at_its_committed_sites() {
     eprintln!("layout: {CELL} at its committed site count writes a GDS and a LEF");
-    let folder = scratch("reference");
-    let output = layout(&folder, &[]);
+    let folder = scratch("reference", CELL);
+    let output = layout(&folder, CELL, &[]);
     let message = String::from_utf8_lossy(&output.stderr);
     assert!(output.status.success(), "the layout of {CELL} failed:\n{message}");
-    for path in [gds(&folder), lef(&folder)] {
+    for path in [gds(&folder, CELL), lef(&folder, CELL)] {
         eprintln!("  check: {} exists and is not empty", path.strip_prefix(&folder).unwrap().display());
         let size = std::fs::metadata(&path).unwrap_or_else(|error| panic!("missing {}: {error}", path.display())).len();
         assert!(size > 0, "{} is empty", path.display());
     }
-    let text = std::fs::read_to_string(lef(&folder)).unwrap();
+    let text = std::fs::read_to_string(lef(&folder, CELL)).unwrap();
     eprintln!("  check: the LEF describes MACRO {CELL}");
     assert!(text.contains(&format!("MACRO {CELL}")), "the LEF has no MACRO {CELL}");
+}
+
+// Repeatable answers
+
+#[test]
+fn nand2_t_rebuild_is_identical() {
+    eprintln!("layout: two builds of {CELL} give the same GDS and LEF");
+    let first = scratch("rebuild_first", CELL);
+    let second = scratch("rebuild_second", CELL);
+    for folder in [&first, &second] {
+        layout_passes(folder, CELL, &[]);
+    }
+    same_output(&first, &second, CELL, "between two builds");
+}
+
+#[test]
+fn nand2_t_answer_is_the_same_on_two_cores() {
+    eprintln!("layout: {CELL} built on cores 0 and 1 only gives the same GDS and LEF as on every core");
+    let narrow = scratch("two_cores", CELL);
+    let wide = scratch("every_core", CELL);
+    layout_passes(&narrow, CELL, &["taskset", "-c", "0,1"]);
+    layout_passes(&wide, CELL, &[]);
+    same_output(&narrow, &wide, CELL, "between two cores and every core");
 }
 
 // Site limits
 
 #[test]
-fn and_t_rebuild_is_identical() {
-    eprintln!("layout: two builds of {CELL} give the same GDS and LEF");
-    let first = scratch("rebuild_first");
-    let second = scratch("rebuild_second");
-    for folder in [&first, &second] {
-        let output = layout(folder, &[]);
-        assert!(output.status.success(), "the layout of {CELL} failed:\n{}", String::from_utf8_lossy(&output.stderr));
-    }
-    for (a, b) in [(gds(&first), gds(&second)), (lef(&first), lef(&second))] {
-        eprintln!("  check: {} is the same in both builds", a.strip_prefix(&first).unwrap().display());
-        assert!(std::fs::read(&a).unwrap() == std::fs::read(&b).unwrap(), "{} differs between two builds", a.display());
-    }
-}
-
-#[test]
 fn sites_below_counting_bound_are_unsatisfiable() {
     eprintln!("layout: --sites 2 is below the counting bound; the run fails and removes the earlier GDS and LEF");
-    let folder = scratch("below_bound");
-    earlier_output(&folder);
-    let message = layout_fails(&folder, &["--sites", "2"]);
+    let folder = scratch("below_bound", CELL);
+    earlier_output(&folder, CELL);
+    let message = layout_fails(&folder, CELL, &["--sites", "2"]);
     eprintln!("  check: the message says unsatisfiable");
     assert!(message.contains("unsatisfiable"), "the message does not say unsatisfiable:\n{message}");
-    no_output(&folder);
+    no_output(&folder, CELL);
+}
+
+// Routing failures
+
+#[test]
+fn unroutable_cell_names_its_blocking_nets() {
+    eprintln!("layout: {UNROUTABLE_CELL} needs four pin tracks where 4 sites hold three; the core names the pins");
+    let folder = scratch("unroutable", UNROUTABLE_CELL);
+    earlier_output(&folder, UNROUTABLE_CELL);
+    let message = layout_fails(&folder, UNROUTABLE_CELL, &[]);
+    for words in ["unsatisfiable", "infeasible core"] {
+        eprintln!("  check: the message says {words}");
+        assert!(message.contains(words), "the message does not say {words}:\n{message}");
+    }
+
+    // Count pins named as whole words in the core
+    let core = message.lines().find(|line| line.contains("infeasible core")).unwrap_or("");
+    let names: Vec<&str> = core.split(|c: char| !(c.is_ascii_alphanumeric() || c == '_')).collect();
+    let named: Vec<&str> = UNROUTABLE_PINS.iter().copied().filter(|pin| names.contains(pin)).collect();
+    eprintln!("  check: the core names at least three of {} (it names {})", UNROUTABLE_PINS.join(" "), named.join(" "));
+    assert!(named.len() >= 3, "the core names only {named:?} of the pins:\n{message}");
+    no_output(&folder, UNROUTABLE_CELL);
 }
 
 #[test]
-fn one_site_below_committed_width_fails() {
-    let sites = committed_sites() - 1;
-    eprintln!("layout: {CELL} at {sites} sites, one below its committed width, fails and leaves no GDS or LEF");
-    let folder = scratch("one_site_less");
-    earlier_output(&folder);
-    let message = layout_fails(&folder, &["--sites", &sites.to_string()]);
-    eprintln!("  check: the message names the cell");
-    assert!(message.contains(&format!("layout {CELL}:")), "the message does not name {CELL}:\n{message}");
-    no_output(&folder);
+fn routing_at_a_tiny_limit_is_undecided() {
+    eprintln!("layout: {LARGE_CELL} with a routing limit of 0.000001 is undecided and leaves no GDS or LEF");
+    let folder = scratch("tiny_limit", LARGE_CELL);
+    let path = source(&folder, LARGE_CELL);
+    let text = std::fs::read_to_string(&path).unwrap();
+    let mut table: toml::Table = text.parse().unwrap_or_else(|error| panic!("cannot parse {}: {error}", path.display()));
+    table.insert("routing_limit".to_string(), toml::Value::Float(0.000001));
+    std::fs::write(&path, toml::to_string(&table).unwrap()).unwrap();
+    eprintln!("  wrote {} with routing_limit = 0.000001", path.strip_prefix(&folder).unwrap().display());
+    earlier_output(&folder, LARGE_CELL);
+    let message = layout_fails(&folder, LARGE_CELL, &[]);
+    eprintln!("  check: the message says undecided");
+    assert!(message.contains("undecided"), "the message does not say undecided:\n{message}");
+    no_output(&folder, LARGE_CELL);
 }
 
 // Netlist errors
@@ -166,40 +227,41 @@ fn one_site_below_committed_width_fails() {
 #[test]
 fn unknown_device_fails() {
     eprintln!("layout: a resistor in the netlist fails and leaves no GDS or LEF");
-    let folder = scratch("unknown_device");
-    let path = netlist(&folder);
+    let folder = scratch("unknown_device", CELL);
+    let path = netlist(&folder, CELL);
     let text = std::fs::read_to_string(&path).unwrap();
     assert!(text.contains(".ENDS"), "the netlist of {CELL} has no .ENDS");
-    std::fs::write(&path, text.replace(".ENDS", "R1 y VSS 1k\n.ENDS")).unwrap();
-    earlier_output(&folder);
-    let message = layout_fails(&folder, &[]);
+    std::fs::write(&path, text.replace(".ENDS", "R1 Y VSS 1k\n.ENDS")).unwrap();
+    earlier_output(&folder, CELL);
+    let message = layout_fails(&folder, CELL, &[]);
     eprintln!("  check: the message names the unknown device R1");
     assert!(message.contains("unknown device 'R1'"), "the message does not name the resistor:\n{message}");
-    no_output(&folder);
+    no_output(&folder, CELL);
 }
 
 #[test]
 fn port_without_device_fails() {
     eprintln!("layout: a port that connects to no device fails and leaves no GDS or LEF");
-    let folder = scratch("loose_port");
-    let path = netlist(&folder);
+    let folder = scratch("loose_port", CELL);
+    let path = netlist(&folder, CELL);
     let text = std::fs::read_to_string(&path).unwrap();
-    let header = format!(".SUBCKT {CELL} X A B VDD VSS");
+    let header = format!(".SUBCKT {CELL} Y A B VDD VSS");
     assert!(text.contains(&header), "the netlist of {CELL} has no line {header}");
-    std::fs::write(&path, text.replace(&header, &format!(".SUBCKT {CELL} X A B C VDD VSS"))).unwrap();
-    earlier_output(&folder);
-    let message = layout_fails(&folder, &[]);
+    std::fs::write(&path, text.replace(&header, &format!(".SUBCKT {CELL} Y A B C VDD VSS"))).unwrap();
+    earlier_output(&folder, CELL);
+    let message = layout_fails(&folder, CELL, &[]);
     eprintln!("  check: the message names port C");
-    assert!(message.contains("port C of and_t connects to no device"), "the message does not name port C:\n{message}");
-    no_output(&folder);
+    let expected = format!("port C of {CELL} connects to no device");
+    assert!(message.contains(&expected), "the message does not name port C:\n{message}");
+    no_output(&folder, CELL);
 }
 
 #[test]
 fn missing_solver_runner_fails() {
     eprintln!("layout: {CELL} without solver/solve.py fails and leaves no GDS or LEF");
-    let folder = scratch("no_runner");
+    let folder = scratch("no_runner", CELL);
     std::fs::remove_dir_all(folder.join("solver")).unwrap();
-    let message = layout_fails(&folder, &[]);
+    let message = layout_fails(&folder, CELL, &[]);
     assert!(message.contains("no solver runner"), "unexpected message:\n{message}");
-    no_output(&folder);
+    no_output(&folder, CELL);
 }

@@ -3,5 +3,5 @@ cell = "inv_t"
 sites = 3
 pins = ["A", "Y"]
 placement_limit = 10.0
-routing_limit = 60.0
+routing_limit = 20.0
 column_weight = 50

@@ -3,5 +3,6 @@ cell = "nand3_t"
 sites = 5
 pins = ["A", "B", "C", "Y"]
 placement_limit = 10.0
-routing_limit = 60.0
+routing_limit = 30.0
 column_weight = 50
+metal1_stops = 3

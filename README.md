@@ -30,9 +30,11 @@ make
 make test
 ```
 
-`make` builds the library. It first installs what the build needs: any missing Debian packages (python3-venv, and Debian's cargo where no Rust toolchain is set up for the current user), and a Python virtual environment in build/venv with the pinned solver packages of solver/requirements.txt. It then builds `iterflop`, lays out each cell into build/gds/ and build/lef/, and joins the cell LEF files into build/lef/iterflop.lef. Each cell has its own target (for example `make layout-A_dfre_1`), and the cells are laid out in parallel. Installing Debian packages needs root.
+`make` builds the library. It first installs what the build needs: any missing Debian packages (python3-venv, and Debian's cargo where no Rust toolchain is set up for the current user), and a Python virtual environment in build/venv with the pinned solver packages of solver/requirements.txt. It then builds `iterflop`, lays out each cell into build/gds/ and build/lef/, and joins the cell LEF files into build/lef/iterflop.lef. Each cell has its own target (for example `make layout-A_dfre_1`), and the cells are laid out in parallel. Last, it lays out the test cells of tests/cases into build/cases/ (for example `make case-lat_t`). Installing Debian packages needs root.
 
-`make test` builds the library in the same way and then runs the Rust tests, the ngspice function benches at the typical and slow corners, the Icarus Verilog model test, and the sign-off on what was just built. It prints signoff/pending and fails when the sign-off fails. Every stage prints its elapsed time (for example `stage layout: 28 s`). A cell named in MISSED_LAYOUTS of the Makefile has a layout that does not build yet. `make` leaves it out, and `make test` tries it, reports the result as a listed miss and goes on, while its row in signoff/pending keeps the sign-off open.
+`make test` builds the library in the same way and then runs the Rust tests, the ngspice function benches at the typical and slow corners, the Icarus Verilog model test, the sign-off of the test cells and the sign-off of the library on what was just built. The test cells have no Verilog, Liberty or block, so their configuration (signoff/cases.toml) is run with `--only drc,lvs,abutment,lef,pex,original`, and a whole run of it would fail logic, liberty, arcs and routed. The library's configuration is always run whole. It prints signoff/pending and fails when the sign-off fails. Every stage prints its elapsed time (for example `stage layout: 28 s`). A cell named in MISSED_LAYOUTS of the Makefile has a layout that does not build yet. `make` leaves it out, and `make test` tries it, reports the result as a listed miss and goes on, while its row in signoff/pending keeps the sign-off open.
+
+Each test cell is held to the width of the kit's cell of the same function. `tests/cases/sweep.sh reports/routing_cases.md` lays out every test cell at its committed width and at every width up to four sites more, and writes the table of results. It is a designer's run of about half an hour on 8 cores and is not part of `make test`.
 
 After a change to a layout, run `make views` to copy the built LEF files into lef/, and commit them. The sign-off compares the committed LEF files with the rebuilt ones. `make tech` regenerates the row template and the rule table in tech/ from the kit, and the Rust tests compare the committed files with a fresh build.
 
