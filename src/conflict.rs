@@ -163,3 +163,63 @@ fn spacing_relation(grid: &Grid, layer: Layer, space: i64, a: usize, b: usize, s
         Relation::Bridged(bridges.into_iter().collect())
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::grid::{Item, What};
+    use std::collections::HashMap;
+
+    fn wire(index: usize, rect: Rect) -> Item {
+        Item { what: What::Fixed(index), name: format!("w{index}"), shapes: vec![(Layer::Metal1, rect, true)], ends: vec![], nets: vec![0, 1], fixed: None, cost: 1, span: (rect.x0, rect.x1) }
+    }
+
+    fn grid(items: Vec<Item>) -> Grid {
+        Grid {
+            nets: vec!["a".into(), "b".into()],
+            supply: [2, 3],
+            stops: vec![],
+            tracks: vec![],
+            items,
+            index: HashMap::new(),
+            terminals: vec![],
+            activ: vec![],
+            via_need: 0,
+            via_reach: 0,
+        }
+    }
+
+    fn frame() -> Frame {
+        let template = crate::tech::load_template(std::path::Path::new("tech/sg13g2_template.toml")).unwrap();
+        let rules = crate::tech::load_rules(std::path::Path::new("tech/sg13g2_rules.toml")).unwrap();
+        Frame::new(&template, &rules, 130).unwrap()
+    }
+
+    #[test]
+    fn metal1_pairs_at_and_below_the_space() {
+        eprintln!("conflicts: two Metal1 wires at the kit's 0.18 um are free, 5 nm closer they clash");
+        let frame = frame();
+        let apart = grid(vec![wire(0, Rect::new(0, 0, 1000, 160)), wire(1, Rect::new(0, 340, 1000, 500))]);
+        assert!(build(&frame, &apart).pairs.is_empty(), "wires 0.18 um apart were paired");
+        let close = grid(vec![wire(0, Rect::new(0, 0, 1000, 160)), wire(1, Rect::new(0, 335, 1000, 495))]);
+        let pairs = build(&frame, &close).pairs;
+        assert_eq!(pairs.len(), 1, "wires 0.175 um apart were not paired");
+        assert_eq!(pairs[0].2, Relation::Exclusive, "a notch nothing fills must keep the wires apart");
+    }
+
+    #[test]
+    fn touching_wires_are_foreign_and_a_filled_notch_is_bridged() {
+        eprintln!("conflicts: touching wires may share a net, a gap that a third wire fills is bridged by it");
+        let frame = frame();
+        let touching = grid(vec![wire(0, Rect::new(0, 0, 500, 160)), wire(1, Rect::new(500, 0, 1000, 160))]);
+        assert_eq!(build(&frame, &touching).pairs[0].2, Relation::Foreign);
+        let notch = grid(vec![
+            wire(0, Rect::new(0, 0, 400, 160)),
+            wire(1, Rect::new(500, 0, 900, 160)),
+            wire(2, Rect::new(300, 0, 600, 160)),
+        ]);
+        let pairs = build(&frame, &notch).pairs;
+        let between = pairs.iter().find(|(a, b, _)| (*a, *b) == (0, 1)).expect("the two ends were not paired");
+        assert_eq!(between.2, Relation::Bridged(vec![2]));
+    }
+}

@@ -254,17 +254,21 @@ pub fn build<'a>(frame: &'a Frame, subckt: &'a Subckt, placed: &'a Placed, pins:
     };
     let mut builder = Builder { frame, subckt, placed, grid, net_index, stop_of };
 
-    // a via pad alone is below the Metal1 area rule, so its node needs this much wire past the pad
-    let long = frame.via / 2 + frame.via_m1_end;
-    let short = frame.via / 2 + frame.via_m1;
-    builder.grid.via_need = (frame.m1_area - 4 * long * short + frame.m1_width - 1) / frame.m1_width;
-    builder.grid.via_reach = long - frame.m1_width / 2;
+    (builder.grid.via_need, builder.grid.via_reach) = via_area(frame);
     builder.fixed_shapes()?;
     builder.metal()?;
     builder.contacts()?;
     builder.gate_access()?;
     builder.pins(pins)?;
     Ok(builder.grid)
+}
+
+/// Metal1 wire that a via's node needs past the via pad to meet the area rule, and the pad's reach along a wire.
+pub fn via_area(frame: &Frame) -> (i64, i64) {
+    let long = frame.via / 2 + frame.via_m1_end;
+    let short = frame.via / 2 + frame.via_m1;
+    let need = (frame.m1_area - 4 * long * short + frame.m1_width - 1) / frame.m1_width;
+    (need, long - frame.m1_width / 2)
 }
 
 /// Slots, gates, the stops between them and the block's Metal2 tracks inside the cell, merged where they coincide.

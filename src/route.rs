@@ -272,3 +272,93 @@ fn connected(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, used: &[Option<u
     }
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::geom::Rect;
+    use crate::grid::{Item, Layer, Terminal, What};
+    use std::collections::HashMap;
+
+    fn item(what: What, shapes: Vec<(Layer, Rect, bool)>, ends: Vec<End>) -> Item {
+        Item { name: format!("{what:?}"), what, shapes, ends, nets: vec![0], fixed: None, cost: 1, span: (0, 0) }
+    }
+
+    /// Two diffusion contacts of net a, 1 um apart, and a Metal1 wire from the first that ends at `reach`.
+    fn two_contacts(reach: i64) -> Grid {
+        let pad = |x: i64| vec![(Layer::Metal1, Rect::new(x - 130, 0, x + 130, 160), true)];
+        let items = vec![
+            item(What::Node1(0, 0), vec![], vec![]),
+            item(What::Node1(1, 0), vec![], vec![]),
+            item(What::Contact(0, 0, 0), pad(0), vec![End::Terminal(0), End::Node(0)]),
+            item(What::Contact(1, 0, 0), pad(1000), vec![End::Terminal(1), End::Node(1)]),
+            item(What::Wire1H(0, 0), vec![(Layer::Metal1, Rect::new(-80, 0, reach, 160), true)], vec![End::Node(0), End::Node(1)]),
+        ];
+        Grid {
+            nets: vec!["a".into(), "VSS".into(), "VDD".into()],
+            supply: [1, 2],
+            stops: vec![],
+            tracks: vec![0],
+            items,
+            index: HashMap::new(),
+            terminals: vec![
+                Terminal { net: 0, kind: TerminalKind::Diffusion(0, 0), x: 0 },
+                Terminal { net: 0, kind: TerminalKind::Diffusion(1, 0), x: 1000 },
+            ],
+            activ: vec![],
+            via_need: 0,
+            via_reach: 0,
+        }
+    }
+
+    fn routed() -> BTreeMap<usize, Vec<usize>> {
+        BTreeMap::from([(0, vec![0, 1])])
+    }
+
+    #[test]
+    fn drawn_wire_that_touches_both_contacts_connects() {
+        eprintln!("readback: a wire that reaches the second contact's pad joins the net");
+        let grid = two_contacts(870);
+        assert!(connected(&grid, &routed(), &[None, None, Some(0), Some(0), Some(0)]).is_ok());
+    }
+
+    #[test]
+    fn drawn_wire_five_nanometres_short_fails() {
+        eprintln!("readback: a wire that stops 5 nm before the second contact's pad leaves two pieces");
+        let grid = two_contacts(865);
+        let message = connected(&grid, &routed(), &[None, None, Some(0), Some(0), Some(0)]).unwrap_err();
+        assert!(message.contains("2 separate pieces"), "unexpected message: {message}");
+    }
+
+    #[test]
+    fn missing_contact_fails() {
+        eprintln!("readback: an answer without the second contact does not reach that diffusion");
+        let grid = two_contacts(870);
+        let message = connected(&grid, &routed(), &[None, None, Some(0), None, Some(0)]).unwrap_err();
+        assert!(message.contains("do not reach its NMOS diffusion at slot 1"), "unexpected message: {message}");
+    }
+
+    #[test]
+    fn spacing_recheck_refuses_two_nets_on_foreign_items() {
+        eprintln!("readback: foreign items may carry one net, never two; exclusive items never both");
+        let grid = two_contacts(870);
+        let foreign = Conflicts { pairs: vec![(2, 4, Relation::Foreign)] };
+        assert!(check(&grid, &foreign, &[None, None, Some(0), None, Some(0)]).is_ok());
+        assert!(check(&grid, &foreign, &[None, None, Some(0), None, Some(1)]).is_err());
+        assert!(check(&grid, &foreign, &[None, None, Some(1), None, Some(0)]).is_err());
+        let exclusive = Conflicts { pairs: vec![(2, 4, Relation::Exclusive)] };
+        assert!(check(&grid, &exclusive, &[None, None, Some(0), None, Some(0)]).is_err());
+        let bridged = Conflicts { pairs: vec![(2, 3, Relation::Bridged(vec![4]))] };
+        assert!(check(&grid, &bridged, &[None, None, Some(0), Some(0), Some(0)]).is_ok());
+        assert!(check(&grid, &bridged, &[None, None, Some(0), Some(0), None]).is_err());
+    }
+
+    #[test]
+    fn via_area_matches_the_hand_figure() {
+        eprintln!("via area: (0.09 - 0.29 x 0.21) um2 / 0.16 um = 0.182 um of wire past a 0.145 um pad");
+        let template = crate::tech::load_template(Path::new("tech/sg13g2_template.toml")).unwrap();
+        let rules = crate::tech::load_rules(Path::new("tech/sg13g2_rules.toml")).unwrap();
+        let frame = Frame::new(&template, &rules, 130).unwrap();
+        assert_eq!(grid::via_area(&frame), (182, 65));
+    }
+}

@@ -87,4 +87,6 @@ A_dfre_1 has 32 transistors (sg13_lv devices at 1.2 V, L = 0.13 um). Its schemat
 
 These are schematic figures without parasitics. Liberty figures will come from the extracted netlist.
 
-The layout of A_dfre_1 does not route yet. Its placement needs at least 17 gate columns by the counting bound of its stages, which is 20 sites, against 27 sites for sg13g2_dfrbpq_1 and 10 more for sg13g2_mux2_1. The router connects one net at a time, and the clock nets clkn and clkp, the latch nodes m and sx and the mux output dm block each other in the channel between the rows. `make test` tries the layout, prints the net that failed and goes on, and signoff/pending lists the layout and every check that needs it. The small test cell in tests/cases/and_t (a NAND gate and an inverter) does lay out, and the Rust tests build it.
+The layout of A_dfre_1 does not route yet. Its stage placement needs 29 gate columns, which is 32 sites, against 27 sites for sg13g2_dfrbpq_1 and 10 more for sg13g2_mux2_1, and at 32 sites one routing model of all its nets is still undecided at its limit. `make test` tries the layout, prints the result and goes on, and signoff/pending lists the layout and every check that needs it.
+
+The router is proved on the test cells of tests/cases, each held to the width of the kit's cell of the same function. They are laid out by `make` and pass drc, lvs, abutment, lef, pex and original in `make test`. reports/routing_cases.md gives each cell's width, Metal2, model size and solver time, from `tests/cases/sweep.sh`.
