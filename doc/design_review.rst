@@ -193,12 +193,12 @@ The router holds every net of a cell in one CP-SAT model on a grid of Metal1 sto
      - Each device's Activ reaches the drain and source extension past its gate, beyond the slot where it is wider than its neighbour.
      - The drc item of lat_t in signoff/cases.toml.
    * - 28
-     - Without a start, CP-SAT found no solution of the mux and latch models within 60 deterministic seconds on four workers, or with eight workers and no interleaving, or on one worker without the objective, and its hint repair did not mend a route that broke eleven constraints.
+     - Without a start, CP-SAT found no solution of the mux2_t and lat_t routing models within 60 deterministic seconds. Trial solves of the written mux2_t model with eight workers, with one worker and no objective, and with hint repair switched on ended the same way, and the hint repair did not mend a negotiated route that broke eleven constraints.
      - high
-     - A negotiated-congestion route over the same grid seeds the model. Where it still breaks a constraint, a soft copy of the model, in which a spacing or area constraint may break at a cost above any routing cost, starts from it and its answer becomes the hint. The model's own answer is the one written.
-     - The routed rows of reports/routing_cases.md.
+     - A negotiated-congestion route over the same grid seeds the model. Where it still breaks a constraint, a soft copy of the model, in which a spacing or area constraint may break at a cost above any routing cost, starts from it, and its answer becomes the hint. The model's own answer is the one written, and the failure message of a model that stays open says undecided.
+     - The routed rows of reports/routing_cases.md, and the Rust test that routes lat_t at a tiny limit and expects undecided.
    * - 29
-     - Vias at slots and gates next to a Metal2 track of the block needed 0.015 to 0.06 um Metal1 jogs to it, which broke the via's Metal1 area and made notches.
+     - Vias at every slot and gate let a net reach a Metal2 track of the block, which lies as little as 0.015 um from a slot (inv_t), through Metal1 jogs far below the Metal1 area rule, and such jogs made notches.
      - medium
      - Vias, Metal2 and horizontal Metal2 lie on the block's Metal2 tracks only, and a via's node must carry Metal1 wire past the via pad that meets the area rule with the pad (0.182 um).
      - The drc items of signoff/cases.toml.

@@ -19,10 +19,6 @@ pub struct Conflicts {
     pub pairs: Vec<(usize, usize, Relation)>,
 }
 
-fn touches(a: &Rect, b: &Rect) -> bool {
-    a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
-}
-
 /// The region between two separate rectangles, across their common span or their corners.
 fn gap(a: &Rect, b: &Rect) -> Rect {
     let (x0, x1) = if a.x1 < b.x0 {
@@ -130,7 +126,7 @@ fn without_implied(grid: &Grid, pairs: Vec<(usize, usize, Relation)>) -> Vec<(us
 fn spacing_relation(grid: &Grid, layer: Layer, space: i64, a: usize, b: usize, shapes: &[(usize, Rect)]) -> Relation {
     let of = |item: usize| -> Vec<Rect> { grid.items[item].shapes.iter().filter(|(l, _, _)| *l == layer).map(|(_, rect, _)| *rect).collect() };
     let (shapes_a, shapes_b) = (of(a), of(b));
-    if shapes_a.iter().any(|ra| shapes_b.iter().any(|rb| touches(ra, rb))) {
+    if shapes_a.iter().any(|ra| shapes_b.iter().any(|rb| ra.touches(rb))) {
         return Relation::Foreign;
     }
     let gaps: Vec<Rect> = shapes_a
@@ -149,7 +145,7 @@ fn spacing_relation(grid: &Grid, layer: Layer, space: i64, a: usize, b: usize, s
             continue;
         }
         let drawn: Vec<Rect> = grid.items[*c].shapes.iter().filter(|(l, _, drawn)| *l == layer && *drawn).map(|(_, rect, _)| *rect).collect();
-        let joins = shapes_a.iter().any(|ra| drawn.iter().any(|r| touches(ra, r))) && shapes_b.iter().any(|rb| drawn.iter().any(|r| touches(rb, r)));
+        let joins = shapes_a.iter().any(|ra| drawn.iter().any(|r| ra.touches(r))) && shapes_b.iter().any(|rb| drawn.iter().any(|r| rb.touches(r)));
         let fills = gaps.iter().all(|g| drawn.iter().any(|r| covers(r, g)));
         if joins && fills {
             bridges.insert(*c);

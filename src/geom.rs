@@ -13,6 +13,35 @@ impl Rect {
     pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
         Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
     }
+
+    /// Overlapping or sharing an edge or a corner.
+    pub fn touches(&self, other: &Rect) -> bool {
+        self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
+    }
+}
+
+/// Groups of joined members, by union and find.
+pub struct Groups {
+    parent: Vec<usize>,
+}
+
+impl Groups {
+    pub fn new(count: usize) -> Groups {
+        Groups { parent: (0..count).collect() }
+    }
+
+    pub fn root(&mut self, mut index: usize) -> usize {
+        while self.parent[index] != index {
+            self.parent[index] = self.parent[self.parent[index]];
+            index = self.parent[index];
+        }
+        index
+    }
+
+    pub fn join(&mut self, a: usize, b: usize) {
+        let (x, y) = (self.root(a), self.root(b));
+        self.parent[x] = y;
+    }
 }
 
 /// One drawn rectangle on a kit layer name (Activ, GatPoly, Cont, Metal1, Via1, Metal2, NWell, pSD, prBoundary).

@@ -1,7 +1,7 @@
 // Layout command
 
 use crate::frame::Frame;
-use crate::geom::{CellLayout, PinDef, Rect, Shape};
+use crate::geom::{CellLayout, Groups, PinDef, Rect, Shape};
 use crate::netlist::{self, Kind};
 use crate::place;
 use crate::route::{self, Placed};
@@ -337,27 +337,17 @@ fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template
 /// Fail where a connected piece of a metal is smaller than the kit's least area.
 fn check_metal_area(shapes: &[Shape], layer: &str, least: i64) -> Result<(), String> {
     let rects: Vec<Rect> = shapes.iter().filter(|shape| shape.layer == layer).map(|shape| shape.rect).collect();
-    let mut group: Vec<usize> = (0..rects.len()).collect();
-    fn find(group: &mut Vec<usize>, index: usize) -> usize {
-        let mut current = index;
-        while group[current] != current {
-            group[current] = group[group[current]];
-            current = group[current];
-        }
-        current
-    }
+    let mut groups = Groups::new(rects.len());
     for a in 0..rects.len() {
         for b in a + 1..rects.len() {
-            let (ra, rb) = (rects[a], rects[b]);
-            if ra.x0 <= rb.x1 && rb.x0 <= ra.x1 && ra.y0 <= rb.y1 && rb.y0 <= ra.y1 {
-                let (x, y) = (find(&mut group, a), find(&mut group, b));
-                group[x] = y;
+            if rects[a].touches(&rects[b]) {
+                groups.join(a, b);
             }
         }
     }
     let mut pieces: std::collections::BTreeMap<usize, Vec<Rect>> = Default::default();
     for index in 0..rects.len() {
-        let root = find(&mut group, index);
+        let root = groups.root(index);
         pieces.entry(root).or_default().push(rects[index]);
     }
     for piece in pieces.values() {

@@ -4,7 +4,7 @@ use crate::conflict::{self, Conflicts, Relation};
 use crate::cpsat::{self, Model};
 use crate::draw;
 use crate::frame::Frame;
-use crate::geom::Shape;
+use crate::geom::{Groups, Shape};
 use crate::grid::{self, End, Grid, TerminalKind};
 use crate::hint;
 use crate::netlist::Subckt;
@@ -228,24 +228,16 @@ fn connected(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, used: &[Option<u
     use crate::grid::Layer;
     for (&net, terminals) in routed {
         let members: Vec<usize> = (0..grid.items.len()).filter(|&index| used[index] == Some(net) || grid.items[index].fixed == Some(net)).collect();
-        let mut group: Vec<usize> = (0..members.len()).collect();
-        fn root(group: &mut [usize], mut index: usize) -> usize {
-            while group[index] != index {
-                group[index] = group[group[index]];
-                index = group[index];
-            }
-            index
-        }
+        let mut groups = Groups::new(members.len());
         for a in 0..members.len() {
             for b in a + 1..members.len() {
                 let joined = grid.items[members[a]].shapes.iter().any(|(layer, ra, drawn)| {
                     *drawn
                         && matches!(layer, Layer::Metal1 | Layer::Metal2 | Layer::GatPoly)
-                        && grid.items[members[b]].shapes.iter().any(|(other, rb, drawn)| *drawn && other == layer && ra.x0 <= rb.x1 && rb.x0 <= ra.x1 && ra.y0 <= rb.y1 && rb.y0 <= ra.y1)
+                        && grid.items[members[b]].shapes.iter().any(|(other, rb, drawn)| *drawn && other == layer && ra.touches(rb))
                 });
                 if joined {
-                    let (x, y) = (root(&mut group, a), root(&mut group, b));
-                    group[x] = y;
+                    groups.join(a, b);
                 }
             }
         }
@@ -264,7 +256,7 @@ fn connected(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, used: &[Option<u
             let Some(member) = member else {
                 return Err(format!("the drawn shapes of net {} do not reach its {}", grid.nets[net], describe(grid, t)));
             };
-            pieces.insert(root(&mut group, member));
+            pieces.insert(groups.root(member));
         }
         if pieces.len() > 1 {
             return Err(format!("the drawn shapes of net {} fall into {} separate pieces", grid.nets[net], pieces.len()));

@@ -11,14 +11,12 @@ cd "$repo"
 bin=${BIN:-build/target/release/iterflop}
 export ITERFLOP_PYTHON=${ITERFLOP_PYTHON:-$repo/build/venv/bin/python}
 out=build/sweep
-workers=$(awk -F' = ' '$1 == "WORKERS" { print $2 }' solver/solve.py)
-jobs=$(( $(nproc) / workers ))
-[ "$jobs" -ge 1 ] || jobs=1
+# interleaved search runs its workers in turn on one thread, so one layout a core
+jobs=$(nproc)
 
 # Check tools and inputs
 [ -x "$bin" ] || { echo "sweep: no $bin; run make first" >&2; exit 1; }
 [ -x "$ITERFLOP_PYTHON" ] || { echo "sweep: no $ITERFLOP_PYTHON; run make first" >&2; exit 1; }
-[ -n "$workers" ] || { echo "sweep: no WORKERS in solver/solve.py" >&2; exit 1; }
 
 value() {
     awk -F' = ' -v key="$2" '$1 == key { gsub(/"/, "", $2); print $2 }' "$1"
