@@ -178,10 +178,10 @@ The router holds every net of a cell in one CP-SAT model on a grid of Metal1 sto
      - Each pin access point keeps Metal2 of every net, its own included, 0.21 um away from a 0.2 by 0.72 um stub on its Metal2 track, which is 0.57 um either side of the access point. The point's Metal1 is as tall as the router's via pad and long enough (0.43 um) to meet the Metal1 area rule alone. A keep-out drawn along the track as well blocked the neighbouring Metal2 tracks and was dropped, because the block's Metal2 runs vertically.
      - The test cells' drc, lef and abutment items in signoff/cases.toml. The routed check of the counter block is not built yet.
    * - 25
-     - With stops at slots and gates alone, nand3_t, a21oi_t, o21ai_t and and2_t were unsatisfiable at 5 sites. Their kit widths (0.74 um NMOS, 1.12 um PMOS) leave one gap track that clears both diffusions for gate pads, and a pad at a gate and a riser at the next slot are 0.045 um apart in Metal1. The kit's sg13g2_nand3_1 sets its middle pad 0.085 um off its gate and its riser beside the slot.
-     - high
-     - A layout source may ask for finer Metal1 stops (``metal1_stops = 3`` adds the thirds of every half pitch) for risers and gate pads. The four cells route at 5 sites with it. The latch keeps stops at slots and gates, because the finer grid grew its model from 2145 to 3455 items and left it undecided at its limit.
-     - The coarse and committed rows of the four cells in reports/routing_cases.md, and their sign-off in signoff/cases.toml.
+     - The kit's widths (0.74 um NMOS, 1.12 um PMOS) leave nand3_t, a21oi_t, o21ai_t and and2_t one gap track that clears both diffusions for gate pads, and a pad at a gate and a riser at the next slot are 0.045 um apart in Metal1. With stops at slots and gates alone the four cells route at 5 sites only by hopping over the pads in Metal2 (2.63 to 3.71 um). The kit's sg13g2_nand3_1 sets its middle pad 0.085 um off its gate and its riser beside the slot, with no Metal2.
+     - medium
+     - A layout source may ask for finer Metal1 stops (``metal1_stops = 3`` adds the thirds of every half pitch) for risers and gate pads. With them nand3_t and o21ai_t route at 5 sites with no Metal2, and a21oi_t and and2_t with less (2.40 and 2.51 um, listed misses). The latch keeps stops at slots and gates, because finer stops grew its model from 2145 to 3455 items and left it undecided at 15 sites.
+     - The coarse, fine and committed rows of reports/routing_cases.md, and the sign-off of the test cells in signoff/cases.toml.
    * - 26
      - A pin joined its access points through the model's terminal node, although nothing drawn joins them. xor2_t and lat_t passed the routing model and failed LVS with their pins' nets in two pieces.
      - high
@@ -202,3 +202,8 @@ The router holds every net of a cell in one CP-SAT model on a grid of Metal1 sto
      - medium
      - Vias, Metal2 and horizontal Metal2 lie on the block's Metal2 tracks only, and a via's node must carry Metal1 wire past the via pad that meets the area rule with the pad (0.182 um).
      - The drc items of signoff/cases.toml.
+   * - 30
+     - With finer stops, the mux2_t answer at 11 sites failed the spacing re-check: a Metal1 wire and a pin access point of net S were 0.17 um apart, although the solver had used the wire that fills the notch. Pruning kept only what the model's tree reached, and the filling wire touched both in metal while its own nodes lay off the tree.
+     - high
+     - Pruning keeps every used item that drawn Metal1, Metal2 or poly joins to a terminal of its net, as the connectivity check counts them.
+     - The failed fine row of mux2_t in reports/routing_cases.md, which ran before the fix, and the spacing re-check and connectivity check of every layout run.

@@ -5,7 +5,7 @@ use crate::cpsat::{self, Model};
 use crate::draw;
 use crate::frame::Frame;
 use crate::geom::{Groups, Shape};
-use crate::grid::{self, End, Grid, TerminalKind};
+use crate::grid::{self, End, Grid, Layer, TerminalKind, What};
 use crate::hint;
 use crate::netlist::Subckt;
 use crate::route_model;
@@ -87,7 +87,7 @@ pub fn route(frame: &Frame, subckt: &Subckt, placed: &Placed, pins: &[String], f
             }
         }
     }
-    prune(&grid, &routed, &mut used).map_err(|message| format!("{what}: {message}"))?;
+    prune(&grid, &routed, &mut used);
     let mut listing = String::new();
     for (&net, _) in &routed {
         let names: Vec<&str> = (0..grid.items.len()).filter(|&index| used[index] == Some(net)).map(|index| grid.items[index].name.as_str()).collect();
@@ -166,39 +166,17 @@ fn core_report(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, core: &[String
     )
 }
 
-/// Drop used items that no root reaches, and fail where a terminal is left unreached.
-fn prune(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, used: &mut [Option<usize>]) -> Result<(), String> {
+/// Drop used items that no drawn shape joins to a terminal of their net.
+fn prune(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, used: &mut [Option<usize>]) {
     for (&net, terminals) in routed {
-        let mut reached: BTreeSet<End> = BTreeSet::from([End::Terminal(terminals[0])]);
-        let mut kept: BTreeSet<usize> = BTreeSet::new();
-        loop {
-            let before = reached.len();
-            for (index, item) in grid.items.iter().enumerate() {
-                if used[index] != Some(net) || item.ends.len() != 2 {
-                    continue;
-                }
-                if reached.contains(&item.ends[0]) || reached.contains(&item.ends[1]) {
-                    reached.insert(item.ends[0]);
-                    reached.insert(item.ends[1]);
-                    kept.insert(index);
-                }
-            }
-            if reached.len() == before {
-                break;
-            }
-        }
-        for &t in terminals {
-            if !reached.contains(&End::Terminal(t)) {
-                return Err(format!("the answer leaves the {} of net {} unconnected", describe(grid, t), grid.nets[net]));
-            }
-        }
-        for index in 0..grid.items.len() {
-            if used[index] == Some(net) && !kept.contains(&index) && !reached.contains(&End::Node(index)) {
+        let (members, mut groups) = pieces(grid, net, used);
+        let roots: BTreeSet<usize> = terminals.iter().filter_map(|&t| terminal_member(grid, net, t, &members)).map(|member| groups.root(member)).collect();
+        for (member, &index) in members.iter().enumerate() {
+            if grid.items[index].fixed.is_none() && !roots.contains(&groups.root(member)) {
                 used[index] = None;
             }
         }
     }
-    Ok(())
 }
 
 /// Check the answer against every spacing relation of the grid, apart from the model.
@@ -217,49 +195,67 @@ fn check(grid: &Grid, conflicts: &Conflicts, used: &[Option<usize>]) -> Result<(
             Relation::Bridged(bridges) => net_a != net_b || !bridges.iter().any(|&bridge| used[bridge] == Some(net_a)),
         };
         if clash {
-            return Err(format!("the answer breaks a spacing rule between {} and {}", grid.items[*a].name, grid.items[*b].name));
+            let bridges = match relation {
+                Relation::Bridged(bridges) => bridges.iter().map(|&bridge| format!("{} ({:?})", grid.items[bridge].name, used[bridge])).collect::<Vec<_>>().join(", "),
+                _ => String::new(),
+            };
+            return Err(format!(
+                "the answer breaks a spacing rule between {} of net {} and {} of net {} ({relation:?}{})",
+                grid.items[*a].name,
+                grid.nets.get(net_a).map_or("none", String::as_str),
+                grid.items[*b].name,
+                grid.nets.get(net_b).map_or("none", String::as_str),
+                if bridges.is_empty() { String::new() } else { format!(", bridges {bridges}") }
+            ));
         }
     }
     Ok(())
 }
 
-/// Check from the drawn shapes alone that every net's terminals touch one connected piece.
-fn connected(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, used: &[Option<usize>]) -> Result<(), String> {
-    use crate::grid::Layer;
-    for (&net, terminals) in routed {
-        let members: Vec<usize> = (0..grid.items.len()).filter(|&index| used[index] == Some(net) || grid.items[index].fixed == Some(net)).collect();
-        let mut groups = Groups::new(members.len());
-        for a in 0..members.len() {
-            for b in a + 1..members.len() {
-                let joined = grid.items[members[a]].shapes.iter().any(|(layer, ra, drawn)| {
-                    *drawn
-                        && matches!(layer, Layer::Metal1 | Layer::Metal2 | Layer::GatPoly)
-                        && grid.items[members[b]].shapes.iter().any(|(other, rb, drawn)| *drawn && other == layer && ra.touches(rb))
-                });
-                if joined {
-                    groups.join(a, b);
-                }
+/// The used and fixed items of a net, grouped where their drawn Metal1, Metal2 or poly touch.
+fn pieces(grid: &Grid, net: usize, used: &[Option<usize>]) -> (Vec<usize>, Groups) {
+    let members: Vec<usize> = (0..grid.items.len()).filter(|&index| used[index] == Some(net) || grid.items[index].fixed == Some(net)).collect();
+    let mut groups = Groups::new(members.len());
+    for a in 0..members.len() {
+        for b in a + 1..members.len() {
+            let joined = grid.items[members[a]].shapes.iter().any(|(layer, ra, drawn)| {
+                *drawn
+                    && matches!(layer, Layer::Metal1 | Layer::Metal2 | Layer::GatPoly)
+                    && grid.items[members[b]].shapes.iter().any(|(other, rb, drawn)| *drawn && other == layer && ra.touches(rb))
+            });
+            if joined {
+                groups.join(a, b);
             }
         }
+    }
+    (members, groups)
+}
 
-        // the piece that each terminal meets: its contact, its pin, or its gate line
-        let mut pieces = BTreeSet::new();
+/// The member that a terminal meets: its gate line, or its contact or access point.
+fn terminal_member(grid: &Grid, net: usize, terminal: usize, members: &[usize]) -> Option<usize> {
+    let place = &grid.terminals[terminal];
+    members.iter().position(|&index| {
+        let item = &grid.items[index];
+        match place.kind {
+            TerminalKind::Gate(..) => item.fixed == Some(net) && item.shapes.iter().any(|(layer, rect, _)| *layer == Layer::GatPoly && rect.x0 <= place.x && place.x <= rect.x1),
+            _ => item.fixed.is_none() && item.ends.contains(&End::Terminal(terminal)) && !matches!(item.what, What::Jog(..) | What::Channel(..)),
+        }
+    })
+}
+
+/// Check from the drawn shapes alone that every net's terminals touch one connected piece.
+fn connected(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, used: &[Option<usize>]) -> Result<(), String> {
+    for (&net, terminals) in routed {
+        let (members, mut groups) = pieces(grid, net, used);
+        let mut found = BTreeSet::new();
         for &t in terminals {
-            let terminal = &grid.terminals[t];
-            let member = members.iter().position(|&index| {
-                let item = &grid.items[index];
-                match terminal.kind {
-                    TerminalKind::Gate(..) => item.fixed == Some(net) && item.shapes.iter().any(|(layer, rect, _)| *layer == Layer::GatPoly && rect.x0 <= terminal.x && terminal.x <= rect.x1),
-                    _ => item.fixed.is_none() && item.ends.contains(&End::Terminal(t)) && !matches!(item.what, crate::grid::What::Jog(..) | crate::grid::What::Channel(..)),
-                }
-            });
-            let Some(member) = member else {
+            let Some(member) = terminal_member(grid, net, t, &members) else {
                 return Err(format!("the drawn shapes of net {} do not reach its {}", grid.nets[net], describe(grid, t)));
             };
-            pieces.insert(groups.root(member));
+            found.insert(groups.root(member));
         }
-        if pieces.len() > 1 {
-            return Err(format!("the drawn shapes of net {} fall into {} separate pieces", grid.nets[net], pieces.len()));
+        if found.len() > 1 {
+            return Err(format!("the drawn shapes of net {} fall into {} separate pieces", grid.nets[net], found.len()));
         }
     }
     Ok(())
@@ -269,7 +265,7 @@ fn connected(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, used: &[Option<u
 mod tests {
     use super::*;
     use crate::geom::Rect;
-    use crate::grid::{Item, Layer, Terminal, What};
+    use crate::grid::{Item, Terminal};
     use std::collections::HashMap;
 
     fn item(what: What, shapes: Vec<(Layer, Rect, bool)>, ends: Vec<End>) -> Item {

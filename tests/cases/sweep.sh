@@ -3,7 +3,13 @@
 
 set -euo pipefail
 
-[ $# -eq 1 ] || { echo "usage: $0 REPORT.md" >&2; exit 2; }
+# --table rewrites the table from the runs already in build/sweep
+table_only=no
+if [ "${1:-}" = --table ]; then
+    table_only=yes
+    shift
+fi
+[ $# -eq 1 ] || { echo "usage: $0 [--table] REPORT.md" >&2; exit 2; }
 report=$1
 cases_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 repo=$(cd "$cases_dir/../.." && pwd)
@@ -25,8 +31,6 @@ value() {
 # List the runs: every width from the committed one to four sites more, the
 # committed width with slot and gate stops alone where a cell asks for finer
 # stops, and with finer stops where a cell of twelve or more transistors does not
-rm -rf "$out"
-mkdir -p "$out"
 runs=()
 for source in tests/cases/*/layout.toml; do
     cell=$(basename "$(dirname "$source")")
@@ -66,10 +70,19 @@ run_one() {
 }
 export -f run_one
 export bin out
-printf '%s\n' "${runs[@]}" | xargs -P "$jobs" -L 1 bash -c 'run_one "$@"' _
+if [ "$table_only" = no ]; then
+    rm -rf "$out"
+    mkdir -p "$out"
+    printf '%s\n' "${runs[@]}" | xargs -P "$jobs" -L 1 bash -c 'run_one "$@"' _
+fi
+for run in "${runs[@]}"; do
+    set -- $run
+    [ -f "$out/${1}_${2}_$3/status" ] || { echo "sweep: no run of $1 at $2 sites ($3 stops) in $out" >&2; exit 1; }
+done
 
 # Write the table
 commit=$(git rev-parse --short HEAD)
+mkdir -p "$(dirname "$report")"
 {
     echo "# Test cell routing"
     echo
@@ -92,6 +105,7 @@ commit=$(git rev-parse --short HEAD)
         wall=$(cat "$folder/wall")
         if [ "$(cat "$folder/status")" = routed ]; then
             r=$folder/layout/$1/report.txt
+            [ -f "$r" ] || { echo "sweep: $folder says routed and has no report" >&2; exit 1; }
             field() { awk -v key="$1" '$1 == key { print $2 }' "$r"; }
             metal2=$(awk -v nm="$(field metal2_nm)" 'BEGIN { printf "%.2f", nm / 1000 }')
             channel=$(awk -v nm="$(field channel_poly_nm)" 'BEGIN { printf "%.2f", nm / 1000 }')
@@ -99,7 +113,8 @@ commit=$(git rev-parse --short HEAD)
             echo "| $1 | $devices | $2 | $stops | $result | $metal2 | $(field vias) | $channel | $(field routing_items) | $(field routing_variables) | $(field routing_constraints) | $(field routing_deterministic_time) | $(field routing_cpu_seconds) | $wall |"
         else
             reason=$(sed 's/^iterflop: layout [^:]*: //; s/|/,/g' "$folder/status")
-            echo "| $1 | $devices | $2 | $stops | failed: $reason | | | | | | | | | $wall |"
+            size=$(sed -n 's/.*: \([0-9]*\) items, [0-9]* nets, \([0-9]*\) variables, \([0-9]*\) constraints$/\1 | \2 | \3/p' "$folder/run.log" | tail -n 1)
+            echo "| $1 | $devices | $2 | $stops | failed: $reason | | | | ${size:- | | } | | | $wall |"
         fi
     done
 } > "$report"
