@@ -97,7 +97,67 @@ fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template
     let length = subckt.devices.iter().map(|device| device.length).max().unwrap_or(0);
     let frame = Frame::new(&template, &rules, length)?;
 
-    // devices must fit their rows
+    check_devices(&subckt, &frame)?;
+    let stages = stages(&subckt, &source)?;
+    let placement = place(&frame, &subckt, &source, &stages, sites, folder, cell)?;
+    let columns = placement.gate.len();
+    let (xs, width) = positions(&frame, &placement.gate, sites)?;
+    let bound_total = placement.bound;
+    let (placement_variables, placement_constraints, placement_time) = (placement.variables, placement.constraints, placement.time);
+    let placed = Placed { columns, xs, width, gate: placement.gate, flipped: placement.flipped };
+
+    // route
+    let what = format!("routing model of {cell} at {sites} sites");
+    let routed = route::route(&frame, &subckt, &placed, &source.pins, source.metal1_stops, source.routing_limit, folder, &what)?;
+    eprintln!(
+        "layout {cell}: routed ({} items, {} variables, {} constraints, deterministic time {:.2}, {}), Metal2 {:.2} um with {} vias, channel poly {:.2} um, jogs {:.2} um",
+        routed.items,
+        routed.variables,
+        routed.constraints,
+        routed.deterministic_time,
+        if routed.optimal { "optimal" } else { "feasible at the limit" },
+        routed.usage.metal2_length as f64 / 1000.0,
+        routed.usage.vias,
+        routed.usage.channel_length as f64 / 1000.0,
+        routed.usage.jog_length as f64 / 1000.0
+    );
+
+    // wells and implants across the whole cell
+    let mut shapes = routed.shapes;
+    let (nwell_bottom, nwell_top, nwell_overhang) = frame.nwell;
+    shapes.push(Shape { layer: "NWell".into(), rect: Rect::new(-nwell_overhang, nwell_bottom, width + nwell_overhang, nwell_top), net: None });
+    for (bottom, top) in [frame.psd_band, frame.psd_pmos] {
+        shapes.push(Shape { layer: "pSD".into(), rect: Rect::new(-frame.psd_overhang, bottom, width + frame.psd_overhang, top), net: None });
+    }
+    check_metal_area(&shapes, "Metal1", frame.m1_area)?;
+    check_metal_area(&shapes, "Metal2", frame.m2_area)?;
+
+    let pins = pin_definitions(&subckt);
+
+    // short report of the solve
+    let report = format!(
+        "cell {cell}\ndevices {}\nsites {}\nwidth_nm {width}\ncolumns {columns}\ncounting_bound {bound_total}\nplacement_variables {placement_variables}\nplacement_constraints {placement_constraints}\nplacement_deterministic_time {placement_time:.3}\nrouting_items {}\nrouting_variables {}\nrouting_constraints {}\nrouting_deterministic_time {:.3}\nrouting_cpu_seconds {:.1}\nrouting_optimal {}\nmetal2_nm {}\nvias {}\nchannel_poly_nm {}\njog_poly_nm {}\nseconds {:.1}\n",
+        subckt.devices.len(),
+        width / frame.site,
+        routed.items,
+        routed.variables,
+        routed.constraints,
+        routed.deterministic_time,
+        routed.cpu_seconds,
+        routed.optimal,
+        routed.usage.metal2_length,
+        routed.usage.vias,
+        routed.usage.channel_length,
+        routed.usage.jog_length,
+        start.elapsed().as_secs_f64()
+    );
+    std::fs::write(folder.join("report.txt"), report).map_err(|error| format!("cannot write report: {error}"))?;
+
+    Ok((CellLayout { name: cell.clone(), width, height: frame.height, shapes, pins }, template))
+}
+
+/// Fail unless every device fits its row at the row's gate length.
+fn check_devices(subckt: &netlist::Subckt, frame: &Frame) -> Result<(), String> {
     for device in &subckt.devices {
         let (room, row) = match device.kind {
             Kind::Nmos => (frame.nmos_top_limit - frame.nmos_bottom, "NMOS"),
@@ -111,8 +171,12 @@ fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template
         }
     }
 
-    // stages from the layout source, or the whole cell as one
-    let stages: Vec<(String, Vec<usize>)> = if source.stage.is_empty() {
+    Ok(())
+}
+
+/// Stages from the layout source, or the whole cell as one.
+fn stages(subckt: &netlist::Subckt, source: &source::LayoutSource) -> Result<Vec<(String, Vec<usize>)>, String> {
+    let stages = if source.stage.is_empty() {
         vec![("cell".to_string(), (0..subckt.devices.len()).collect())]
     } else {
         let mut seen = vec![false; subckt.devices.len()];
@@ -138,7 +202,21 @@ fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template
         }
         stages
     };
+    Ok(stages)
+}
 
+/// Gate columns of the joined stages, device flips, the counting bound and the placement models' sizes.
+struct Placement {
+    gate: Vec<[Option<usize>; 2]>,
+    flipped: Vec<bool>,
+    bound: usize,
+    variables: usize,
+    constraints: usize,
+    time: f64,
+}
+
+/// Place each stage within the columns that the others' counting bounds leave, and join them.
+fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource, stages: &[(String, Vec<usize>)], sites: i64, folder: &Path, cell: &str) -> Result<Placement, String> {
     // counting bounds and column limits of the stages
     let limit = frame.columns_for_sites(sites);
     let bounds: Vec<usize> = stages
@@ -253,9 +331,13 @@ fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template
         eprintln!("layout {cell}: column {column}: {} | {}", rows[0], rows[1]);
     }
 
-    // x of every slot and gate, with the columns centred in the cell
+    Ok(Placement { gate, flipped, bound: bound_total, variables: placement_variables, constraints: placement_constraints, time: placement_time })
+}
+
+/// x of every slot and gate, with the columns centred in a cell of the given sites, and the cell's width.
+fn positions(frame: &Frame, gate: &[[Option<usize>; 2]], sites: i64) -> Result<(Vec<i64>, i64), String> {
     let mut xs = vec![0];
-    for column in 0..columns {
+    for column in 0..gate.len() {
         let empty = gate[column].iter().any(|device| device.is_none());
         let step = 2 * frame.half_pitch + if empty { frame.break_extra } else { 0 };
         let slot = *xs.last().unwrap();
@@ -269,35 +351,12 @@ fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template
     }
     let offset = frame.margin + (width - needed) / 2 / frame.grid * frame.grid;
     let xs: Vec<i64> = xs.iter().map(|x| x + offset).collect();
-    let placed = Placed { columns, xs, width, gate, flipped };
 
-    // route
-    let what = format!("routing model of {cell} at {sites} sites");
-    let routed = route::route(&frame, &subckt, &placed, &source.pins, source.metal1_stops, source.routing_limit, folder, &what)?;
-    eprintln!(
-        "layout {cell}: routed ({} items, {} variables, {} constraints, deterministic time {:.2}, {}), Metal2 {:.2} um with {} vias, channel poly {:.2} um, jogs {:.2} um",
-        routed.items,
-        routed.variables,
-        routed.constraints,
-        routed.deterministic_time,
-        if routed.optimal { "optimal" } else { "feasible at the limit" },
-        routed.usage.metal2_length as f64 / 1000.0,
-        routed.usage.vias,
-        routed.usage.channel_length as f64 / 1000.0,
-        routed.usage.jog_length as f64 / 1000.0
-    );
+    Ok((xs, width))
+}
 
-    // wells and implants across the whole cell
-    let mut shapes = routed.shapes;
-    let (nwell_bottom, nwell_top, nwell_overhang) = frame.nwell;
-    shapes.push(Shape { layer: "NWell".into(), rect: Rect::new(-nwell_overhang, nwell_bottom, width + nwell_overhang, nwell_top), net: None });
-    for (bottom, top) in [frame.psd_band, frame.psd_pmos] {
-        shapes.push(Shape { layer: "pSD".into(), rect: Rect::new(-frame.psd_overhang, bottom, width + frame.psd_overhang, top), net: None });
-    }
-    check_metal_area(&shapes, "Metal1", frame.m1_area)?;
-    check_metal_area(&shapes, "Metal2", frame.m2_area)?;
-
-    let pins = subckt
+fn pin_definitions(subckt: &netlist::Subckt) -> Vec<PinDef> {
+    subckt
         .ports
         .iter()
         .map(|port| {
@@ -310,28 +369,8 @@ fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template
             };
             PinDef { name: port.clone(), direction: direction.into(), usage: usage.into() }
         })
-        .collect();
+        .collect()
 
-    // short report of the solve
-    let report = format!(
-        "cell {cell}\ndevices {}\nsites {}\nwidth_nm {width}\ncolumns {columns}\ncounting_bound {bound_total}\nplacement_variables {placement_variables}\nplacement_constraints {placement_constraints}\nplacement_deterministic_time {placement_time:.3}\nrouting_items {}\nrouting_variables {}\nrouting_constraints {}\nrouting_deterministic_time {:.3}\nrouting_cpu_seconds {:.1}\nrouting_optimal {}\nmetal2_nm {}\nvias {}\nchannel_poly_nm {}\njog_poly_nm {}\nseconds {:.1}\n",
-        subckt.devices.len(),
-        width / frame.site,
-        routed.items,
-        routed.variables,
-        routed.constraints,
-        routed.deterministic_time,
-        routed.cpu_seconds,
-        routed.optimal,
-        routed.usage.metal2_length,
-        routed.usage.vias,
-        routed.usage.channel_length,
-        routed.usage.jog_length,
-        start.elapsed().as_secs_f64()
-    );
-    std::fs::write(folder.join("report.txt"), report).map_err(|error| format!("cannot write report: {error}"))?;
-
-    Ok((CellLayout { name: cell.clone(), width, height: frame.height, shapes, pins }, template))
 }
 
 /// Fail where a connected piece of a metal is smaller than the kit's least area.
