@@ -5,7 +5,7 @@ use crate::grid::{End, Grid, TerminalKind, What};
 use std::cmp::Reverse;
 use std::collections::{BTreeMap, BTreeSet, BinaryHeap, HashMap};
 
-/// Rounds of rip-up and reroute; the route only seeds the solver, so a few suffice.
+/// Rounds of rip-up and reroute in each setting; a round takes milliseconds against the seconds of a solve.
 const ROUNDS: usize = 200;
 
 /// Starting pressure, its growth in each round and the history step of a clashing item.
