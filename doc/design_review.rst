@@ -125,7 +125,7 @@ The router that solved one CP-SAT model for each net is removed. The cases that 
    * - 17
      - A net whose model is infeasible after other nets were routed was reported as unsatisfiable, although nothing was proved about the cell.
      - high
-     - One model holds every net, so unsatisfiable is a proof about the cell at its placement, and the message names the infeasible core over the nets.
+     - One model holds every net, so unsatisfiable is a proof about the routing model of the cell at its placement, and the message names the infeasible core over the nets. The model keeps each net within two columns of its terminals, and a pin's net within three Metal2 pitches more, so the proof holds for those regions and not for the cell beyond them.
      - The Rust tests that give nand2_t fewer sites than its counting bound and that lay out pins_t, whose four pins need four Metal2 tracks in a cell that has three.
    * - 18
      - A_dfre_1 does not route. The clock nets clkn and clkp take turns failing with m, sx and dm when each net is routed around the ones before it.
