@@ -53,6 +53,8 @@ pub enum What {
     Channel(usize, usize, usize),
     Pin(usize, usize, usize),
     Fixed(usize),
+    Trunk(usize),
+    Tap(usize, usize),
 }
 
 /// One end of a connecting item: a grid node or a terminal.
@@ -62,6 +64,7 @@ pub enum End {
     Terminal(usize),
 }
 
+#[derive(Clone)]
 pub struct Item {
     pub what: What,
     pub name: String,
@@ -83,8 +86,10 @@ pub enum TerminalKind {
     Diffusion(usize, usize),
     Gate(usize, Part),
     Pin,
+    Trunk(usize),
 }
 
+#[derive(Clone)]
 pub struct Terminal {
     pub net: usize,
     pub kind: TerminalKind,
@@ -92,12 +97,14 @@ pub struct Terminal {
 }
 
 /// A stop along the tracks: a slot, a gate or a Metal2 track of the block.
+#[derive(Clone)]
 pub struct Stop {
     pub x: i64,
     pub position: Option<usize>,
     pub metal2: bool,
 }
 
+#[derive(Clone)]
 pub struct Grid {
     pub nets: Vec<String>,
     pub supply: [usize; 2],
@@ -113,6 +120,17 @@ pub struct Grid {
 }
 
 impl Grid {
+    /// Add an item, fixed to a net where one is given.
+    pub fn push(&mut self, what: What, shapes: Vec<(Layer, Rect, bool)>, ends: Vec<End>, nets: Vec<usize>, cost: i64, fixed: Option<usize>) -> usize {
+        let index = self.items.len();
+        let x0 = shapes.iter().map(|(_, rect, _)| rect.x0).min().unwrap_or(0);
+        let x1 = shapes.iter().map(|(_, rect, _)| rect.x1).max().unwrap_or(0);
+        let name = name_of(&what);
+        self.index.insert(what.clone(), index);
+        self.items.push(Item { what, name, shapes, ends, nets, fixed, cost, span: (x0, x1) });
+        index
+    }
+
     /// Length of a Metal1 wire that lies past a via pad on one of its nodes.
     pub fn beyond_pad(&self, item: usize) -> i64 {
         (self.wire_length(item) - self.via_reach).max(0)
@@ -161,6 +179,8 @@ fn name_of(what: &What) -> String {
         What::Channel(row, from, to) => format!("chan_{row}_{from}_{to}"),
         What::Pin(net, s, j) => format!("pin_{net}_{s}_{j}"),
         What::Fixed(index) => format!("fixed_{index}"),
+        What::Trunk(index) => format!("trunk_{index}"),
+        What::Tap(trunk, node) => format!("tap_{trunk}_{node}"),
     }
 }
 
@@ -175,13 +195,7 @@ pub struct Builder<'a> {
 
 impl<'a> Builder<'a> {
     fn add(&mut self, what: What, shapes: Vec<(Layer, Rect, bool)>, ends: Vec<End>, nets: Vec<usize>, cost: i64) -> usize {
-        let index = self.grid.items.len();
-        let x0 = shapes.iter().map(|(_, rect, _)| rect.x0).min().unwrap_or(0);
-        let x1 = shapes.iter().map(|(_, rect, _)| rect.x1).max().unwrap_or(0);
-        let name = name_of(&what);
-        self.grid.index.insert(what.clone(), index);
-        self.grid.items.push(Item { what, name, shapes, ends, nets, fixed: None, cost, span: (x0, x1) });
-        index
+        self.grid.push(what, shapes, ends, nets, cost, None)
     }
 
     fn fixed(&mut self, layer: Layer, rect: Rect, net: Option<usize>) {
@@ -271,6 +285,28 @@ pub fn via_area(frame: &Frame) -> (i64, i64) {
     (need, long - frame.m1_width / 2)
 }
 
+/// Half length and half height of a pin's Metal1: as tall as the router's via pad and long enough to meet the area rule alone.
+pub fn pin_pad(frame: &Frame) -> (i64, i64) {
+    let pad = (frame.via / 2 + frame.via_m1_end, frame.via / 2 + frame.via_m1);
+    let long = (frame.m1_area + 2 * pad.1 - 1) / (2 * pad.1);
+    let reach = ((long + 1) / 2 + frame.grid - 1) / frame.grid * frame.grid;
+    (reach.max(pad.0), pad.1)
+}
+
+/// The block's vertical Metal2 tracks inside a cell of the given width.
+pub fn metal2_stops(frame: &Frame, width: i64) -> Vec<i64> {
+    let mut xs = Vec::new();
+    let mut k = 1;
+    loop {
+        let x = frame.vertical_offset + k * frame.vertical_pitch;
+        if x + frame.vertical_pitch > width {
+            return xs;
+        }
+        xs.push(x);
+        k += 1;
+    }
+}
+
 /// Slots, gates, the stops between them and the block's Metal2 tracks inside the cell, merged where they coincide.
 fn stops(frame: &Frame, placed: &Placed, fine: i64) -> Vec<Stop> {
     let mut stops: Vec<Stop> = placed.xs.iter().enumerate().map(|(p, &x)| Stop { x, position: Some(p), metal2: false }).collect();
@@ -280,17 +316,11 @@ fn stops(frame: &Frame, placed: &Placed, fine: i64) -> Vec<Stop> {
             stops.push(Stop { x, position: None, metal2: false });
         }
     }
-    let mut k = 1;
-    loop {
-        let x = frame.vertical_offset + k * frame.vertical_pitch;
-        if x + frame.vertical_pitch > placed.width {
-            break;
-        }
+    for x in metal2_stops(frame, placed.width) {
         match stops.iter_mut().find(|stop| stop.x == x) {
             Some(stop) => stop.metal2 = true,
             None => stops.push(Stop { x, position: None, metal2: true }),
         }
-        k += 1;
     }
     stops.sort_by_key(|stop| stop.x);
     stops
@@ -692,11 +722,7 @@ impl<'a> Builder<'a> {
         if wanted != listed {
             return Err(format!("the layout source lists pins {pins:?}, and the signal ports of {} are {wanted:?}", self.subckt.name));
         }
-        // the pin is as tall as the router's via pad and long enough to meet the area rule alone
-        let pad = (frame.via / 2 + frame.via_m1_end, frame.via / 2 + frame.via_m1);
-        let long = (frame.m1_area + 2 * pad.1 - 1) / (2 * pad.1);
-        let reach = ((long + 1) / 2 + frame.grid - 1) / frame.grid * frame.grid;
-        let reach = reach.max(pad.0);
+        let (reach, pad_half) = pin_pad(frame);
         let half2 = frame.m2_width / 2;
         let keep = frame.stub_half;
         for pin in pins {
@@ -715,7 +741,7 @@ impl<'a> Builder<'a> {
                 for j in 0..frame.tracks.len() {
                     let y = frame.tracks[j];
                     let shapes = vec![
-                        (Layer::Metal1, around(x, y, reach, pad.1), true),
+                        (Layer::Metal1, around(x, y, reach, pad_half), true),
                         (Layer::Keep2, around(x, y, half2, keep), false),
                     ];
                     let node = self.node1(s, j);

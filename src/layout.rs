@@ -5,21 +5,21 @@ use crate::geom::{CellLayout, Groups, PinDef, Rect, Shape};
 use crate::netlist::{self, Kind};
 use crate::place;
 use crate::route::{self, Placed};
-use crate::{gds_out, lef_out, source, tech};
+use crate::{gds_out, lef_out, section, source, tech};
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-struct Options {
-    cell: String,
-    sites: Option<i64>,
-    source: Option<PathBuf>,
-    library: PathBuf,
-    rules: PathBuf,
-    template: PathBuf,
-    out: PathBuf,
+pub struct Options {
+    pub cell: String,
+    pub sites: Option<i64>,
+    pub source: Option<PathBuf>,
+    pub library: PathBuf,
+    pub rules: PathBuf,
+    pub template: PathBuf,
+    pub out: PathBuf,
 }
 
-fn options(args: &[String]) -> Result<Options, String> {
+pub fn options(args: &[String]) -> Result<Options, String> {
     let mut options = Options {
         cell: String::new(),
         sites: None,
@@ -81,8 +81,15 @@ pub fn run(args: &[String]) -> Result<(), String> {
     }
 }
 
-fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template), String> {
-    let start = Instant::now();
+/// The inputs of one cell's layout.
+pub struct Inputs {
+    pub template: tech::Template,
+    pub frame: Frame,
+    pub subckt: netlist::Subckt,
+    pub source: source::LayoutSource,
+}
+
+pub fn inputs(options: &Options) -> Result<Inputs, String> {
     let cell = &options.cell;
     let template = tech::load_template(&options.template)?;
     let rules = tech::load_rules(&options.rules)?;
@@ -93,22 +100,48 @@ fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template
     if &source.cell != cell {
         return Err(format!("{} describes {}, not {cell}", source_path.display(), source.cell));
     }
-    let sites = options.sites.unwrap_or(source.sites);
     let length = subckt.devices.iter().map(|device| device.length).max().unwrap_or(0);
     let frame = Frame::new(&template, &rules, length)?;
-
     check_devices(&subckt, &frame)?;
-    let stages = stages(&subckt, &source)?;
-    let placement = place(&frame, &subckt, &source, &stages, sites, folder, cell)?;
-    let columns = placement.gate.len();
-    let (xs, width) = positions(&frame, &placement.gate, sites)?;
-    let bound_total = placement.bound;
-    let (placement_variables, placement_constraints, placement_time) = (placement.variables, placement.constraints, placement.time);
-    let placed = Placed { columns, xs, width, gate: placement.gate, flipped: placement.flipped };
+    Ok(Inputs { template, frame, subckt, source })
+}
 
-    // route
-    let what = format!("routing model of {cell} at {sites} sites");
-    let routed = route::route(&frame, &subckt, &placed, &source.pins, source.metal1_stops, source.routing_limit, folder, &what)?;
+fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template), String> {
+    let inputs = inputs(options)?;
+    let sites = options.sites.unwrap_or(inputs.source.sites);
+    let layout = lay_out(&inputs, sites, folder).map_err(|failure| failure.message)?;
+    Ok((layout, inputs.template))
+}
+
+/// Place and route a cell at a number of sites, and write the report of the solve.
+pub fn lay_out(inputs: &Inputs, sites: i64, folder: &Path) -> Result<CellLayout, section::Failure> {
+    let start = Instant::now();
+    let (frame, subckt, source) = (&inputs.frame, &inputs.subckt, &inputs.source);
+    let cell = &source.cell;
+    let _ = std::fs::create_dir_all(folder);
+
+    let (routed, placed, bound_total, placement_stats, sectioned) = if source.section.is_empty() {
+        let stages = members(subckt, &source.stage, "stage")?;
+        let placement = place(frame, subckt, source, &stages, sites, folder, cell)?;
+        let columns = placement.gate.len();
+        let (xs, width) = positions(frame, &placement.gate, sites)?;
+        let placed = Placed { columns, xs, width, gate: placement.gate, flipped: placement.flipped };
+        let what = format!("routing model of {cell} at {sites} sites");
+        let routed = route::route(frame, subckt, &placed, &source.pins, source.metal1_stops, source.routing_limit, folder, &what)?;
+        (routed, placed, placement.bound, (placement.variables, placement.constraints, placement.time), None)
+    } else {
+        let sections = members(subckt, &source.section, "section")?;
+        let built = section::build(frame, subckt, source, &sections, sites, folder)?;
+        let extra = format!(
+            "sections {}\ntrunks {}\ntrunk_metal2_nm {}\ntrunk_metal2_cut {}\n",
+            sections.len(),
+            built.plan.trunks.len(),
+            built.trunk_metal2,
+            built.plan.metal2_cut()
+        );
+        (built.routed, built.placed, built.bound, built.placement, Some(extra))
+    };
+    let (columns, width) = (placed.columns, placed.width);
     eprintln!(
         "layout {cell}: routed ({} items, {} variables, {} constraints, deterministic time {:.2}, {}), Metal2 {:.2} um with {} vias, channel poly {:.2} um, jogs {:.2} um",
         routed.items,
@@ -132,13 +165,15 @@ fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template
     check_metal_area(&shapes, "Metal1", frame.m1_area)?;
     check_metal_area(&shapes, "Metal2", frame.m2_area)?;
 
-    let pins = pin_definitions(&subckt);
+    let pins = pin_definitions(subckt);
 
     // short report of the solve
+    let (placement_variables, placement_constraints, placement_time) = placement_stats;
     let report = format!(
-        "cell {cell}\ndevices {}\nsites {}\nwidth_nm {width}\ncolumns {columns}\ncounting_bound {bound_total}\nplacement_variables {placement_variables}\nplacement_constraints {placement_constraints}\nplacement_deterministic_time {placement_time:.3}\nrouting_items {}\nrouting_variables {}\nrouting_constraints {}\nrouting_deterministic_time {:.3}\nrouting_cpu_seconds {:.1}\nrouting_optimal {}\nmetal2_nm {}\nvias {}\nchannel_poly_nm {}\njog_poly_nm {}\nseconds {:.1}\n",
+        "cell {cell}\ndevices {}\nsites {}\nwidth_nm {width}\ncolumns {columns}\ncounting_bound {bound_total}\n{}placement_variables {placement_variables}\nplacement_constraints {placement_constraints}\nplacement_deterministic_time {placement_time:.3}\nrouting_items {}\nrouting_variables {}\nrouting_constraints {}\nrouting_deterministic_time {:.3}\nrouting_cpu_seconds {:.1}\nrouting_optimal {}\nmetal2_nm {}\nvias {}\nchannel_poly_nm {}\njog_poly_nm {}\nseconds {:.1}\n",
         subckt.devices.len(),
         width / frame.site,
+        sectioned.unwrap_or_default(),
         routed.items,
         routed.variables,
         routed.constraints,
@@ -153,7 +188,7 @@ fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template
     );
     std::fs::write(folder.join("report.txt"), report).map_err(|error| format!("cannot write report: {error}"))?;
 
-    Ok((CellLayout { name: cell.clone(), width, height: frame.height, shapes, pins }, template))
+    Ok(CellLayout { name: cell.clone(), width, height: frame.height, shapes, pins })
 }
 
 /// Fail unless every device fits its row at the row's gate length.
@@ -174,23 +209,23 @@ fn check_devices(subckt: &netlist::Subckt, frame: &Frame) -> Result<(), String> 
     Ok(())
 }
 
-/// Stages from the layout source, or the whole cell as one.
-fn stages(subckt: &netlist::Subckt, source: &source::LayoutSource) -> Result<Vec<(String, Vec<usize>)>, String> {
-    let stages = if source.stage.is_empty() {
+/// Stages or sections from the layout source, or the whole cell as one.
+pub fn members(subckt: &netlist::Subckt, groups: &[source::Stage], kind: &str) -> Result<Vec<(String, Vec<usize>)>, String> {
+    let stages = if groups.is_empty() {
         vec![("cell".to_string(), (0..subckt.devices.len()).collect())]
     } else {
         let mut seen = vec![false; subckt.devices.len()];
         let mut stages = Vec::new();
-        for stage in &source.stage {
+        for stage in groups {
             let mut members = Vec::new();
             for name in &stage.devices {
                 let index = subckt
                     .devices
                     .iter()
                     .position(|device| &device.name == name)
-                    .ok_or_else(|| format!("stage {} names {name}, which is not in the netlist", stage.name))?;
+                    .ok_or_else(|| format!("{kind} {} names {name}, which is not in the netlist", stage.name))?;
                 if seen[index] {
-                    return Err(format!("{name} is in more than one stage"));
+                    return Err(format!("{name} is in more than one {kind}"));
                 }
                 seen[index] = true;
                 members.push(index);
@@ -198,7 +233,7 @@ fn stages(subckt: &netlist::Subckt, source: &source::LayoutSource) -> Result<Vec
             stages.push((stage.name.clone(), members));
         }
         if let Some(index) = seen.iter().position(|seen| !seen) {
-            return Err(format!("{} is in no stage", subckt.devices[index].name));
+            return Err(format!("{} is in no {kind}", subckt.devices[index].name));
         }
         stages
     };
@@ -335,7 +370,7 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
 }
 
 /// x of every slot and gate, with the columns centred in a cell of the given sites, and the cell's width.
-fn positions(frame: &Frame, gate: &[[Option<usize>; 2]], sites: i64) -> Result<(Vec<i64>, i64), String> {
+pub fn positions(frame: &Frame, gate: &[[Option<usize>; 2]], sites: i64) -> Result<(Vec<i64>, i64), String> {
     let mut xs = vec![0];
     for column in 0..gate.len() {
         let empty = gate[column].iter().any(|device| device.is_none());

@@ -2,7 +2,9 @@
 
 mod conflict;
 mod cpsat;
+mod cuts;
 mod draw;
+mod explore;
 mod frame;
 mod geom;
 mod gds_out;
@@ -16,9 +18,11 @@ mod place;
 mod route;
 mod route_model;
 mod rules;
+mod section;
 mod source;
 mod tech;
 mod template;
+mod trunk;
 
 use std::process::ExitCode;
 
@@ -28,6 +32,7 @@ fn usage() -> String {
         "  template [--kit NAME] [--out FILE]    read the kit's row template",
         "  rules [--kit NAME] [--out FILE]       read the kit's DRC rule table",
         "  layout CELL [--sites N] [--library DIR] [--source FILE] [--rules FILE] [--out DIR]   place, route and write GDS and LEF",
+        "  explore CELL [--sites N] [--widest N] [--library DIR] [--source FILE] [--out DIR]   promote nets to trunks and widen until the sections route",
         "  lef-library                           join build/lef/*.lef into build/lef/iterflop.lef",
     ]
     .join("\n")
@@ -44,6 +49,7 @@ fn main() -> ExitCode {
         "template" => template::run(rest),
         "rules" => rules::run(rest),
         "layout" => layout::run(rest),
+        "explore" => explore::run(rest),
         "lef-library" => lef_out::run_library(rest),
         "help" | "--help" | "-h" => {
             println!("{}", usage());

@@ -25,30 +25,81 @@ pub struct Routed {
     pub items: usize,
 }
 
+/// Why a routing model gave no answer: unsatisfiable with the nets of its core, undecided, or another error.
+pub enum RouteError {
+    Unsatisfiable { message: String, core: Vec<String> },
+    Undecided(String),
+    Other(String),
+}
+
+impl RouteError {
+    pub fn message(&self) -> &str {
+        match self {
+            RouteError::Unsatisfiable { message, .. } | RouteError::Undecided(message) | RouteError::Other(message) => message,
+        }
+    }
+}
+
+impl From<String> for RouteError {
+    fn from(message: String) -> RouteError {
+        RouteError::Other(message)
+    }
+}
+
+/// The nets that an answer gives each item, with the model's size and solve.
+pub struct Solved {
+    pub used: Vec<Option<usize>>,
+    pub variables: usize,
+    pub constraints: usize,
+    pub deterministic_time: f64,
+    pub cpu_seconds: f64,
+    pub optimal: bool,
+    pub items: usize,
+}
+
 pub fn route(frame: &Frame, subckt: &Subckt, placed: &Placed, pins: &[String], fine: i64, limit: f64, folder: &Path, what: &str) -> Result<Routed, String> {
     let mut grid = grid::build(frame, subckt, placed, pins, fine)?;
     let conflicts = conflict::build(frame, &grid);
     let routed = route_model::routed_nets(&grid)?;
-    route_model::restrict(&mut grid, &conflicts, &routed, 2 * frame.half_pitch, frame.vertical_pitch);
+    let solved = solve(frame, &mut grid, &conflicts, &routed, limit, folder, what).map_err(|error| error.message().to_string())?;
+    Ok(Routed {
+        shapes: draw::shapes(&grid, &solved.used),
+        variables: solved.variables,
+        constraints: solved.constraints,
+        deterministic_time: solved.deterministic_time,
+        cpu_seconds: solved.cpu_seconds,
+        optimal: solved.optimal,
+        usage: draw::usage(&grid, &solved.used),
+        items: solved.items,
+    })
+}
+
+/// Route the given nets on a grid in one model, read the answer back and check it.
+pub fn solve(frame: &Frame, grid: &mut Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<usize>>, limit: f64, folder: &Path, what: &str) -> Result<Solved, RouteError> {
+    route_model::restrict(grid, conflicts, routed, 2 * frame.half_pitch, frame.vertical_pitch);
+    let grid = &*grid;
 
     // a terminal without any access left is a core of its own
-    for (net, terminals) in &routed {
+    for (net, terminals) in routed {
         for &t in terminals {
             let reachable = grid.items.iter().any(|item| item.ends.contains(&End::Terminal(t)) && item.nets.contains(net));
             if !reachable {
-                return Err(format!(
-                    "{what} is unsatisfiable: the {} of net {} has no access left on the grid; infeasible core: {}",
-                    describe(&grid, t),
-                    grid.nets[*net],
-                    grid.nets[*net]
-                ));
+                return Err(RouteError::Unsatisfiable {
+                    message: format!(
+                        "{what} is unsatisfiable: the {} of net {} has no access left on the grid; infeasible core: {}",
+                        describe(grid, t),
+                        grid.nets[*net],
+                        grid.nets[*net]
+                    ),
+                    core: vec![grid.nets[*net].clone()],
+                });
             }
         }
     }
 
-    let (mut model, variables) = route_model::build(&grid, &conflicts, &routed, false);
+    let (mut model, variables) = route_model::build(grid, conflicts, routed, false);
     let started = std::time::Instant::now();
-    let seed = hint::route(&grid, &conflicts, &routed);
+    let seed = hint::route(grid, conflicts, routed);
     eprintln!(
         "{what}: negotiated route for the hint after {} rounds in {:.1} s leaves {} clashing items and {} nets cut off",
         seed.rounds,
@@ -58,9 +109,9 @@ pub fn route(frame: &Frame, subckt: &Subckt, placed: &Placed, pins: &[String], f
     );
     let _ = std::fs::create_dir_all(folder);
     let _ = std::fs::write(folder.join("hint_clashes.txt"), seed.report.join("\n") + "\n");
-    route_model::hint(&mut model, &grid, &variables, &routed, &seed.used);
+    route_model::hint(&mut model, grid, &variables, routed, &seed.used);
     if seed.clashes > 0 || seed.cut_off > 0 || !model.broken_by_hint().is_empty() {
-        repair(&mut model, &grid, &conflicts, &routed, &seed, limit / 2.0, folder, what);
+        repair(&mut model, grid, conflicts, routed, &seed, limit / 2.0, folder, what);
     }
     eprintln!(
         "{what}: {} items, {} nets, {} variables, {} constraints",
@@ -73,9 +124,11 @@ pub fn route(frame: &Frame, subckt: &Subckt, placed: &Placed, pins: &[String], f
         Ok(answer) => answer,
         Err(failure) if !failure.core.is_empty() || failure.message.contains("unsatisfiable") => {
             let core: Vec<String> = failure.core.iter().map(|name| name.trim_start_matches("net__").to_string()).collect();
-            return Err(format!("{}; {}", failure.message, core_report(&grid, &routed, &core, failure.core_minimal)));
+            let message = format!("{}; {}", failure.message, core_report(grid, routed, &core, failure.core_minimal));
+            return Err(RouteError::Unsatisfiable { message, core });
         }
-        Err(failure) => return Err(failure.message),
+        Err(failure) if failure.message.contains("undecided") => return Err(RouteError::Undecided(failure.message)),
+        Err(failure) => return Err(RouteError::Other(failure.message)),
     };
 
     // read back the nets of the items, keep what the roots reach, and check the answer
@@ -87,24 +140,23 @@ pub fn route(frame: &Frame, subckt: &Subckt, placed: &Placed, pins: &[String], f
             }
         }
     }
-    prune(&grid, &routed, &mut used);
+    prune(grid, routed, &mut used);
     let mut listing = String::new();
-    for (&net, _) in &routed {
+    for (&net, _) in routed {
         let names: Vec<&str> = (0..grid.items.len()).filter(|&index| used[index] == Some(net)).map(|index| grid.items[index].name.as_str()).collect();
         listing.push_str(&format!("{}: {}\n", grid.nets[net], names.join(" ")));
     }
     let _ = std::fs::write(folder.join("routing.txt"), listing);
-    check(&grid, &conflicts, &used).map_err(|message| format!("{what}: {message}"))?;
-    connected(&grid, &routed, &used).map_err(|message| format!("{what}: {message}"))?;
+    check(grid, conflicts, &used).map_err(|message| format!("{what}: {message}"))?;
+    connected(grid, routed, &used).map_err(|message| format!("{what}: {message}"))?;
 
-    Ok(Routed {
-        shapes: draw::shapes(&grid, &used),
+    Ok(Solved {
+        used,
         variables: model.variable_count(),
         constraints: model.constraint_count(),
         deterministic_time: answer.deterministic_time,
         cpu_seconds: answer.cpu_seconds,
         optimal: answer.status == cpsat::Status::Optimal,
-        usage: draw::usage(&grid, &used),
         items: grid.items.len(),
     })
 }
@@ -133,6 +185,7 @@ fn describe(grid: &Grid, terminal: usize) -> String {
         TerminalKind::Diffusion(slot, row) => format!("{} diffusion at slot {slot}", ["NMOS", "PMOS"][row]),
         TerminalKind::Gate(column, part) => format!("gate of column {column} ({part:?})"),
         TerminalKind::Pin => "pin".to_string(),
+        TerminalKind::Trunk(trunk) => format!("trunk {trunk}"),
     }
 }
 
@@ -144,7 +197,7 @@ fn core_report(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, core: &[String
     let mut spans: Vec<(String, i64, i64)> = Vec::new();
     for name in core {
         let Some(net) = grid.nets.iter().position(|other| other == name) else { continue };
-        let xs: Vec<i64> = routed[&net].iter().map(|&t| &grid.terminals[t]).filter(|t| t.kind != TerminalKind::Pin).map(|t| t.x).collect();
+        let xs: Vec<i64> = routed[&net].iter().map(|&t| &grid.terminals[t]).filter(|t| !matches!(t.kind, TerminalKind::Pin | TerminalKind::Trunk(_))).map(|t| t.x).collect();
         spans.push((name.clone(), *xs.iter().min().unwrap_or(&0), *xs.iter().max().unwrap_or(&0)));
     }
     let mut cuts = Vec::new();
@@ -180,7 +233,7 @@ fn prune(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, used: &mut [Option<u
 }
 
 /// Check the answer against every spacing relation of the grid, apart from the model.
-fn check(grid: &Grid, conflicts: &Conflicts, used: &[Option<usize>]) -> Result<(), String> {
+pub fn check(grid: &Grid, conflicts: &Conflicts, used: &[Option<usize>]) -> Result<(), String> {
     let net_of = |index: usize| -> Option<usize> {
         match grid.items[index].fixed {
             Some(owner) => Some(owner),
@@ -192,11 +245,11 @@ fn check(grid: &Grid, conflicts: &Conflicts, used: &[Option<usize>]) -> Result<(
         let clash = match relation {
             Relation::Exclusive => true,
             Relation::Foreign => net_a != net_b,
-            Relation::Bridged(bridges) => net_a != net_b || !bridges.iter().any(|&bridge| used[bridge] == Some(net_a)),
+            Relation::Bridged(bridges) => net_a != net_b || !bridges.iter().any(|&bridge| net_of(bridge) == Some(net_a)),
         };
         if clash {
             let bridges = match relation {
-                Relation::Bridged(bridges) => bridges.iter().map(|&bridge| format!("{} ({:?})", grid.items[bridge].name, used[bridge])).collect::<Vec<_>>().join(", "),
+                Relation::Bridged(bridges) => bridges.iter().map(|&bridge| format!("{} ({:?})", grid.items[bridge].name, net_of(bridge))).collect::<Vec<_>>().join(", "),
                 _ => String::new(),
             };
             return Err(format!(
@@ -238,13 +291,14 @@ fn terminal_member(grid: &Grid, net: usize, terminal: usize, members: &[usize]) 
         let item = &grid.items[index];
         match place.kind {
             TerminalKind::Gate(..) => item.fixed == Some(net) && item.shapes.iter().any(|(layer, rect, _)| *layer == Layer::GatPoly && rect.x0 <= place.x && place.x <= rect.x1),
+            TerminalKind::Trunk(trunk) => item.what == What::Trunk(trunk),
             _ => item.fixed.is_none() && item.ends.contains(&End::Terminal(terminal)) && !matches!(item.what, What::Jog(..) | What::Channel(..)),
         }
     })
 }
 
 /// Check from the drawn shapes alone that every net's terminals touch one connected piece.
-fn connected(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, used: &[Option<usize>]) -> Result<(), String> {
+pub fn connected(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, used: &[Option<usize>]) -> Result<(), String> {
     for (&net, terminals) in routed {
         let (members, mut groups) = pieces(grid, net, used);
         let mut found = BTreeSet::new();

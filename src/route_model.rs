@@ -6,8 +6,8 @@ use crate::grid::{End, Grid, TerminalKind, What};
 use std::collections::BTreeMap;
 
 /// Net regions, in columns for internal nets and in Metal2 pitches for pins.
-const REGION_COLUMNS: i64 = 2;
-const REGION_PITCHES: i64 = 3;
+pub const REGION_COLUMNS: i64 = 2;
+pub const REGION_PITCHES: i64 = 3;
 
 pub struct Variables {
     /// literal of each net that may use an item
@@ -33,6 +33,7 @@ pub fn routed_nets(grid: &Grid) -> Result<BTreeMap<usize, Vec<usize>>, String> {
             TerminalKind::Gate(..) => 0,
             TerminalKind::Diffusion(..) => 1,
             TerminalKind::Pin => 2,
+            TerminalKind::Trunk(_) => 3,
         });
     }
     Ok(terminals)
@@ -42,7 +43,8 @@ pub fn routed_nets(grid: &Grid) -> Result<BTreeMap<usize, Vec<usize>>, String> {
 pub fn restrict(grid: &mut Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<usize>>, pitch: i64, metal2_pitch: i64) {
     let mut region: BTreeMap<usize, (i64, i64)> = BTreeMap::new();
     for (net, list) in routed {
-        let inner: Vec<i64> = list.iter().map(|&t| &grid.terminals[t]).filter(|t| t.kind != TerminalKind::Pin).map(|t| t.x).collect();
+        let inner: Vec<i64> =
+            list.iter().map(|&t| &grid.terminals[t]).filter(|t| !matches!(t.kind, TerminalKind::Pin | TerminalKind::Trunk(_))).map(|t| t.x).collect();
         let pinned = list.iter().any(|&t| grid.terminals[t].kind == TerminalKind::Pin);
         let margin = REGION_COLUMNS * pitch + if pinned { REGION_PITCHES * metal2_pitch } else { 0 };
         let low = inner.iter().min().copied().unwrap_or(0) - margin;
@@ -62,8 +64,8 @@ pub fn restrict(grid: &mut Grid, conflicts: &Conflicts, routed: &BTreeMap<usize,
                 continue;
             }
             match relation {
-                Relation::Foreign => grid.items[item].nets.retain(|net| *net == owner),
-                Relation::Exclusive | Relation::Bridged(_) => grid.items[item].nets.clear(),
+                Relation::Foreign | Relation::Bridged(_) => grid.items[item].nets.retain(|net| *net == owner),
+                Relation::Exclusive => grid.items[item].nets.clear(),
             }
         }
     }
@@ -121,7 +123,7 @@ pub fn build(grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<us
 
     let mut slack = Slack { soft, count: 0 };
     one_net_an_item(&mut model, &variables);
-    relations(&mut model, &variables, conflicts, &mut slack);
+    relations(&mut model, grid, &variables, conflicts, &mut slack);
     via_areas(&mut model, grid, &variables, &mut slack);
     access_limits(&mut model, grid, &variables);
     flows(&mut model, grid, &mut variables, routed);
@@ -149,11 +151,22 @@ fn one_net_an_item(model: &mut Model, variables: &Variables) {
     }
 }
 
-fn relations(model: &mut Model, variables: &Variables, conflicts: &Conflicts, slack: &mut Slack) {
+fn relations(model: &mut Model, grid: &Grid, variables: &Variables, conflicts: &Conflicts, slack: &mut Slack) {
     let count = variables.uses.len();
     let mut foreign: Vec<Vec<usize>> = vec![Vec::new(); count];
     let mut exclusive: Vec<Vec<usize>> = vec![Vec::new(); count];
     for (a, b, relation) in &conflicts.pairs {
+        // beside a fixed shape of its own net, an item needs a bridge of that net
+        if let Relation::Bridged(bridges) = relation {
+            for (item, fixed) in [(*a, *b), (*b, *a)] {
+                let Some(owner) = grid.items[fixed].fixed else { continue };
+                let Some(literal) = lit(variables, item, owner) else { continue };
+                let mut terms = vec![(literal.var(), 1)];
+                terms.extend(bridges.iter().filter_map(|&bridge| lit(variables, bridge, owner)).map(|bridge| (bridge.var(), -1)));
+                terms.extend(slack.literal(model).map(|broken| (broken.var(), -1)));
+                model.at_most(&terms, 0);
+            }
+        }
         if variables.uses[*a].is_empty() || variables.uses[*b].is_empty() {
             continue;
         }

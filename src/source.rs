@@ -10,6 +10,15 @@ pub struct Stage {
     pub devices: Vec<String>,
 }
 
+/// A net that joins sections, or one promoted from a section's core, on a horizontal trunk.
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct TrunkSource {
+    pub net: String,
+    /// Metal1 or Metal2, or the trunk model's choice where left out
+    pub layer: Option<String>,
+}
+
 #[derive(Debug, Deserialize, Clone)]
 #[serde(deny_unknown_fields)]
 pub struct LayoutSource {
@@ -29,6 +38,11 @@ pub struct LayoutSource {
     pub metal1_stops: i64,
     #[serde(default)]
     pub stage: Vec<Stage>,
+    /// sections placed and routed each on its own, joined by trunks
+    #[serde(default)]
+    pub section: Vec<Stage>,
+    #[serde(default)]
+    pub trunk: Vec<TrunkSource>,
 }
 
 fn one() -> i64 {
@@ -48,6 +62,19 @@ pub fn read(path: &Path) -> Result<LayoutSource, String> {
     }
     if !(source.placement_limit > 0.0 && source.routing_limit > 0.0) {
         return Err(format!("{}: solver limits must be positive", path.display()));
+    }
+    if !source.section.is_empty() && !source.stage.is_empty() {
+        return Err(format!("{}: a layout source has stages or sections, not both", path.display()));
+    }
+    if source.section.is_empty() && !source.trunk.is_empty() {
+        return Err(format!("{}: trunks join sections, and the source has none", path.display()));
+    }
+    for trunk in &source.trunk {
+        if let Some(layer) = &trunk.layer {
+            if layer != "Metal1" && layer != "Metal2" {
+                return Err(format!("{}: trunk {} lies on {layer}; a trunk lies on Metal1 or Metal2", path.display(), trunk.net));
+            }
+        }
     }
     Ok(source)
 }

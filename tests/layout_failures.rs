@@ -265,3 +265,61 @@ fn missing_solver_runner_fails() {
     assert!(message.contains("no solver runner"), "unexpected message:\n{message}");
     no_output(&folder, CELL);
 }
+
+// Sections and trunks
+
+fn sectioned(name: &str) -> PathBuf {
+    let folder = scratch(name, UNROUTABLE_CELL);
+    let cell = folder.join("cells").join(UNROUTABLE_CELL);
+    std::fs::copy(cell.join("sections.toml"), cell.join("layout.toml")).unwrap();
+    folder
+}
+
+#[test]
+fn unroutable_section_fails_at_its_committed_width() {
+    eprintln!("layout: {UNROUTABLE_CELL} in two sections fails with the model, the width and the status, and leaves no GDS or LEF");
+    let folder = sectioned("sections_unroutable");
+    earlier_output(&folder, UNROUTABLE_CELL);
+    let message = layout_fails(&folder, UNROUTABLE_CELL, &[]);
+    let expected = format!("routing model of section first of {UNROUTABLE_CELL} at 4 sites is unsatisfiable");
+    eprintln!("  check: the message says '{expected}'");
+    assert!(message.contains(&expected), "unexpected message:\n{message}");
+    no_output(&folder, UNROUTABLE_CELL);
+}
+
+#[test]
+fn explore_ends_an_unroutable_section_with_its_core() {
+    eprintln!("explore: {UNROUTABLE_CELL} at 4 sites promotes the core of its first section, then stops with that section and core");
+    let folder = sectioned("sections_explore");
+    let output = Command::new(env!("CARGO_BIN_EXE_iterflop"))
+        .args(["explore", UNROUTABLE_CELL, "--sites", "4", "--widest", "4", "--out", "build"])
+        .current_dir(&folder)
+        .env("ITERFLOP_PYTHON", python())
+        .output()
+        .expect("iterflop runs");
+    let printed = String::from_utf8_lossy(&output.stdout).to_string();
+    let message = String::from_utf8_lossy(&output.stderr).to_string();
+    assert!(!output.status.success(), "explore should fail but passed:\n{printed}");
+    for expected in ["promoting A1, Y1 to trunks", "unsatisfiable at 4 sites: section first, core A1, Y1, with nothing new to promote"] {
+        eprintln!("  check: explore prints '{expected}'");
+        assert!(printed.contains(expected), "explore did not print '{expected}':\n{printed}");
+    }
+    assert!(message.contains("unsatisfiable at every width from 4 to 4 sites"), "unexpected message:\n{message}");
+    eprintln!("  check: no GDS or LEF anywhere in the run folder");
+    assert!(!folder.join("build/gds").exists() && !folder.join("build/lef").exists(), "explore wrote a cell");
+}
+
+#[test]
+fn joining_net_without_a_trunk_fails() {
+    eprintln!("layout: {LARGE_CELL} in two sections without the trunk of a joining net fails and names the net");
+    let folder = scratch("sections_no_trunk", LARGE_CELL);
+    let path = source(&folder, LARGE_CELL);
+    let text = std::fs::read_to_string(&path).unwrap();
+    let sections = "\n[[section]]\nname = \"gate\"\ndevices = [\"MNG1\", \"MPG1\", \"MNG2\", \"MPG2\"]\n\n[[section]]\nname = \"store\"\ndevices = [\"MNT\", \"MPT\", \"MNY\", \"MNR\", \"MPY\", \"MPR\", \"MPF1\", \"MPF2\", \"MNF2\", \"MNF1\", \"MNQ\", \"MPQ\"]\n\n[[trunk]]\nnet = \"gp\"\n";
+    std::fs::write(&path, text + sections).unwrap();
+    earlier_output(&folder, LARGE_CELL);
+    let message = layout_fails(&folder, LARGE_CELL, &[]);
+    eprintln!("  check: the message names net gn");
+    assert!(message.contains("net gn joins sections gate and store and has no trunk"), "unexpected message:\n{message}");
+    no_output(&folder, LARGE_CELL);
+}

@@ -1,0 +1,417 @@
+// Sections and trunks
+
+use crate::conflict::{self, Conflicts};
+use crate::cuts;
+use crate::draw;
+use crate::frame::Frame;
+use crate::grid::{self, Grid, Layer, Placed, TerminalKind};
+use crate::netlist::{Kind, Subckt};
+use crate::place;
+use crate::route::{self, RouteError, Routed};
+use crate::route_model;
+use crate::source::LayoutSource;
+use crate::trunk::{self, Block, Plan, PlanError, Wanted};
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::Path;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Status {
+    Unsatisfiable,
+    Undecided,
+    Error,
+}
+
+/// Why a sectioned layout stopped, with the section and the nets of its core where a routing model names them.
+pub struct Failure {
+    pub status: Status,
+    pub section: Option<String>,
+    pub core: Vec<String>,
+    pub message: String,
+}
+
+fn error(message: String) -> Failure {
+    Failure { status: Status::Error, section: None, core: Vec::new(), message }
+}
+
+impl From<String> for Failure {
+    fn from(message: String) -> Failure {
+        let status = if message.contains("unsatisfiable") {
+            Status::Unsatisfiable
+        } else if message.contains("undecided") {
+            Status::Undecided
+        } else {
+            Status::Error
+        };
+        Failure { status, section: None, core: Vec::new(), message }
+    }
+}
+
+/// A routed sectioned cell with its placement, plan and printed tables.
+pub struct Built {
+    pub routed: Routed,
+    pub placed: Placed,
+    pub bound: usize,
+    pub plan: Plan,
+    pub trunk_metal2: i64,
+    pub placement: (usize, usize, f64),
+}
+
+/// Nets that meet the devices of two or more sections, with those sections' names.
+pub fn joining_nets(subckt: &Subckt, sections: &[(String, Vec<usize>)]) -> BTreeMap<String, Vec<String>> {
+    let mut meets: BTreeMap<String, BTreeSet<usize>> = BTreeMap::new();
+    for (index, (_, members)) in sections.iter().enumerate() {
+        for &member in members {
+            let device = &subckt.devices[member];
+            for net in [&device.gate, &device.source, &device.drain] {
+                if net != "VDD" && net != "VSS" {
+                    meets.entry(net.clone()).or_default().insert(index);
+                }
+            }
+        }
+    }
+    meets
+        .into_iter()
+        .filter(|(_, sections)| sections.len() > 1)
+        .map(|(net, indices)| (net, indices.iter().map(|&index| sections[index].0.clone()).collect()))
+        .collect()
+}
+
+/// Place each section, order and flip them with their trunks, and route them one by one.
+pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[(String, Vec<usize>)], sites: i64, folder: &Path) -> Result<Built, Failure> {
+    let cell = &source.cell;
+    let _ = std::fs::remove_file(folder.join("sections.txt"));
+    let wanted = wanted(subckt, source, sections)?;
+
+    // place each section, order and flip them, then place again with the joining nets pulled towards their other sections
+    let limit = frame.columns_for_sites(sites);
+    let bounds: Vec<usize> = sections.iter().map(|(_, members)| section_bound(subckt, members)).collect();
+    let bound: usize = bounds.iter().sum();
+    eprintln!("layout {cell}: {} devices, {} sections, counting bound {bound} columns, {sites} sites allow {limit} columns", subckt.devices.len(), sections.len());
+    let mut pulls = vec![BTreeMap::new(); sections.len()];
+    let mut placement = (0, 0, 0.0);
+    let mut planned = None;
+    for pass in ["first", "pulled"] {
+        let (blocks, placed_flips) = place_sections(subckt, source, sections, &bounds, limit, &pulls, sites, folder, pass, &mut placement)?;
+        let plan = trunk::plan(frame, subckt, &blocks, &placed_flips, &wanted, &source.pins, sites).map_err(|failure| {
+            let what = format!("trunk model of {cell} at {sites} sites");
+            match failure {
+                PlanError::Full(message) => Failure { status: Status::Unsatisfiable, section: None, core: Vec::new(), message: format!("{what} is unsatisfiable: {message}") },
+                PlanError::Undecided(message) => Failure { status: Status::Undecided, section: None, core: Vec::new(), message: format!("{what} is undecided: {message}") },
+                PlanError::Input(message) => error(format!("{what}: {message}")),
+            }
+        })?;
+        pulls = pulls_of(subckt, sections, &plan);
+        planned = Some((blocks, plan));
+    }
+    let (blocks, plan) = planned.unwrap();
+    let mut tables = vec![format!(
+        "order {} ({} orders and flips tried)",
+        plan.order.iter().map(|&index| format!("{}{}", blocks[index].name, if plan.flips[index] { " flipped" } else { "" })).collect::<Vec<_>>().join(", "),
+        plan.tried
+    )];
+    tables.extend(trunk::describe(frame, &plan.trunks));
+    tables.push(format!("trunk Metal2 cuts {} block tracks", plan.metal2_cut()));
+    print_lines(cell, &tables);
+    print_columns(cell, subckt, &plan);
+
+    // grid with the trunks, and each section's nets
+    let placed = Placed { columns: plan.gate.len(), xs: plan.xs.clone(), width: plan.width, gate: plan.gate.clone(), flipped: plan.flipped.clone() };
+    let mut grid = grid::build(frame, subckt, &placed, &source.pins, source.metal1_stops)?;
+    trunk::add_to_grid(&mut grid, &plan.trunks)?;
+    let conflicts = conflict::build(frame, &grid);
+    let routed = route_model::routed_nets(&grid)?;
+    let shares = share_terminals(&grid, &routed, &plan, &blocks)?;
+
+    // cut tables of every section before any routing model
+    let mut refusals = Vec::new();
+    for &index in &plan.order {
+        let table = cuts::table(&grid, &conflicts, &shares[index], plan.ranges[index]);
+        let lines = cuts::describe(&blocks[index].name, &table);
+        print_lines(cell, &lines);
+        tables.extend(lines);
+        if let Err(message) = cuts::refuse(&blocks[index].name, &table) {
+            refusals.push((blocks[index].name.clone(), message));
+        }
+    }
+    let _ = std::fs::create_dir_all(folder);
+    let _ = std::fs::write(folder.join("sections.txt"), tables.join("\n") + "\n");
+    if let Some((name, message)) = refusals.into_iter().next() {
+        return Err(Failure {
+            status: Status::Unsatisfiable,
+            section: Some(name),
+            core: Vec::new(),
+            message: format!("routing of {cell} at {sites} sites is unsatisfiable: {message}"),
+        });
+    }
+
+    let (used, stats) = route_sections(frame, &grid, &conflicts, &shares, &plan, &blocks, source, sites, folder)?;
+
+    // the whole cell once more, apart from the section models
+    route::check(&grid, &conflicts, &used).map_err(|message| error(format!("{cell}: joined sections: {message}")))?;
+    route::connected(&grid, &routed, &used).map_err(|message| error(format!("{cell}: joined sections: {message}")))?;
+    let trunk_metal2: i64 = plan.trunks.iter().filter(|trunk| trunk.layer == Layer::Metal2).map(|trunk| trunk.rect.x1 - trunk.rect.x0).sum();
+    let mut usage = draw::usage(&grid, &used);
+    usage.metal2_length += trunk_metal2;
+    let routed = Routed {
+        shapes: draw::shapes(&grid, &used),
+        variables: stats.variables,
+        constraints: stats.constraints,
+        deterministic_time: stats.deterministic_time,
+        cpu_seconds: stats.cpu_seconds,
+        optimal: stats.optimal,
+        usage,
+        items: stats.items,
+    };
+    Ok(Built { routed, placed, bound, plan, trunk_metal2, placement })
+}
+
+/// Place every section on its own within the columns that the others' counting bounds leave.
+#[allow(clippy::too_many_arguments)]
+fn place_sections(
+    subckt: &Subckt,
+    source: &LayoutSource,
+    sections: &[(String, Vec<usize>)],
+    bounds: &[usize],
+    limit: usize,
+    pulls: &[BTreeMap<String, i64>],
+    sites: i64,
+    folder: &Path,
+    pass: &str,
+    placement: &mut (usize, usize, f64),
+) -> Result<(Vec<Block>, Vec<bool>), Failure> {
+    let cell = &source.cell;
+    let bound: usize = bounds.iter().sum();
+    let mut blocks = Vec::new();
+    let mut placed_flips = vec![false; subckt.devices.len()];
+    for (index, (name, members)) in sections.iter().enumerate() {
+        let room = limit.saturating_sub(bound - bounds[index]);
+        let devices: Vec<&crate::netlist::Device> = members.iter().map(|&member| &subckt.devices[member]).collect();
+        let what = format!("placement model of section {name} of {cell} at {sites} sites");
+        let result = place::place_stage(&format!("{name}_{pass}"), &devices, room, source.placement_limit, source.column_weight, &pulls[index], folder, &what)?;
+        eprintln!(
+            "layout {cell}: section {name}, {pass} placement: {} columns ({} variables, {} constraints, deterministic time {:.2})",
+            result.columns, result.variables, result.constraints, result.deterministic_time
+        );
+        *placement = (placement.0 + result.variables, placement.1 + result.constraints, placement.2 + result.deterministic_time);
+        let mut columns = vec![[None, None]; result.columns];
+        for (position, &member) in members.iter().enumerate() {
+            let spot = result.spots[position];
+            let row = if subckt.devices[member].kind == Kind::Nmos { 0 } else { 1 };
+            columns[spot.column][row] = Some(member);
+            placed_flips[member] = spot.flipped;
+        }
+        blocks.push(Block { name: name.clone(), columns });
+    }
+    Ok((blocks, placed_flips))
+}
+
+/// For each section, the joining nets whose other sections all lie on one side in the plan, pulled to that side
+/// of the section as it is placed before any flip.
+fn pulls_of(subckt: &Subckt, sections: &[(String, Vec<usize>)], plan: &Plan) -> Vec<BTreeMap<String, i64>> {
+    let rank: Vec<usize> = (0..sections.len()).map(|section| plan.order.iter().position(|&other| other == section).unwrap()).collect();
+    let joining = joining_nets(subckt, sections);
+    let mut pulls = vec![BTreeMap::new(); sections.len()];
+    for (net, names) in &joining {
+        let holders: Vec<usize> = names.iter().map(|name| sections.iter().position(|(other, _)| other == name).unwrap()).collect();
+        for &section in &holders {
+            let left = holders.iter().any(|&other| rank[other] < rank[section]);
+            let right = holders.iter().any(|&other| rank[other] > rank[section]);
+            let side = match (left, right) {
+                (true, false) => -1,
+                (false, true) => 1,
+                _ => continue,
+            };
+            pulls[section].insert(net.clone(), if plan.flips[section] { -side } else { side });
+        }
+    }
+    pulls
+}
+
+/// The layout source's trunks, with every net that joins sections among them.
+fn wanted(subckt: &Subckt, source: &LayoutSource, sections: &[(String, Vec<usize>)]) -> Result<Vec<Wanted>, Failure> {
+    let mut wanted = Vec::new();
+    for trunk in &source.trunk {
+        if wanted.iter().any(|other: &Wanted| other.net == trunk.net) {
+            return Err(error(format!("trunk {} is listed twice", trunk.net)));
+        }
+        let layer = match trunk.layer.as_deref() {
+            Some("Metal1") => Some(Layer::Metal1),
+            Some(_) => Some(Layer::Metal2),
+            None => None,
+        };
+        wanted.push(Wanted { net: trunk.net.clone(), layer });
+    }
+    if sections.len() > trunk::MOST_SECTIONS {
+        return Err(error(format!("{} sections; the trunk model orders at most {}", sections.len(), trunk::MOST_SECTIONS)));
+    }
+    for want in &wanted {
+        let known = subckt.devices.iter().any(|device| [&device.gate, &device.source, &device.drain].iter().any(|net| **net == want.net));
+        if !known || want.net == "VDD" || want.net == "VSS" {
+            return Err(error(format!("trunk {} is not a signal net of a device", want.net)));
+        }
+    }
+    for (net, names) in joining_nets(subckt, sections) {
+        if !wanted.iter().any(|want| want.net == net) {
+            return Err(error(format!("net {net} joins sections {} and has no trunk in the layout source", names.join(" and "))));
+        }
+    }
+    Ok(wanted)
+}
+
+/// Counting bound of the whole cell: the sum over its sections.
+pub fn counting_bound(subckt: &Subckt, source: &LayoutSource) -> usize {
+    source
+        .section
+        .iter()
+        .map(|section| {
+            let members: Vec<usize> = section.devices.iter().filter_map(|name| subckt.devices.iter().position(|device| &device.name == name)).collect();
+            section_bound(subckt, &members)
+        })
+        .sum()
+}
+
+fn section_bound(subckt: &Subckt, members: &[usize]) -> usize {
+    [Kind::Nmos, Kind::Pmos]
+        .iter()
+        .map(|kind| {
+            let row: Vec<&crate::netlist::Device> = members.iter().map(|&index| &subckt.devices[index]).filter(|device| device.kind == *kind).collect();
+            place::counting_bound(&row)
+        })
+        .max()
+        .unwrap_or(0)
+}
+
+/// Each section's nets with their terminals there: gates and diffusions by x, a pin in the first section of its net,
+/// and a trunk wherever its net has a terminal.
+fn share_terminals(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, plan: &Plan, blocks: &[Block]) -> Result<Vec<BTreeMap<usize, Vec<usize>>>, Failure> {
+    let mut shares: Vec<BTreeMap<usize, Vec<usize>>> = vec![BTreeMap::new(); blocks.len()];
+    let inside = |x: i64, section: usize| plan.ranges[section].0 <= x && x < plan.ranges[section].1;
+    for (&net, terminals) in routed {
+        let places: Vec<i64> = terminals
+            .iter()
+            .map(|&t| &grid.terminals[t])
+            .filter(|t| matches!(t.kind, TerminalKind::Gate(..) | TerminalKind::Diffusion(..)))
+            .map(|t| t.x)
+            .collect();
+        let holding: Vec<usize> = plan.order.iter().copied().filter(|&section| places.iter().any(|&x| inside(x, section))).collect();
+        for &section in &holding {
+            let share: Vec<usize> = terminals
+                .iter()
+                .copied()
+                .filter(|&t| {
+                    let terminal = &grid.terminals[t];
+                    match terminal.kind {
+                        TerminalKind::Gate(..) | TerminalKind::Diffusion(..) => inside(terminal.x, section),
+                        TerminalKind::Pin => holding.first() == Some(&section),
+                        TerminalKind::Trunk(_) => true,
+                    }
+                })
+                .collect();
+            if share.len() < 2 {
+                return Err(error(format!("net {} has a single terminal in section {} and no trunk", grid.nets[net], blocks[section].name)));
+            }
+            shares[section].insert(net, share);
+        }
+    }
+    Ok(shares)
+}
+
+struct Stats {
+    variables: usize,
+    constraints: usize,
+    deterministic_time: f64,
+    cpu_seconds: f64,
+    optimal: bool,
+    items: usize,
+}
+
+/// Route the sections left to right, each within its x range and clear of what the sections before it use.
+#[allow(clippy::too_many_arguments)]
+fn route_sections(
+    frame: &Frame,
+    grid: &Grid,
+    conflicts: &Conflicts,
+    shares: &[BTreeMap<usize, Vec<usize>>],
+    plan: &Plan,
+    blocks: &[Block],
+    source: &LayoutSource,
+    sites: i64,
+    folder: &Path,
+) -> Result<(Vec<Option<usize>>, Stats), Failure> {
+    let cell = &source.cell;
+    let mut used: Vec<Option<usize>> = vec![None; grid.items.len()];
+    let mut stats = Stats { variables: 0, constraints: 0, deterministic_time: 0.0, cpu_seconds: 0.0, optimal: true, items: 0 };
+    let margin = frame.m1_width / 2;
+    for &index in &plan.order {
+        let name = &blocks[index].name;
+        let (low, high) = plan.ranges[index];
+        let mut section_grid = grid.clone();
+        for (item, piece) in section_grid.items.iter_mut().enumerate() {
+            if piece.fixed.is_some() {
+                continue;
+            }
+            if let Some(net) = used[item] {
+                piece.fixed = Some(net);
+                piece.nets = vec![net];
+            } else if piece.span.0 < low - margin || piece.span.1 > high + margin {
+                piece.nets.clear();
+            }
+        }
+        let before: Vec<&str> = plan.order.iter().take_while(|&&other| other != index).map(|&other| blocks[other].name.as_str()).collect();
+        let what = if before.is_empty() {
+            format!("routing model of section {name} of {cell} at {sites} sites")
+        } else {
+            format!("routing model of section {name} of {cell} at {sites} sites, with the wires of section {} fixed", before.join(" and "))
+        };
+        let section_folder = folder.join(format!("section_{name}"));
+        let solved = route::solve(frame, &mut section_grid, conflicts, &shares[index], source.routing_limit, &section_folder, &what).map_err(|failure| match failure {
+            RouteError::Unsatisfiable { message, core } => Failure { status: Status::Unsatisfiable, section: Some(name.clone()), core, message },
+            RouteError::Undecided(message) => Failure { status: Status::Undecided, section: Some(name.clone()), core: Vec::new(), message },
+            RouteError::Other(message) => Failure { status: Status::Error, section: Some(name.clone()), core: Vec::new(), message },
+        })?;
+        eprintln!(
+            "layout {cell}: section {name}: routed ({} items, {} variables, {} constraints, deterministic time {:.2}, {:.1} CPU s, {})",
+            solved.items,
+            solved.variables,
+            solved.constraints,
+            solved.deterministic_time,
+            solved.cpu_seconds,
+            if solved.optimal { "optimal" } else { "feasible at the limit" }
+        );
+        for (item, net) in solved.used.iter().enumerate() {
+            if net.is_some() && grid.items[item].fixed.is_none() {
+                used[item] = *net;
+            }
+        }
+        stats.variables += solved.variables;
+        stats.constraints += solved.constraints;
+        stats.deterministic_time += solved.deterministic_time;
+        stats.cpu_seconds += solved.cpu_seconds;
+        stats.optimal &= solved.optimal;
+        stats.items += solved.items;
+    }
+    Ok((used, stats))
+}
+
+fn print_lines(cell: &str, lines: &[String]) {
+    for line in lines {
+        eprintln!("layout {cell}: {line}");
+    }
+}
+
+fn print_columns(cell: &str, subckt: &Subckt, plan: &Plan) {
+    for (column, devices) in plan.gate.iter().enumerate() {
+        let rows: Vec<String> = devices
+            .iter()
+            .map(|device| match device {
+                Some(index) => {
+                    let device = &subckt.devices[*index];
+                    let (left, right) = place::sides(device, plan.flipped[*index]);
+                    format!("{} {left} [{}] {right}", device.name, device.gate)
+                }
+                None => "-".to_string(),
+            })
+            .collect();
+        eprintln!("layout {cell}: column {column}: {} | {}", rows[0], rows[1]);
+    }
+}
