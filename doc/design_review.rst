@@ -207,3 +207,93 @@ The router holds every net of a cell in one CP-SAT model on a grid of Metal1 sto
      - high
      - Pruning keeps every used item that drawn Metal1, Metal2 or poly joins to a terminal of its net, as the connectivity check counts them.
      - The failed fine row of mux2_t in reports/routing_cases.md, which ran before the fix, and the spacing re-check and connectivity check of every layout run.
+
+Sections and trunks
+-------------------
+
+A cell of more than about 20 transistors is built from sections of latch size joined by horizontal trunks. The trunk model tries every order and flip of the sections, runs each trunk from the first to the last gate or diffusion of its net, and lays it on a Metal2 height or a reserved Metal1 track. Each section is placed twice, the second time with its joining nets pulled towards their other sections, and the sections are routed one after another from the left, each in its own model with the trunks as terminals and the wires of the sections before it fixed. Rows 31 to 37 are the faults of the plan's review of sections and trunks that this builds, and rows 38 to 45 come from a review of the built change, in which each high finding was shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The five joining nets of A_dfre_1 did not fit as Metal2 trunks over whole sections. At most four Metal2 trunks overlap at one x, because two on neighbouring heights break the Metal2 space, and three where a pin's keep-out lies.
+     - high
+     - A trunk runs from the first to the last gate or diffusion of its net. The model refuses two overlapping Metal2 trunks closer in height than the tap via pads allow, keeps one free access point for every pin, and lays a trunk on a reserved Metal1 track where no Metal2 height is left. More trunks over one x than there are heights are refused before the search.
+     - The trunk model's Rust tests (four Metal2 trunks at one x and not five, three where a pin may lie and not four, nine over one x refused at once and eight laid on both layers), and the printed trunks of A_dfre_1.
+   * - 32
+     - The promotion loop could repeat forever, and it contradicted the single route that CI runs for each cell.
+     - high
+     - Promotion runs only in ``iterflop explore``. It stops with unsatisfiable, naming the section and its core, when the core holds no net that is not yet a trunk, and with undecided at an undecided model. ``make`` and CI build once at the committed width with the trunks that the layout source lists.
+     - The Rust test that explores pins_t in two sections at 4 sites and expects the core A1, Y1 of its first section in the message.
+   * - 33
+     - A horizontal Metal2 trunk cuts every vertical Metal2 track of the block that it crosses, not one.
+     - medium
+     - A Metal2 trunk costs the block tracks within its drawn extent, and every run prints that count with each trunk. Another net's vertical Metal2 cannot cross a trunk, because the trunk is a fixed shape of its own net.
+     - The Rust test that counts 7 block tracks for a trunk over 2.88 um (2.88 / 0.48 + 1), and the trunk lines of every sectioned run.
+   * - 34
+     - Offsetting a narrow device to let a rail-side channel pass closes a Metal1 track, so a channel over foreign gates may cost more tracks than it frees.
+     - medium
+     - Not built. The trunk model offers no channel trunks and no device offsets, so poly carries a net only between neighbouring gates of that net, as in the cells routed in one model.
+     - None.
+   * - 35
+     - At the committed width an unsatisfiable or undecided section must fail with the model, the width and the status, and leave no GDS or LEF.
+     - medium
+     - The message names the routing model of the section, the cell, the width and the status, and the layout command removes earlier output before it starts.
+     - The Rust test that lays out pins_t in two sections at 4 sites and expects the unsatisfiable first section and no GDS or LEF.
+   * - 36
+     - A test one site below the committed width tested the solver rather than the generator.
+     - medium
+     - That test is dropped. A site limit below the counting bound is unsatisfiable at the first placement model, which the unsatisfiable-sites fault of signoff/iterflop.toml expects.
+     - The unsatisfiable-sites fault of signoff/iterflop.toml.
+   * - 37
+     - A cut table that only prints cannot stop a placement that no route can meet.
+     - medium
+     - Each section's demand at every slot and gate (a net needs a track at its diffusions and strictly between its outermost gates and diffusions, unless its own jog or channel spans the cut or it rides a trunk) is compared with the Metal1 and Metal2 wires through the cut that no fixed shape blocks and that can carry different nets at once. A section over capacity is refused as unsatisfiable before any routing model is built, naming the cut.
+     - The cut Rust tests (a cut at capacity accepted, one net over refused and named, the larger excess named in either order, and capacity and demand on a small grid against the hand count).
+   * - 38
+     - A later section failed its own spacing re-check. A notch between two wires of one net, filled by a third, was judged by whether the filling wire was in the later section's answer, and wires of the sections before it are fixed shapes that are in no answer. pins_t in two sections at 5 sites stopped with a spacing error of net Y1.
+     - high
+     - The re-check takes the net of a fixed filling wire as its owner's.
+     - The Rust test that routes pins_t in two sections at 5 sites, and the sign-off of that layout (drc, lvs, abutment, lef, pex and original passed in one run).
+   * - 39
+     - A net could not reach its own trunk. Every item whose shape lies within the space of a fixed shape of its own net, without touching it, was closed to every net, so the Metal2 segment below a trunk and the via beside it were unusable. Metal2 heights next to the contact rows were tried first and took the Via1 of every foreign contact under them. lat_t in two sections at 16 sites gave the core x, a net already on a trunk.
+     - high
+     - Such an item stays open to the owner's net, and the model asks for a filling item of that net whenever it is used. The trunk model tries the heights between the rows first.
+     - Sectioned lat_t runs at 16 sites before and after the fix. A test of it is not built, because its layout takes several minutes.
+   * - 40
+     - The layer and track search had no count limit. Nine overlapping trunks took 3.4 s to refuse, and with five sections the search could run for hours.
+     - medium
+     - More trunks over one x than heights are refused at once, and the search stops after 20,000 nodes with undecided.
+     - The Rust tests that refuse nine overlapping trunks in under 0.1 s and that stop eight trunks beside a pin as undecided.
+   * - 41
+     - The cut demand counted gate nets at their own gate and nets that a poly jog may join, so a refusal was no proof.
+     - medium
+     - A gate alone needs no track at its own cut, and a net needs none where its own jog or channel spans the cut.
+     - The cut Rust test of a gate net with and without its jog.
+   * - 42
+     - A pin's window was kept in the first section by index, while the pin was routed in the first section of the chosen order.
+     - medium
+     - Both follow the chosen order.
+     - The Rust test of a pin net in two sections in both orders.
+   * - 43
+     - A later section is routed beside the fixed wires of the sections before it, so its unsatisfiable core is a proof about that model and not about the cell. A joint model might route where the sections one after another do not.
+     - medium
+     - Not fixed. The message of a later section names the sections whose wires it keeps fixed. A guard band at each boundary, or a joint solve with the left neighbour before a section is reported, is not built.
+     - The message test of the sectioned pins_t route.
+   * - 44
+     - Input errors of the trunk model (too many sections, a trunk on a net that meets no device) read as unsatisfiable, and ``explore`` would widen through them.
+     - low
+     - They are checked before placement and fail as input errors.
+     - The Rust test of lat_t in six sections.
+   * - 45
+     - ``explore`` printed the trunks to commit without the layer that the source had fixed.
+     - low
+     - The layer is printed where the source gives one.
+     - None.

@@ -306,7 +306,7 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
             };
         }
         let what = format!("placement model {name} of {cell}");
-        let result = place::place_stage(name, &devices, stage_limit, source.placement_limit, source.column_weight, &pull, folder, &what)?;
+        let result = place::place_stage(name, &devices, stage_limit, source.placement_limit, source.column_weight, &pull, &[], folder, &what)?;
         eprintln!(
             "layout {cell}: stage {name}: {} columns ({} variables, {} constraints, deterministic time {:.2})",
             result.columns, result.variables, result.constraints, result.deterministic_time
@@ -321,13 +321,7 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
     let mut gate: Vec<[Option<usize>; 2]> = Vec::new();
     let mut flipped = vec![false; subckt.devices.len()];
     for (members, result) in &placed_stages {
-        let mut columns = vec![[None, None]; result.columns];
-        for (position, &member) in members.iter().enumerate() {
-            let spot = result.spots[position];
-            let row = if subckt.devices[member].kind == Kind::Nmos { 0 } else { 1 };
-            columns[spot.column][row] = Some(member);
-            flipped[member] = spot.flipped;
-        }
+        let columns = place::columns_of(&subckt.devices, members, result, &mut flipped);
         if let (Some(last), Some(first)) = (gate.last(), columns.first()) {
             let clash = (0..2).any(|row| match (last[row], first[row]) {
                 (Some(a), Some(b)) => {
@@ -350,21 +344,7 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
         ));
     }
 
-    // print the placement, a column a line
-    for (column, devices) in gate.iter().enumerate() {
-        let rows: Vec<String> = devices
-            .iter()
-            .map(|device| match device {
-                Some(index) => {
-                    let device = &subckt.devices[*index];
-                    let (left, right) = place::sides(device, flipped[*index]);
-                    format!("{} {left} [{}] {right}", device.name, device.gate)
-                }
-                None => "-".to_string(),
-            })
-            .collect();
-        eprintln!("layout {cell}: column {column}: {} | {}", rows[0], rows[1]);
-    }
+    place::print_columns(cell, &subckt.devices, &gate, &flipped);
 
     Ok(Placement { gate, flipped, bound: bound_total, variables: placement_variables, constraints: placement_constraints, time: placement_time })
 }

@@ -67,6 +67,36 @@ pub fn counting_bound(devices: &[&Device]) -> usize {
     devices.len() + runs - 1
 }
 
+/// Gate columns of a placed stage, with the flips of its devices written into `flipped`.
+pub fn columns_of(devices: &[Device], members: &[usize], result: &StageResult, flipped: &mut [bool]) -> Vec<[Option<usize>; 2]> {
+    let mut columns = vec![[None, None]; result.columns];
+    for (position, &member) in members.iter().enumerate() {
+        let spot = result.spots[position];
+        let row = if devices[member].kind == Kind::Nmos { 0 } else { 1 };
+        columns[spot.column][row] = Some(member);
+        flipped[member] = spot.flipped;
+    }
+    columns
+}
+
+/// Print a placement, a column a line.
+pub fn print_columns(cell: &str, devices: &[Device], gate: &[[Option<usize>; 2]], flipped: &[bool]) {
+    for (column, pair) in gate.iter().enumerate() {
+        let rows: Vec<String> = pair
+            .iter()
+            .map(|device| match device {
+                Some(index) => {
+                    let device = &devices[*index];
+                    let (left, right) = sides(device, flipped[*index]);
+                    format!("{} {left} [{}] {right}", device.name, device.gate)
+                }
+                None => "-".to_string(),
+            })
+            .collect();
+        eprintln!("layout {cell}: column {column}: {} | {}", rows[0], rows[1]);
+    }
+}
+
 pub struct StageResult {
     pub spots: Vec<Spot>,
     pub columns: usize,
@@ -83,6 +113,7 @@ pub fn place_stage(
     time_limit: f64,
     spread_weight: i64,
     pull: &BTreeMap<String, i64>,
+    together: &[(usize, usize)],
     folder: &Path,
     what: &str,
 ) -> Result<StageResult, String> {
@@ -105,6 +136,11 @@ pub fn place_stage(
     let width = model.int("width", 0, limit as i64);
     for index in 0..count {
         model.linear(&[(width, 1), (column[index], -1)], 1, i64::MAX, &[]);
+    }
+
+    // devices that the layout source puts in one column
+    for &(a, b) in together {
+        model.linear(&[(column[a], 1), (column[b], -1)], 0, 0, &[]);
     }
 
     // counting bound, so that a limit below it is infeasible at once

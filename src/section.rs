@@ -87,6 +87,11 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
     let bounds: Vec<usize> = sections.iter().map(|(_, members)| section_bound(subckt, members)).collect();
     let bound: usize = bounds.iter().sum();
     eprintln!("layout {cell}: {} devices, {} sections, counting bound {bound} columns, {sites} sites allow {limit} columns", subckt.devices.len(), sections.len());
+    if bound > limit {
+        return Err(Failure::from(format!(
+            "placement of {cell} at {sites} sites is unsatisfiable: its sections' counting bounds add up to {bound} columns and {sites} sites allow {limit}"
+        )));
+    }
     let mut pulls = vec![BTreeMap::new(); sections.len()];
     let mut placement = (0, 0, 0.0);
     let mut planned = None;
@@ -112,7 +117,7 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
     tables.extend(trunk::describe(frame, &plan.trunks));
     tables.push(format!("trunk Metal2 cuts {} block tracks", plan.metal2_cut()));
     print_lines(cell, &tables);
-    print_columns(cell, subckt, &plan);
+    place::print_columns(cell, &subckt.devices, &plan.gate, &plan.flipped);
 
     // grid with the trunks, and each section's nets
     let placed = Placed { columns: plan.gate.len(), xs: plan.xs.clone(), width: plan.width, gate: plan.gate.clone(), flipped: plan.flipped.clone() };
@@ -187,22 +192,33 @@ fn place_sections(
         let room = limit.saturating_sub(bound - bounds[index]);
         let devices: Vec<&crate::netlist::Device> = members.iter().map(|&member| &subckt.devices[member]).collect();
         let what = format!("placement model of section {name} of {cell} at {sites} sites");
-        let result = place::place_stage(&format!("{name}_{pass}"), &devices, room, source.placement_limit, source.column_weight, &pulls[index], folder, &what)?;
+        let together = shared_columns(subckt, members, &source.section[index].columns, name)?;
+        let result = place::place_stage(&format!("{name}_{pass}"), &devices, room, source.placement_limit, source.column_weight, &pulls[index], &together, folder, &what)?;
         eprintln!(
             "layout {cell}: section {name}, {pass} placement: {} columns ({} variables, {} constraints, deterministic time {:.2})",
             result.columns, result.variables, result.constraints, result.deterministic_time
         );
         *placement = (placement.0 + result.variables, placement.1 + result.constraints, placement.2 + result.deterministic_time);
-        let mut columns = vec![[None, None]; result.columns];
-        for (position, &member) in members.iter().enumerate() {
-            let spot = result.spots[position];
-            let row = if subckt.devices[member].kind == Kind::Nmos { 0 } else { 1 };
-            columns[spot.column][row] = Some(member);
-            placed_flips[member] = spot.flipped;
-        }
+        let columns = place::columns_of(&subckt.devices, members, &result, &mut placed_flips);
         blocks.push(Block { name: name.clone(), columns });
     }
     Ok((blocks, placed_flips))
+}
+
+/// Positions within a section of the NMOS and PMOS device of each column that the layout source shares.
+fn shared_columns(subckt: &Subckt, members: &[usize], columns: &[[String; 2]], section: &str) -> Result<Vec<(usize, usize)>, Failure> {
+    let mut together = Vec::new();
+    for pair in columns {
+        let found: Vec<Option<usize>> = pair.iter().map(|name| members.iter().position(|&member| subckt.devices[member].name == *name)).collect();
+        let (Some(a), Some(b)) = (found[0], found[1]) else {
+            return Err(error(format!("section {section} shares a column between {} and {}, which are not both in it", pair[0], pair[1])));
+        };
+        if subckt.devices[members[a]].kind == subckt.devices[members[b]].kind {
+            return Err(error(format!("section {section} shares a column between {} and {}, which lie in one row", pair[0], pair[1])));
+        }
+        together.push((a, b));
+    }
+    Ok(together)
 }
 
 /// For each section, the joining nets whose other sections all lie on one side in the plan, pulled to that side
@@ -396,22 +412,5 @@ fn route_sections(
 fn print_lines(cell: &str, lines: &[String]) {
     for line in lines {
         eprintln!("layout {cell}: {line}");
-    }
-}
-
-fn print_columns(cell: &str, subckt: &Subckt, plan: &Plan) {
-    for (column, devices) in plan.gate.iter().enumerate() {
-        let rows: Vec<String> = devices
-            .iter()
-            .map(|device| match device {
-                Some(index) => {
-                    let device = &subckt.devices[*index];
-                    let (left, right) = place::sides(device, plan.flipped[*index]);
-                    format!("{} {left} [{}] {right}", device.name, device.gate)
-                }
-                None => "-".to_string(),
-            })
-            .collect();
-        eprintln!("layout {cell}: column {column}: {} | {}", rows[0], rows[1]);
     }
 }

@@ -501,6 +501,20 @@ mod tests {
     }
 
     #[test]
+    fn a_pin_window_follows_the_first_section_in_the_order() {
+        eprintln!("trunk model: a pin whose net meets two sections keeps its window in whichever comes first in the order");
+        let frame = frame();
+        let stops = grid::metal2_stops(&frame, 20_000);
+        let places = BTreeMap::from([("P".to_string(), vec![2_000, 15_000])]);
+        let ranges = vec![(0, 10_000), (10_000, 20_000)];
+        let pins = vec!["P".to_string()];
+        let forward = pin_windows(&frame, &places, &ranges, &[0, 1], &pins, 20_000, &stops);
+        let backward = pin_windows(&frame, &places, &ranges, &[1, 0], &pins, 20_000, &stops);
+        assert!(forward[0].1.iter().all(|x| *x < 10_000) && !forward[0].1.is_empty());
+        assert!(backward[0].1.iter().all(|x| *x > 10_000) && !backward[0].1.is_empty());
+    }
+
+    #[test]
     fn trunks_apart_in_x_share_a_height() {
         eprintln!("trunk capacity: two Metal2 trunks that do not overlap may take one height");
         let frame = frame();

@@ -323,3 +323,57 @@ fn joining_net_without_a_trunk_fails() {
     assert!(message.contains("net gn joins sections gate and store and has no trunk"), "unexpected message:\n{message}");
     no_output(&folder, LARGE_CELL);
 }
+
+#[test]
+fn sectioned_cell_routes_one_site_wider() {
+    eprintln!("layout: {UNROUTABLE_CELL} in two sections routes at 5 sites, the second section beside the fixed wires of the first");
+    let folder = sectioned("sections_routed");
+    let output = layout(&folder, UNROUTABLE_CELL, &["--sites", "5"]);
+    let message = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "the layout failed:\n{message}");
+    for expected in ["with the wires of section", "trunk Metal2 cuts 0 block tracks"] {
+        eprintln!("  check: the run prints '{expected}'");
+        assert!(message.contains(expected), "the run did not print '{expected}':\n{message}");
+    }
+    for path in [gds(&folder, UNROUTABLE_CELL), lef(&folder, UNROUTABLE_CELL)] {
+        assert!(path.exists(), "no {}", path.display());
+    }
+}
+
+#[test]
+fn six_sections_fail_as_an_input_error() {
+    eprintln!("layout: {LARGE_CELL} in six sections fails before placement with an input error, not as unsatisfiable");
+    let folder = scratch("sections_six", LARGE_CELL);
+    let path = source(&folder, LARGE_CELL);
+    let mut text = std::fs::read_to_string(&path).unwrap();
+    let groups = [
+        vec!["MNG1", "MPG1"],
+        vec!["MNG2", "MPG2"],
+        vec!["MNT", "MPT"],
+        vec!["MNY", "MNR", "MPY", "MPR"],
+        vec!["MPF1", "MPF2", "MNF2", "MNF1"],
+        vec!["MNQ", "MPQ"],
+    ];
+    for (index, devices) in groups.iter().enumerate() {
+        text.push_str(&format!("\n[[section]]\nname = \"s{index}\"\ndevices = {devices:?}\n"));
+    }
+    for net in ["gn", "gp", "x", "y"] {
+        text.push_str(&format!("\n[[trunk]]\nnet = \"{net}\"\n"));
+    }
+    std::fs::write(&path, text).unwrap();
+    let message = layout_fails(&folder, LARGE_CELL, &[]);
+    assert!(message.contains("6 sections; the trunk model orders at most 5"), "unexpected message:\n{message}");
+    assert!(!message.contains("unsatisfiable"), "an input error reads as unsatisfiable:\n{message}");
+    no_output(&folder, LARGE_CELL);
+}
+
+#[test]
+fn sections_below_their_counting_bound_are_unsatisfiable() {
+    eprintln!("layout: {UNROUTABLE_CELL} in two sections at 3 sites is below the sum of their counting bounds and fails before placement");
+    let folder = sectioned("sections_bound");
+    earlier_output(&folder, UNROUTABLE_CELL);
+    let message = layout_fails(&folder, UNROUTABLE_CELL, &["--sites", "3"]);
+    let expected = format!("placement of {UNROUTABLE_CELL} at 3 sites is unsatisfiable: its sections' counting bounds add up to 2 columns and 3 sites allow 1");
+    assert!(message.contains(&expected), "unexpected message:\n{message}");
+    no_output(&folder, UNROUTABLE_CELL);
+}
