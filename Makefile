@@ -172,7 +172,7 @@ tech: $(BIN)
 test:
 	@status=0; \
 	$(SUBMAKE) all || status=1; \
-	$(SUBMAKE) missed; \
+	( $(call stage,missed,$(SUBMAKE) missed) ); \
 	$(SUBMAKE) missed-cases; \
 	$(SUBMAKE) -k check || status=1; \
 	exit $$status
