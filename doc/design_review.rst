@@ -225,7 +225,7 @@ A cell of more than about 20 transistors is built from sections of latch size jo
    * - 31
      - The five joining nets of A_dfre_1 did not fit as Metal2 trunks over whole sections. At most four Metal2 trunks overlap at one x, because two on neighbouring heights break the Metal2 space, and three where a pin's keep-out lies.
      - high
-     - A trunk runs from the first to the last gate or diffusion of its net. The model refuses two overlapping Metal2 trunks closer in height than the tap via pads allow, keeps one free access point for every pin, and lays a trunk on a reserved Metal1 track where no Metal2 height is left. More trunks over one x than there are heights are refused before the search.
+     - A trunk runs from the first to the last gate or diffusion of its net, and a Metal2 trunk one block track past each end so that the outermost terminals have a tap on either side. The model refuses two overlapping Metal2 trunks closer in height than the tap via pads allow, keeps one free access point for every pin, and lays a trunk on a reserved Metal1 track where no Metal2 height is left. More trunks over one x than there are heights are refused before the search.
      - The trunk model's Rust tests (four Metal2 trunks at one x and not five, three where a pin may lie and not four, nine over one x refused at once and eight laid on both layers), and the printed trunks of A_dfre_1.
    * - 32
      - The promotion loop could repeat forever, and it contradicted the single route that CI runs for each cell.
@@ -236,7 +236,7 @@ A cell of more than about 20 transistors is built from sections of latch size jo
      - A horizontal Metal2 trunk cuts every vertical Metal2 track of the block that it crosses, not one.
      - medium
      - A Metal2 trunk costs the block tracks within its drawn extent, and every run prints that count with each trunk. Another net's vertical Metal2 cannot cross a trunk, because the trunk is a fixed shape of its own net.
-     - The Rust test that counts 7 block tracks for a trunk over 2.88 um (2.88 / 0.48 + 1), and the trunk lines of every sectioned run.
+     - The Rust test that counts 9 block tracks for a trunk between terminals 2.88 um apart, which runs over 3.84 um (3.84 / 0.48 + 1), and the trunk lines of every sectioned run.
    * - 34
      - Offsetting a narrow device to let a rail-side channel pass closes a Metal1 track, so a channel over foreign gates may cost more tracks than it frees.
      - medium

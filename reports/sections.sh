@@ -28,7 +28,7 @@ commit=$(git rev-parse --short HEAD)
 {
     echo "# Sections of $cell"
     echo
-    echo "Written by \`reports/sections.sh $cell $report $*\` at commit $commit, which ran \`iterflop layout $cell $*\` once ($seconds s wall on this machine)."
+    echo "Written by \`reports/sections.sh $cell $report${*:+ $*}\` at commit $commit, which ran \`iterflop layout $cell${*:+ $*}\` once ($seconds s wall on this machine)."
     echo
     if [ $status -eq 0 ]; then
         echo "The layout routed."

@@ -306,7 +306,7 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
             };
         }
         let what = format!("placement model {name} of {cell}");
-        let result = place::place_stage(name, &devices, stage_limit, source.placement_limit, source.column_weight, &pull, &[], folder, &what)?;
+        let result = place::place_stage(name, &devices, stage_limit, source.placement_limit, source.column_weight, &pull, folder, &what)?;
         eprintln!(
             "layout {cell}: stage {name}: {} columns ({} variables, {} constraints, deterministic time {:.2})",
             result.columns, result.variables, result.constraints, result.deterministic_time

@@ -113,7 +113,6 @@ pub fn place_stage(
     time_limit: f64,
     spread_weight: i64,
     pull: &BTreeMap<String, i64>,
-    together: &[(usize, usize)],
     folder: &Path,
     what: &str,
 ) -> Result<StageResult, String> {
@@ -136,11 +135,6 @@ pub fn place_stage(
     let width = model.int("width", 0, limit as i64);
     for index in 0..count {
         model.linear(&[(width, 1), (column[index], -1)], 1, i64::MAX, &[]);
-    }
-
-    // devices that the layout source puts in one column
-    for &(a, b) in together {
-        model.linear(&[(column[a], 1), (column[b], -1)], 0, 0, &[]);
     }
 
     // counting bound, so that a limit below it is infeasible at once

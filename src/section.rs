@@ -192,8 +192,7 @@ fn place_sections(
         let room = limit.saturating_sub(bound - bounds[index]);
         let devices: Vec<&crate::netlist::Device> = members.iter().map(|&member| &subckt.devices[member]).collect();
         let what = format!("placement model of section {name} of {cell} at {sites} sites");
-        let together = shared_columns(subckt, members, &source.section[index].columns, name)?;
-        let result = place::place_stage(&format!("{name}_{pass}"), &devices, room, source.placement_limit, source.column_weight, &pulls[index], &together, folder, &what)?;
+        let result = place::place_stage(&format!("{name}_{pass}"), &devices, room, source.placement_limit, source.column_weight, &pulls[index], folder, &what)?;
         eprintln!(
             "layout {cell}: section {name}, {pass} placement: {} columns ({} variables, {} constraints, deterministic time {:.2})",
             result.columns, result.variables, result.constraints, result.deterministic_time
@@ -203,22 +202,6 @@ fn place_sections(
         blocks.push(Block { name: name.clone(), columns });
     }
     Ok((blocks, placed_flips))
-}
-
-/// Positions within a section of the NMOS and PMOS device of each column that the layout source shares.
-fn shared_columns(subckt: &Subckt, members: &[usize], columns: &[[String; 2]], section: &str) -> Result<Vec<(usize, usize)>, Failure> {
-    let mut together = Vec::new();
-    for pair in columns {
-        let found: Vec<Option<usize>> = pair.iter().map(|name| members.iter().position(|&member| subckt.devices[member].name == *name)).collect();
-        let (Some(a), Some(b)) = (found[0], found[1]) else {
-            return Err(error(format!("section {section} shares a column between {} and {}, which are not both in it", pair[0], pair[1])));
-        };
-        if subckt.devices[members[a]].kind == subckt.devices[members[b]].kind {
-            return Err(error(format!("section {section} shares a column between {} and {}, which lie in one row", pair[0], pair[1])));
-        }
-        together.push((a, b));
-    }
-    Ok(together)
 }
 
 /// For each section, the joining nets whose other sections all lie on one side in the plan, pulled to that side

@@ -8,9 +8,6 @@ use std::path::Path;
 pub struct Stage {
     pub name: String,
     pub devices: Vec<String>,
-    /// an NMOS and a PMOS device that share a gate column, for a section
-    #[serde(default)]
-    pub columns: Vec<[String; 2]>,
 }
 
 /// A net that joins sections, or one promoted from a section's core, on a horizontal trunk.
@@ -68,9 +65,6 @@ pub fn read(path: &Path) -> Result<LayoutSource, String> {
     }
     if !source.section.is_empty() && !source.stage.is_empty() {
         return Err(format!("{}: a layout source has stages or sections, not both", path.display()));
-    }
-    if source.stage.iter().any(|stage| !stage.columns.is_empty()) {
-        return Err(format!("{}: shared columns are given for sections, not stages", path.display()));
     }
     if source.section.is_empty() && !source.trunk.is_empty() {
         return Err(format!("{}: trunks join sections, and the source has none", path.display()));

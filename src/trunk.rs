@@ -325,8 +325,9 @@ fn search(
 pub fn shape(frame: &Frame, stops: &[i64], net: &str, layer: Layer, track: usize, (low, high): (i64, i64)) -> Trunk {
     let y = frame.tracks[track];
     let (x0, x1, rect) = if layer == Layer::Metal2 {
-        let mut first = stops.iter().rposition(|x| *x <= low).unwrap_or(0);
-        let mut last = stops.iter().position(|x| *x >= high).unwrap_or(stops.len() - 1);
+        // one block track past each end, so that the outermost terminals have a tap on either side
+        let mut first = stops.iter().rposition(|x| *x <= low).unwrap_or(0).saturating_sub(1);
+        let mut last = (stops.iter().position(|x| *x >= high).unwrap_or(stops.len() - 1) + 1).min(stops.len() - 1);
         let half = frame.via / 2 + frame.via_m2;
         let least = (frame.m2_area + frame.m2_width - 1) / frame.m2_width;
         while stops[last] - stops[first] + 2 * half < least && (first > 0 || last + 1 < stops.len()) {
@@ -437,13 +438,13 @@ mod tests {
 
     #[test]
     fn metal2_trunk_cut_matches_the_hand_count() {
-        eprintln!("trunk cost: a Metal2 trunk over 2.88 um crosses 2.88 / 0.48 + 1 = 7 block tracks");
+        eprintln!("trunk cost: a Metal2 trunk between terminals 2.88 um apart runs one track past each, 3.84 um, and crosses 3.84 / 0.48 + 1 = 9 block tracks");
         let frame = frame();
         let stops = grid::metal2_stops(&frame, 20_000);
         let (low, high) = (stops[2], stops[8]);
         assert_eq!(high - low, 2880);
         let trunk = shape(&frame, &stops, "n", Layer::Metal2, 0, (low, high));
-        assert_eq!((trunk.x0, trunk.x1, trunk.cut), (low, high, 7));
+        assert_eq!((trunk.x0, trunk.x1, trunk.cut), (stops[1], stops[9], 9));
         let reserved = shape(&frame, &stops, "n", Layer::Metal1, 3, (low, high));
         assert_eq!(reserved.cut, 0);
     }

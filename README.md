@@ -54,7 +54,7 @@ Each cell's layout source (cells/CELL/layout.toml) gives the committed width and
 | [[section]] | devices placed and routed together, for a cell built from sections |
 | [[trunk]] | a net carried between sections on a horizontal trunk, with an optional `layer` of Metal1 or Metal2 |
 
-A cell of more than about 20 transistors is built from sections of latch size. Every net that meets two sections must have a trunk. The trunk model tries every order and flip of the sections, runs each trunk from the first to the last gate or diffusion of its net, and lays it on a Metal2 height or a reserved Metal1 track. At most four Metal2 trunks overlap at one x, and each pin keeps one block Metal2 track where its access point and the block router's keep-out clear every trunk. The model keeps the narrowest plan, then the one with the fewest Metal1 trunks, then the one whose Metal2 trunks cut the fewest vertical Metal2 tracks of the block. Each section is then placed again with its joining nets pulled towards their other sections, and the sections are routed one after another from the left, each in its own model with the trunks as terminals and the wires of the sections before it fixed. Every run prints the trunks with their layers, tracks, spans and the block tracks that they cut, and a cut table for each section. A section whose demand at a cut exceeds the tracks that the grid has free there is refused as unsatisfiable before any routing model is built.
+A cell of more than about 20 transistors is built from sections of latch size. Every net that meets two sections must have a trunk. The trunk model tries every order and flip of the sections, runs each trunk from the first to the last gate or diffusion of its net, and lays it on a Metal2 height, one block track past each end, or on a reserved Metal1 track. At most four Metal2 trunks overlap at one x, and each pin keeps one block Metal2 track where its access point and the block router's keep-out clear every trunk. The model keeps the narrowest plan, then the one with the fewest Metal1 trunks, then the one whose Metal2 trunks cut the fewest vertical Metal2 tracks of the block. Each section is then placed again with its joining nets pulled towards their other sections, and the sections are routed one after another from the left, each in its own model with the trunks as terminals and the wires of the sections before it fixed. Every run prints the trunks with their layers, tracks, spans and the block tracks that they cut, and a cut table for each section. A section whose demand at a cut exceeds the tracks that the grid has free there is refused as unsatisfiable before any routing model is built.
 
 `iterflop explore CELL` finds the width and the trunks. It starts at the narrowest width that holds the counting bound, with every joining net on a trunk. When a section's routing model is unsatisfiable, the nets of its infeasible core that are not yet trunks are promoted to trunks and the width is tried again. With nothing new to promote, a refused cut or a full trunk capacity, it widens by one site, and it stops with the word undecided at an undecided model. It prints each width with its trunks, cut tables and status, and the trunks to commit when a width routes. It is a designer's command and is not run by `make` or CI.
 
