@@ -211,7 +211,7 @@ The router holds every net of a cell in one CP-SAT model on a grid of Metal1 sto
 Sections and trunks
 -------------------
 
-A cell of more than about 20 transistors is built from sections of latch size joined by horizontal trunks. The trunk model tries every order and flip of the sections, runs each trunk from the first to the last gate or diffusion of its net, and lays it on a Metal2 height or a reserved Metal1 track. Each section is placed twice, the second time with its joining nets pulled towards their other sections, and the sections are routed one after another from the left, each in its own model with the trunks as terminals and the wires of the sections before it fixed. Rows 31 to 37 are the faults of the plan's review of sections and trunks that this builds, and rows 38 to 45 come from a review of the built change, in which each high finding was shown by a run.
+A cell of more than about 20 transistors is built from sections of latch size joined by horizontal trunks. The trunk model tries every order and flip of the sections, runs each trunk from the first to the last gate or diffusion of its net, and lays it on a Metal2 height or a reserved Metal1 track. Each section is placed twice, the second time with its joining nets pulled towards their other sections, and the sections are routed one after another from the left, each in its own model with the trunks as terminals and the wires of the sections before it fixed. Rows 31 to 37 are the faults of the plan's review of sections and trunks that this builds, rows 38 to 45 come from a review of the built change, in which each high finding was shown by a run, and rows 46 and 47 from layouts of A_dfre_1.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +266,7 @@ A cell of more than about 20 transistors is built from sections of latch size jo
      - A net could not reach its own trunk. Every item whose shape lies within the space of a fixed shape of its own net, without touching it, was closed to every net, so the Metal2 segment below a trunk and the via beside it were unusable. Metal2 heights next to the contact rows were tried first and took the Via1 of every foreign contact under them. lat_t in two sections at 16 sites gave the core x, a net already on a trunk.
      - high
      - Such an item stays open to the owner's net, and the model asks for a filling item of that net whenever it is used. The trunk model tries the heights between the rows first.
-     - Sectioned lat_t runs at 16 sites before and after the fix. A test of it is not built, because its layout takes several minutes.
+     - lat_t in two sections at 16 sites (tests/cases/lat_t/sections.toml) gave the core x before the fix and was undecided in its store section after it, a listed miss in signoff/pending. No Rust test runs it, because its layout takes several minutes.
    * - 40
      - The layer and track search had no count limit. Nine overlapping trunks took 3.4 s to refuse, and with five sections the search could run for hours.
      - medium
@@ -297,3 +297,13 @@ A cell of more than about 20 transistors is built from sections of latch size jo
      - low
      - The layer is printed where the source gives one.
      - None.
+   * - 46
+     - A Metal2 trunk ended at the block track nearest its outermost terminal. In a trial of A_dfre_1 at 28 sites the clock section lay at the cell's edge with one tap of clkp 0.06 um from its diffusion and no room for the via's Metal1 area, and its routing model was unsatisfiable with the core clkp alone.
+     - medium
+     - A Metal2 trunk runs one block track past each end.
+     - The trunk cost Rust test. The trial was not repeated after the fix, because it then stopped in its enable section (row 47).
+   * - 47
+     - The enable section of A_dfre_1 (the DE inverter and a transmission-gate mux whose slots carry D, dm and sf, with DE and den crossing between its gates) does not route. At 27 sites its routing model is unsatisfiable with the core D, DE, den, dm, sf, and trials at 29 and 30 sites, with dm and sf on reserved Metal1 tracks, with the mux's gates split so that no diffusion net crosses, or with the section spread over more columns, ended unsatisfiable or undecided. As a cell of its own with four pins it stayed undecided at 6, 7 and 8 sites.
+     - high
+     - Not fixed. A_dfre_1 stays in signoff/pending with its core, trunks and cut tables.
+     - reports/a_dfre_1_sections.md.
