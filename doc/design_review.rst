@@ -231,7 +231,7 @@ A cell of more than about 20 transistors is built from sections of latch size jo
      - The promotion loop could repeat forever, and it contradicted the single route that CI runs for each cell.
      - high
      - Promotion runs only in ``iterflop explore``. It stops with unsatisfiable, naming the section and its core, when the core holds no net that is not yet a trunk, and with undecided at an undecided model. ``make`` and CI build once at the committed width with the trunks that the layout source lists.
-     - The Rust test that explores pins_t in two sections at 4 sites and expects the core A1, Y1 of its first section in the message.
+     - The Rust test that explores pins_t in two sections at 4 sites, which promotes A1 and Y1 to trunks and then stops with its first section and the core A1.
    * - 33
      - A horizontal Metal2 trunk cuts every vertical Metal2 track of the block that it crosses, not one.
      - medium
@@ -280,7 +280,7 @@ A cell of more than about 20 transistors is built from sections of latch size jo
    * - 42
      - A pin's window was kept in the first section by index, while the pin was routed in the first section of the chosen order.
      - medium
-     - Both follow the chosen order.
+     - Both follow the chosen order, and the window lies within the x range of the section that routes the pin.
      - The Rust test of a pin net in two sections in both orders.
    * - 43
      - A later section is routed beside the fixed wires of the sections before it, so its unsatisfiable core is a proof about that model and not about the cell. A joint model might route where the sections one after another do not.

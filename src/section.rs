@@ -340,7 +340,7 @@ fn route_sections(
     let cell = &source.cell;
     let mut used: Vec<Option<usize>> = vec![None; grid.items.len()];
     let mut stats = Stats { variables: 0, constraints: 0, deterministic_time: 0.0, cpu_seconds: 0.0, optimal: true, items: 0 };
-    let margin = frame.m1_width / 2;
+    let margin = trunk::section_margin(frame);
     for &index in &plan.order {
         let name = &blocks[index].name;
         let (low, high) = plan.ranges[index];

@@ -8,6 +8,11 @@ use crate::place;
 use crate::route_model::{REGION_COLUMNS, REGION_PITCHES};
 use std::collections::BTreeMap;
 
+/// How far past its x range a section's items may reach: half a Metal1 wire, so that wires meet at a shared stop.
+pub fn section_margin(frame: &Frame) -> i64 {
+    frame.m1_width / 2
+}
+
 /// Most sections that the model orders by trying every order and flip.
 pub const MOST_SECTIONS: usize = 5;
 
@@ -271,12 +276,21 @@ fn pin_windows(frame: &Frame, places: &BTreeMap<String, Vec<i64>>, ranges: &[(i6
     for pin in pins {
         let at = places.get(pin).cloned().unwrap_or_default();
         let held = sections_of(&at, ranges);
-        let inside: Vec<i64> = match order.iter().find(|section| held.contains(section)) {
-            Some(&section) => at.iter().copied().filter(|x| ranges[section].0 <= *x && *x < ranges[section].1).collect(),
-            None => vec![width / 2],
+
+        // the pin's region within the section that routes it, as the section model cuts its items
+        let (inside, room): (Vec<i64>, (i64, i64)) = match order.iter().find(|section| held.contains(section)) {
+            Some(&section) => {
+                let (left, right) = ranges[section];
+                (at.iter().copied().filter(|x| left <= *x && *x < right).collect(), (left - section_margin(frame), right + section_margin(frame)))
+            }
+            None => (vec![width / 2], (0, width)),
         };
         let (low, high) = (inside.iter().min().unwrap() - margin, inside.iter().max().unwrap() + margin);
-        let eligible = stops.iter().copied().filter(|x| *x >= low && *x <= high && x - reach >= 0 && x + reach <= width).collect();
+        let eligible = stops
+            .iter()
+            .copied()
+            .filter(|x| *x >= low && *x <= high && x - reach >= room.0.max(0) && x + reach <= room.1.min(width))
+            .collect();
         windows.push((pin.clone(), eligible));
     }
     windows
