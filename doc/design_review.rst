@@ -206,7 +206,7 @@ The router holds every net of a cell in one CP-SAT model on a grid of Metal1 sto
      - With finer stops, the mux2_t answer at 11 sites failed the spacing re-check: a Metal1 wire and a pin access point of net S were 0.17 um apart, although the solver had used the wire that fills the notch. Pruning kept only what the model's tree reached, and the filling wire touched both in metal while its own nodes lay off the tree.
      - high
      - Pruning keeps every used item that drawn Metal1, Metal2 or poly joins to a terminal of its net, as the connectivity check counts them.
-     - The failed fine row of mux2_t in reports/routing_cases.md, which ran before the fix, and the spacing re-check and connectivity check of every layout run.
+     - The fine row of mux2_t in reports/routing_cases.md, which failed in the sweep at commit 4d96fa0 before the fix and routes in the sweep at f289209, and the spacing re-check and connectivity check of every layout run.
 
 Sections and trunks
 -------------------
@@ -303,7 +303,7 @@ A cell of more than about 20 transistors is built from sections of latch size jo
      - A Metal2 trunk runs one block track past each end.
      - The trunk cost Rust test. The trial was not repeated after the fix, because it then stopped in its enable section (row 47).
    * - 47
-     - The enable section of A_dfre_1 (the DE inverter and a transmission-gate mux whose slots carry D, dm and sf, with DE and den crossing between its gates) does not route. At 27 sites its routing model is unsatisfiable with the core D, DE, den, dm, sf, and trials at 29 and 30 sites, with dm and sf on reserved Metal1 tracks, with the mux's gates split so that no diffusion net crosses, or with the section spread over more columns, ended unsatisfiable or undecided. As a cell of its own with four pins it stayed undecided at 6, 7 and 8 sites.
+     - The enable section of A_dfre_1 (the DE inverter and a transmission-gate mux whose slots carry D, dm and sf, with DE and den crossing between its gates) does not route. At 27 sites its routing model is unsatisfiable with the minimal core D, dm, sf, and trials at 27, 29 and 30 sites, with dm and sf on reserved Metal1 tracks, with the mux's gates split so that no diffusion net crosses, or with the section spread over more columns, ended unsatisfiable or undecided. As a cell of its own with four pins it stayed undecided at 6, 7 and 8 sites.
      - high
      - Not fixed. A_dfre_1 stays in signoff/pending with its core, trunks and cut tables.
      - reports/a_dfre_1_sections.md.

@@ -107,6 +107,6 @@ A_dfre_1 has 32 transistors (sg13_lv devices at 1.2 V, L = 0.13 um). Its schemat
 
 These are schematic figures without parasitics. Liberty figures will come from the extracted netlist.
 
-The layout of A_dfre_1 does not route yet. Its layout source divides its 32 transistors into four sections (enable, master, clock and slave) joined by six trunks (clkn, clkp, m, sf, RESET_B and dm), and holds it to 27 sites, the width of sg13g2_dfrbpq_1. The sections' counting bounds add up to 18 gate columns, and their placements take 23 with an empty column between each pair, within the 24 that 27 sites allow. The enable section, the DE inverter and a transmission-gate mux in four columns, does not route. Its routing model was unsatisfiable with the core D, DE, den, dm, sf before Metal2 trunks ran one block track past their ends, and is undecided at its limit since. reports/a_dfre_1_sections.md gives the order, the trunks and the cut tables of the committed run. `make test` tries the layout, prints the result and goes on, and signoff/pending lists the layout and every check that needs it.
+The layout of A_dfre_1 does not route yet. Its layout source divides its 32 transistors into four sections (enable, master, clock and slave) joined by six trunks (clkn, clkp, m, sf, RESET_B and dm), and holds it to 27 sites, the width of sg13g2_dfrbpq_1. The sections' counting bounds add up to 18 gate columns, and their placements take 23 with an empty column between each pair, within the 24 that 27 sites allow. The enable section, the DE inverter and a transmission-gate mux in four columns, does not route. Its routing model is unsatisfiable with the minimal core D, dm, sf, the three nets on the mux's slots. reports/a_dfre_1_sections.md gives the order, the trunks and the cut tables of the committed run. `make test` tries the layout, prints the result and goes on, and signoff/pending lists the layout and every check that needs it.
 
 The router is proved on the test cells of tests/cases, each held to the width of the kit's cell of the same function. They are laid out by `make` and pass drc, lvs, abutment, lef, pex and original in `make test`. reports/routing_cases.md gives each cell's width, Metal2, model size and solver time, from `tests/cases/sweep.sh`.
