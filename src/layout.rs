@@ -254,20 +254,7 @@ struct Placement {
 fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource, stages: &[(String, Vec<usize>)], sites: i64, folder: &Path, cell: &str) -> Result<Placement, String> {
     // counting bounds and column limits of the stages
     let limit = frame.columns_for_sites(sites);
-    let bounds: Vec<usize> = stages
-        .iter()
-        .map(|(_, members)| {
-            [Kind::Nmos, Kind::Pmos]
-                .iter()
-                .map(|kind| {
-                    let row: Vec<&netlist::Device> =
-                        members.iter().map(|&index| &subckt.devices[index]).filter(|device| device.kind == *kind).collect();
-                    place::counting_bound(&row)
-                })
-                .max()
-                .unwrap_or(0)
-        })
-        .collect();
+    let bounds: Vec<usize> = stages.iter().map(|(_, members)| place::group_bound(&subckt.devices, members)).collect();
     let bound_total: usize = bounds.iter().sum();
     eprintln!(
         "layout {cell}: {} devices, {} stages, counting bound {bound_total} columns, {sites} sites allow {limit} columns",

@@ -97,6 +97,18 @@ pub fn print_columns(cell: &str, devices: &[Device], gate: &[[Option<usize>; 2]]
     }
 }
 
+/// Counting bound of a group of devices: the larger of its two rows.
+pub fn group_bound(devices: &[Device], members: &[usize]) -> usize {
+    [Kind::Nmos, Kind::Pmos]
+        .iter()
+        .map(|kind| {
+            let row: Vec<&Device> = members.iter().map(|&index| &devices[index]).filter(|device| device.kind == *kind).collect();
+            counting_bound(&row)
+        })
+        .max()
+        .unwrap_or(0)
+}
+
 pub struct StageResult {
     pub spots: Vec<Spot>,
     pub columns: usize,

@@ -5,7 +5,7 @@ use crate::cuts;
 use crate::draw;
 use crate::frame::Frame;
 use crate::grid::{self, Grid, Layer, Placed, TerminalKind};
-use crate::netlist::{Kind, Subckt};
+use crate::netlist::Subckt;
 use crate::place;
 use crate::route::{self, RouteError, Routed};
 use crate::route_model;
@@ -84,7 +84,7 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
 
     // place each section, order and flip them, then place again with the joining nets pulled towards their other sections
     let limit = frame.columns_for_sites(sites);
-    let bounds: Vec<usize> = sections.iter().map(|(_, members)| section_bound(subckt, members)).collect();
+    let bounds: Vec<usize> = sections.iter().map(|(_, members)| place::group_bound(&subckt.devices, members)).collect();
     let bound: usize = bounds.iter().sum();
     eprintln!("layout {cell}: {} devices, {} sections, counting bound {bound} columns, {sites} sites allow {limit} columns", subckt.devices.len(), sections.len());
     if bound > limit {
@@ -264,20 +264,9 @@ pub fn counting_bound(subckt: &Subckt, source: &LayoutSource) -> usize {
         .iter()
         .map(|section| {
             let members: Vec<usize> = section.devices.iter().filter_map(|name| subckt.devices.iter().position(|device| &device.name == name)).collect();
-            section_bound(subckt, &members)
+            place::group_bound(&subckt.devices, &members)
         })
         .sum()
-}
-
-fn section_bound(subckt: &Subckt, members: &[usize]) -> usize {
-    [Kind::Nmos, Kind::Pmos]
-        .iter()
-        .map(|kind| {
-            let row: Vec<&crate::netlist::Device> = members.iter().map(|&index| &subckt.devices[index]).filter(|device| device.kind == *kind).collect();
-            place::counting_bound(&row)
-        })
-        .max()
-        .unwrap_or(0)
 }
 
 /// Each section's nets with their terminals there: gates and diffusions by x, a pin in the first section of its net,
