@@ -1,5 +1,9 @@
 // iterflop command line
 
+mod boolexpr;
+mod cellfn;
+mod char_cmd;
+mod charz;
 mod conflict;
 mod cpsat;
 mod cuts;
@@ -13,6 +17,8 @@ mod hint;
 mod kit;
 mod layout;
 mod lef_out;
+mod libwrite;
+mod liberty;
 mod netlist;
 mod place;
 mod route;
@@ -20,6 +26,7 @@ mod route_model;
 mod rules;
 mod section;
 mod source;
+mod spicedeck;
 mod tech;
 mod template;
 mod trunk;
@@ -34,6 +41,8 @@ fn usage() -> String {
         "  layout CELL [--sites N] [--library DIR] [--source FILE] [--rules FILE] [--out DIR]   place, route and write GDS and LEF",
         "  explore CELL [--sites N] [--widest N] [--library DIR] [--source FILE] [--out DIR]   promote nets to trunks and widen until the sections route",
         "  lef-library                           join build/lef/*.lef into build/lef/iterflop.lef",
+        "  char CELL CORNER [--netlist FILE] [--function FILE] [--area UM2] [--out DIR] [--jobs N]   characterise one cell with ngspice",
+        "  liberty CORNER --name LIBRARY --out FILE CELL.lib ...   join characterised cells into a Liberty library",
     ]
     .join("\n")
 }
@@ -51,6 +60,8 @@ fn main() -> ExitCode {
         "layout" => layout::run(rest),
         "explore" => explore::run(rest),
         "lef-library" => lef_out::run_library(rest),
+        "char" => char_cmd::run(rest),
+        "liberty" => libwrite::run(rest),
         "help" | "--help" | "-h" => {
             println!("{}", usage());
             Ok(())

@@ -1,0 +1,1195 @@
+// Characterisation plans: the tables of one cell at one corner, each run as
+// one ngspice process whose .control loop steps the table's points and
+// bisection trials with alterparam and reset
+
+use crate::boolexpr::{assignments, when_string};
+use crate::cellfn::{CellFn, Output};
+use crate::spicedeck::{Corner, Edge, Lin, Level, Netlist, Params, Ramp, Wave, SLEW_SHARE};
+use std::collections::BTreeMap;
+
+/// Index of input slews for delay and energy tables (ns, 20% to 80%).
+pub const SLEWS: [f64; 5] = [0.0186, 0.0966, 0.3294, 1.263, 2.5074];
+/// Index of output loads (pF).
+pub const LOADS: [f64; 5] = [0.001, 0.0234, 0.0648, 0.18, 0.3];
+/// Index of constraint and pulse width tables: the ends of SLEWS (ns).
+pub const CONSTRAINT_SLEWS: [f64; 2] = [0.0186, 2.5074];
+
+/// Bisection steps of the first point of a table and of the points that
+/// start from their neighbour's result.
+pub const COLD_STEPS: usize = 10;
+pub const WARM_STEPS: usize = 6;
+
+/// Relative tolerances: delay, slew, energy and leakage keep the kit's
+/// accuracy, and constraint searches use the looser one.
+pub const DELAY_RELTOL: f64 = 1e-4;
+pub const CONSTRAINT_RELTOL: f64 = 1e-3;
+
+/// Times of the start-up sequence of a flip-flop, before the wait factor.
+const T_CLEAR_OFF: f64 = 0.6e-9;
+const T_CAPTURE_RISE: f64 = 1.2e-9;
+const T_CAPTURE_FALL: f64 = 2.0e-9;
+const T_KEEP: f64 = 2.2e-9;
+const T_CLOCK_SET: f64 = 2.4e-9;
+const T_SET: f64 = 2.7e-9;
+const T_START: f64 = 3.2e-9;
+
+/// One ngspice process.
+#[derive(Clone, Debug)]
+pub struct Job {
+    pub name: String,
+    pub deck: String,
+    pub expected: Vec<String>,
+    /// number of transient runs, for ordering and the report
+    pub trials: usize,
+}
+
+/// Settings shared by every job of one cell at one corner.
+pub struct Context<'a> {
+    pub cell: &'a CellFn,
+    pub corner: &'a Corner,
+    pub netlist: &'a Netlist,
+    pub netlist_path: String,
+    pub models: String,
+}
+
+fn node(pin: &str) -> String {
+    pin.to_ascii_lowercase()
+}
+
+fn lv(pin: &str, phase: usize) -> String {
+    format!("l_{}_{phase}", node(pin))
+}
+
+fn b(v: bool) -> f64 {
+    if v {
+        1.0
+    } else {
+        0.0
+    }
+}
+
+/// A side state: level parameters and what a trial expects.
+#[derive(Clone, Debug, Default)]
+pub struct Side {
+    pub levels: BTreeMap<String, f64>,
+    pub label: String,
+}
+
+impl<'a> Context<'a> {
+    fn k(&self) -> f64 {
+        self.corner.wait_factor()
+    }
+
+    fn vdd(&self) -> f64 {
+        self.corner.vdd
+    }
+
+    /// Deck text up to the .control block.
+    fn header(&self, title: &str, waves: &BTreeMap<String, Wave>, level_names: &[String], loads: &BTreeMap<String, String>, reltol: f64, extra_options: &str) -> String {
+        let c = self.corner;
+        let mut out = format!("* {} {title} at {}, written by iterflop char\n", self.cell.name, c.name);
+        out += &self.models;
+        out += &format!(".temp {}\n", c.temp);
+        out += &format!(".param vdd={} tp=1n sc=50p sd=50p tv=0 cl=1f\n", c.vdd);
+        for name in level_names {
+            out += &format!(".param {name}=0\n");
+        }
+        out += &format!(".include {}\n", self.netlist_path);
+        let mut conns = Vec::new();
+        for port in &self.netlist.ports {
+            let upper = port.to_ascii_uppercase();
+            if upper == "VDD" || upper == "VPWR" {
+                conns.push("vdd".to_string());
+            } else if upper == "VSS" || upper == "VGND" {
+                conns.push("vss".to_string());
+            } else {
+                conns.push(node(port));
+            }
+        }
+        out += &format!("xdut {} {}\n", conns.join(" "), self.netlist_name());
+        out += "vvdd vdd 0 {vdd}\nvvss vss 0 0\n";
+        for (pin, wave) in waves {
+            out += &wave.pwl(&node(pin), &node(pin));
+        }
+        for (out_pin, value) in loads {
+            out += &format!("cload_{} {} 0 {value}\n", node(out_pin), node(out_pin));
+        }
+        out += &format!(".option noinit klu method=gear reltol={reltol} chgtol=1e-16 abstol=1e-13{extra_options}\n");
+        out
+    }
+
+    fn netlist_name(&self) -> String {
+        self.cell.name.clone()
+    }
+
+    /// Check that the netlist's ports are the cell's pins and the supplies.
+    pub fn check_ports(&self) -> Result<(), String> {
+        let mut pins: Vec<String> = self.cell.inputs.clone();
+        pins.extend(self.cell.outputs.iter().map(|o| o.name.clone()));
+        for pin in &pins {
+            if !self.netlist.ports.iter().any(|p| p == pin) {
+                return Err(format!("the netlist of {} has no port {pin}", self.cell.name));
+            }
+        }
+        for port in &self.netlist.ports {
+            let upper = port.to_ascii_uppercase();
+            if !pins.contains(port) && !["VDD", "VSS", "VPWR", "VGND"].contains(&upper.as_str()) {
+                return Err(format!("the netlist of {} has port {port}, which is no pin or supply", self.cell.name));
+            }
+        }
+        Ok(())
+    }
+
+    /// Phase length of a delay or energy trial, long enough for the output to
+    /// settle with the largest load (s).
+    fn phase(&self, ramp: f64, load_pf: f64) -> f64 {
+        self.k() * (1.2e-9 + 25e3 * load_pf * 1e-12) + ramp
+    }
+
+    fn tran(&self, stop: f64, ramp: f64) -> String {
+        let step = (ramp / 10.0).min(10e-12);
+        format!("tran {step:e} {stop:e} 0 {:e}\n", 50e-12)
+    }
+
+    fn output_loads(&self, loaded: &str) -> BTreeMap<String, String> {
+        self.cell
+            .outputs
+            .iter()
+            .map(|o| (o.name.clone(), if o.name == loaded { "{cl}".to_string() } else { "1f".to_string() }))
+            .collect()
+    }
+}
+
+/// Waves of a flip-flop's start-up: the clear (if any) held and released,
+/// an optional capture pulse, the data vectors of each phase and the clock
+/// level at the start of the trial. Data and clock levels are parameters.
+/// Returns the waves and the names of the level parameters.
+fn flop_start(ctx: &Context, clear_held: bool) -> (BTreeMap<String, Wave>, Vec<String>) {
+    let cell = ctx.cell;
+    let flop = cell.flop.as_ref().expect("flip-flop");
+    let k = ctx.k();
+    let mut waves = BTreeMap::new();
+    let mut names = Vec::new();
+    // data: phase 0 loads, phase 1 keeps, phase 2 starts the trial
+    for pin in cell.data_pins() {
+        let w = Wave {
+            start: Level::Param(lv(&pin, 0)),
+            edges: vec![
+                Edge::Step { t: Lin::at(T_KEEP * k), ramp: Ramp::Fast, to: Level::Param(lv(&pin, 1)) },
+                Edge::Step { t: Lin::at(T_SET * k), ramp: Ramp::Fast, to: Level::Param(lv(&pin, 2)) },
+            ],
+        };
+        names.extend([lv(&pin, 0), lv(&pin, 1), lv(&pin, 2)]);
+        waves.insert(pin, w);
+    }
+    // clock: capture pulse level, then the trial's start level
+    let clock = &flop.clock;
+    waves.insert(
+        clock.clone(),
+        Wave {
+            start: Level::Low,
+            edges: vec![
+                Edge::Step { t: Lin::at(T_CAPTURE_RISE * k), ramp: Ramp::Fast, to: Level::Param(lv(clock, 0)) },
+                Edge::Step { t: Lin::at(T_CAPTURE_FALL * k), ramp: Ramp::Fast, to: Level::Low },
+                Edge::Step { t: Lin::at(T_CLOCK_SET * k), ramp: Ramp::Fast, to: Level::Param(lv(clock, 1)) },
+            ],
+        },
+    );
+    names.extend([lv(clock, 0), lv(clock, 1)]);
+    for control in [&flop.clear, &flop.preset].into_iter().flatten() {
+        let active = if control.active { Level::High } else { Level::Low };
+        let inactive = if control.active { Level::Low } else { Level::High };
+        let edges = if clear_held && Some(control) == flop.clear.as_ref() {
+            vec![]
+        } else if Some(control) == flop.clear.as_ref() {
+            vec![Edge::Step { t: Lin::at(T_CLEAR_OFF * k), ramp: Ramp::Fast, to: inactive.clone() }]
+        } else {
+            // a preset is never used to start, so it stays inactive
+            vec![]
+        };
+        let start = if Some(control) == flop.clear.as_ref() { active } else { inactive };
+        waves.insert(control.pin.clone(), Wave { start, edges });
+    }
+    (waves, names)
+}
+
+/// Level parameters that bring a flip-flop to state `iq` with the clock at
+/// `clock_high` and the data at `data` when the trial starts.
+fn flop_levels(cell: &CellFn, iq: bool, clock_high: bool, data: &BTreeMap<String, bool>) -> Result<BTreeMap<String, f64>, String> {
+    let flop = cell.flop.as_ref().ok_or("not a flip-flop")?;
+    let mut levels = BTreeMap::new();
+    let has_clear = flop.clear.is_some();
+    // phase 0: a vector that loads iq from the cleared state (or from either state)
+    let load = if has_clear {
+        cell.loading(false, iq)?.into_iter().next()
+    } else {
+        cell.loading(false, iq)?.into_iter().find(|v| cell.next_state(v, true).ok() == Some(iq))
+    }
+    .ok_or_else(|| format!("{}: no data vector loads {}", cell.name, b(iq)))?;
+    // phase 1: a vector that keeps iq, present while the clock goes to its start level
+    let keep = cell
+        .loading(iq, iq)?
+        .into_iter()
+        .next()
+        .ok_or_else(|| format!("{}: no data vector keeps {}", cell.name, b(iq)))?;
+    for pin in cell.data_pins() {
+        levels.insert(lv(&pin, 0), b(load[&pin]));
+        levels.insert(lv(&pin, 1), b(keep[&pin]));
+        levels.insert(lv(&pin, 2), b(*data.get(&pin).ok_or_else(|| format!("no level for {pin}"))?));
+    }
+    // a capture pulse is needed for state 1, or without a clear
+    levels.insert(lv(&flop.clock, 0), b(iq || !has_clear));
+    levels.insert(lv(&flop.clock, 1), b(clock_high));
+    Ok(levels)
+}
+
+fn describe(values: &BTreeMap<String, bool>) -> String {
+    values.iter().map(|(k, v)| format!("{k}={}", b(*v) as i32)).collect::<Vec<_>>().join(",")
+}
+
+// ---------------------------------------------------------------- delays
+
+/// One measured edge of a delay trial.
+#[derive(Clone, Debug)]
+pub struct Event {
+    pub related_rise: bool,
+    /// None where the output does not switch
+    pub out_rise: Option<bool>,
+    /// energy window
+    pub from: Lin,
+    pub to: Lin,
+}
+
+/// A delay table: related pin, output, waves and, for each side state, the
+/// level parameters and the edges measured.
+#[derive(Clone, Debug)]
+pub struct DelayPlan {
+    pub name: String,
+    pub related: String,
+    pub output: String,
+    pub waves: BTreeMap<String, Wave>,
+    pub level_names: Vec<String>,
+    pub sides: Vec<(Side, Vec<Event>)>,
+    pub stop: Lin,
+}
+
+impl DelayPlan {
+    /// The deck at the given points (slew ns, load pF), every side state at each.
+    pub fn job(&self, ctx: &Context, job_name: &str, points: &[(f64, f64)]) -> Result<Job, String> {
+        let vdd = ctx.vdd();
+        let loads = ctx.output_loads(&self.output);
+        let mut deck = ctx.header(&format!("delay {}", self.name), &self.waves, &self.level_names, &loads, DELAY_RELTOL, "");
+        deck += ".control\n";
+        let mut expected = Vec::new();
+        let mut trials = 0;
+        let out = node(&self.output);
+        let rel = node(&self.related);
+        for (pi, &(slew, load)) in points.iter().enumerate() {
+            let ramp = slew * 1e-9 / SLEW_SHARE;
+            let tp = ctx.phase(ramp, load);
+            let params = Params { tp, sc: ramp, sd: ramp, tv: 0.0, cl: load * 1e-12, levels: BTreeMap::new() };
+            for wave in self.waves.values() {
+                wave.check_order(&params).map_err(|e| format!("{} {}: {e}", ctx.cell.name, self.name))?;
+            }
+            deck += &format!("* point {pi}: slew {slew} ns, load {load} pF\n");
+            deck += &format!("alterparam tp={tp:e}\nalterparam sc={ramp:e}\nalterparam sd={ramp:e}\nalterparam cl={:e}\n", load * 1e-12);
+            for (si, (side, events)) in self.sides.iter().enumerate() {
+                deck += &format!("* side state {si}: {}\n", side.label);
+                for (name, value) in &side.levels {
+                    deck += &format!("alterparam {name}={value}\n");
+                }
+                deck += "reset\n";
+                deck += &ctx.tran(self.stop.eval(&params), ramp.min(super::spicedeck::FAST_RAMP));
+                trials += 1;
+                for (ei, ev) in events.iter().enumerate() {
+                    let key = format!("p{pi}.s{si}.e{ei}");
+                    let from = ev.from.eval(&params);
+                    let to = ev.to.eval(&params);
+                    let td = from - 1e-12;
+                    if let Some(rise) = ev.out_rise {
+                        let rdir = if ev.related_rise { "rise" } else { "fall" };
+                        let odir = if rise { "rise" } else { "fall" };
+                        let (lo, hi) = if rise { (0.2 * vdd, 0.8 * vdd) } else { (0.8 * vdd, 0.2 * vdd) };
+                        deck += &format!(
+                            "meas tran m_d_{ei} trig v({rel}) val={h} td={td:e} {rdir}=1 targ v({out}) val={h} td={td:e} {odir}=1\n",
+                            h = vdd / 2.0
+                        );
+                        deck += &format!("meas tran m_t_{ei} trig v({out}) val={lo} td={td:e} {odir}=1 targ v({out}) val={hi} td={td:e} {odir}=1\n");
+                        deck += &format!("echo \"R {key}.d $&m_d_{ei}\" >> results.txt\necho \"R {key}.t $&m_t_{ei}\" >> results.txt\n");
+                        expected.push(format!("{key}.d"));
+                        expected.push(format!("{key}.t"));
+                    }
+                    let tail = to - 0.15 * (to - from);
+                    deck += &format!("meas tran m_q_{ei} integ i(vvdd) from={from:e} to={to:e}\n");
+                    deck += &format!("meas tran m_l_{ei} avg i(vvdd) from={tail:e} to={to:e}\n");
+                    deck += &format!("echo \"R {key}.q $&m_q_{ei}\" >> results.txt\necho \"R {key}.l $&m_l_{ei}\" >> results.txt\n");
+                    expected.push(format!("{key}.q"));
+                    expected.push(format!("{key}.l"));
+                }
+                deck += "destroy all\n";
+            }
+        }
+        deck += "quit\n.endc\n.end\n";
+        Ok(Job { name: job_name.to_string(), deck, expected, trials })
+    }
+}
+
+/// Energy of one event from raw results (J): supply energy less leakage over
+/// the window, less the load's CV2 where the output rose.
+pub fn event_energy(q: f64, leak: f64, from: f64, to: f64, vdd: f64, load_f: f64, out_rise: Option<bool>) -> f64 {
+    let supplied = -vdd * (q - leak * (to - from));
+    match out_rise {
+        Some(true) => supplied - load_f * vdd * vdd,
+        _ => supplied,
+    }
+}
+
+/// The greatest value, which is the worst for a delay, a slew or a
+/// constraint. Empty input is an error, never a zero.
+pub fn worst(values: &[f64]) -> Result<f64, String> {
+    let mut it = values.iter().copied();
+    let first = it.next().ok_or("no value to take the worst of")?;
+    Ok(it.fold(first, f64::max))
+}
+
+/// Side states of an arc that a probe must choose among: at the first and
+/// the last point the slowest state, in index order.
+pub fn slowest_states(delays: &[Vec<f64>]) -> Result<Vec<usize>, String> {
+    // delays[point][state]
+    let mut chosen = Vec::new();
+    for row in delays {
+        let w = worst(row)?;
+        let i = row.iter().position(|&d| d == w).expect("worst is in the row");
+        if !chosen.contains(&i) {
+            chosen.push(i);
+        }
+    }
+    chosen.sort();
+    Ok(chosen)
+}
+
+/// Clock to output of a flip-flop. Side states pair a vector that loads 1
+/// with one that loads 0.
+pub fn clock_plan(ctx: &Context, output: &Output) -> Result<DelayPlan, String> {
+    let cell = ctx.cell;
+    let flop = cell.flop.as_ref().ok_or("not a flip-flop")?;
+    let k = ctx.k();
+    let (mut waves, mut names) = flop_start(ctx, false);
+    let t1 = Lin::at(T_START * k + 0.2e-9).sc(0.5);
+    // data change to the second vector between the first fall and the second rise
+    for pin in cell.data_pins() {
+        let w = waves.get_mut(&pin).unwrap();
+        w.edges.push(Edge::Step { t: t1.tp(1.5), ramp: Ramp::Fast, to: Level::Param(lv(&pin, 3)) });
+        names.push(lv(&pin, 3));
+    }
+    let clock = waves.get_mut(&flop.clock).unwrap();
+    for i in 0..6 {
+        let to = if i % 2 == 0 { Level::High } else { Level::Low };
+        clock.edges.push(Edge::Step { t: t1.tp(i as f64), ramp: Ramp::Clock, to });
+    }
+    let ups = cell.loading(false, true)?;
+    let downs = cell.loading(true, false)?;
+    let mut sides = Vec::new();
+    for up in &ups {
+        for down in &downs {
+            if sides.len() >= 4 {
+                break;
+            }
+            let mut levels = flop_levels(cell, false, false, up)?;
+            for pin in cell.data_pins() {
+                levels.insert(lv(&pin, 3), b(down[&pin]));
+            }
+            let o0 = cell.output_value(output, &BTreeMap::new(), false)?;
+            let o1 = cell.output_value(output, &BTreeMap::new(), true)?;
+            let switch = |from: bool, to: bool| if from == to { None } else { Some(to) };
+            let win = |i: f64| (t1.tp(i).sc(-0.5), t1.tp(i + 1.0).sc(-0.5));
+            let mut events = Vec::new();
+            for (i, out_rise) in [(0.0, switch(o0, o1)), (2.0, switch(o1, o0)), (4.0, None)] {
+                let (from, to) = win(i);
+                events.push(Event { related_rise: true, out_rise, from, to });
+            }
+            sides.push((Side { levels, label: format!("load {} then {}", describe(up), describe(down)) }, events));
+        }
+    }
+    if sides.is_empty() {
+        return Err(format!("{}: no data vectors load both states", cell.name));
+    }
+    Ok(DelayPlan {
+        name: format!("{}-{}", flop.clock, output.name),
+        related: flop.clock.clone(),
+        output: output.name.clone(),
+        waves,
+        level_names: names,
+        sides,
+        stop: t1.tp(5.0).sc(0.5).c(0.2e-9 * k),
+    })
+}
+
+/// Clear to output: state 1 first, then the clear asserted in every side
+/// state of clock and data, released, asserted and released again.
+pub fn clear_plan(ctx: &Context, output: &Output) -> Result<DelayPlan, String> {
+    let cell = ctx.cell;
+    let flop = cell.flop.as_ref().ok_or("not a flip-flop")?;
+    let clear = flop.clear.as_ref().ok_or("no clear")?;
+    let k = ctx.k();
+    let (mut waves, names) = flop_start(ctx, false);
+    let t1 = Lin::at(T_START * k + 0.2e-9).sc(0.5);
+    let active = if clear.active { Level::High } else { Level::Low };
+    let inactive = if clear.active { Level::Low } else { Level::High };
+    let w = waves.get_mut(&clear.pin).unwrap();
+    for i in 0..4 {
+        let to = if i % 2 == 0 { active.clone() } else { inactive.clone() };
+        w.edges.push(Edge::Step { t: t1.tp(i as f64), ramp: Ramp::Clock, to });
+    }
+    let o1 = cell.output_value(output, &BTreeMap::new(), true)?;
+    let o0 = cell.output_value(output, &BTreeMap::new(), false)?;
+    let mut sides = Vec::new();
+    for clock_high in [false, true] {
+        for data in assignments(&cell.data_pins()) {
+            let levels = flop_levels(cell, true, clock_high, &data)?;
+            let win = |i: f64| (t1.tp(i).sc(-0.5), t1.tp(i + 1.0).sc(-0.5));
+            let mut events = Vec::new();
+            for (i, out_rise) in [(0.0, if o1 != o0 { Some(o0) } else { None }), (1.0, None), (2.0, None), (3.0, None)] {
+                let (from, to) = win(i);
+                // even events assert the clear, odd ones release it
+                let related_rise = ((i as usize) % 2 == 0) == clear.active;
+                events.push(Event { related_rise, out_rise, from, to });
+            }
+            sides.push((Side { levels, label: format!("{}={} {}", flop.clock, b(clock_high) as i32, describe(&data)) }, events));
+        }
+    }
+    Ok(DelayPlan {
+        name: format!("{}-{}", clear.pin, output.name),
+        related: clear.pin.clone(),
+        output: output.name.clone(),
+        waves,
+        level_names: names,
+        sides,
+        stop: t1.tp(3.0).sc(0.5).c(0.2e-9 * k),
+    })
+}
+
+/// An input to an output of a combinational cell, in every side state in
+/// which the output follows the input.
+pub fn comb_plan(ctx: &Context, input: &str, output: &Output) -> Result<DelayPlan, String> {
+    let cell = ctx.cell;
+    let k = ctx.k();
+    let others: Vec<String> = cell.inputs.iter().filter(|p| *p != input).cloned().collect();
+    let t1 = Lin::at(0.5e-9 * k).sc(0.5);
+    let mut waves = BTreeMap::new();
+    let mut names = Vec::new();
+    for pin in &others {
+        waves.insert(pin.clone(), Wave::steady(Level::Param(lv(pin, 0))));
+        names.push(lv(pin, 0));
+    }
+    waves.insert(
+        input.to_string(),
+        Wave {
+            start: Level::Low,
+            edges: vec![
+                Edge::Step { t: t1, ramp: Ramp::Clock, to: Level::High },
+                Edge::Step { t: t1.tp(1.0), ramp: Ramp::Clock, to: Level::Low },
+            ],
+        },
+    );
+    let mut sides = Vec::new();
+    for v in assignments(&others) {
+        let mut lo = v.clone();
+        lo.insert(input.to_string(), false);
+        let mut hi = v.clone();
+        hi.insert(input.to_string(), true);
+        let y0 = cell.output_value(output, &lo, false)?;
+        let y1 = cell.output_value(output, &hi, false)?;
+        if y0 == y1 {
+            continue;
+        }
+        let levels = v.iter().map(|(p, x)| (lv(p, 0), b(*x))).collect();
+        let win = |i: f64| (t1.tp(i).sc(-0.5), t1.tp(i + 1.0).sc(-0.5));
+        let (f0, t0) = win(0.0);
+        let (f1, t1w) = win(1.0);
+        let events = vec![
+            Event { related_rise: true, out_rise: Some(y1), from: f0, to: t0 },
+            Event { related_rise: false, out_rise: Some(y0), from: f1, to: t1w },
+        ];
+        sides.push((Side { levels, label: describe(&v) }, events));
+    }
+    if sides.is_empty() {
+        return Err(format!("{}: {output} never follows {input}", cell.name, output = output.name));
+    }
+    Ok(DelayPlan {
+        name: format!("{input}-{}", output.name),
+        related: input.to_string(),
+        output: output.name.clone(),
+        waves,
+        level_names: names,
+        sides,
+        stop: t1.tp(2.0).sc(-0.5),
+    })
+}
+
+/// Sense of a combinational arc over its side states.
+pub fn comb_sense(cell: &CellFn, input: &str, output: &Output) -> Result<&'static str, String> {
+    let others: Vec<String> = cell.inputs.iter().filter(|p| *p != input).cloned().collect();
+    let (mut pos, mut neg) = (false, false);
+    for v in assignments(&others) {
+        let mut lo = v.clone();
+        lo.insert(input.to_string(), false);
+        let mut hi = v.clone();
+        hi.insert(input.to_string(), true);
+        let y0 = cell.output_value(output, &lo, false)?;
+        let y1 = cell.output_value(output, &hi, false)?;
+        if y1 && !y0 {
+            pos = true;
+        }
+        if y0 && !y1 {
+            neg = true;
+        }
+    }
+    Ok(match (pos, neg) {
+        (true, false) => "positive_unate",
+        (false, true) => "negative_unate",
+        (true, true) => "non_unate",
+        _ => return Err(format!("{} does not depend on {input}", output.name)),
+    })
+}
+
+// ---------------------------------------------------------------- constraints
+
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum ConstraintKind {
+    Setup,
+    Hold,
+    Recovery,
+    Removal,
+    /// a pulse on the pin away from its resting level and back
+    Pulse,
+}
+
+/// A side state of a constraint search: levels and the output's expected
+/// final level. Where the output already sits there, it must not cross the
+/// middle on the way.
+#[derive(Clone, Debug)]
+pub struct CSide {
+    pub side: Side,
+    pub expect_high: bool,
+    pub steady: bool,
+}
+
+#[derive(Clone, Debug)]
+pub struct ConstraintPlan {
+    pub name: String,
+    pub kind: ConstraintKind,
+    pub output: String,
+    pub waves: BTreeMap<String, Wave>,
+    pub level_names: Vec<String>,
+    pub sides: Vec<CSide>,
+    /// related (clock) edge middle, start of the crossing check, observation time
+    pub t_related: Lin,
+    pub observe: Lin,
+    /// first bracket: must fail at low and pass at high
+    pub low: Lin,
+    pub high: Lin,
+    /// pulse tables index one slew only
+    pub one_slew: bool,
+}
+
+impl ConstraintPlan {
+    /// The deck over the points (constrained slew ns, related slew ns).
+    pub fn job(&self, ctx: &Context, job_name: &str, points: &[(f64, f64)]) -> Result<Job, String> {
+        let vdd = ctx.vdd();
+        let loads = ctx.output_loads(&self.output);
+        let mut deck = ctx.header(&format!("constraint {} ({:?})", self.name, self.kind), &self.waves, &self.level_names, &loads, CONSTRAINT_RELTOL, "");
+        deck += ".control\n";
+        let mut expected = Vec::new();
+        let mut trials = 0;
+        let out = node(&self.output);
+        let k = ctx.k();
+        let mut previous: Option<(f64, f64)> = None;
+        for (pi, &(slew_d, slew_c)) in points.iter().enumerate() {
+            let sd = slew_d * 1e-9 / SLEW_SHARE;
+            let sc = slew_c * 1e-9 / SLEW_SHARE;
+            let mut params = Params { tp: 0.0, sc, sd, tv: 0.0, cl: LOADS[0] * 1e-12, levels: BTreeMap::new() };
+            let low = self.low.eval(&params);
+            let high = self.high.eval(&params);
+            for tv in [low, high] {
+                params.tv = tv;
+                for wave in self.waves.values() {
+                    wave.check_order(&params).map_err(|e| format!("{} {}: {e}", ctx.cell.name, self.name))?;
+                }
+            }
+            let observe = self.observe.eval(&params);
+            let cross_from = self.t_related.eval(&params) - sc / 2.0;
+            let stop = observe + 10e-12;
+            deck += &format!("* point {pi}: constrained slew {slew_d} ns, related slew {slew_c} ns\n");
+            deck += &format!("alterparam sc={sc:e}\nalterparam sd={sd:e}\nalterparam cl={:e}\n", LOADS[0] * 1e-12);
+            // a warm bracket around the neighbour's result, as wide as the
+            // ramps moved plus a margin
+            let width = match previous {
+                Some((psd, psc)) => 0.1e-9 * k + 0.5 * ((sd - psd).abs() + (sc - psc).abs()),
+                None => 0.0,
+            };
+            for (si, cs) in self.sides.iter().enumerate() {
+                deck += &format!("* side state {si}: {}\n", cs.side.label);
+                for (name, value) in &cs.side.levels {
+                    deck += &format!("alterparam {name}={value}\n");
+                }
+                let trial = |var: &str| -> String {
+                    let mut t = format!("alterparam tv=${var}\nreset\n");
+                    t += &ctx.tran(stop, sc.min(sd).min(super::spicedeck::FAST_RAMP));
+                    t += &format!("meas tran m_qe find v({out}) at={observe:e}\n");
+                    let (end_ok, cross) = if cs.expect_high {
+                        (format!("(m_qe gt {})", 0.9 * vdd), format!("meas tran m_qx min v({out}) from={cross_from:e} to={observe:e}\n"))
+                    } else {
+                        (format!("(m_qe lt {})", 0.1 * vdd), format!("meas tran m_qx max v({out}) from={cross_from:e} to={observe:e}\n"))
+                    };
+                    if cs.steady {
+                        t += &cross;
+                        let cross_ok = if cs.expect_high { format!("(m_qx gt {})", vdd / 2.0) } else { format!("(m_qx lt {})", vdd / 2.0) };
+                        t += &format!("let m_ok = {end_ok} and {cross_ok}\n");
+                    } else {
+                        t += &format!("let m_ok = {end_ok}\n");
+                    }
+                    t += "set ok = \"$&m_ok\"\ndestroy all\n";
+                    t
+                };
+                let check_ends = |lo: &str, hi: &str| -> String {
+                    let mut t = format!("set lo = {lo}\nset hi = {hi}\nset tvx = $lo\n");
+                    t += &trial("tvx");
+                    t += "set ok_lo = $ok\nset tvx = $hi\n";
+                    t += &trial("tvx");
+                    t += "set ok_hi = $ok\nset held = 0\nif ($ok_lo eq 0) and ($ok_hi eq 1)\nset held = 1\nend\n";
+                    t
+                };
+                let bisect = |steps: usize| -> String {
+                    let mut t = format!("repeat {steps}\nlet m_mid = ($lo + $hi) / 2\nset tvx = \"$&m_mid\"\n");
+                    t += &trial("tvx");
+                    t += "if $ok eq 1\nset hi = $tvx\nelse\nset lo = $tvx\nend\nend\n";
+                    t
+                };
+                let key = format!("p{pi}.s{si}");
+                let prev = format!("prev_s{si}");
+                if previous.is_some() {
+                    deck += &format!("let m_wl = ${prev} - {width:e}\nlet m_wh = ${prev} + {width:e}\n");
+                    deck += "set wlo = \"$&m_wl\"\nset whi = \"$&m_wh\"\n";
+                    deck += &check_ends("$wlo", "$whi");
+                    deck += "if $held eq 1\n";
+                    deck += &bisect(WARM_STEPS);
+                    deck += "else\n";
+                    deck += &check_ends(&format!("{low:e}"), &format!("{high:e}"));
+                    deck += "if $held eq 1\n";
+                    deck += &bisect(COLD_STEPS);
+                    deck += "end\nend\n";
+                    trials += 2 + WARM_STEPS.max(2 + COLD_STEPS);
+                } else {
+                    deck += &check_ends(&format!("{low:e}"), &format!("{high:e}"));
+                    deck += "if $held eq 1\n";
+                    deck += &bisect(COLD_STEPS);
+                    deck += "end\n";
+                    trials += 2 + COLD_STEPS;
+                }
+                // a bracket that never held leaves no value, which fails the run
+                deck += &format!("if $held eq 1\necho \"R {key} $hi\" >> results.txt\nset {prev} = $hi\nelse\necho \"bracket of {key} did not hold: low $ok_lo high $ok_hi\" >> results.txt\nend\n");
+                expected.push(key);
+            }
+            previous = Some((sd, sc));
+        }
+        deck += "quit\n.endc\n.end\n";
+        Ok(Job { name: job_name.to_string(), deck, expected, trials })
+    }
+}
+
+/// Setup or hold of a data pin to the rising clock.
+pub fn data_constraint_plan(ctx: &Context, pin: &str, rising: bool, kind: ConstraintKind, output: &Output) -> Result<ConstraintPlan, String> {
+    let cell = ctx.cell;
+    let flop = cell.flop.as_ref().ok_or("not a flip-flop")?;
+    let k = ctx.k();
+    let (mut waves, mut names) = flop_start(ctx, false);
+    // the constrained pin moves once more in the trial
+    let (t_related, low, high, edge) = match kind {
+        ConstraintKind::Setup => {
+            let tc = Lin::at(T_START * k + 0.1e-9 + 1.5e-9 * k).sc(0.5).sd(1.0);
+            (tc, Lin::at(-1.0e-9 * k).sc(-0.5).sd(-0.5), Lin::at(1.5e-9 * k).sc(0.5).sd(0.5), tc.tv(-1.0))
+        }
+        ConstraintKind::Hold => {
+            let tc = Lin::at(T_START * k + 0.1e-9 + 1.5e-9 * k).sc(0.5).sd(1.0);
+            (tc, Lin::at(-1.5e-9 * k).sc(-0.5).sd(-0.5), Lin::at(1.0e-9 * k).sc(0.5).sd(0.5), tc.tv(1.0))
+        }
+        _ => return Err("not a data constraint".into()),
+    };
+    let to = if rising { Level::High } else { Level::Low };
+    waves.get_mut(pin).ok_or_else(|| format!("{pin} is no data pin"))?.edges.push(Edge::Step { t: edge, ramp: Ramp::Data, to });
+    waves.get_mut(&flop.clock).unwrap().edges.push(Edge::Step { t: t_related, ramp: Ramp::Clock, to: Level::High });
+    names.sort();
+    names.dedup();
+    let mut sides = Vec::new();
+    // in either present state the output moves when the search passes in
+    // one and when it fails in the other
+    for (others, iq, before, after) in cell.constraint_states(pin, rising)? {
+        let mut data = others.clone();
+        data.insert(pin.to_string(), !rising);
+        let stored = if kind == ConstraintKind::Setup { after } else { before };
+        let expect_high = cell.output_value(output, &BTreeMap::new(), stored)?;
+        let start_high = cell.output_value(output, &BTreeMap::new(), iq)?;
+        let levels = flop_levels(cell, iq, false, &data)?;
+        let label = format!("{} Q={}", describe(&others), b(iq) as i32);
+        sides.push(CSide { side: Side { levels, label }, expect_high, steady: start_high == expect_high });
+    }
+    if sides.is_empty() {
+        return Err(format!("{}: {pin} never changes the stored value", cell.name));
+    }
+    let observe = t_related.sc(0.5).c(1.5e-9 * k);
+    Ok(ConstraintPlan {
+        name: format!("{}-{pin}-{}", match kind { ConstraintKind::Setup => "setup", _ => "hold" }, if rising { "rise" } else { "fall" }),
+        kind,
+        output: output.name.clone(),
+        waves,
+        level_names: names,
+        sides,
+        t_related,
+        observe,
+        low,
+        high,
+        one_slew: false,
+    })
+}
+
+/// Recovery or removal of the clear's release to the rising clock.
+pub fn release_plan(ctx: &Context, kind: ConstraintKind, output: &Output) -> Result<ConstraintPlan, String> {
+    let cell = ctx.cell;
+    let flop = cell.flop.as_ref().ok_or("not a flip-flop")?;
+    let clear = flop.clear.as_ref().ok_or("no clear")?;
+    let k = ctx.k();
+    let (mut waves, names) = flop_start(ctx, true);
+    let tc = Lin::at(T_START * k + 0.1e-9 + 1.5e-9 * k).sc(0.5).sd(1.0);
+    let (low, high, edge) = match kind {
+        ConstraintKind::Recovery => (Lin::at(-1.0e-9 * k).sc(-0.5).sd(-0.5), Lin::at(1.5e-9 * k).sc(0.5).sd(0.5), tc.tv(-1.0)),
+        ConstraintKind::Removal => (Lin::at(-1.5e-9 * k).sc(-0.5).sd(-0.5), Lin::at(1.0e-9 * k).sc(0.5).sd(0.5), tc.tv(1.0)),
+        _ => return Err("not a release constraint".into()),
+    };
+    let inactive = if clear.active { Level::Low } else { Level::High };
+    waves.get_mut(&clear.pin).unwrap().edges.push(Edge::Step { t: edge, ramp: Ramp::Data, to: inactive });
+    waves.get_mut(&flop.clock).unwrap().edges.push(Edge::Step { t: tc, ramp: Ramp::Clock, to: Level::High });
+    let mut sides = Vec::new();
+    for data in cell.loading(false, true)? {
+        let mut levels = flop_levels(cell, false, false, &data)?;
+        // no capture pulse: the clear is held until the trial
+        levels.insert(lv(&flop.clock, 0), 0.0);
+        let stored = kind == ConstraintKind::Recovery;
+        let expect_high = cell.output_value(output, &BTreeMap::new(), stored)?;
+        let start_high = cell.output_value(output, &BTreeMap::new(), false)?;
+        sides.push(CSide { side: Side { levels, label: describe(&data) }, expect_high, steady: start_high == expect_high });
+    }
+    Ok(ConstraintPlan {
+        name: format!("{}-{}", if kind == ConstraintKind::Recovery { "recovery" } else { "removal" }, clear.pin),
+        kind,
+        output: output.name.clone(),
+        waves,
+        level_names: names,
+        sides,
+        t_related: tc,
+        observe: tc.sc(0.5).c(1.5e-9 * k),
+        low,
+        high,
+        one_slew: false,
+    })
+}
+
+/// Minimum pulse width: a high or low clock pulse that must store a new
+/// value, or a clear pulse that must clear the cell in either clock phase.
+pub fn pulse_plan(ctx: &Context, pin: &str, high_pulse: bool, output: &Output) -> Result<ConstraintPlan, String> {
+    let cell = ctx.cell;
+    let flop = cell.flop.as_ref().ok_or("not a flip-flop")?;
+    let k = ctx.k();
+    let (mut waves, names) = flop_start(ctx, false);
+    let tc = Lin::at(T_START * k + 0.2e-9).sc(0.5);
+    let to = if high_pulse { Level::High } else { Level::Low };
+    waves.get_mut(pin).ok_or_else(|| format!("no pin {pin}"))?.edges.push(Edge::Pulse { t: tc, ramp: Ramp::Clock, to });
+    let high = Lin::at(1.5e-9 * k).sc(1.0);
+    let observe = tc.plus(high).sc(0.5).c(1.5e-9 * k);
+    let mut sides = Vec::new();
+    if *pin == flop.clock {
+        for iq in [false, true] {
+            for data in cell.loading(iq, !iq)? {
+                // a low pulse starts from a high clock
+                let levels = flop_levels(cell, iq, !high_pulse, &data)?;
+                let expect_high = cell.output_value(output, &BTreeMap::new(), !iq)?;
+                sides.push(CSide { side: Side { levels, label: format!("{} Q={}", describe(&data), b(iq) as i32) }, expect_high, steady: false });
+            }
+        }
+    } else {
+        let clear = flop.clear.as_ref().filter(|c| c.pin == pin).ok_or_else(|| format!("{pin} is neither clock nor clear"))?;
+        if high_pulse != clear.active {
+            return Err(format!("a pulse of {pin} must go to its active level"));
+        }
+        let keep = cell.loading(true, true)?.into_iter().next().ok_or("no vector keeps 1")?;
+        for clock_high in [false, true] {
+            let levels = flop_levels(cell, true, clock_high, &keep)?;
+            let expect_high = cell.output_value(output, &BTreeMap::new(), false)?;
+            sides.push(CSide { side: Side { levels, label: format!("{}={}", flop.clock, b(clock_high) as i32) }, expect_high, steady: false });
+        }
+    }
+    Ok(ConstraintPlan {
+        name: format!("pulse-{pin}-{}", if high_pulse { "high" } else { "low" }),
+        kind: ConstraintKind::Pulse,
+        output: output.name.clone(),
+        waves,
+        level_names: names,
+        sides,
+        t_related: tc,
+        observe,
+        low: Lin::at(1e-12),
+        high,
+        one_slew: true,
+    })
+}
+
+// ---------------------------------------------------------------- pins and leakage
+
+/// A state in which toggling the pin moves no output: for a flip-flop the
+/// clock low (or, for the clock, data that keep the state) and state 0.
+fn quiet_state(cell: &CellFn, pin: &str) -> Result<(BTreeMap<String, bool>, bool, bool), String> {
+    // returns (other inputs, iq, quiet)
+    let others: Vec<String> = cell.inputs.iter().filter(|p| *p != pin).cloned().collect();
+    let mut fallback = None;
+    for v in assignments(&others) {
+        for iq in [false, true] {
+            if cell.flop.is_none() && iq {
+                continue;
+            }
+            let mut lo = v.clone();
+            lo.insert(pin.to_string(), false);
+            let mut hi = v.clone();
+            hi.insert(pin.to_string(), true);
+            let mut quiet = true;
+            for o in &cell.outputs {
+                if cell.output_value(o, &lo, iq)? != cell.output_value(o, &hi, iq)? {
+                    quiet = false;
+                }
+            }
+            if let Some(f) = &cell.flop {
+                let data: BTreeMap<String, bool> = v.iter().filter(|(p, _)| cell.data_pins().contains(p)).map(|(p, x)| (p.clone(), *x)).collect();
+                let clear_on = f.clear.as_ref().map(|c| if c.pin == pin { true } else { v[&c.pin] == c.active }).unwrap_or(false);
+                if *pin == f.clock {
+                    quiet &= clear_on && !iq || cell.next_state(&data, iq)? == iq;
+                } else if f.clear.as_ref().map(|c| c.pin == pin).unwrap_or(false) {
+                    quiet &= !iq;
+                } else {
+                    // a data pin with the clock low
+                    quiet &= !v[&f.clock];
+                }
+                if f.clear.as_ref().map(|c| c.pin != pin && v[&c.pin] == c.active).unwrap_or(false) {
+                    // prefer states with the clear released
+                    continue;
+                }
+                if f.clear.as_ref().map(|c| c.pin == pin).unwrap_or(false) && iq {
+                    continue;
+                }
+            }
+            if quiet {
+                return Ok((v, iq, true));
+            }
+            if fallback.is_none() {
+                fallback = Some((v.clone(), iq));
+            }
+        }
+    }
+    let (v, iq) = fallback.ok_or_else(|| format!("{}: no state for pin {pin}", cell.name))?;
+    Ok((v, iq, false))
+}
+
+/// Capacitance and energy of each input toggled alone, at every slew of
+/// SLEWS, in a state where its toggling moves no output.
+pub fn pins_job(ctx: &Context) -> Result<(Job, Vec<(String, bool)>), String> {
+    let cell = ctx.cell;
+    let k = ctx.k();
+    let mut deck = String::new();
+    let mut expected = Vec::new();
+    let mut trials = 0;
+    let mut quiet_pins = Vec::new();
+    // every pin gets its own level parameter and one pulse edge; the pulse
+    // is enabled by a level parameter of its height
+    let t1 = Lin::at(if cell.flop.is_some() { T_START * k } else { 0.3e-9 } + 0.2e-9).sd(0.5);
+    let mut waves = BTreeMap::new();
+    let mut names = Vec::new();
+    let (base_waves, base_names) = if cell.flop.is_some() { flop_start(ctx, false) } else { (BTreeMap::new(), vec![]) };
+    for pin in &cell.inputs {
+        let mut w = base_waves.get(pin).cloned().unwrap_or_else(|| Wave::steady(Level::Param(lv(pin, 2))));
+        let rest = match base_waves.get(pin) {
+            Some(_) if cell.data_pins().contains(pin) => Level::Param(lv(pin, 2)),
+            Some(_) => {
+                let f = cell.flop.as_ref().unwrap();
+                if f.clock == *pin {
+                    Level::Param(lv(pin, 1))
+                } else {
+                    Level::Param(lv(pin, 9))
+                }
+            }
+            None => Level::Param(lv(pin, 2)),
+        };
+        if let Level::Param(n) = &rest {
+            names.push(n.clone());
+        }
+        let pulse = Level::Param(lv(pin, 8));
+        names.push(lv(pin, 8));
+        // the clear moves to its resting level at the start, then pulses
+        if cell.flop.as_ref().map(|f| f.clear.as_ref().map(|c| c.pin == *pin).unwrap_or(false)).unwrap_or(false) {
+            w.edges.push(Edge::Step { t: Lin::at(T_SET * k), ramp: Ramp::Fast, to: rest.clone() });
+        }
+        w.edges.push(Edge::Step { t: t1, ramp: Ramp::Data, to: pulse.clone() });
+        w.edges.push(Edge::Step { t: t1.tp(1.0), ramp: Ramp::Data, to: rest });
+        waves.insert(pin.clone(), w);
+    }
+    names.extend(base_names);
+    names.sort();
+    names.dedup();
+    let loads: BTreeMap<String, String> = cell.outputs.iter().map(|o| (o.name.clone(), "{cl}".to_string())).collect();
+    let mut text = ctx.header("pins", &waves, &names, &loads, DELAY_RELTOL, "");
+    text += ".control\n";
+    for (pi, pin) in cell.inputs.iter().enumerate() {
+        let (others, iq, quiet) = quiet_state(cell, pin)?;
+        quiet_pins.push((pin.clone(), quiet));
+        // levels: the pin rests low and pulses high
+        let mut levels: BTreeMap<String, f64> = BTreeMap::new();
+        if let Some(f) = &cell.flop {
+            let data: BTreeMap<String, bool> = cell.data_pins().iter().map(|p| (p.clone(), if p == pin { false } else { others[p] })).collect();
+            let clock_high = if *pin == f.clock { false } else { others[&f.clock] };
+            levels.extend(flop_levels(cell, iq, clock_high, &data)?);
+            if let Some(c) = &f.clear {
+                if c.pin != *pin {
+                    levels.insert(lv(&c.pin, 9), b(others[&c.pin]));
+                } else {
+                    levels.insert(lv(&c.pin, 9), 0.0);
+                }
+            }
+        } else {
+            for p in &cell.inputs {
+                levels.insert(lv(p, 2), if p == pin { 0.0 } else { b(others[p]) });
+            }
+        }
+        for p in &cell.inputs {
+            levels.insert(lv(p, 8), if p == pin { 1.0 } else { levels.get(&rest_name(cell, p)).copied().unwrap_or(0.0) });
+        }
+        text += &format!("* pin {pin}: {} Q={}\n", describe(&others), b(iq) as i32);
+        for (name, value) in &levels {
+            text += &format!("alterparam {name}={value}\n");
+        }
+        for (si, &slew) in SLEWS.iter().enumerate() {
+            let sd = slew * 1e-9 / SLEW_SHARE;
+            let tp = k * 1.2e-9 + sd;
+            let params = Params { tp, sc: sd, sd, tv: 0.0, cl: LOADS[0] * 1e-12, levels: BTreeMap::new() };
+            for wave in waves.values() {
+                wave.check_order(&params).map_err(|e| format!("{} pins: {e}", cell.name))?;
+            }
+            text += &format!("alterparam tp={tp:e}\nalterparam sd={sd:e}\nalterparam sc={sd:e}\nalterparam cl={:e}\nreset\n", LOADS[0] * 1e-12);
+            text += &ctx.tran(t1.tp(2.0).sd(-0.5).eval(&params), sd.min(super::spicedeck::FAST_RAMP));
+            trials += 1;
+            for (ei, i) in [0.0, 1.0].iter().enumerate() {
+                let from = t1.tp(*i).sd(-0.5).eval(&params);
+                let to = t1.tp(i + 1.0).sd(-0.5).eval(&params);
+                let tail = to - 0.15 * (to - from);
+                let key = format!("p{pi}.s{si}.e{ei}");
+                text += &format!("meas tran m_c_{ei} integ i(v{}) from={from:e} to={to:e}\n", node(pin));
+                text += &format!("meas tran m_q_{ei} integ i(vvdd) from={from:e} to={to:e}\n");
+                text += &format!("meas tran m_l_{ei} avg i(vvdd) from={tail:e} to={to:e}\n");
+                for m in ["c", "q", "l"] {
+                    text += &format!("echo \"R {key}.{m} $&m_{m}_{ei}\" >> results.txt\n");
+                    expected.push(format!("{key}.{m}"));
+                }
+            }
+            text += "destroy all\n";
+        }
+    }
+    text += "quit\n.endc\n.end\n";
+    deck += &text;
+    Ok((Job { name: "pins".into(), deck, expected, trials }, quiet_pins))
+}
+
+fn rest_name(cell: &CellFn, pin: &str) -> String {
+    match &cell.flop {
+        Some(f) if f.clock == pin => lv(pin, 1),
+        Some(f) if f.clear.as_ref().map(|c| c.pin == pin).unwrap_or(false) => lv(pin, 9),
+        _ => lv(pin, 2),
+    }
+}
+
+/// One leakage state: inputs, and the state for a flip-flop.
+#[derive(Clone, Debug)]
+pub struct LeakState {
+    pub inputs: BTreeMap<String, bool>,
+    pub iq: bool,
+}
+
+pub fn leak_states(cell: &CellFn) -> Vec<LeakState> {
+    let mut out = Vec::new();
+    for v in assignments(&cell.inputs) {
+        match &cell.flop {
+            None => out.push(LeakState { inputs: v, iq: false }),
+            Some(f) => {
+                let cleared = f.clear.as_ref().map(|c| v[&c.pin] == c.active).unwrap_or(false);
+                out.push(LeakState { inputs: v.clone(), iq: false });
+                if !cleared {
+                    out.push(LeakState { inputs: v, iq: true });
+                }
+            }
+        }
+    }
+    out
+}
+
+/// The `when` of a leakage state, over the inputs and the first output.
+pub fn leak_when(cell: &CellFn, state: &LeakState) -> Result<String, String> {
+    let mut names = cell.inputs.clone();
+    let mut values = state.inputs.clone();
+    if cell.flop.is_some() {
+        let o = &cell.outputs[0];
+        names.push(o.name.clone());
+        values.insert(o.name.clone(), cell.output_value(o, &state.inputs, state.iq)?);
+    }
+    Ok(when_string(&names, &values))
+}
+
+/// Each leakage state set up by a transient, whose last node voltages a
+/// second run takes as node sets of an operating point.
+pub fn leakage_settle_job(ctx: &Context) -> Result<Job, String> {
+    let cell = ctx.cell;
+    let k = ctx.k();
+    let (mut waves, mut names) = if cell.flop.is_some() { flop_start(ctx, false) } else { (BTreeMap::new(), vec![]) };
+    for pin in &cell.inputs {
+        let level = Level::Param(lv(pin, 9));
+        names.push(lv(pin, 9));
+        match waves.get_mut(pin) {
+            Some(w) => w.edges.push(Edge::Step { t: Lin::at(T_START * k), ramp: Ramp::Fast, to: level }),
+            None => {
+                waves.insert(pin.clone(), Wave::steady(level));
+            }
+        }
+    }
+    names.sort();
+    names.dedup();
+    let loads: BTreeMap<String, String> = cell.outputs.iter().map(|o| (o.name.clone(), "1f".to_string())).collect();
+    let mut deck = ctx.header("leakage states", &waves, &names, &loads, DELAY_RELTOL, "");
+    deck += ".control\n";
+    let start = if cell.flop.is_some() { T_START * k } else { 0.0 };
+    let stop = start + 3.0e-9;
+    let mut expected = Vec::new();
+    let states = leak_states(cell);
+    let nodes = settle_nodes(ctx);
+    for (i, state) in states.iter().enumerate() {
+        deck += &format!("* state {i}: {}\n", leak_when(cell, state)?);
+        let mut levels = BTreeMap::new();
+        if let Some(f) = &cell.flop {
+            // reach the state with the clear released, then set the inputs
+            let data: BTreeMap<String, bool> = cell.data_pins().iter().map(|p| (p.clone(), state.inputs[p])).collect();
+            levels.extend(flop_levels(cell, state.iq, state.inputs[&f.clock], &data)?);
+        }
+        for pin in &cell.inputs {
+            levels.insert(lv(pin, 9), b(state.inputs[pin]));
+        }
+        for (name, value) in &levels {
+            deck += &format!("alterparam {name}={value}\n");
+        }
+        deck += "reset\n";
+        deck += &format!("tran 1e-11 {stop:e} 0 1e-10\n");
+        for (ni, n) in nodes.iter().enumerate() {
+            deck += &format!("let m_v{ni} = v({n})\nlet m_e{ni} = m_v{ni}[length(m_v{ni})-1]\necho \"R s{i}.{n} $&m_e{ni}\" >> results.txt\n");
+            expected.push(format!("s{i}.{n}"));
+        }
+        deck += "destroy all\n";
+    }
+    deck += "quit\n.endc\n.end\n";
+    Ok(Job { name: "leakage-states".into(), deck, expected, trials: states.len() })
+}
+
+/// Nodes whose settled voltage the operating point starts from: the
+/// outputs and every inner node of the netlist.
+pub fn settle_nodes(ctx: &Context) -> Vec<String> {
+    let mut out: Vec<String> = ctx.cell.outputs.iter().map(|o| node(&o.name)).collect();
+    for n in crate::spicedeck::inner_nodes(ctx.netlist) {
+        out.push(format!("xdut.{}", n.to_ascii_lowercase()));
+    }
+    out
+}
+
+/// Power from every source of each state at its operating point, with
+/// every state an instance of its own and its settled node voltages as node
+/// sets.
+pub fn leakage_job(ctx: &Context, settled: &BTreeMap<String, f64>) -> Result<Job, String> {
+    let cell = ctx.cell;
+    let c = ctx.corner;
+    let mut deck = format!("* {} leakage at {}, written by iterflop char\n", cell.name, c.name);
+    deck += &ctx.models;
+    deck += &format!(".temp {}\n.param vdd={}\n.include {}\n", c.temp, c.vdd, ctx.netlist_path);
+    let ports: Vec<String> = ctx
+        .netlist
+        .ports
+        .iter()
+        .map(|p| match p.to_ascii_uppercase().as_str() {
+            "VDD" | "VPWR" => "vdd".to_string(),
+            "VSS" | "VGND" => "vss".to_string(),
+            _ => node(p),
+        })
+        .collect();
+    let states = leak_states(cell);
+    let nodes = settle_nodes(ctx);
+    let mut control = String::from(".control\nop\n");
+    let mut expected = Vec::new();
+    for (i, state) in states.iter().enumerate() {
+        deck += &format!("* state {i}: {}\n.subckt state{i}\nxdut {} {}\nvvdd vdd 0 {{vdd}}\nvvss vss 0 0\n", leak_when(cell, state)?, ports.join(" "), cell.name);
+        let mut power = format!("let m_p{i} = -{}*i(v.x{i}.vvdd)", c.vdd);
+        for pin in &cell.inputs {
+            let v = if state.inputs[pin] { c.vdd } else { 0.0 };
+            deck += &format!("v{n} {n} 0 {v}\n", n = node(pin));
+            if v != 0.0 {
+                power += &format!(" - {v}*i(v.x{i}.v{})", node(pin));
+            }
+        }
+        for o in &cell.outputs {
+            deck += &format!("cload_{n} {n} 0 1f\n", n = node(&o.name));
+        }
+        deck += &format!(".ends\nx{i} state{i}\n");
+        for n in &nodes {
+            let key = format!("s{i}.{n}");
+            let v = settled.get(&key).ok_or_else(|| format!("leakage: no settled voltage {key}"))?;
+            deck += &format!(".nodeset v(x{i}.{n})={v}\n");
+        }
+        control += &format!("{power}\necho \"R s{i} $&m_p{i}\" >> results.txt\n");
+        expected.push(format!("s{i}"));
+    }
+    deck += ".option klu gmin=1e-15 abstol=1e-15 vntol=1e-7 itl1=1000\n";
+    deck += &control;
+    deck += "quit\n.endc\n.end\n";
+    Ok(Job { name: "leakage".into(), deck, expected, trials: 1 })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn worst_is_the_greatest_in_either_order() {
+        assert_eq!(worst(&[2.0, 1.0]).unwrap(), 2.0);
+        assert_eq!(worst(&[1.0, 2.0]).unwrap(), 2.0);
+        assert_eq!(worst(&[-3.0, -1.0]).unwrap(), -1.0);
+        assert!(worst(&[]).is_err());
+    }
+
+    #[test]
+    fn slowest_state_in_either_order() {
+        // the larger delay is picked whether it comes first or second
+        assert_eq!(slowest_states(&[vec![2.0, 1.0], vec![3.0, 1.0]]).unwrap(), vec![0]);
+        assert_eq!(slowest_states(&[vec![1.0, 2.0], vec![1.0, 3.0]]).unwrap(), vec![1]);
+        assert_eq!(slowest_states(&[vec![1.0, 2.0], vec![3.0, 1.0]]).unwrap(), vec![0, 1]);
+        assert!(slowest_states(&[vec![]]).is_err());
+    }
+
+    #[test]
+    fn energy_less_leakage_and_load() {
+        // 30 fC from 1.2 V, 100 nA of leakage over 1 ns (0.1 fC), 10 fF charged
+        let e = event_energy(-30e-15, -100e-9, 0.0, 1e-9, 1.2, 10e-15, Some(true));
+        let hand = 1.2 * (30e-15 - 0.1e-15) - 10e-15 * 1.44;
+        assert!((e - hand).abs() < 1e-20, "{e} {hand}");
+        // a falling output keeps the load's charge out of the supply
+        let e = event_energy(-30e-15, 0.0, 0.0, 1e-9, 1.2, 10e-15, Some(false));
+        assert!((e - 36e-15).abs() < 1e-20);
+    }
+}
