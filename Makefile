@@ -7,6 +7,11 @@ CELLS := A_dfre_1
 MISSED_LAYOUTS := A_dfre_1
 BUILT_CELLS := $(filter-out $(MISSED_LAYOUTS),$(CELLS))
 
+# Corners of the Liberty files, and the kit cells that are characterised in
+# the same way for comparison
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+REFERENCE_CELLS := sg13g2_dfrbpq_1 sg13g2_mux2_1
+
 CASES := inv_t invw_t nand2_t nor2_t nand3_t a21oi_t o21ai_t and2_t mux2_t xor2_t lat_t
 
 # Test cells whose layout does not build yet. make test tries each, prints the
@@ -17,6 +22,7 @@ BUILT_CASES := $(filter-out $(MISSED_CASES),$(CASES))
 # Keep the checks in a variable, because a comma inside call would split its
 # arguments.
 CASE_CHECKS := drc,lvs,abutment,lef,pex,original
+REFERENCE_CHECKS := liberty,arcs
 
 JOBS := $(shell nproc)
 BIN := build/target/release/iterflop
@@ -63,14 +69,15 @@ endef
 SUBMAKE := $(MAKE) --no-print-directory
 
 .DELETE_ON_ERROR:
-.PHONY: all install packages rust layout missed cases missed-cases library views tech test check unit benches models \
-	cases-signoff signoff clean FORCE
+.PHONY: all install packages rust layout missed cases missed-cases library characterise views tech test check unit benches \
+	models reference cases-signoff signoff clean FORCE
 
 all:
 	@$(call stage,install,$(SUBMAKE) install)
 	@$(call stage,rust,$(SUBMAKE) rust)
 	@$(call stage,layout,$(SUBMAKE) $(LAYOUT_JOBS) layout)
 	@$(call stage,library,$(SUBMAKE) library)
+	@$(call stage,characterise,$(SUBMAKE) characterise)
 	@$(call stage,cases,$(SUBMAKE) $(LAYOUT_JOBS) cases)
 
 # Debian packages
@@ -156,6 +163,38 @@ $(LIBRARY_LEF): $(CELL_LEFS) $(BIN)
 
 library: $(if $(BUILT_CELLS),$(LIBRARY_LEF))
 
+# Extracted netlists
+# signoff extract writes the netlist that the sign-off simulates, for kit
+# cells from the kit's layout and for own cells from build/gds.
+build/extracted/%.spice: signoff/iterflop.toml
+	@mkdir -p build/extracted
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff extract signoff/iterflop.toml $* --to build/extracted
+
+$(BUILT_CELLS:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds
+
+# Characterisation
+# Each run of iterflop char already uses every core, so the runs go one
+# after another.
+define char_rules
+build/char/$(2)/$(1).lib: build/extracted/$(1).spice $(BIN) $(wildcard cells/$(1)/function.toml) signoff/iterflop.limits.toml
+	@start=$$$$(date +%s); $(BIN) char $(1) $(2) --out build/char; status=$$$$?; \
+	echo "char $(1) $(2): $$$$(( $$$$(date +%s) - start )) s"; exit $$$$status
+endef
+
+$(foreach corner,$(CORNERS),$(foreach cell,$(BUILT_CELLS) $(REFERENCE_CELLS),$(eval $(call char_rules,$(cell),$(corner)))))
+
+build/lib/reference_%.lib: $(REFERENCE_CELLS:%=build/char/\%/%.lib) $(BIN)
+	$(BIN) liberty $* --name iterflop_reference_$* --out $@ $(REFERENCE_CELLS:%=build/char/$*/%.lib)
+
+build/lib/iterflop_%.lib: $(BUILT_CELLS:%=build/char/\%/%.lib) $(BIN)
+	$(BIN) liberty $* --name iterflop_$* --out $@ $(BUILT_CELLS:%=build/char/$*/%.lib)
+
+REFERENCE_LIBS := $(CORNERS:%=build/lib/reference_%.lib)
+CELL_LIBS := $(if $(BUILT_CELLS),$(CORNERS:%=build/lib/iterflop_%.lib))
+
+.NOTPARALLEL: characterise
+characterise: $(REFERENCE_LIBS) $(CELL_LIBS)
+
 # Committed views
 views: library
 	mkdir -p lef
@@ -178,7 +217,7 @@ test:
 	exit $$status
 
 .NOTPARALLEL: check
-check: unit benches models cases-signoff signoff
+check: unit benches models reference cases-signoff signoff
 
 unit:
 	@$(call stage,unit,$(CARGO) test --release --locked -j $(JOBS))
@@ -188,6 +227,11 @@ benches:
 
 models:
 	@$(call stage,models,tests/run_model.sh)
+
+# Kit cells characterised by iterflop char, judged by the sign-off's model checks
+reference:
+	@$(call stage,reference,env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+	signoff run signoff/reference.toml --only $(REFERENCE_CHECKS))
 
 # Clear make's own flags so that the fault builds that signoff starts in its
 # copies of the project do not join this make's job slots.

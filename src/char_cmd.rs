@@ -297,6 +297,34 @@ fn delay_tables(ctx: &Context, plan: &DelayPlan, points: &[(f64, f64)], results:
     Ok(t)
 }
 
+/// Worst delay and slew, and mean energy, of tables of one arc.
+fn merge_tables(tables: &[DelayTables]) -> Result<DelayTables, String> {
+    let mut out = DelayTables::default();
+    for rise in [true, false] {
+        let present: Vec<&DelayTables> = tables.iter().filter(|t| t.delay.contains_key(&rise)).collect();
+        if present.is_empty() {
+            continue;
+        }
+        let n = present[0].delay[&rise].len();
+        let mut d = Vec::new();
+        let mut s = Vec::new();
+        let mut e = Vec::new();
+        for i in 0..n {
+            let column = |m: &dyn Fn(&DelayTables) -> Option<&Vec<f64>>| -> Result<Vec<f64>, String> {
+                present.iter().map(|t| m(t).and_then(|v| v.get(i).copied()).ok_or_else(|| "tables of one arc differ in size".to_string())).collect()
+            };
+            d.push(worst(&column(&|t| t.delay.get(&rise))?)?);
+            s.push(worst(&column(&|t| t.slew.get(&rise))?)?);
+            let energies = column(&|t| t.energy.get(&rise))?;
+            e.push(energies.iter().sum::<f64>() / energies.len() as f64);
+        }
+        out.delay.insert(rise, d);
+        out.slew.insert(rise, s);
+        out.energy.insert(rise, e);
+    }
+    Ok(out)
+}
+
 fn ctx_phase(ctx: &Context, ramp: f64, load_pf: f64) -> f64 {
     ctx.corner.wait_factor() * (1.2e-9 + 25e3 * load_pf * 1e-12) + ramp
 }
@@ -385,7 +413,6 @@ pub fn run(args: &[String]) -> Result<(), String> {
     let mut done = run_jobs(jobs, &run_dir, &init, o.jobs)?;
     // second round: full tables of the side states that the probes chose
     let mut second = Vec::new();
-    let mut chosen: BTreeMap<String, Vec<usize>> = BTreeMap::new();
     for (task, d) in tasks.iter().zip(done.iter()) {
         if let Plan::Delay { plan, points, probe: true } = &task.plan {
             let mut rows = Vec::new();
@@ -403,15 +430,19 @@ pub fn run(args: &[String]) -> Result<(), String> {
                 }
                 rows.push(row);
             }
+            // each chosen side state gets its own table, and the worst of
+            // them goes into the Liberty
             let keep = slowest_states(&rows)?;
-            let mut narrowed = plan.clone();
-            narrowed.sides = keep.iter().map(|&i| plan.sides[i].clone()).collect();
-            let labels: Vec<String> = narrowed.sides.iter().map(|s| s.0.label.clone()).collect();
+            let labels: Vec<String> = keep.iter().map(|&i| plan.sides[i].0.label.clone()).collect();
             println!("  {}: slowest side states {}", plan.name, labels.join("; "));
             let name = task.job.name.trim_start_matches("probe-").to_string();
-            chosen.insert(name.clone(), (0..keep.len()).collect());
-            let points = delay_points();
-            second.push(Task { job: narrowed.job(&ctx, &name, &points)?, plan: Plan::Delay { plan: narrowed, points, probe: false } });
+            for i in keep {
+                let mut narrowed = plan.clone();
+                narrowed.sides = vec![plan.sides[i].clone()];
+                let points = delay_points();
+                let job_name = format!("{name}.s{i}");
+                second.push(Task { job: narrowed.job(&ctx, &job_name, &points)?, plan: Plan::Delay { plan: narrowed, points, probe: false } });
+            }
         }
     }
     for (task, d) in tasks.iter().zip(done.iter()) {
@@ -615,6 +646,8 @@ fn output_group(ctx: &Context, output: &Output, tasks: &[Task], done: &[Done], _
         LOADS[LOADS.len() - 1]
     );
     let mut power = String::new();
+    // the tables of one arc, from one job or one job per side state
+    let mut arcs: Vec<(&DelayPlan, Vec<DelayTables>)> = Vec::new();
     for (task, d) in tasks.iter().zip(done) {
         let Plan::Delay { plan, points, probe: false } = &task.plan else { continue };
         if plan.output != output.name {
@@ -622,6 +655,13 @@ fn output_group(ctx: &Context, output: &Output, tasks: &[Task], done: &[Done], _
         }
         let all: Vec<usize> = (0..plan.sides.len()).collect();
         let t = delay_tables(ctx, plan, points, &d.results, &all)?;
+        match arcs.iter_mut().find(|(p, _)| p.name == plan.name) {
+            Some((_, tables)) => tables.push(t),
+            None => arcs.push((plan, vec![t])),
+        }
+    }
+    for (plan, tables) in arcs {
+        let t = merge_tables(&tables)?;
         let (timing_type, sense) = match &cell.flop {
             Some(f) if f.clock == plan.related => ("rising_edge", "non_unate".to_string()),
             Some(f) if f.clear.as_ref().map(|c| c.pin == plan.related).unwrap_or(false) => {

@@ -375,7 +375,8 @@ pub fn clock_plan(ctx: &Context, output: &Output) -> Result<DelayPlan, String> {
     let flop = cell.flop.as_ref().ok_or("not a flip-flop")?;
     let k = ctx.k();
     let (mut waves, mut names) = flop_start(ctx, false);
-    let t1 = Lin::at(T_START * k + 0.2e-9).sc(0.5);
+    // wait one phase so that the output settles with its load first
+    let t1 = Lin::at(T_START * k + 0.2e-9).tp(1.0).sc(0.5);
     // data change to the second vector between the first fall and the second rise
     for pin in cell.data_pins() {
         let w = waves.get_mut(&pin).unwrap();
@@ -433,7 +434,8 @@ pub fn clear_plan(ctx: &Context, output: &Output) -> Result<DelayPlan, String> {
     let clear = flop.clear.as_ref().ok_or("no clear")?;
     let k = ctx.k();
     let (mut waves, names) = flop_start(ctx, false);
-    let t1 = Lin::at(T_START * k + 0.2e-9).sc(0.5);
+    // wait one phase so that the output settles with its load first
+    let t1 = Lin::at(T_START * k + 0.2e-9).tp(1.0).sc(0.5);
     let active = if clear.active { Level::High } else { Level::Low };
     let inactive = if clear.active { Level::Low } else { Level::High };
     let w = waves.get_mut(&clear.pin).unwrap();
@@ -652,43 +654,10 @@ impl ConstraintPlan {
                     t += "set ok = \"$&m_ok\"\ndestroy all\n";
                     t
                 };
-                let check_ends = |lo: &str, hi: &str| -> String {
-                    let mut t = format!("set lo = {lo}\nset hi = {hi}\nset tvx = $lo\n");
-                    t += &trial("tvx");
-                    t += "set ok_lo = $ok\nset tvx = $hi\n";
-                    t += &trial("tvx");
-                    t += "set ok_hi = $ok\nset held = 0\nif ($ok_lo eq 0) and ($ok_hi eq 1)\nset held = 1\nend\n";
-                    t
-                };
-                let bisect = |steps: usize| -> String {
-                    let mut t = format!("repeat {steps}\nlet m_mid = ($lo + $hi) / 2\nset tvx = \"$&m_mid\"\n");
-                    t += &trial("tvx");
-                    t += "if $ok eq 1\nset hi = $tvx\nelse\nset lo = $tvx\nend\nend\n";
-                    t
-                };
                 let key = format!("p{pi}.s{si}");
-                let prev = format!("prev_s{si}");
-                if previous.is_some() {
-                    deck += &format!("let m_wl = ${prev} - {width:e}\nlet m_wh = ${prev} + {width:e}\n");
-                    deck += "set wlo = \"$&m_wl\"\nset whi = \"$&m_wh\"\n";
-                    deck += &check_ends("$wlo", "$whi");
-                    deck += "if $held eq 1\n";
-                    deck += &bisect(WARM_STEPS);
-                    deck += "else\n";
-                    deck += &check_ends(&format!("{low:e}"), &format!("{high:e}"));
-                    deck += "if $held eq 1\n";
-                    deck += &bisect(COLD_STEPS);
-                    deck += "end\nend\n";
-                    trials += 2 + WARM_STEPS.max(2 + COLD_STEPS);
-                } else {
-                    deck += &check_ends(&format!("{low:e}"), &format!("{high:e}"));
-                    deck += "if $held eq 1\n";
-                    deck += &bisect(COLD_STEPS);
-                    deck += "end\n";
-                    trials += 2 + COLD_STEPS;
-                }
-                // a bracket that never held leaves no value, which fails the run
-                deck += &format!("if $held eq 1\necho \"R {key} $hi\" >> results.txt\nset {prev} = $hi\nelse\necho \"bracket of {key} did not hold: low $ok_lo high $ok_hi\" >> results.txt\nend\n");
+                let warm = previous.map(|_| width);
+                deck += &search(&key, &format!("prev_s{si}"), low, high, warm, &trial);
+                trials += 2 + COLD_STEPS;
                 expected.push(key);
             }
             previous = Some((sd, sc));
@@ -696,6 +665,54 @@ impl ConstraintPlan {
         deck += "quit\n.endc\n.end\n";
         Ok(Job { name: job_name.to_string(), deck, expected, trials })
     }
+}
+
+/// A bisection in the .control language. Larger values of the searched
+/// parameter pass. A warm search first tries a bracket of the given half
+/// width around the neighbour's result (in the control variable `prev`), and
+/// falls back to the cold bracket, whose low end must fail and high end
+/// pass. The result is the passing end of the last bracket, written as
+/// "R key value"; a bracket that does not hold writes a line that the
+/// results reader refuses.
+pub fn search(key: &str, prev: &str, low: f64, high: f64, warm: Option<f64>, trial: &dyn Fn(&str) -> String) -> String {
+    let check_ends = |lo: &str, hi: &str| -> String {
+        let mut t = format!("set lo = {lo}\nset hi = {hi}\nset tvx = $lo\n");
+        t += &trial("tvx");
+        t += "set ok_lo = $ok\nset tvx = $hi\n";
+        t += &trial("tvx");
+        t += "set ok_hi = $ok\nset held = 0\nif ($ok_lo eq 0) and ($ok_hi eq 1)\nset held = 1\nend\n";
+        t
+    };
+    let bisect = |steps: usize| -> String {
+        let mut t = format!("repeat {steps}\nlet m_mid = ($lo + $hi) / 2\nset tvx = \"$&m_mid\"\n");
+        t += &trial("tvx");
+        t += "if $ok eq 1\nset hi = $tvx\nelse\nset lo = $tvx\nend\nend\n";
+        t
+    };
+    let cold = (format!("{low:e}"), format!("{high:e}"));
+    let mut out = String::new();
+    match warm {
+        Some(width) => {
+            out += &format!("let m_wl = ${prev} - {width:e}\nlet m_wh = ${prev} + {width:e}\n");
+            out += "set wlo = \"$&m_wl\"\nset whi = \"$&m_wh\"\n";
+            out += &check_ends("$wlo", "$whi");
+            out += "if $held eq 1\n";
+            out += &bisect(WARM_STEPS);
+            out += "else\n";
+            out += &check_ends(&cold.0, &cold.1);
+            out += "if $held eq 1\n";
+            out += &bisect(COLD_STEPS);
+            out += "end\nend\n";
+        }
+        None => {
+            out += &check_ends(&cold.0, &cold.1);
+            out += "if $held eq 1\n";
+            out += &bisect(COLD_STEPS);
+            out += "end\n";
+        }
+    }
+    out += &format!("if $held eq 1\necho \"R {key} $hi\" >> results.txt\nset {prev} = $hi\nelse\necho \"bracket of {key} did not hold: low $ok_lo high $ok_hi\" >> results.txt\nend\n");
+    out
 }
 
 /// Setup or hold of a data pin to the rising clock.
@@ -1164,6 +1181,66 @@ pub fn leakage_job(ctx: &Context, settled: &BTreeMap<String, f64>) -> Result<Job
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    /// RC stage of 10 kOhm and 10 fF whose input ramp of full length tr has
+    /// its middle tv before the observation at 2 ns; a trial passes when the
+    /// output is above half supply there.
+    fn rc_deck(searches: &str) -> String {
+        let mut deck = String::from("* rc stage\n.param tv=0 tr=10p\n");
+        deck += "vin in 0 pwl(0 0 {2n-tv-tr/2} 0 {2n-tv+tr/2} 1.2)\nr1 in out 10k\nc1 out 0 10f\n";
+        deck += ".option reltol=1e-4\n.control\n";
+        deck += searches;
+        deck += "quit\n.endc\n.end\n";
+        deck
+    }
+
+    fn rc_trial(var: &str) -> String {
+        format!("alterparam tv=${var}\nreset\ntran 0.1p 2n\nmeas tran m_qe find v(out) at=2n\nlet m_ok = (m_qe gt 0.6)\nset ok = \"$&m_ok\"\ndestroy all\n")
+    }
+
+    fn rc_dir(name: &str) -> std::path::PathBuf {
+        std::env::temp_dir().join(format!("iterflop-{name}-{}", std::process::id()))
+    }
+
+    #[test]
+    fn bisection_finds_the_switching_time_of_an_rc_stage() {
+        // the output crosses half supply RC ln(2 RC (e^(tr/RC) - 1) / tr)
+        // after the ramp starts (for a crossing after the ramp's end), so the
+        // boundary lies half a ramp earlier
+        let rc = 100e-12;
+        let hand = |tr: f64| rc * (2.0 * rc * ((tr / rc).exp() - 1.0) / tr).ln() - tr / 2.0;
+        let mut searches = String::from("alterparam tr=10p\n");
+        searches += &search("fast", "prev", 0.0, 200e-12, None, &rc_trial);
+        searches += "alterparam tr=150p\n";
+        searches += &search("slow", "prev", 0.0, 200e-12, Some(30e-12), &rc_trial);
+        let dir = rc_dir("rc-search");
+        let results = crate::spicedeck::run(&dir, &rc_deck(&searches), "", &["fast".into(), "slow".into()]).unwrap();
+        println!("rc search: {:.2} ps against {:.2} ps by hand, {:.2} ps against {:.2} ps", results["fast"] * 1e12, hand(10e-12) * 1e12, results["slow"] * 1e12, hand(150e-12) * 1e12);
+        // 69.36 ps and 78.52 ps by hand; the passing end lies within one step above
+        assert!((results["fast"] - hand(10e-12)).abs() < 1e-12);
+        assert!((results["slow"] - hand(150e-12)).abs() < 1.5e-12);
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn bracket_that_does_not_hold_fails() {
+        // both ends pass, so no boundary lies between them
+        let searches = search("late", "prev", 150e-12, 200e-12, None, &rc_trial);
+        let dir = rc_dir("rc-bracket");
+        let result = crate::spicedeck::run(&dir, &rc_deck(&searches), "", &["late".into()]);
+        assert!(result.is_err(), "{result:?}");
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn failed_measure_fails_the_run() {
+        // the output never reaches 2 V
+        let searches = "tran 0.1p 2n\nmeas tran m_t when v(out)=2 rise=1\necho \"R t $&m_t\" >> results.txt\n";
+        let dir = rc_dir("rc-measure");
+        let result = crate::spicedeck::run(&dir, &rc_deck(searches), "", &["t".into()]);
+        assert!(result.is_err(), "{result:?}");
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
 
     #[test]
     fn worst_is_the_greatest_in_either_order() {

@@ -137,8 +137,11 @@ pub fn read_netlist(path: &Path, cell: &str) -> Result<Netlist, String> {
             lines.push(line.to_string());
         }
     }
+    // keep the cell's own subcircuit alone, so that a library's netlist
+    // does not slow every reset
     let mut ports = None;
     let mut text = String::new();
+    let mut inside = false;
     for line in &lines {
         let words: Vec<&str> = line.split_whitespace().collect();
         if let Some(first) = words.first() {
@@ -148,7 +151,17 @@ pub fn read_netlist(path: &Path, cell: &str) -> Result<Netlist, String> {
                         return Err(format!("{}: subcircuit {cell} is defined twice", path.display()));
                     }
                     ports = Some(words[2..].iter().filter(|w| !w.contains('=')).map(|w| w.to_string()).collect::<Vec<_>>());
+                    inside = true;
                 }
+            }
+            if !inside {
+                continue;
+            }
+            if first.eq_ignore_ascii_case(".ends") {
+                inside = false;
+                text += line;
+                text.push('\n');
+                continue;
             }
             if cdl && (first.starts_with('M') || first.starts_with('m')) {
                 text += &format!("X{}\n", &line[1..]);
@@ -461,6 +474,24 @@ pub fn check_run(dir: &Path, success: bool, log: &str, expected: &[String]) -> R
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn netlist_keeps_one_subcircuit() {
+        let dir = std::env::temp_dir().join(format!("iterflop-netlist-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("lib.cdl");
+        let cdl = "* two cells\n.SUBCKT inv_a Y A VDD VSS\nMN1 Y A VSS VSS sg13_lv_nmos w=0.42u l=0.13u\n.ENDS\n\
+                   .SUBCKT inv_b Y A\n+ VDD VSS\n*.PININFO A:I Y:O\nMN1 Y A n1 VSS sg13_lv_nmos w=0.42u l=0.13u\nC1 n1 VSS 1f\n.ENDS\n";
+        std::fs::write(&path, cdl).unwrap();
+        let netlist = read_netlist(&path, "inv_b").unwrap();
+        assert_eq!(netlist.ports, vec!["Y", "A", "VDD", "VSS"]);
+        assert!(!netlist.text.contains("inv_a") && !netlist.text.contains("PININFO"));
+        assert!(netlist.text.contains("XN1 Y A n1 VSS sg13_lv_nmos"));
+        assert_eq!(inner_nodes(&netlist), vec!["n1"]);
+        assert!(read_netlist(&path, "inv_c").is_err());
+        assert!(read_netlist(&dir.join("none.cdl"), "inv_b").is_err());
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
 
     #[test]
     fn results_parse_and_garbled_lines_fail() {

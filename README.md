@@ -30,9 +30,9 @@ make
 make test
 ```
 
-`make` builds the library. It first installs what the build needs: any missing Debian packages (python3-venv, and Debian's cargo where no Rust toolchain is set up for the current user), and a Python virtual environment in build/venv with the pinned solver packages of solver/requirements.txt. It then builds `iterflop`, lays out each cell into build/gds/ and build/lef/, and joins the cell LEF files into build/lef/iterflop.lef. Each cell has its own target (for example `make layout-A_dfre_1`), and the cells are laid out in parallel. Last, it lays out the test cells of tests/cases into build/cases/ (for example `make case-lat_t`). Installing Debian packages needs root.
+`make` builds the library. It first installs what the build needs: any missing Debian packages (python3-venv, and Debian's cargo where no Rust toolchain is set up for the current user), and a Python virtual environment in build/venv with the pinned solver packages of solver/requirements.txt. It then builds `iterflop`, lays out each cell into build/gds/ and build/lef/, and joins the cell LEF files into build/lef/iterflop.lef. Each cell has its own target (for example `make layout-A_dfre_1`), and the cells are laid out in parallel. It then characterises every built cell and the kit's reference cells at both corners into build/lib/ (see Characterisation). Last, it lays out the test cells of tests/cases into build/cases/ (for example `make case-lat_t`). Installing Debian packages needs root.
 
-`make test` builds the library in the same way and then runs the Rust tests, the ngspice function benches at the typical and slow corners, the Icarus Verilog model test, the sign-off of the test cells and the sign-off of the library on what was just built. The test cells have no Verilog, Liberty or block, so their configuration (signoff/cases.toml) is run with `--only drc,lvs,abutment,lef,pex,original`, and a whole run of it would fail logic, liberty, arcs and routed. The library's configuration is always run whole. It prints signoff/pending and fails when the sign-off fails. Every stage prints its elapsed time (for example `stage layout: 28 s`). A cell named in MISSED_LAYOUTS of the Makefile has a layout that does not build yet. `make` leaves it out, and `make test` tries it, reports the result as a listed miss and goes on, while its row in signoff/pending keeps the sign-off open.
+`make test` builds the library in the same way and then runs the Rust tests, the ngspice function benches at the typical and slow corners, the Icarus Verilog model test, the model checks of the kit's reference cells (signoff/reference.toml with `--only liberty,arcs`), the sign-off of the test cells and the sign-off of the library on what was just built. The test cells have no Verilog, Liberty or block, so their configuration (signoff/cases.toml) is run with `--only drc,lvs,abutment,lef,pex,original`, and a whole run of it would fail logic, liberty, arcs and routed. The library's configuration is always run whole. It prints signoff/pending and fails when the sign-off fails. Every stage prints its elapsed time (for example `stage layout: 28 s`). A cell named in MISSED_LAYOUTS of the Makefile has a layout that does not build yet. `make` leaves it out, and `make test` tries it, reports the result as a listed miss and goes on, while its row in signoff/pending keeps the sign-off open.
 
 Each test cell is held to the width of the kit's cell of the same function. `tests/cases/sweep.sh reports/routing_cases.md` lays out every test cell at its committed width and at every width up to four sites more, and writes the table of results. It is a designer's run of about half an hour on 8 cores and is not part of `make test`.
 
@@ -57,6 +57,25 @@ Each cell's layout source (cells/CELL/layout.toml) gives the committed width and
 A cell of more than about 20 transistors is built from sections of latch size. Every net that meets two sections must have a trunk. The trunk model tries every order and flip of the sections, runs each trunk from the first to the last gate or diffusion of its net, and lays it on a Metal2 height, one block track past each end, or on a reserved Metal1 track. At most four Metal2 trunks overlap at one x, and each pin keeps one block Metal2 track where its access point and the block router's keep-out clear every trunk. The model keeps the narrowest plan, then the one with the fewest Metal1 trunks, then the one whose Metal2 trunks cut the fewest vertical Metal2 tracks of the block. Each section is then placed again with its joining nets pulled towards their other sections, and the sections are routed one after another from the left, each in its own model with the trunks as terminals and the wires of the sections before it fixed. Every run prints the trunks with their layers, tracks, spans and the block tracks that they cut, and a cut table for each section. A section whose demand at a cut exceeds the tracks that the grid has free there is refused as unsatisfiable before any routing model is built.
 
 `iterflop explore CELL` finds the width and the trunks. It starts at the narrowest width that holds the counting bound, with every joining net on a trunk. When a section's routing model is unsatisfiable, the nets of its infeasible core that are not yet trunks are promoted to trunks and the width is tried again. With nothing new to promote, a refused cut or a full trunk capacity, it widens by one site, and it stops with the word undecided at an undecided model. It prints each width with its trunks, cut tables and status, and the trunks to commit when a width routes. It is a designer's command and is not run by `make` or CI.
+
+## Characterisation
+
+`iterflop char CELL CORNER` characterises one cell at one corner of signoff/iterflop.limits.toml with ngspice and the kit's device models, and writes the cell's Liberty group to build/char/CORNER/CELL.lib. It simulates build/extracted/CELL.spice, the netlist that `signoff extract` writes and that the sign-off simulates again (`--netlist FILE` takes another, such as a CDL schematic). An own cell's function comes from cells/CELL/function.toml (inputs, the Liberty function of each output and the `ff` group). A kit cell's pins and function come from the kit's Liberty file of that corner, whose tables are never read. `iterflop liberty CORNER --name LIBRARY --out FILE CELL.lib ...` joins cell groups into a library under one header.
+
+The library header follows the kit's Liberty: ns, pF, pJ and pW, delays between 50% points, slews between 20% and 80%, and a straight-ramp driver whose full ramp is the slew divided by 0.6. Each cell holds the following tables.
+
+| Group | Index | Method |
+|---|---|---|
+| clock-to-output, clear-to-output and combinational delay and slew | 5 input slews by 5 loads | one transient per point and side state, at `reltol=1e-4` |
+| output internal energy | 5 by 5, with the delay | supply energy over the switching phase, less leakage and the load's CV squared where the output rises |
+| setup and hold of every data pin, recovery and removal of the clear | 2 by 2, data slew by clock slew at the index ends | bisection at `reltol=1e-3` |
+| minimum pulse width of the clock (high and low) and the clear | 2 clock slews at the index ends | bisection at `reltol=1e-3` |
+| input capacitance and input internal energy | 5 input slews | charge from the pin's source over the swing, and supply energy, in a state where no output moves |
+| leakage | every input state and stored state | operating point of all states in one netlist, started from each state's settled node voltages |
+
+The index slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. Each table is one ngspice process with one thread and its own folder under build/char/run/, and as many processes run at once as there are cores (`--jobs N` sets fewer). Its `.control` block loads the models once and steps the points, side states and bisection trials with `alterparam` and `reset`. A bisection's first point starts from a bracket whose low end must fail and whose high end must pass, and takes 10 steps. Each later point starts from its neighbour's result with a bracket as wide as the ramps moved plus 0.1 ns, checks both ends and takes 6 steps, and falls back to the first bracket where the ends do not hold. The table gives the passing end. A constraint trial passes when the output settles within 10% of the expected rail by a fixed time after the clock and, where it starts at that rail, never crosses the middle. Where an arc has several side states, two probe points (smallest slew and load, largest slew and load) pick the slowest, and each chosen state gets its own table, of which the Liberty takes the greater. A failed measure, an ngspice error, a results line that does not parse, a bracket that does not hold or a missing value stops the run with a non-zero exit.
+
+`make` characterises the kit's sg13g2_dfrbpq_1 and sg13g2_mux2_1 in the same way into build/lib/reference_CORNER.lib, from their `signoff extract` netlists, so that every comparison with the kit is made with the same method. The kit's own Liberty is not like for like, because its clock energy includes the load's CV squared and its clock-to-Q differs from ngspice on the extracted cell by about 12%. `make test` runs the sign-off's liberty and arcs checks on these reference libraries.
 
 ## Tools
 
