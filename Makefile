@@ -22,7 +22,7 @@ BUILT_CASES := $(filter-out $(MISSED_CASES),$(CASES))
 # Keep the checks in a variable, because a comma inside call would split its
 # arguments.
 CASE_CHECKS := drc,lvs,abutment,lef,pex,original
-REFERENCE_CHECKS := liberty,arcs
+REFERENCE_CHECKS := logic,liberty,arcs
 
 JOBS := $(shell nproc)
 BIN := build/target/release/iterflop
@@ -192,13 +192,34 @@ build/lib/iterflop_%.lib: $(BUILT_CELLS:%=build/char/\%/%.lib) $(BIN)
 REFERENCE_LIBS := $(CORNERS:%=build/lib/reference_%.lib)
 CELL_LIBS := $(if $(BUILT_CELLS),$(CORNERS:%=build/lib/iterflop_%.lib))
 
+# Verilog models
+# A cell without a layout has no Liberty yet, so its model has no specify block.
+TYPICAL_LIB := build/lib/iterflop_typ_1p20V_25C.lib
+
+define verilog_rules
+build/verilog/$(1).v: cells/$(1)/function.toml $(BIN) $(if $(filter $(1),$(BUILT_CELLS)),$(TYPICAL_LIB))
+	@mkdir -p build/verilog
+	$(BIN) verilog $(1) --out $$@ $(if $(filter $(1),$(BUILT_CELLS)),--lib $(TYPICAL_LIB))
+endef
+
+$(foreach cell,$(CELLS),$(eval $(call verilog_rules,$(cell))))
+
+build/reference/verilog/%.v: build/lib/reference_typ_1p20V_25C.lib $(BIN)
+	@mkdir -p build/reference/verilog
+	$(BIN) verilog $* --lib build/lib/reference_typ_1p20V_25C.lib --out $@
+
+CELL_MODELS := $(CELLS:%=build/verilog/%.v)
+REFERENCE_MODELS := $(REFERENCE_CELLS:%=build/reference/verilog/%.v)
+
 .NOTPARALLEL: characterise
-characterise: $(REFERENCE_LIBS) $(CELL_LIBS)
+characterise: $(REFERENCE_LIBS) $(CELL_LIBS) $(CELL_MODELS) $(REFERENCE_MODELS)
 
 # Committed views
-views: library
-	mkdir -p lef
-	cp $(CELL_LEFS) $(LIBRARY_LEF) lef/
+views: library characterise
+	mkdir -p lef verilog
+	$(if $(BUILT_CELLS),cp $(CELL_LEFS) $(LIBRARY_LEF) lef/)
+	$(if $(CELL_LIBS),mkdir -p lib && cp $(CELL_LIBS) lib/)
+	cp $(CELL_MODELS) verilog/
 
 # Generated technology files
 tech: $(BIN)

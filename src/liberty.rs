@@ -193,7 +193,8 @@ pub fn parse(text: &str) -> Result<Group, String> {
     let mut reader = Reader { toks: lex(text)?, at: 0 };
     let mut top = Group { kind: String::new(), args: vec![], attrs: vec![], complex: vec![], groups: vec![] };
     // the file is read as the body of an unnamed group closed by the end of file
-    reader.toks.push((Tok::Sym('}'), usize::MAX));
+    let last = reader.toks.last().map(|t| t.1).unwrap_or(1);
+    reader.toks.push((Tok::Sym('}'), last));
     reader.body(&mut top)?;
     if reader.at != reader.toks.len() {
         return Err(format!("line {}: text after the last group", reader.line()));

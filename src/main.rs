@@ -30,6 +30,7 @@ mod spicedeck;
 mod tech;
 mod template;
 mod trunk;
+mod verilog_out;
 
 use std::process::ExitCode;
 
@@ -43,6 +44,7 @@ fn usage() -> String {
         "  lef-library                           join build/lef/*.lef into build/lef/iterflop.lef",
         "  char CELL CORNER [--netlist FILE] [--function FILE] [--area UM2] [--out DIR] [--jobs N]   characterise one cell with ngspice",
         "  liberty CORNER --name LIBRARY --out FILE CELL.lib ...   join characterised cells into a Liberty library",
+        "  verilog CELL --out FILE [--lib LIBERTY] [--function FILE]   write a cell's Verilog model, timed from a typical Liberty",
     ]
     .join("\n")
 }
@@ -62,6 +64,7 @@ fn main() -> ExitCode {
         "lef-library" => lef_out::run_library(rest),
         "char" => char_cmd::run(rest),
         "liberty" => libwrite::run(rest),
+        "verilog" => verilog_out::run(rest),
         "help" | "--help" | "-h" => {
             println!("{}", usage());
             Ok(())

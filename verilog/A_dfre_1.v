@@ -1,64 +1,58 @@
-// A_dfre_1 functional model
+// Written by iterflop verilog; rebuild with: iterflop verilog A_dfre_1 --out build/verilog/A_dfre_1.v
 
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 
-// enable mux, data when enable is 1, else hold
-`ifdef _udp_def_A_dfre_1_mux_
-`else
-`define _udp_def_A_dfre_1_mux_
-primitive A_dfre_1_mux (z, hold, data, enable);
-	output z;
-	input hold, data, enable;
+// A_dfre_1 next state
+`ifndef udp_A_dfre_1_next
+`define udp_A_dfre_1_next
+primitive A_dfre_1_next (int_next, D, DE, IQ);
+	output int_next;
+	input D, DE, IQ;
 
 	table
-//		hold data enable : z
-		?    1    1      : 1;
-		?    0    1      : 0;
-		1    ?    0      : 1;
-		0    ?    0      : 0;
-		0    0    x      : 0;
-		1    1    x      : 1;
+	//	D DE IQ : int_next
+		1 1  ?  : 1;
+		1 ?  1  : 1;
+		? 0  1  : 1;
+		0 1  ?  : 0;
+		0 ?  0  : 0;
+		? 0  0  : 0;
 	endtable
 endprimitive
 `endif
 
-// rising-edge flop with active-high clear
-`ifdef _udp_def_A_dfre_1_dff_r_
-`else
-`define _udp_def_A_dfre_1_dff_r_
-primitive A_dfre_1_dff_r (q, notifier, clk, d, r);
+// A_dfre_1 state, loaded on a rising clock
+`ifndef udp_A_dfre_1_state
+`define udp_A_dfre_1_state
+primitive A_dfre_1_state (q, notifier, clock, next, clear);
 	output q;
 	reg q;
-	input notifier, clk, d, r;
+	input notifier, clock, next, clear;
 
 	table
-//		notifier clk  d  r    : q : q+
-		// timing violation
-		*        ?    ?  ?    : ? : x;
-
-		// clear
-		?        ?    ?  1    : ? : 0;
-		?        ?    ?  (10) : ? : -;
-		?        b    ?  (1x) : 0 : -;
-		?        x    0  (1x) : 0 : -;
-		?        ?    ?  (x0) : ? : -;
-		?        ?    ?  (0x) : 0 : -;
-
-		// capture on a rising clock, x to 1 taken as rising
-		?        (01) 0  ?    : ? : 0;
-		?        (01) 1  0    : ? : 1;
-		?        (x1) 0  ?    : ? : 0;
-		?        (x1) 1  0    : ? : 1;
-
-		// keep the state where a clock to x cannot change it
-		?        (bx) 0  ?    : 0 : -;
-		?        (bx) 1  0    : 1 : -;
-		?        (x0) 0  ?    : ? : -;
-		?        (x0) 1  0    : ? : -;
-
-		// hold
-		?        (10) ?  ?    : ? : -;
-		?        b    *  ?    : ? : -;
+	//	notifier clock next clear : q : q+
+		// failed timing check
+		*        ?     ?    ?     : ? : x;
+		// control active
+		?        ?     ?    1     : ? : 0;
+		// load on a rising clock
+		?        (01)  0    ?     : ? : 0;
+		?        (01)  1    0     : ? : 1;
+		?        (x1)  0    ?     : ? : 0;
+		?        (x1)  1    0     : ? : 1;
+		// keep where a clock to x cannot change the state
+		?        (0x)  0    ?     : 0 : -;
+		?        (0x)  1    0     : 1 : -;
+		// keep on other clock edges
+		?        n     ?    0     : ? : -;
+		?        n     ?    ?     : 0 : -;
+		// keep on next state changes
+		?        ?     *    0     : ? : -;
+		?        ?     *    ?     : 0 : -;
+		// keep on control release
+		?        ?     ?    (?0)  : ? : -;
+		// keep where an unknown control agrees with the state
+		?        ?     ?    (?x)  : 0 : -;
 	endtable
 endprimitive
 `endif
@@ -69,34 +63,13 @@ module A_dfre_1 (Q, CLK, D, DE, RESET_B);
 	output Q;
 	input CLK, D, DE, RESET_B;
 	reg notifier;
+	wire int_state, int_next, int_clear;
 
 	// function
-	wire int_fwire_d, int_fwire_IQ, int_fwire_r;
-
-	A_dfre_1_mux (int_fwire_d, int_fwire_IQ, D, DE);
-	not (int_fwire_r, RESET_B);
-	A_dfre_1_dff_r (int_fwire_IQ, notifier, CLK, int_fwire_d, int_fwire_r);
-	buf (Q, int_fwire_IQ);
-
-	// check D only while it is selected and reset is off
-	wire check_D, check_DE;
-	and (check_D, DE, RESET_B);
-	buf (check_DE, RESET_B);
-
-	// timing
-	// The checks carry no delayed signals: simulators without timing checks may leave them undriven.
-	specify
-		(negedge RESET_B => (Q : 1'b0)) = (0.0, 0.0);
-		(posedge CLK => (Q : D)) = (0.0, 0.0);
-		$setuphold (posedge CLK &&& check_D, posedge D &&& check_D, 0.0, 0.0, notifier);
-		$setuphold (posedge CLK &&& check_D, negedge D &&& check_D, 0.0, 0.0, notifier);
-		$setuphold (posedge CLK &&& check_DE, posedge DE &&& check_DE, 0.0, 0.0, notifier);
-		$setuphold (posedge CLK &&& check_DE, negedge DE &&& check_DE, 0.0, 0.0, notifier);
-		$recrem (posedge RESET_B, posedge CLK, 0.0, 0.0, notifier);
-		$width (negedge RESET_B, 0.0, 0, notifier);
-		$width (posedge CLK, 0.0, 0, notifier);
-		$width (negedge CLK, 0.0, 0, notifier);
-	endspecify
+	A_dfre_1_next (int_next, D, DE, int_state);
+	not (int_clear, RESET_B);
+	A_dfre_1_state (int_state, notifier, CLK, int_next, int_clear);
+	buf (Q, int_state);
 
 endmodule
 `endcelldefine
