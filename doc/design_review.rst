@@ -307,3 +307,8 @@ A cell of more than about 20 transistors is built from sections of latch size jo
      - high
      - Not fixed. A_dfre_1 stays in signoff/pending with its core, trunks and cut tables.
      - reports/a_dfre_1_sections.md.
+   * - 48
+     - A bisection that starts from its neighbour's result took six steps. In a 2 by 2 constraint table at the slew index ends the neighbour lies 4.15 ns of ramp away, so the bracket was about 4.35 ns wide and six steps left 68 ps. A pre-layout run of A_dfre_1 gave a removal of 10.2 ps at the two largest slews, which could then lie anywhere from -57.7 ps to 10.2 ps, while the sign-off disturbs the cell 30% short of the table value.
+     - high
+     - Every search takes at least six steps from a neighbour and ten from the first bracket, and more where the bracket is wide, until one step is within 1 ps (2 ps at the slow corner), at most 16. The count is fixed before the run from the bracket widths.
+     - The Rust tests of the step count and of the RC stage's bisection, and the reference cells' arcs check in ``make test``.

@@ -14,10 +14,21 @@ pub const LOADS: [f64; 5] = [0.001, 0.0234, 0.0648, 0.18, 0.3];
 /// Index of constraint and pulse width tables: the ends of SLEWS (ns).
 pub const CONSTRAINT_SLEWS: [f64; 2] = [0.0186, 2.5074];
 
-/// Bisection steps of the first point of a table and of the points that
-/// start from their neighbour's result.
+/// Least bisection steps of the first point of a table and of the points
+/// that start from their neighbour's result, and the most of either. A wide
+/// bracket takes more steps, until its last step is within the resolution.
 pub const COLD_STEPS: usize = 10;
 pub const WARM_STEPS: usize = 6;
+pub const MOST_STEPS: usize = 16;
+/// Resolution of a constraint search at the typical corner (s); the wait
+/// factor widens it at the slow corner.
+pub const RESOLUTION: f64 = 1e-12;
+
+/// Steps that bring a bracket of the given width within the resolution.
+pub fn steps_for(width: f64, resolution: f64, least: usize) -> usize {
+    let needed = (width / resolution).log2().ceil().max(0.0) as usize;
+    needed.clamp(least, MOST_STEPS)
+}
 
 /// Relative tolerances: delay, slew, energy and leakage keep the kit's
 /// accuracy, and constraint searches use the looser one.
@@ -496,12 +507,7 @@ pub fn comb_plan(ctx: &Context, input: &str, output: &Output) -> Result<DelayPla
     );
     let mut sides = Vec::new();
     for v in assignments(&others) {
-        let mut lo = v.clone();
-        lo.insert(input.to_string(), false);
-        let mut hi = v.clone();
-        hi.insert(input.to_string(), true);
-        let y0 = cell.output_value(output, &lo, false)?;
-        let y1 = cell.output_value(output, &hi, false)?;
+        let (y0, y1) = output_levels(cell, input, output, &v)?;
         if y0 == y1 {
             continue;
         }
@@ -529,17 +535,23 @@ pub fn comb_plan(ctx: &Context, input: &str, output: &Output) -> Result<DelayPla
     })
 }
 
+/// A combinational output with the input low and with it high, the other
+/// inputs at `others`.
+fn output_levels(cell: &CellFn, input: &str, output: &Output, others: &BTreeMap<String, bool>) -> Result<(bool, bool), String> {
+    let mut values = others.clone();
+    values.insert(input.to_string(), false);
+    let low = cell.output_value(output, &values, false)?;
+    values.insert(input.to_string(), true);
+    let high = cell.output_value(output, &values, false)?;
+    Ok((low, high))
+}
+
 /// Sense of a combinational arc over its side states.
 pub fn comb_sense(cell: &CellFn, input: &str, output: &Output) -> Result<&'static str, String> {
     let others: Vec<String> = cell.inputs.iter().filter(|p| *p != input).cloned().collect();
     let (mut pos, mut neg) = (false, false);
     for v in assignments(&others) {
-        let mut lo = v.clone();
-        lo.insert(input.to_string(), false);
-        let mut hi = v.clone();
-        hi.insert(input.to_string(), true);
-        let y0 = cell.output_value(output, &lo, false)?;
-        let y1 = cell.output_value(output, &hi, false)?;
+        let (y0, y1) = output_levels(cell, input, output, &v)?;
         if y1 && !y0 {
             pos = true;
         }
@@ -656,8 +668,8 @@ impl ConstraintPlan {
                 };
                 let key = format!("p{pi}.s{si}");
                 let warm = previous.map(|_| width);
-                deck += &search(&key, &format!("prev_s{si}"), low, high, warm, &trial);
-                trials += 2 + COLD_STEPS;
+                deck += &search(&key, &format!("prev_s{si}"), low, high, warm, RESOLUTION * k, &trial);
+                trials += 2 + steps_for(high - low, RESOLUTION * k, COLD_STEPS);
                 expected.push(key);
             }
             previous = Some((sd, sc));
@@ -674,7 +686,7 @@ impl ConstraintPlan {
 /// pass. The result is the passing end of the last bracket, written as
 /// "R key value"; a bracket that does not hold writes a line that the
 /// results reader refuses.
-pub fn search(key: &str, prev: &str, low: f64, high: f64, warm: Option<f64>, trial: &dyn Fn(&str) -> String) -> String {
+pub fn search(key: &str, prev: &str, low: f64, high: f64, warm: Option<f64>, resolution: f64, trial: &dyn Fn(&str) -> String) -> String {
     let check_ends = |lo: &str, hi: &str| -> String {
         let mut t = format!("set lo = {lo}\nset hi = {hi}\nset tvx = $lo\n");
         t += &trial("tvx");
@@ -697,17 +709,17 @@ pub fn search(key: &str, prev: &str, low: f64, high: f64, warm: Option<f64>, tri
             out += "set wlo = \"$&m_wl\"\nset whi = \"$&m_wh\"\n";
             out += &check_ends("$wlo", "$whi");
             out += "if $held eq 1\n";
-            out += &bisect(WARM_STEPS);
+            out += &bisect(steps_for(2.0 * width, resolution, WARM_STEPS));
             out += "else\n";
             out += &check_ends(&cold.0, &cold.1);
             out += "if $held eq 1\n";
-            out += &bisect(COLD_STEPS);
+            out += &bisect(steps_for(high - low, resolution, COLD_STEPS));
             out += "end\nend\n";
         }
         None => {
             out += &check_ends(&cold.0, &cold.1);
             out += "if $held eq 1\n";
-            out += &bisect(COLD_STEPS);
+            out += &bisect(steps_for(high - low, resolution, COLD_STEPS));
             out += "end\n";
         }
     }
@@ -1210,22 +1222,30 @@ mod tests {
         let rc = 100e-12;
         let hand = |tr: f64| rc * (2.0 * rc * ((tr / rc).exp() - 1.0) / tr).ln() - tr / 2.0;
         let mut searches = String::from("alterparam tr=10p\n");
-        searches += &search("fast", "prev", 0.0, 200e-12, None, &rc_trial);
+        searches += &search("fast", "prev", 0.0, 200e-12, None, 0.2e-12, &rc_trial);
         searches += "alterparam tr=150p\n";
-        searches += &search("slow", "prev", 0.0, 200e-12, Some(30e-12), &rc_trial);
+        searches += &search("slow", "prev", 0.0, 200e-12, Some(30e-12), 0.2e-12, &rc_trial);
         let dir = rc_dir("rc-search");
         let results = crate::spicedeck::run(&dir, &rc_deck(&searches), "", &["fast".into(), "slow".into()]).unwrap();
         println!("rc search: {:.2} ps against {:.2} ps by hand, {:.2} ps against {:.2} ps", results["fast"] * 1e12, hand(10e-12) * 1e12, results["slow"] * 1e12, hand(150e-12) * 1e12);
         // 69.36 ps and 78.52 ps by hand; the passing end lies within one step above
-        assert!((results["fast"] - hand(10e-12)).abs() < 1e-12);
-        assert!((results["slow"] - hand(150e-12)).abs() < 1.5e-12);
+        assert!((results["fast"] - hand(10e-12)).abs() < 0.5e-12);
+        assert!((results["slow"] - hand(150e-12)).abs() < 0.5e-12);
         std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    #[test]
+    fn steps_follow_the_bracket() {
+        // 4.35 ns to 1 ps needs 13 halvings; a narrow bracket keeps the least
+        assert_eq!(steps_for(4.35e-9, 1e-12, WARM_STEPS), 13);
+        assert_eq!(steps_for(40e-12, 1e-12, WARM_STEPS), WARM_STEPS);
+        assert_eq!(steps_for(1.0, 1e-12, WARM_STEPS), MOST_STEPS);
     }
 
     #[test]
     fn bracket_that_does_not_hold_fails() {
         // both ends pass, so no boundary lies between them
-        let searches = search("late", "prev", 150e-12, 200e-12, None, &rc_trial);
+        let searches = search("late", "prev", 150e-12, 200e-12, None, 0.2e-12, &rc_trial);
         let dir = rc_dir("rc-bracket");
         let result = crate::spicedeck::run(&dir, &rc_deck(&searches), "", &["late".into()]);
         assert!(result.is_err(), "{result:?}");

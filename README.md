@@ -10,7 +10,7 @@ Asynchronous controls are active low, as in the kit. SCD is the scan data input 
 
 | Cell | Function | Pins besides VDD and VSS | Release | Status |
 |---|---|---|---|---|
-| A_dfre_1 | enable, reset | CLK D DE RESET_B Q | 1 | schematic and benches built, layout does not route yet |
+| A_dfre_1 | enable, reset | CLK D DE RESET_B Q | 1 | schematic, benches, function model and pre-layout characterisation built, layout does not route yet |
 | B_dfre_1 | enable, reset | CLK D DE RESET_B Q Q_N | 1 | not built yet |
 | A_sdfre_1 | scan, enable, reset | CLK D DE SCD SCE RESET_B Q | 1 | not built yet |
 | A_dfsr_1 | set, reset | CLK D SET_B RESET_B Q Q_N | 1 | not built yet |
@@ -32,7 +32,7 @@ make test
 
 `make` builds the library. It first installs what the build needs: any missing Debian packages (python3-venv, and Debian's cargo where no Rust toolchain is set up for the current user), and a Python virtual environment in build/venv with the pinned solver packages of solver/requirements.txt. It then builds `iterflop`, lays out each cell into build/gds/ and build/lef/, and joins the cell LEF files into build/lef/iterflop.lef. Each cell has its own target (for example `make layout-A_dfre_1`), and the cells are laid out in parallel. It then characterises every built cell and the kit's reference cells at both corners into build/lib/ (see Characterisation). Last, it lays out the test cells of tests/cases into build/cases/ (for example `make case-lat_t`). Installing Debian packages needs root.
 
-`make test` builds the library in the same way and then runs the Rust tests, the ngspice function benches at the typical and slow corners, the Icarus Verilog model test, the model checks of the kit's reference cells (signoff/reference.toml with `--only liberty,arcs`), the sign-off of the test cells and the sign-off of the library on what was just built. The test cells have no Verilog, Liberty or block, so their configuration (signoff/cases.toml) is run with `--only drc,lvs,abutment,lef,pex,original`, and a whole run of it would fail logic, liberty, arcs and routed. The library's configuration is always run whole. It prints signoff/pending and fails when the sign-off fails. Every stage prints its elapsed time (for example `stage layout: 28 s`). A cell named in MISSED_LAYOUTS of the Makefile has a layout that does not build yet. `make` leaves it out, and `make test` tries it, reports the result as a listed miss and goes on, while its row in signoff/pending keeps the sign-off open.
+`make test` builds the library in the same way and then runs the Rust tests, the ngspice function benches at the typical and slow corners, the Icarus Verilog model test, the model checks of the kit's reference cells (signoff/reference.toml with `--only logic,liberty,arcs`), the sign-off of the test cells and the sign-off of the library on what was just built. The test cells have no Verilog, Liberty or block, so their configuration (signoff/cases.toml) is run with `--only drc,lvs,abutment,lef,pex,original`, and a whole run of it would fail logic, liberty, arcs and routed. The library's configuration is always run whole. It prints signoff/pending and fails when the sign-off fails. Every stage prints its elapsed time (for example `stage layout: 28 s`). A cell named in MISSED_LAYOUTS of the Makefile has a layout that does not build yet. `make` leaves it out, and `make test` tries it, reports the result as a listed miss and goes on, while its row in signoff/pending keeps the sign-off open.
 
 Each test cell is held to the width of the kit's cell of the same function. `tests/cases/sweep.sh reports/routing_cases.md` lays out every test cell at its committed width and at every width up to four sites more, and writes the table of results. It is a designer's run of about half an hour on 8 cores and is not part of `make test`.
 
@@ -73,9 +73,11 @@ The library header follows the kit's Liberty: ns, pF, pJ and pW, delays between 
 | input capacitance and input internal energy | 5 input slews | charge from the pin's source over the swing, and supply energy, in a state where no output moves |
 | leakage | every input state and stored state | operating point of all states in one netlist, started from each state's settled node voltages |
 
-The index slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. Each table is one ngspice process with one thread and its own folder under build/char/run/, and as many processes run at once as there are cores (`--jobs N` sets fewer). Its `.control` block loads the models once and steps the points, side states and bisection trials with `alterparam` and `reset`. A bisection's first point starts from a bracket whose low end must fail and whose high end must pass, and takes 10 steps. Each later point starts from its neighbour's result with a bracket as wide as the ramps moved plus 0.1 ns, checks both ends and takes 6 steps, and falls back to the first bracket where the ends do not hold. The table gives the passing end. A constraint trial passes when the output settles within 10% of the expected rail by a fixed time after the clock and, where it starts at that rail, never crosses the middle. Where an arc has several side states, two probe points (smallest slew and load, largest slew and load) pick the slowest, and each chosen state gets its own table, of which the Liberty takes the greater. A failed measure, an ngspice error, a results line that does not parse, a bracket that does not hold or a missing value stops the run with a non-zero exit.
+The index slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. Each table is one ngspice process with one thread and its own folder under build/char/run/, and as many processes run at once as there are cores (`--jobs N` sets fewer). Its `.control` block loads the models once and steps the points, side states and bisection trials with `alterparam` and `reset`. A bisection's first point starts from a bracket whose low end must fail and whose high end must pass, and takes at least 10 steps. Each later point starts from its neighbour's result with a bracket as wide as the ramps moved plus 0.1 ns, checks both ends and takes at least 6 steps, and falls back to the first bracket where the ends do not hold. A wide bracket takes more steps, at most 16, until one step is within 1 ps (2 ps at the slow corner), because the neighbours of a 2 by 2 table lie 4.15 ns of ramp apart. The table gives the passing end. A constraint trial passes when the output settles within 10% of the expected rail by a fixed time after the clock and, where it starts at that rail, never crosses the middle. Where an arc has several side states, two probe points (smallest slew and load, largest slew and load) pick the slowest, and each chosen state gets its own table, of which the Liberty takes the greater. A failed measure, an ngspice error, a results line that does not parse, a bracket that does not hold or a missing value stops the run with a non-zero exit.
 
-`make` characterises the kit's sg13g2_dfrbpq_1 and sg13g2_mux2_1 in the same way into build/lib/reference_CORNER.lib, from their `signoff extract` netlists, so that every comparison with the kit is made with the same method. The kit's own Liberty is not like for like, because its clock energy includes the load's CV squared and its clock-to-Q differs from ngspice on the extracted cell by about 12%. `make test` runs the sign-off's liberty and arcs checks on these reference libraries.
+`make` characterises the kit's sg13g2_dfrbpq_1 and sg13g2_mux2_1 in the same way into build/lib/reference_CORNER.lib, from their `signoff extract` netlists, so that every comparison with the kit is made with the same method. The kit's own Liberty is not like for like, because its clock energy includes the load's CV squared and its clock-to-Q differs from ngspice on the extracted cell by about 12%. `make test` runs the sign-off's logic, liberty and arcs checks on these reference libraries and their Verilog models.
+
+`iterflop verilog CELL --out FILE [--lib LIBERTY]` writes a cell's Verilog model. Each function becomes a user-defined primitive, so that an unknown input that cannot change the result leaves the output known (A_dfre_1 with DE unknown and D equal to Q keeps Q), and a failed timing check sets the state to x. With `--lib`, the specify block takes each path delay from the typical Liberty at the smallest slew and 23.4 fF, setup and hold as the greater of the rising and falling constraint at the smallest slews, and recovery, removal and pulse widths in the same way. `make` writes build/verilog/CELL.v for every cell, with a specify block once the cell has a Liberty, and `make views` copies it into verilog/, where the sign-off compares it with the rebuilt one. verilog/A_dfre_1.v has no specify block yet, because A_dfre_1 has no Liberty.
 
 ## Tools
 
@@ -125,6 +127,17 @@ A_dfre_1 has 32 transistors (sg13_lv devices at 1.2 V, L = 0.13 um). Its schemat
 | slow_1p08V_125C | 290.8 ps | 283.2 ps |
 
 These are schematic figures without parasitics. Liberty figures will come from the extracted netlist.
+
+`iterflop char` has characterised the schematic of A_dfre_1 beside the kit's sg13g2_dfrbpq_1, its nearest kit cell without the enable, on both cells' schematics, so that the comparison is like for like. The table gives figures from reports/characterisation.md, written by `reports/characterisation.sh` at commit 684b942. Clock-to-Q is the greater of rise and fall at a 96.6 ps input slew and 23.4 fF. Setup and hold of D are taken at 18.6 ps slews. Clock energy is the rise plus fall energy of CLK while Q holds.
+
+| Corner | Cell (schematic) | Clock-to-Q | Setup D | Hold D | CLK capacitance | Clock energy |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | A_dfre_1 | 304.8 ps | 67.4 ps | -19.8 ps | 2.8 fF | 15.4 fJ |
+| typ_1p20V_25C | sg13g2_dfrbpq_1 | 244.8 ps | 94.9 ps | -54.8 ps | 3.7 fF | 19.9 fJ |
+| slow_1p08V_125C | A_dfre_1 | 468.5 ps | 114.4 ps | -40.3 ps | 2.7 fF | 12.3 fJ |
+| slow_1p08V_125C | sg13g2_dfrbpq_1 | 365.6 ps | 158.9 ps | -89.7 ps | 3.6 fF | 15.9 fJ |
+
+A_dfre_1 holds the enable mux that the kit's pair places in a separate sg13g2_mux2_1 (18.1 um2 and a worst delay of 232 ps at the same point), in the 49.0 um2 of sg13g2_dfrbpq_1 alone. Its clock-to-Q is about 25% longer, because its output inverter (0.64 um NMOS, 0.74 um PMOS) is narrower than the kit's (0.74 um, 1.12 um). These are pre-layout figures, and the library's Liberty will come from the extracted layout.
 
 The layout of A_dfre_1 does not route yet. Its layout source divides its 32 transistors into four sections (enable, master, clock and slave) joined by six trunks (clkn, clkp, m, sf, RESET_B and dm), and holds it to 27 sites, the width of sg13g2_dfrbpq_1. The sections' counting bounds add up to 18 gate columns, and their placements take 23 with an empty column between each pair, within the 24 that 27 sites allow. The enable section, the DE inverter and a transmission-gate mux in four columns, does not route. Its routing model is unsatisfiable with the minimal core D, dm, sf, the three nets on the mux's slots. reports/a_dfre_1_sections.md gives the order, the trunks and the cut tables of the committed run. `make test` tries the layout, prints the result and goes on, and signoff/pending lists the layout and every check that needs it.
 
