@@ -308,7 +308,17 @@ A cell of more than about 20 transistors is built from sections of latch size jo
      - Not fixed. A_dfre_1 stays in signoff/pending with its core, trunks and cut tables.
      - reports/a_dfre_1_sections.md.
    * - 48
-     - A bisection that starts from its neighbour's result took six steps. In a 2 by 2 constraint table at the slew index ends the neighbour lies 4.15 ns of ramp away, so the bracket was about 4.35 ns wide and six steps left 68 ps. A pre-layout run of A_dfre_1 gave a removal of 10.2 ps at the two largest slews, which could then lie anywhere from -57.7 ps to 10.2 ps, while the sign-off disturbs the cell 30% short of the table value.
+     - A bisection that starts from its neighbour's result took six steps, as the plan's Characterisation section has it. In a 2 by 2 constraint table at the slew index ends the neighbour lies 4.15 ns of ramp away, so the warm bracket was about 4.35 ns wide and six steps left 68 ps. The same decks run with six steps and with steps down to 1 ps gave values at the three later points that were 24 to 65 ps too large (A_dfre_1's removal before layout, and sg13g2_dfrbpq_1's).
      - high
-     - Every search takes at least six steps from a neighbour and ten from the first bracket, and more where the bracket is wide, until one step is within 1 ps (2 ps at the slow corner), at most 16. The count is fixed before the run from the bracket widths.
-     - The Rust tests of the step count and of the RC stage's bisection, and the reference cells' arcs check in ``make test``.
+     - Every search takes at least six steps from a neighbour and ten from the first bracket, and more where the bracket is wide, until one step is within 2 ps (4 ps at the slow corner), at most 16. The count is fixed before the run from the bracket widths. The warm bracket holds a quarter of the ramps' move either side plus 0.1 ns, because constraints moved by at most a fifth of it, and a bracket that misses falls back to the first one. The simulator itself moves a result by about 0.6 ps between ``reltol=1e-3`` and ``1e-4``, so a finer step buys nothing.
+     - The Rust tests of the step count, the RC stage's bisection and a warm bracket that misses, and the reference cells' arcs check in ``make test``.
+   * - 49
+     - A warm bracket of a pulse width could reach below minus one ramp, where the pulse's breakpoints are out of order. ngspice only warned (non-increasing PWL time points), and the run went on. It happened in four pulse tables of the kit cell and A_dfre_1. The values held, because such a trial fails as a low end should.
+     - medium
+     - The warm bracket is clipped to the first bracket, whose stimuli are checked in order before the run, and the warning fails a run.
+     - The Rust test of the log's failure marks.
+   * - 50
+     - The finer searches add about half again to the transients of a constraint table (36 to 59 for each side state of a 2 by 2 table at the typical corner with 1 ps steps). Projected over release 1's cells, the 2 by 2 tables alone take about 10 minutes on 8 cores, against the plan's 8 minutes for extraction and characterisation.
+     - high
+     - Partly. The step is 2 ps, not 1 ps, and the warm bracket is half as wide as before. The stage prints its time, and the measured figure of each release stands in its closing note. The budget is not met by design.
+     - The ``stage characterise`` line of CI.

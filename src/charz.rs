@@ -22,7 +22,7 @@ pub const WARM_STEPS: usize = 6;
 pub const MOST_STEPS: usize = 16;
 /// Resolution of a constraint search at the typical corner (s); the wait
 /// factor widens it at the slow corner.
-pub const RESOLUTION: f64 = 1e-12;
+pub const RESOLUTION: f64 = 2e-12;
 
 /// Steps that bring a bracket of the given width within the resolution.
 pub fn steps_for(width: f64, resolution: f64, least: usize) -> usize {
@@ -50,7 +50,7 @@ pub struct Job {
     pub name: String,
     pub deck: String,
     pub expected: Vec<String>,
-    /// number of transient runs, for ordering and the report
+    /// estimated number of transient runs, which orders the jobs
     pub trials: usize,
 }
 
@@ -636,10 +636,11 @@ impl ConstraintPlan {
             let stop = observe + 10e-12;
             deck += &format!("* point {pi}: constrained slew {slew_d} ns, related slew {slew_c} ns\n");
             deck += &format!("alterparam sc={sc:e}\nalterparam sd={sd:e}\nalterparam cl={:e}\n", LOADS[0] * 1e-12);
-            // a warm bracket around the neighbour's result, as wide as the
-            // ramps moved plus a margin
+            // a warm bracket around the neighbour's result, with a quarter of
+            // the ramps' move either side, since a constraint shifts by about
+            // a fifth of it
             let width = match previous {
-                Some((psd, psc)) => 0.1e-9 * k + 0.5 * ((sd - psd).abs() + (sc - psc).abs()),
+                Some((psd, psc)) => 0.1e-9 * k + 0.25 * ((sd - psd).abs() + (sc - psc).abs()),
                 None => 0.0,
             };
             for (si, cs) in self.sides.iter().enumerate() {
@@ -705,7 +706,10 @@ pub fn search(key: &str, prev: &str, low: f64, high: f64, warm: Option<f64>, res
     let mut out = String::new();
     match warm {
         Some(width) => {
+            // keep the warm bracket inside the cold one, whose stimuli are
+            // known to be in order
             out += &format!("let m_wl = ${prev} - {width:e}\nlet m_wh = ${prev} + {width:e}\n");
+            out += &format!("if m_wl lt {low:e}\nlet m_wl = {low:e}\nend\nif m_wh gt {high:e}\nlet m_wh = {high:e}\nend\n");
             out += "set wlo = \"$&m_wl\"\nset whi = \"$&m_wh\"\n";
             out += &check_ends("$wlo", "$whi");
             out += "if $held eq 1\n";
@@ -1207,7 +1211,7 @@ mod tests {
     }
 
     fn rc_trial(var: &str) -> String {
-        format!("alterparam tv=${var}\nreset\ntran 0.1p 2n\nmeas tran m_qe find v(out) at=2n\nlet m_ok = (m_qe gt 0.6)\nset ok = \"$&m_ok\"\ndestroy all\n")
+        format!("alterparam tv=${var}\nreset\ntran 0.1p 2.1n\nmeas tran m_qe find v(out) at=2n\nlet m_ok = (m_qe gt 0.6)\nset ok = \"$&m_ok\"\ndestroy all\n")
     }
 
     fn rc_dir(name: &str) -> std::path::PathBuf {
@@ -1236,10 +1240,27 @@ mod tests {
 
     #[test]
     fn steps_follow_the_bracket() {
-        // 4.35 ns to 1 ps needs 13 halvings; a narrow bracket keeps the least
+        // 4.35 ns to 1 ps needs 13 halvings, and a narrow bracket keeps the least
         assert_eq!(steps_for(4.35e-9, 1e-12, WARM_STEPS), 13);
         assert_eq!(steps_for(40e-12, 1e-12, WARM_STEPS), WARM_STEPS);
         assert_eq!(steps_for(1.0, 1e-12, WARM_STEPS), MOST_STEPS);
+    }
+
+    #[test]
+    fn warm_bracket_that_misses_falls_back() {
+        // the boundary moves by 9 ps between the two ramps, past a warm
+        // bracket of 0.1 ps either side, so the second search starts cold
+        let rc = 100e-12;
+        let hand = |tr: f64| rc * (2.0 * rc * ((tr / rc).exp() - 1.0) / tr).ln() - tr / 2.0;
+        let mut searches = String::from("alterparam tr=10p\n");
+        searches += &search("fast", "prev", 0.0, 200e-12, None, 0.2e-12, &rc_trial);
+        searches += "alterparam tr=150p\n";
+        searches += &search("slow", "prev", 0.0, 200e-12, Some(0.1e-12), 0.2e-12, &rc_trial);
+        let dir = rc_dir("rc-fallback");
+        let results = crate::spicedeck::run(&dir, &rc_deck(&searches), "", &["fast".into(), "slow".into()]).unwrap();
+        println!("rc fall-back: {:.2} ps against {:.2} ps by hand", results["slow"] * 1e12, hand(150e-12) * 1e12);
+        assert!((results["slow"] - hand(150e-12)).abs() < 0.5e-12);
+        std::fs::remove_dir_all(&dir).unwrap();
     }
 
     #[test]

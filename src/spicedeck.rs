@@ -397,7 +397,7 @@ impl Wave {
 
 /// Lines of a run's log that mean that it failed.
 pub fn log_failure(log: &str) -> Option<String> {
-    const MARKS: [&str; 8] = ["error", "failed", "too small", "abort", "singular", "no such", "not available", "fatal"];
+    const MARKS: [&str; 9] = ["error", "failed", "too small", "abort", "singular", "no such", "not available", "fatal", "non-increasing"];
     for line in log.lines() {
         let lower = line.to_ascii_lowercase();
         if MARKS.iter().any(|m| lower.contains(m)) {
@@ -509,6 +509,7 @@ mod tests {
         assert!(log_failure("Error: measure  tx  when(WHEN) : out of interval").is_some());
         assert!(log_failure(" meas tran tx when v(out)=2.0 rise=1 failed!").is_some());
         assert!(log_failure("doAnalyses: TRAN:  Timestep too small").is_some());
+        assert!(log_failure("Warning : voltage source vclk has non-increasing PWL time points").is_some());
         assert!(log_failure("No. of Data Rows : 3014\nngspice-45 done").is_none());
     }
 

@@ -73,7 +73,7 @@ The library header follows the kit's Liberty: ns, pF, pJ and pW, delays between 
 | input capacitance and input internal energy | 5 input slews | charge from the pin's source over the swing, and supply energy, in a state where no output moves |
 | leakage | every input state and stored state | operating point of all states in one netlist, started from each state's settled node voltages |
 
-The index slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. Each table is one ngspice process with one thread and its own folder under build/char/run/, and as many processes run at once as there are cores (`--jobs N` sets fewer). Its `.control` block loads the models once and steps the points, side states and bisection trials with `alterparam` and `reset`. A bisection's first point starts from a bracket whose low end must fail and whose high end must pass, and takes at least 10 steps. Each later point starts from its neighbour's result with a bracket as wide as the ramps moved plus 0.1 ns, checks both ends and takes at least 6 steps, and falls back to the first bracket where the ends do not hold. A wide bracket takes more steps, at most 16, until one step is within 1 ps (2 ps at the slow corner), because the neighbours of a 2 by 2 table lie 4.15 ns of ramp apart. The table gives the passing end. A constraint trial passes when the output settles within 10% of the expected rail by a fixed time after the clock and, where it starts at that rail, never crosses the middle. Where an arc has several side states, two probe points (smallest slew and load, largest slew and load) pick the slowest, and each chosen state gets its own table, of which the Liberty takes the greater. A failed measure, an ngspice error, a results line that does not parse, a bracket that does not hold or a missing value stops the run with a non-zero exit.
+The index slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. Each table is one ngspice process with one thread and its own folder under build/char/run/, and as many processes run at once as there are cores (`--jobs N` sets fewer). Its `.control` block loads the models once and steps the points, side states and bisection trials with `alterparam` and `reset`. A bisection's first point starts from a bracket whose low end must fail and whose high end must pass, and takes at least 10 steps. Each later point starts from its neighbour's result with a bracket of a quarter of the ramps' move plus 0.1 ns either side, kept inside the first bracket, checks both ends and takes at least 6 steps, and falls back to the first bracket where the ends do not hold. A wide bracket takes more steps, at most 16, until one step is within 2 ps (4 ps at the slow corner), because the neighbours of a 2 by 2 table lie 4.15 ns of ramp apart. A pulse narrower than its ramp is a triangle that does not reach the other rail, and its width is taken between its two crossings of the middle. The table gives the passing end. A constraint trial passes when the output settles within 10% of the expected rail by a fixed time after the clock and, where it starts at that rail, never crosses the middle. Where an arc has several side states, two probe points (smallest slew and load, largest slew and load) pick the slowest, and each chosen state gets its own table, of which the Liberty takes the greater. A failed measure, an ngspice error, a results line that does not parse, a bracket that does not hold or a missing value stops the run with a non-zero exit.
 
 `make` characterises the kit's sg13g2_dfrbpq_1 and sg13g2_mux2_1 in the same way into build/lib/reference_CORNER.lib, from their `signoff extract` netlists, so that every comparison with the kit is made with the same method. The kit's own Liberty is not like for like, because its clock energy includes the load's CV squared and its clock-to-Q differs from ngspice on the extracted cell by about 12%. `make test` runs the sign-off's logic, liberty and arcs checks on these reference libraries and their Verilog models.
 
