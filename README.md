@@ -128,14 +128,14 @@ A_dfre_1 has 32 transistors (sg13_lv devices at 1.2 V, L = 0.13 um). Its schemat
 
 These are schematic figures without parasitics. Liberty figures will come from the extracted netlist.
 
-`iterflop char` has characterised the schematic of A_dfre_1 beside the kit's sg13g2_dfrbpq_1, its nearest kit cell without the enable, on both cells' schematics, so that the comparison is like for like. The table gives figures from reports/characterisation.md, written by `reports/characterisation.sh` at commit 684b942. Clock-to-Q is the greater of rise and fall at a 96.6 ps input slew and 23.4 fF. Setup and hold of D are taken at 18.6 ps slews. Clock energy is the rise plus fall energy of CLK while Q holds.
+`iterflop char` has characterised the schematic of A_dfre_1 beside the kit's sg13g2_dfrbpq_1, its nearest kit cell without the enable, on both cells' schematics, so that the comparison is like for like. The table gives figures from reports/characterisation.md, written by `reports/characterisation.sh` at commit 98fc7ac. Clock-to-Q is the greater of rise and fall at a 96.6 ps input slew and 23.4 fF. Setup and hold of D are taken at 18.6 ps slews. Clock energy is the rise plus fall energy of CLK while Q holds.
 
 | Corner | Cell (schematic) | Clock-to-Q | Setup D | Hold D | CLK capacitance | Clock energy |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | A_dfre_1 | 304.8 ps | 67.4 ps | -19.8 ps | 2.8 fF | 15.4 fJ |
-| typ_1p20V_25C | sg13g2_dfrbpq_1 | 244.8 ps | 94.9 ps | -54.8 ps | 3.7 fF | 19.9 fJ |
-| slow_1p08V_125C | A_dfre_1 | 468.5 ps | 114.4 ps | -40.3 ps | 2.7 fF | 12.3 fJ |
-| slow_1p08V_125C | sg13g2_dfrbpq_1 | 365.6 ps | 158.9 ps | -89.7 ps | 3.6 fF | 15.9 fJ |
+| typ_1p20V_25C | A_dfre_1 | 304.8 ps | 66.1 ps | -21.1 ps | 2.8 fF | 15.4 fJ |
+| typ_1p20V_25C | sg13g2_dfrbpq_1 | 244.8 ps | 94.9 ps | -56.1 ps | 3.7 fF | 19.9 fJ |
+| slow_1p08V_125C | A_dfre_1 | 468.5 ps | 111.9 ps | -40.3 ps | 2.7 fF | 12.3 fJ |
+| slow_1p08V_125C | sg13g2_dfrbpq_1 | 365.6 ps | 156.4 ps | -89.7 ps | 3.6 fF | 15.9 fJ |
 
 A_dfre_1 holds the enable mux that the kit's pair places in a separate sg13g2_mux2_1 (18.1 um2 and a worst delay of 232 ps at the same point), in the 49.0 um2 of sg13g2_dfrbpq_1 alone. Its clock-to-Q is about 25% longer, because its output inverter (0.64 um NMOS, 0.74 um PMOS) is narrower than the kit's (0.74 um, 1.12 um). These are pre-layout figures, and the library's Liberty will come from the extracted layout.
 

@@ -1,6 +1,6 @@
 # Characterisation of A_dfre_1 and the kit's reference cells
 
-Written by `reports/characterisation.sh reports/characterisation.md` at commit 684b942.
+Written by `reports/characterisation.sh reports/characterisation.md` at commit 98fc7ac.
 
 Every figure comes from `iterflop char` at the corner named in the row. The extracted rows simulate the netlists of `signoff extract`, and the schematic rows simulate the CDL netlists without parasitics: cells/A_dfre_1/A_dfre_1.cdl and the kit's sg13g2_stdcell.cdl. A_dfre_1 has no layout yet, so it has no extracted row. Its area is that of its 27-site layout source.
 
@@ -8,13 +8,13 @@ Delays are at an input slew of 0.0966 ns and a load of 23.4 fF. Setup and hold a
 
 | Cell | Netlist | Corner | area (um2) | cell_rise (ps) | cell_fall (ps) | setup D (ps) | hold D (ps) | setup DE (ps) | hold DE (ps) | CLK cap (fF) | clock energy (fJ) | toggle energy (fJ) | worst delay (ps) | leakage (pW) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sg13g2_dfrbpq_1 | extracted | typ_1p20V_25C | 49.0 | 232.0 | 232.7 | 117.4 | -84.9 |  |  | 3.3 | 22.6 | 46.1 |  | 456.7 |
+| sg13g2_dfrbpq_1 | extracted | typ_1p20V_25C | 49.0 | 232.0 | 232.7 | 117.4 | -86.1 |  |  | 3.3 | 22.6 | 46.1 |  | 456.7 |
 | sg13g2_mux2_1 | extracted | typ_1p20V_25C | 18.1 |  |  |  |  |  |  |  |  |  | 237.3 | 224.5 |
-| sg13g2_dfrbpq_1 | extracted | slow_1p08V_125C | 49.0 | 348.8 | 357.1 | 193.5 | -139.1 |  |  | 3.2 | 18.3 | 37.4 |  | 2348.9 |
+| sg13g2_dfrbpq_1 | extracted | slow_1p08V_125C | 49.0 | 348.8 | 357.1 | 191.0 | -141.6 |  |  | 3.2 | 18.3 | 37.4 |  | 2348.9 |
 | sg13g2_mux2_1 | extracted | slow_1p08V_125C | 18.1 |  |  |  |  |  |  |  |  |  | 362.4 | 1044.0 |
-| A_dfre_1 | schematic | typ_1p20V_25C | 49.0 | 304.8 | 283.4 | 67.4 | -19.8 | 84.9 | -47.3 | 2.8 | 15.4 | 28.3 |  | 332.0 |
-| sg13g2_dfrbpq_1 | schematic | typ_1p20V_25C | 49.0 | 244.8 | 229.4 | 94.9 | -54.8 |  |  | 3.7 | 19.9 | 42.8 |  | 474.0 |
+| A_dfre_1 | schematic | typ_1p20V_25C | 49.0 | 304.8 | 283.4 | 66.1 | -21.1 | 84.9 | -48.6 | 2.8 | 15.4 | 28.3 |  | 332.0 |
+| sg13g2_dfrbpq_1 | schematic | typ_1p20V_25C | 49.0 | 244.8 | 229.4 | 94.9 | -56.1 |  |  | 3.7 | 19.9 | 42.8 |  | 474.0 |
 | sg13g2_mux2_1 | schematic | typ_1p20V_25C | 18.1 |  |  |  |  |  |  |  |  |  | 232.3 | 234.2 |
-| A_dfre_1 | schematic | slow_1p08V_125C | 49.0 | 468.5 | 433.9 | 114.4 | -40.3 | 139.1 | -79.8 | 2.7 | 12.3 | 22.6 |  | 1586.2 |
-| sg13g2_dfrbpq_1 | schematic | slow_1p08V_125C | 49.0 | 365.6 | 347.6 | 158.9 | -89.7 |  |  | 3.6 | 15.9 | 34.3 |  | 2354.9 |
+| A_dfre_1 | schematic | slow_1p08V_125C | 49.0 | 468.5 | 433.9 | 111.9 | -40.3 | 139.1 | -82.3 | 2.7 | 12.3 | 22.6 |  | 1586.2 |
+| sg13g2_dfrbpq_1 | schematic | slow_1p08V_125C | 49.0 | 365.6 | 347.6 | 156.4 | -89.7 |  |  | 3.6 | 15.9 | 34.3 |  | 2354.9 |
 | sg13g2_mux2_1 | schematic | slow_1p08V_125C | 18.1 |  |  |  |  |  |  |  |  |  | 351.8 | 1047.3 |
