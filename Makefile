@@ -22,6 +22,9 @@ BUILT_CASES := $(filter-out $(MISSED_CASES),$(CASES))
 # Keep the checks in a variable, because a comma inside call would split its
 # arguments.
 CASE_CHECKS := drc,lvs,abutment,lef,pex,original
+
+# Test cells that are characterised like library cells
+CHAR_CASES := mux2_t nand2_t
 REFERENCE_CHECKS := logic,liberty,arcs
 
 JOBS := $(shell nproc)
@@ -69,8 +72,8 @@ endef
 SUBMAKE := $(MAKE) --no-print-directory
 
 .DELETE_ON_ERROR:
-.PHONY: all install packages rust layout missed cases missed-cases library characterise views tech test check unit benches \
-	models reference cases-signoff signoff clean FORCE
+.PHONY: all install packages rust layout missed cases missed-cases library characterise characterise-cases views tech test \
+	check unit benches models reference cases-models cases-signoff signoff clean FORCE
 
 all:
 	@$(call stage,install,$(SUBMAKE) install)
@@ -79,6 +82,7 @@ all:
 	@$(call stage,library,$(SUBMAKE) library)
 	@$(call stage,characterise,$(SUBMAKE) characterise)
 	@$(call stage,cases,$(SUBMAKE) $(LAYOUT_JOBS) cases)
+	@$(call stage,characterise-cases,$(SUBMAKE) characterise-cases)
 
 # Debian packages
 packages:
@@ -214,6 +218,30 @@ REFERENCE_MODELS := $(REFERENCE_CELLS:%=build/reference/verilog/%.v)
 .NOTPARALLEL: characterise
 characterise: $(REFERENCE_LIBS) $(CELL_LIBS) $(CELL_MODELS) $(REFERENCE_MODELS)
 
+# Test cell characterisation
+build/cases/extracted/%.spice: build/cases/gds/%.gds signoff/cases.toml
+	@mkdir -p build/cases/extracted
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff extract signoff/cases.toml $* --to build/cases/extracted
+
+define case_char_rules
+build/cases/char/$(2)/$(1).lib: build/cases/extracted/$(1).spice tests/cases/$(1)/function.toml build/cases/lef/$(1).lef $(BIN) signoff/iterflop.limits.toml
+	@start=$$$$(date +%s); $(BIN) char $(1) $(2) --function tests/cases/$(1)/function.toml --lef build/cases/lef/$(1).lef \
+	  --netlist build/cases/extracted/$(1).spice --out build/cases/char; status=$$$$?; \
+	echo "char $(1) $(2): $$$$(( $$$$(date +%s) - start )) s"; exit $$$$status
+endef
+
+$(foreach corner,$(CORNERS),$(foreach cell,$(CHAR_CASES),$(eval $(call case_char_rules,$(cell),$(corner)))))
+
+build/cases/lib/cases_%.lib: $(CHAR_CASES:%=build/cases/char/\%/%.lib) $(BIN)
+	$(BIN) liberty $* --name iterflop_cases_$* --out $@ $(CHAR_CASES:%=build/cases/char/$*/%.lib)
+
+build/cases/verilog/%.v: tests/cases/%/function.toml build/cases/lib/cases_typ_1p20V_25C.lib $(BIN)
+	@mkdir -p build/cases/verilog
+	$(BIN) verilog $* --function tests/cases/$*/function.toml --lib build/cases/lib/cases_typ_1p20V_25C.lib --out $@
+
+.NOTPARALLEL: characterise-cases
+characterise-cases: $(CORNERS:%=build/cases/lib/cases_%.lib) $(CHAR_CASES:%=build/cases/verilog/%.v)
+
 # Committed views
 views: library characterise
 	mkdir -p lef verilog
@@ -238,10 +266,10 @@ test:
 	exit $$status
 
 .NOTPARALLEL: check
-check: unit benches models reference cases-signoff signoff
+check: unit benches models reference cases-models cases-signoff signoff
 
 unit:
-	@$(call stage,unit,$(CARGO) test --release --locked -j $(JOBS))
+	@$(call stage,unit,$(CARGO) test --release --locked -j $(JOBS) && python3 tests/char_summary_test.py)
 
 benches:
 	@$(call stage,benches,status=0; for corner in typ slow; do benches/run_function.sh $$corner || status=1; done; exit $$status)
@@ -253,6 +281,11 @@ models:
 reference:
 	@$(call stage,reference,env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
 	signoff run signoff/reference.toml --only $(REFERENCE_CHECKS))
+
+# Characterised test cells, judged by the sign-off's model checks
+cases-models:
+	@$(call stage,cases-models,env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+	signoff run signoff/cases_models.toml --only $(REFERENCE_CHECKS))
 
 # Clear make's own flags so that the fault builds that signoff starts in its
 # copies of the project do not join this make's job slots.

@@ -13,9 +13,9 @@ corners="typ_1p20V_25C slow_1p08V_125C"
 # A_dfre_1 is held to 27 sites of 0.48 um on 3.78 um rows
 a_area=48.9888
 
-# Build the reference libraries from the extracted kit cells
+# Build the reference libraries from the extracted kit cells and test cells
 echo "characterisation: reference libraries"
-make --no-print-directory characterise
+make --no-print-directory characterise characterise-cases
 
 # Characterise the schematics
 for corner in $corners; do
@@ -37,13 +37,15 @@ commit=$(git rev-parse --short HEAD)
     echo
     echo "Written by \`reports/characterisation.sh $out\` at commit $commit."
     echo
-    echo "Every figure comes from \`iterflop char\` at the corner named in the row. The extracted rows simulate the netlists of \`signoff extract\`, and the schematic rows simulate the CDL netlists without parasitics: cells/A_dfre_1/A_dfre_1.cdl and the kit's sg13g2_stdcell.cdl. A_dfre_1 has no layout yet, so it has no extracted row. Its area is that of its 27-site layout source."
+    echo "Every figure comes from \`iterflop char\` at the corner named in the row. The extracted rows simulate the netlists of \`signoff extract\`, from the kit's layouts and from the generated layouts of the test cells mux2_t and nand2_t. The schematic rows simulate the CDL netlists without parasitics: cells/A_dfre_1/A_dfre_1.cdl and the kit's sg13g2_stdcell.cdl. A_dfre_1 has no layout yet, so it has no extracted row. Its area is that of its 27-site layout source."
     echo
     echo "Delays are at an input slew of 0.0966 ns and a load of 23.4 fF. Setup and hold are the greater of the rising and falling constraint at the smallest slews (18.6 ps). Clock energy is the rise plus fall energy of CLK while Q holds, and toggle energy the internal energy of the two clock edges that move Q up and down, both at 18.6 ps. sg13g2_mux2_1 gives its worst delay from any input."
     echo
     python3 reports/char_summary.py \
         "extracted=build/lib/reference_typ_1p20V_25C.lib" \
         "extracted=build/lib/reference_slow_1p08V_125C.lib" \
+        "extracted=build/cases/lib/cases_typ_1p20V_25C.lib" \
+        "extracted=build/cases/lib/cases_slow_1p08V_125C.lib" \
         "schematic=build/prelayout/schematic_typ_1p20V_25C.lib" \
         "schematic=build/prelayout/schematic_slow_1p08V_125C.lib"
 } > "$out"

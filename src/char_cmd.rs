@@ -17,12 +17,13 @@ struct Options {
     netlist: Option<PathBuf>,
     function: Option<PathBuf>,
     area: Option<f64>,
+    lef: Option<PathBuf>,
     out: PathBuf,
     jobs: usize,
 }
 
 fn options(args: &[String]) -> Result<Options, String> {
-    let usage = "usage: iterflop char CELL CORNER [--netlist FILE] [--function FILE] [--area UM2] [--out DIR] [--jobs N]";
+    let usage = "usage: iterflop char CELL CORNER [--netlist FILE] [--function FILE] [--area UM2 | --lef FILE] [--out DIR] [--jobs N]";
     let mut positional = Vec::new();
     let mut o = Options {
         cell: String::new(),
@@ -30,6 +31,7 @@ fn options(args: &[String]) -> Result<Options, String> {
         netlist: None,
         function: None,
         area: None,
+        lef: None,
         out: PathBuf::from("build/char"),
         jobs: std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
     };
@@ -40,6 +42,7 @@ fn options(args: &[String]) -> Result<Options, String> {
             "--netlist" => o.netlist = Some(PathBuf::from(value(i)?)),
             "--function" => o.function = Some(PathBuf::from(value(i)?)),
             "--area" => o.area = Some(value(i)?.parse().map_err(|_| "--area needs a number".to_string())?),
+            "--lef" => o.lef = Some(PathBuf::from(value(i)?)),
             "--out" => o.out = PathBuf::from(value(i)?),
             "--jobs" => o.jobs = value(i)?.parse().map_err(|_| "--jobs needs a count".to_string())?,
             a if a.starts_with("--") => return Err(format!("unknown option {a}\n{usage}")),
@@ -62,29 +65,28 @@ fn options(args: &[String]) -> Result<Options, String> {
     Ok(o)
 }
 
-/// Area of an own cell from its LEF, or from its layout source's width.
-fn own_area(cell: &str) -> Result<f64, String> {
-    let lef = PathBuf::from(format!("build/lef/{cell}.lef"));
-    if let Ok(text) = std::fs::read_to_string(&lef) {
-        for line in text.lines() {
-            let words: Vec<&str> = line.split_whitespace().collect();
-            if words.first() == Some(&"SIZE") && words.len() >= 4 {
-                let w: f64 = words[1].parse().map_err(|_| format!("{}: bad SIZE", lef.display()))?;
-                let h: f64 = words[3].parse().map_err(|_| format!("{}: bad SIZE", lef.display()))?;
-                return Ok(w * h);
-            }
+/// Area of an own cell from the SIZE of its LEF.
+fn own_area(lef: &Path) -> Result<f64, String> {
+    let text = std::fs::read_to_string(lef).map_err(|_| format!("no LEF {} to take the area from (give --area)", lef.display()))?;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.first() == Some(&"SIZE") && words.len() >= 4 {
+            let w: f64 = words[1].parse().map_err(|_| format!("{}: bad SIZE", lef.display()))?;
+            let h: f64 = words[3].parse().map_err(|_| format!("{}: bad SIZE", lef.display()))?;
+            return Ok(w * h);
         }
-        return Err(format!("{} has no SIZE", lef.display()));
     }
-    Err(format!("no LEF {} to take the area of {cell} from (give --area)", lef.display()))
+    Err(format!("{} has no SIZE", lef.display()))
 }
 
 fn load_cell(o: &Options) -> Result<CellFn, String> {
     let own = o.function.clone().unwrap_or_else(|| PathBuf::from(format!("cells/{}/function.toml", o.cell)));
     if own.is_file() {
-        let area = match o.area {
-            Some(a) => a,
-            None => own_area(&o.cell)?,
+        let area = match (o.area, &o.lef) {
+            (Some(a), None) => a,
+            (None, Some(lef)) => own_area(lef)?,
+            (None, None) => own_area(&PathBuf::from(format!("build/lef/{}.lef", o.cell)))?,
+            (Some(_), Some(_)) => return Err("give --area or --lef, not both".into()),
         };
         let cell = CellFn::from_file(&own, area)?;
         if cell.name != o.cell {

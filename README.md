@@ -32,7 +32,7 @@ make test
 
 `make` builds the library. It first installs what the build needs: any missing Debian packages (python3-venv, and Debian's cargo where no Rust toolchain is set up for the current user), and a Python virtual environment in build/venv with the pinned solver packages of solver/requirements.txt. It then builds `iterflop`, lays out each cell into build/gds/ and build/lef/, and joins the cell LEF files into build/lef/iterflop.lef. Each cell has its own target (for example `make layout-A_dfre_1`), and the cells are laid out in parallel. It then characterises every built cell and the kit's reference cells at both corners into build/lib/ (see Characterisation). Last, it lays out the test cells of tests/cases into build/cases/ (for example `make case-lat_t`). Installing Debian packages needs root.
 
-`make test` builds the library in the same way and then runs the Rust tests, the ngspice function benches at the typical and slow corners, the Icarus Verilog model test, the model checks of the kit's reference cells (signoff/reference.toml with `--only logic,liberty,arcs`), the sign-off of the test cells and the sign-off of the library on what was just built. The test cells have no Verilog, Liberty or block, so their configuration (signoff/cases.toml) is run with `--only drc,lvs,abutment,lef,pex,original`, and a whole run of it would fail logic, liberty, arcs and routed. The library's configuration is always run whole. It prints signoff/pending and fails when the sign-off fails. Every stage prints its elapsed time (for example `stage layout: 28 s`). A cell named in MISSED_LAYOUTS of the Makefile has a layout that does not build yet. `make` leaves it out, and `make test` tries it, reports the result as a listed miss and goes on, while its row in signoff/pending keeps the sign-off open.
+`make test` builds the library in the same way and then runs the Rust tests, the ngspice function benches at the typical and slow corners, the Icarus Verilog model test, the model checks of the kit's reference cells (signoff/reference.toml with `--only logic,liberty,arcs`) and of two characterised test cells (signoff/cases_models.toml, the same checks), the sign-off of the test cells and the sign-off of the library on what was just built. The test cells have no block, and most have no Verilog or Liberty, so their configuration (signoff/cases.toml) is run with `--only drc,lvs,abutment,lef,pex,original`, and a whole run of it would fail logic, liberty, arcs and routed. The library's configuration is always run whole. It prints signoff/pending and fails when the sign-off fails. Every stage prints its elapsed time (for example `stage layout: 28 s`). A cell named in MISSED_LAYOUTS of the Makefile has a layout that does not build yet. `make` leaves it out, and `make test` tries it, reports the result as a listed miss and goes on, while its row in signoff/pending keeps the sign-off open.
 
 Each test cell is held to the width of the kit's cell of the same function. `tests/cases/sweep.sh reports/routing_cases.md` lays out every test cell at its committed width and at every width up to four sites more, and writes the table of results. It is a designer's run of about half an hour on 8 cores and is not part of `make test`.
 
@@ -76,6 +76,8 @@ The library header follows the kit's Liberty: ns, pF, pJ and pW, delays between 
 The index slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. Each table is one ngspice process with one thread and its own folder under build/char/run/, and as many processes run at once as there are cores (`--jobs N` sets fewer). Its `.control` block loads the models once and steps the points, side states and bisection trials with `alterparam` and `reset`. A bisection's first point starts from a bracket whose low end must fail and whose high end must pass, and takes at least 10 steps. Each later point starts from its neighbour's result with a bracket of a quarter of the ramps' move plus 0.1 ns either side, kept inside the first bracket, checks both ends and takes at least 6 steps, and falls back to the first bracket where the ends do not hold. A wide bracket takes more steps, at most 16, until one step is within 2 ps (4 ps at the slow corner), because the neighbours of a 2 by 2 table lie 4.15 ns of ramp apart. A pulse narrower than its ramp is a triangle that does not reach the other rail, and its width is taken between its two crossings of the middle. The table gives the passing end. A constraint trial passes when the output settles within 10% of the expected rail by a fixed time after the clock and, where it starts at that rail, never crosses the middle. Where an arc has several side states, two probe points (smallest slew and load, largest slew and load) pick the slowest, and each chosen state gets its own table, of which the Liberty takes the greater. A failed measure, an ngspice error, a results line that does not parse, a bracket that does not hold or a missing value stops the run with a non-zero exit.
 
 `make` characterises the kit's sg13g2_dfrbpq_1 and sg13g2_mux2_1 in the same way into build/lib/reference_CORNER.lib, from their `signoff extract` netlists, so that every comparison with the kit is made with the same method. The kit's own Liberty is not like for like, because its clock energy includes the load's CV squared and its clock-to-Q differs from ngspice on the extracted cell by about 12%. `make test` runs the sign-off's logic, liberty and arcs checks on these reference libraries and their Verilog models.
+
+`make` also characterises the test cells mux2_t and nand2_t from their generated layouts into build/cases/lib/, with their functions in tests/cases/CELL/function.toml and their areas from their LEF files, and `make test` runs the same three checks on them. Until A_dfre_1 routes, they are the only cells of the project's own layout with a Liberty file, so they prove the path from the generator's GDS through `signoff extract`, `iterflop char` and `iterflop verilog` to the sign-off.
 
 `iterflop verilog CELL --out FILE [--lib LIBERTY]` writes a cell's Verilog model. Each function becomes a user-defined primitive, so that an unknown input that cannot change the result leaves the output known (A_dfre_1 with DE unknown and D equal to Q keeps Q), and a failed timing check sets the state to x. With `--lib`, the specify block takes each path delay from the typical Liberty at the smallest slew and 23.4 fF, setup and hold as the greater of the rising and falling constraint at the smallest slews, and recovery, removal and pulse widths in the same way. `make` writes build/verilog/CELL.v for every cell, with a specify block once the cell has a Liberty, and `make views` copies it into verilog/, where the sign-off compares it with the rebuilt one. verilog/A_dfre_1.v has no specify block yet, because A_dfre_1 has no Liberty.
 
