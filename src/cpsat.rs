@@ -332,7 +332,8 @@ pub fn solve_outcome(model: &Model, folder: &Path, name: &str, limit: f64, core_
         .output()
         .map_err(|error| failure(format!("{what}: cannot run the solver runner: {error}")))?;
     if !output.status.success() {
-        return Err(failure(format!("{what}: solver runner failed: {}", String::from_utf8_lossy(&output.stderr).trim())));
+        // a runner killed from outside leaves no message, so give its status too
+        return Err(failure(format!("{what}: solver runner failed ({}): {}", output.status, String::from_utf8_lossy(&output.stderr).trim())));
     }
     read_outcome(model, &answer_path, what)
 }
