@@ -462,7 +462,7 @@ pub fn run(args: &[String]) -> Result<(), String> {
         trials += d.trials;
         println!("  {:<24} {:>4} transients {:>7.1} s", d.name, d.trials, d.seconds);
     }
-    let text = cell_group(&ctx, &tasks, &done)?;
+    let text = cell_group(&ctx, &netlist_path.display().to_string(), &tasks, &done)?;
     let out_dir = o.out.join(&o.corner);
     std::fs::create_dir_all(&out_dir).map_err(|e| e.to_string())?;
     let out = out_dir.join(format!("{}.lib", cell.name));
@@ -512,14 +512,14 @@ fn pin_energy_tables(ctx: &Context, pin_index: usize, results: &BTreeMap<String,
 }
 
 /// The Liberty cell group.
-fn cell_group(ctx: &Context, tasks: &[Task], done: &[Done]) -> Result<String, String> {
+fn cell_group(ctx: &Context, source: &str, tasks: &[Task], done: &[Done]) -> Result<String, String> {
     let cell = ctx.cell;
     let by_name: BTreeMap<&str, &Done> = done.iter().map(|d| (d.name.as_str(), d)).collect();
     let mut text = format!(
         "  /* {} at {}, characterised by iterflop char on {} */\n  cell ({}) {{\n    area : {:.4};\n",
         cell.name,
         ctx.corner.name,
-        ctx.netlist_path.rsplit('/').next().unwrap_or(""),
+        source,
         cell.name,
         cell.area
     );
