@@ -259,7 +259,7 @@ impl CellFn {
 /// The kit's Liberty for a corner name.
 pub fn kit_liberty(corner: &str) -> Result<PathBuf, String> {
     let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
-    let path = PathBuf::from(root).join(format!("ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"));
+    let path = PathBuf::from(root).join(crate::kit::KIT).join(format!("libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"));
     if !path.is_file() {
         return Err(format!("the kit has no Liberty {}", path.display()));
     }

@@ -261,7 +261,7 @@ fn delay_tables(ctx: &Context, plan: &DelayPlan, points: &[(f64, f64)], results:
     let vdd = ctx.corner.vdd;
     for (pi, &(slew, load)) in points.iter().enumerate() {
         let ramp = slew * 1e-9 / crate::spicedeck::SLEW_SHARE;
-        let params = crate::spicedeck::Params { tp: ctx_phase(ctx, ramp, load), sc: ramp, sd: ramp, cl: load * 1e-12, ..Default::default() };
+        let params = crate::spicedeck::Params { tp: ctx.phase(ramp, load), sc: ramp, sd: ramp, cl: load * 1e-12, ..Default::default() };
         let mut d: BTreeMap<bool, Vec<f64>> = BTreeMap::new();
         let mut s: BTreeMap<bool, Vec<f64>> = BTreeMap::new();
         let mut e: BTreeMap<bool, Vec<f64>> = BTreeMap::new();
@@ -325,10 +325,6 @@ fn merge_tables(tables: &[DelayTables]) -> Result<DelayTables, String> {
         out.energy.insert(rise, e);
     }
     Ok(out)
-}
-
-fn ctx_phase(ctx: &Context, ramp: f64, load_pf: f64) -> f64 {
-    ctx.corner.wait_factor() * (1.2e-9 + 25e3 * load_pf * 1e-12) + ramp
 }
 
 fn fmt_row(values: &[f64]) -> String {
@@ -481,12 +477,11 @@ pub fn run(args: &[String]) -> Result<(), String> {
 
 fn pin_energy_tables(ctx: &Context, pin_index: usize, results: &BTreeMap<String, f64>) -> Result<(Vec<f64>, Vec<f64>, f64, f64), String> {
     let vdd = ctx.corner.vdd;
-    let k = ctx.corner.wait_factor();
     let (mut rise, mut fall) = (Vec::new(), Vec::new());
     let (mut c_rise, mut c_fall) = (0.0, 0.0);
     for (si, &slew) in SLEWS.iter().enumerate() {
         let sd = slew * 1e-9 / crate::spicedeck::SLEW_SHARE;
-        let tp = k * 1.2e-9 + sd;
+        let tp = ctx.pin_phase(sd);
         for ei in 0..2 {
             let key = format!("p{pin_index}.s{si}.e{ei}");
             let get = |m: &str| results.get(&format!("{key}.{m}")).copied().ok_or_else(|| format!("pins: no {key}.{m}"));

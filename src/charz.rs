@@ -153,8 +153,13 @@ impl<'a> Context<'a> {
 
     /// Phase length of a delay or energy trial, long enough for the output to
     /// settle with the largest load (s).
-    fn phase(&self, ramp: f64, load_pf: f64) -> f64 {
+    pub fn phase(&self, ramp: f64, load_pf: f64) -> f64 {
         self.k() * (1.2e-9 + 25e3 * load_pf * 1e-12) + ramp
+    }
+
+    /// Phase length of a pin's toggle in the pins run (s).
+    pub fn pin_phase(&self, ramp: f64) -> f64 {
+        self.k() * 1.2e-9 + ramp
     }
 
     fn tran(&self, stop: f64, ramp: f64) -> String {
@@ -935,12 +940,11 @@ fn quiet_state(cell: &CellFn, pin: &str) -> Result<(BTreeMap<String, bool>, bool
 pub fn pins_job(ctx: &Context) -> Result<(Job, Vec<(String, bool)>), String> {
     let cell = ctx.cell;
     let k = ctx.k();
-    let mut deck = String::new();
     let mut expected = Vec::new();
     let mut trials = 0;
     let mut quiet_pins = Vec::new();
-    // every pin gets its own level parameter and one pulse edge; the pulse
-    // is enabled by a level parameter of its height
+    // every pin pulses to its own level parameter, which equals its resting
+    // level for all pins but the one being measured
     let t1 = Lin::at(if cell.flop.is_some() { T_START * k } else { 0.3e-9 } + 0.2e-9).sd(0.5);
     let mut waves = BTreeMap::new();
     let mut names = Vec::new();
@@ -1008,7 +1012,7 @@ pub fn pins_job(ctx: &Context) -> Result<(Job, Vec<(String, bool)>), String> {
         }
         for (si, &slew) in SLEWS.iter().enumerate() {
             let sd = slew * 1e-9 / SLEW_SHARE;
-            let tp = k * 1.2e-9 + sd;
+            let tp = ctx.pin_phase(sd);
             let params = Params { tp, sc: sd, sd, tv: 0.0, cl: LOADS[0] * 1e-12, levels: BTreeMap::new() };
             for wave in waves.values() {
                 wave.check_order(&params).map_err(|e| format!("{} pins: {e}", cell.name))?;
@@ -1033,8 +1037,7 @@ pub fn pins_job(ctx: &Context) -> Result<(Job, Vec<(String, bool)>), String> {
         }
     }
     text += "quit\n.endc\n.end\n";
-    deck += &text;
-    Ok((Job { name: "pins".into(), deck, expected, trials }, quiet_pins))
+    Ok((Job { name: "pins".into(), deck: text, expected, trials }, quiet_pins))
 }
 
 fn rest_name(cell: &CellFn, pin: &str) -> String {

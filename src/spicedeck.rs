@@ -92,7 +92,7 @@ impl Corner {
 /// The kit's ngspice folder.
 pub fn kit_ngspice() -> Result<PathBuf, String> {
     let root = std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?;
-    let path = PathBuf::from(root).join("ihp-sg13g2/libs.tech/ngspice");
+    let path = PathBuf::from(root).join(crate::kit::KIT).join("libs.tech/ngspice");
     for file in ["models/cornerMOSlv.lib", "osdi/psp103.osdi"] {
         if !path.join(file).is_file() {
             return Err(format!("the kit has no {}", path.join(file).display()));
