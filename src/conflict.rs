@@ -180,8 +180,9 @@ mod tests {
             index: HashMap::new(),
             terminals: vec![],
             activ: vec![],
-            via_need: 0,
-            via_reach: 0,
+            heights: vec![],
+            m1_area: 0,
+            m1_width: 0,
         }
     }
 

@@ -107,7 +107,8 @@ fn crossing(grid: &Grid, x: i64, metal2: bool) -> Vec<usize> {
     } else {
         at
     };
-    (0..grid.tracks.len())
+    let count = if metal2 { grid.heights.len() } else { grid.tracks.len() };
+    (0..count)
         .filter_map(|j| grid.index.get(&if metal2 { What::Wire2H(stops[at], j) } else { What::Wire1H(stops[at], j) }).copied())
         .collect()
 }
@@ -207,8 +208,9 @@ mod tests {
                 Terminal { net: 5, kind: TerminalKind::Gate(2, Part::Joined), x: 960 },
             ],
             activ: vec![],
-            via_need: 0,
-            via_reach: 0,
+            heights: vec![630, 995, 1355],
+            m1_area: 0,
+            m1_width: 0,
         };
         let conflicts = Conflicts { pairs: vec![(0, 6, Relation::Foreign), (1, 3, Relation::Foreign), (3, 5, Relation::Foreign)] };
         (grid, conflicts)

@@ -51,7 +51,7 @@ pub fn usage(grid: &Grid, used: &[Option<usize>]) -> Usage {
         let length = item.span.1 - item.span.0;
         match item.what {
             What::Wire2H(..) => usage.metal2_length += length - grid.items[index].shapes[0].1.y1 + grid.items[index].shapes[0].1.y0,
-            What::Wire2V(_, j) => usage.metal2_length += grid.tracks[j + 1] - grid.tracks[j],
+            What::Wire2V(_, k) => usage.metal2_length += grid.heights[k + 1] - grid.heights[k],
             What::Via(..) => usage.vias += 1,
             What::Channel(..) => usage.channel_length += length,
             What::Jog(..) => usage.jog_length += length,

@@ -51,10 +51,7 @@ pub fn run(args: &[String]) -> Result<(), String> {
                     print_result(&cell, sites, &folder.join(format!("sites_{sites}")));
                     println!("explore {cell}: routes at {sites} sites; commit these trunks in the layout source:");
                     for trunk in &inputs.source.trunk {
-                        match &trunk.layer {
-                            Some(layer) => println!("[[trunk]]\nnet = \"{}\"\nlayer = \"{layer}\"\n", trunk.net),
-                            None => println!("[[trunk]]\nnet = \"{}\"\n", trunk.net),
-                        }
+                        println!("[[trunk]]\nnet = \"{}\"\n", trunk.net);
                     }
                     return Ok(());
                 }

@@ -21,6 +21,8 @@ pub struct Frame {
     pub pmos_top: i64,
     pub pmos_bottom_limit: i64,
     pub tracks: Vec<i64>,
+    /// horizontal Metal2 heights, spread over the band of the Metal1 tracks
+    pub heights: Vec<i64>,
     pub vertical_pitch: i64,
     pub vertical_offset: i64,
     pub nwell: (i64, i64, i64),
@@ -157,11 +159,16 @@ impl Frame {
             (pmos_top + poly_activ, pmos_top + poly_activ + gate_length),
         ];
 
-        // Metal2 via pads stretched so that one track step between two vias meets the area rule
+        // Metal2 heights at the least pitch of two wires with via pads, spread over the Metal1 band
         let m2_width = rule("Mn_a")?;
+        let m2_space = rule("Mn_b")?;
         let m2_area = area("Mn_d")?;
-        let least_step = tracks.windows(2).map(|pair| pair[1] - pair[0]).min().unwrap_or(0);
         let via = rule("V1_a")?;
+        let m2_pitch = up(2 * (m2_width / 2).max(via / 2 + rule("Mn_c")?) + m2_space, grid);
+        let heights = spread(tracks[0], tracks[tracks.len() - 1], m2_pitch, grid);
+
+        // Metal2 via pads stretched so that one height step between two vias meets the area rule
+        let least_step = heights.windows(2).map(|pair| pair[1] - pair[0]).min().unwrap_or(0);
         let via_m2_end = up(((m2_area + m2_width - 1) / m2_width - least_step + 1) / 2, grid).max(via / 2 + rule("Vn_c1")?);
 
         // block router's Metal2 stub at a pin, from the area rule
@@ -184,6 +191,7 @@ impl Frame {
             pmos_top,
             pmos_bottom_limit,
             tracks,
+            heights,
             vertical_pitch: nm(template.tracks.vertical_pitch_um),
             vertical_offset: nm(template.tracks.vertical_offset_um),
             nwell,
@@ -209,13 +217,18 @@ impl Frame {
             via_m1: rule("V1_c")?,
             via_m1_end: rule("V1_c1")?,
             m2_width,
-            m2_space: rule("Mn_b")?,
+            m2_space,
             m2_area,
             via_m2: rule("Mn_c")?,
             via_m2_end,
             channels,
             stub_half,
         })
+    }
+
+    /// Half height of a via's Metal2 pad across a horizontal wire, and half length along it.
+    pub fn via_m2_pad(&self) -> (i64, i64) {
+        (self.via / 2 + self.via_m2, self.via_m2_end)
     }
 
     /// Most gate columns that fit in a number of sites.
@@ -227,4 +240,20 @@ impl Frame {
             (room / (2 * self.half_pitch)) as usize
         }
     }
+}
+
+/// As many heights from `first` to `last` as keep at least `pitch` between neighbours, spread evenly on the grid.
+pub fn spread(first: i64, last: i64, pitch: i64, grid: i64) -> Vec<i64> {
+    if last <= first || pitch <= 0 {
+        return vec![first];
+    }
+    let intervals = (last - first) / pitch;
+    let base = down((last - first) / intervals, grid);
+    let spare = (last - first - base * intervals) / grid;
+    let mut heights = vec![first];
+    for index in 0..intervals {
+        let extra = if index < spare { grid } else { 0 };
+        heights.push(heights[heights.len() - 1] + base + extra);
+    }
+    heights
 }

@@ -14,6 +14,17 @@ impl Rect {
         Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
     }
 
+    pub fn area(&self) -> i64 {
+        (self.x1 - self.x0) * (self.y1 - self.y0)
+    }
+
+    /// Area shared with another rectangle.
+    pub fn overlap(&self, other: &Rect) -> i64 {
+        let dx = (self.x1.min(other.x1) - self.x0.max(other.x0)).max(0);
+        let dy = (self.y1.min(other.y1) - self.y0.max(other.y0)).max(0);
+        dx * dy
+    }
+
     /// Overlapping or sharing an edge or a corner.
     pub fn touches(&self, other: &Rect) -> bool {
         self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1

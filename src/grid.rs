@@ -43,7 +43,7 @@ pub enum What {
     Node1(usize, usize),
     Wire1H(usize, usize),
     Wire1V(usize, usize),
-    Via(usize, usize, bool),
+    Via(Via),
     Node2(usize, usize),
     Wire2H(usize, usize),
     Wire2V(usize, usize),
@@ -55,6 +55,17 @@ pub enum What {
     Fixed(usize),
     Trunk(usize),
     Tap(usize, usize),
+}
+
+/// A via at a Metal2 stop and height, standing on a Metal1 track or on a strap from it, with its Metal1 pad along
+/// or across the track and its Metal2 pad along or across the Metal2 height.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub struct Via {
+    pub stop: usize,
+    pub height: usize,
+    pub track: usize,
+    pub across: bool,
+    pub long_y: bool,
 }
 
 /// One end of a connecting item: a grid node or a terminal.
@@ -110,13 +121,15 @@ pub struct Grid {
     pub supply: [usize; 2],
     pub stops: Vec<Stop>,
     pub tracks: Vec<i64>,
+    /// horizontal Metal2 heights
+    pub heights: Vec<i64>,
     pub items: Vec<Item>,
     pub index: HashMap<What, usize>,
     pub terminals: Vec<Terminal>,
     pub activ: Vec<Rect>,
-    /// Metal1 wire that a via's node needs beyond the via pad, and how far the pad reaches along a wire
-    pub via_need: i64,
-    pub via_reach: i64,
+    /// least Metal1 area and Metal1 width, for the area that a via's node must carry
+    pub m1_area: i64,
+    pub m1_width: i64,
 }
 
 impl Grid {
@@ -131,18 +144,20 @@ impl Grid {
         index
     }
 
-    /// Length of a Metal1 wire that lies past a via pad on one of its nodes.
-    pub fn beyond_pad(&self, item: usize) -> i64 {
-        (self.wire_length(item) - self.via_reach).max(0)
+    /// Metal1 that a via's node needs beyond the via's own Metal1 to meet the area rule, as a length of wire.
+    pub fn via_need(&self, via: usize) -> i64 {
+        let own = self.metal1_of(via).map_or(0, |rect| rect.area());
+        ((self.m1_area - own).max(0) + self.m1_width - 1) / self.m1_width.max(1)
     }
 
-    /// Length of a Metal1 wire between its two nodes, zero for other items.
-    pub fn wire_length(&self, item: usize) -> i64 {
-        match self.items[item].what {
-            What::Wire1H(s, _) => self.stops[s + 1].x - self.stops[s].x,
-            What::Wire1V(_, j) => self.tracks[j + 1] - self.tracks[j],
-            _ => 0,
-        }
+    /// Metal1 of a wire that lies outside a via's own Metal1, as a length of wire.
+    pub fn beyond_pad(&self, via: usize, wire: usize) -> i64 {
+        let (Some(pad), Some(rect)) = (self.metal1_of(via), self.metal1_of(wire)) else { return 0 };
+        (rect.area() - rect.overlap(&pad)) / self.m1_width.max(1)
+    }
+
+    fn metal1_of(&self, item: usize) -> Option<Rect> {
+        self.items[item].shapes.iter().find(|(layer, _, _)| *layer == Layer::Metal1).map(|(_, rect, _)| *rect)
     }
 }
 
@@ -169,7 +184,14 @@ fn name_of(what: &What) -> String {
         What::Node1(s, j) => format!("m1_{s}_{j}"),
         What::Wire1H(s, j) => format!("m1h_{s}_{j}"),
         What::Wire1V(s, j) => format!("m1v_{s}_{j}"),
-        What::Via(s, j, vertical) => format!("via_{s}_{j}_{}", if *vertical { "v" } else { "h" }),
+        What::Via(via) => format!(
+            "via_{}_{}_{}_{}{}",
+            via.stop,
+            via.height,
+            via.track,
+            if via.across { "v" } else { "h" },
+            if via.long_y { "v" } else { "h" }
+        ),
         What::Node2(s, j) => format!("m2_{s}_{j}"),
         What::Wire2H(s, j) => format!("m2h_{s}_{j}"),
         What::Wire2V(s, j) => format!("m2v_{s}_{j}"),
@@ -259,30 +281,22 @@ pub fn build<'a>(frame: &'a Frame, subckt: &'a Subckt, placed: &'a Placed, pins:
         supply,
         stops,
         tracks: frame.tracks.clone(),
+        heights: frame.heights.clone(),
         items: Vec::new(),
         index: HashMap::new(),
         terminals: Vec::new(),
         activ: Vec::new(),
-        via_need: 0,
-        via_reach: 0,
+        m1_area: frame.m1_area,
+        m1_width: frame.m1_width,
     };
     let mut builder = Builder { frame, subckt, placed, grid, net_index, stop_of };
 
-    (builder.grid.via_need, builder.grid.via_reach) = via_area(frame);
     builder.fixed_shapes()?;
     builder.metal()?;
     builder.contacts()?;
     builder.gate_access()?;
     builder.pins(pins)?;
     Ok(builder.grid)
-}
-
-/// Metal1 wire that a via's node needs past the via pad to meet the area rule, and the pad's reach along a wire.
-pub fn via_area(frame: &Frame) -> (i64, i64) {
-    let long = frame.via / 2 + frame.via_m1_end;
-    let short = frame.via / 2 + frame.via_m1;
-    let need = (frame.m1_area - 4 * long * short + frame.m1_width - 1) / frame.m1_width;
-    (need, long - frame.m1_width / 2)
 }
 
 /// Half length and half height of a pin's Metal1: as tall as the router's via pad and long enough to meet the area rule alone.
@@ -305,6 +319,15 @@ pub fn metal2_stops(frame: &Frame, width: i64) -> Vec<i64> {
         xs.push(x);
         k += 1;
     }
+}
+
+/// Metal1 tracks that a via at Metal2 height y stands on: the track at y, or else the nearest tracks below and above.
+pub fn strap_tracks(tracks: &[i64], y: i64) -> Vec<usize> {
+    if let Some(j) = tracks.iter().position(|&track| track == y) {
+        return vec![j];
+    }
+    let nearest = tracks.iter().map(|&track| (track - y).abs()).min().unwrap_or(0);
+    (0..tracks.len()).filter(|&j| (tracks[j] - y).abs() == nearest).collect()
 }
 
 /// Slots, gates, the stops between them and the block's Metal2 tracks inside the cell, merged where they coincide.
@@ -422,17 +445,18 @@ impl<'a> Builder<'a> {
         y - reach >= span.0 && y + reach <= span.1
     }
 
-    /// Metal1 and Metal2 nodes, wires and vias on every stop and track.
+    /// Metal1 nodes on every stop and track, Metal2 nodes on every Metal2 stop and height, and the wires and vias between them.
     fn metal(&mut self) -> Result<(), String> {
         let frame = self.frame;
         let tracks = frame.tracks.clone();
+        let heights = frame.heights.clone();
         let xs: Vec<i64> = self.grid.stops.iter().map(|stop| stop.x).collect();
         let metal2: Vec<bool> = self.grid.stops.iter().map(|stop| stop.metal2).collect();
         let half1 = frame.m1_width / 2;
         let half2 = frame.m2_width / 2;
         let via_long = frame.via / 2 + frame.via_m1_end;
         let via_short = frame.via / 2 + frame.via_m1;
-        let via2 = (frame.via / 2 + frame.via_m2, frame.via_m2_end);
+        let (pad_across, pad_along) = frame.via_m2_pad();
         let signals: Vec<usize> = (0..self.grid.nets.len()).filter(|net| !self.grid.supply.contains(net)).collect();
 
         // nodes are the vertices of the nets' trees; the wires that meet there draw them
@@ -440,15 +464,14 @@ impl<'a> Builder<'a> {
             for j in 0..tracks.len() {
                 let index = self.add(What::Node1(s, j), vec![], vec![], signals.clone(), 0);
                 self.grid.items[index].span = (xs[s], xs[s]);
-                if metal2[s] {
-                    let index = self.add(What::Node2(s, j), vec![], vec![], signals.clone(), 0);
+            }
+            if metal2[s] {
+                for k in 0..heights.len() {
+                    let index = self.add(What::Node2(s, k), vec![], vec![], signals.clone(), 0);
                     self.grid.items[index].span = (xs[s], xs[s]);
                 }
             }
         }
-
-        // Metal2 and vias lie on the block's Metal2 tracks, so that every in-cell Metal2 blocks as few of them as it can
-        let grid_stops: Vec<usize> = (0..xs.len()).filter(|&s| metal2[s]).collect();
 
         // Metal1 wires along the tracks and across them
         for s in 0..xs.len() {
@@ -469,33 +492,48 @@ impl<'a> Builder<'a> {
             }
         }
 
-        // Metal2 wires and vias
+        // Metal2 and vias lie on the block's Metal2 tracks, so that every in-cell Metal2 blocks as few of them as it can
+        let grid_stops: Vec<usize> = (0..xs.len()).filter(|&s| metal2[s]).collect();
         for (position, &s) in grid_stops.iter().enumerate() {
-            for j in 0..tracks.len() {
-                let here2 = self.grid.index[&What::Node2(s, j)];
+            for k in 0..heights.len() {
+                let here2 = self.grid.index[&What::Node2(s, k)];
                 if let Some(&next) = grid_stops.get(position + 1) {
-                    let next2 = self.grid.index[&What::Node2(next, j)];
+                    let next2 = self.grid.index[&What::Node2(next, k)];
                     let length = xs[next] - xs[s];
-                    let rect = Rect::new(xs[s] - half2, tracks[j] - half2, xs[next] + half2, tracks[j] + half2);
-                    self.add(What::Wire2H(s, j), vec![(Layer::Metal2, rect, true)], vec![End::Node(here2), End::Node(next2)], signals.clone(), 1000 + 2 * length);
+                    let rect = Rect::new(xs[s] - half2, heights[k] - half2, xs[next] + half2, heights[k] + half2);
+                    self.add(What::Wire2H(s, k), vec![(Layer::Metal2, rect, true)], vec![End::Node(here2), End::Node(next2)], signals.clone(), 1000 + 2 * length);
                 }
-                if j + 1 < tracks.len() {
-                    let above2 = self.grid.index[&What::Node2(s, j + 1)];
-                    let length = tracks[j + 1] - tracks[j];
-                    let rect = Rect::new(xs[s] - half2, tracks[j] - half2, xs[s] + half2, tracks[j + 1] + half2);
-                    self.add(What::Wire2V(s, j), vec![(Layer::Metal2, rect, true)], vec![End::Node(here2), End::Node(above2)], signals.clone(), 1000 + length);
+                if k + 1 < heights.len() {
+                    let above2 = self.grid.index[&What::Node2(s, k + 1)];
+                    let length = heights[k + 1] - heights[k];
+                    let rect = Rect::new(xs[s] - half2, heights[k] - half2, xs[s] + half2, heights[k + 1] + half2);
+                    self.add(What::Wire2V(s, k), vec![(Layer::Metal2, rect, true)], vec![End::Node(here2), End::Node(above2)], signals.clone(), 1000 + length);
                 }
 
-                // vias with their Metal1 pad along or across the track
-                let here = self.node1(s, j);
-                for vertical in [false, true] {
-                    let pad = if vertical { around(xs[s], tracks[j], via_short, via_long) } else { around(xs[s], tracks[j], via_long, via_short) };
-                    let shapes = vec![
-                        (Layer::Metal1, pad, true),
-                        (Layer::Via1, around(xs[s], tracks[j], frame.via / 2, frame.via / 2), true),
-                        (Layer::Metal2, around(xs[s], tracks[j], via2.0, via2.1), true),
-                    ];
-                    self.add(What::Via(s, j, vertical), shapes, vec![End::Node(here), End::Node(here2)], signals.clone(), 1000);
+                // vias on a track, or off it on a Metal1 strap from the nearest track
+                let x = xs[s];
+                let y = heights[k];
+                for j in strap_tracks(&tracks, y) {
+                    let here = self.node1(s, j);
+                    let metal1_pads: Vec<(bool, Rect)> = if tracks[j] == y {
+                        vec![(false, around(x, y, via_long, via_short)), (true, around(x, y, via_short, via_long))]
+                    } else {
+                        let low = (tracks[j] - half1).min(y - via_long);
+                        let high = (tracks[j] + half1).max(y + via_long);
+                        vec![(true, Rect::new(x - via_short, low, x + via_short, high))]
+                    };
+                    for (across, metal1_pad) in metal1_pads {
+                        for long_y in [false, true] {
+                            let metal2_pad = if long_y { around(x, y, pad_across, pad_along) } else { around(x, y, pad_along, pad_across) };
+                            let shapes = vec![
+                                (Layer::Metal1, metal1_pad, true),
+                                (Layer::Via1, around(x, y, frame.via / 2, frame.via / 2), true),
+                                (Layer::Metal2, metal2_pad, true),
+                            ];
+                            let via = Via { stop: s, height: k, track: j, across, long_y };
+                            self.add(What::Via(via), shapes, vec![End::Node(here), End::Node(here2)], signals.clone(), 1000);
+                        }
+                    }
                 }
             }
         }
@@ -754,5 +792,84 @@ impl<'a> Builder<'a> {
             }
         }
         Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::conflict::{self, Relation};
+    use std::path::Path;
+
+    fn frame() -> Frame {
+        let template = crate::tech::load_template(Path::new("tech/sg13g2_template.toml")).unwrap();
+        let rules = crate::tech::load_rules(Path::new("tech/sg13g2_rules.toml")).unwrap();
+        Frame::new(&template, &rules, 130).unwrap()
+    }
+
+    /// The narrow inverter of the test cells in one column of a cell of the given sites.
+    fn inverter(frame: &Frame, sites: i64) -> Grid {
+        let subckt = crate::netlist::read(Path::new("tests/cases/inv_t/inv_t.cdl"), "inv_t").unwrap();
+        let gate = vec![[Some(0), Some(1)]];
+        let (xs, width) = crate::layout::positions(frame, &gate, sites).unwrap();
+        let placed = Placed { columns: 1, xs, width, gate, flipped: vec![false, false] };
+        build(frame, &subckt, &placed, &["A".to_string(), "Y".to_string()], 1).unwrap()
+    }
+
+    #[test]
+    fn metal2_heights_match_the_hand_count() {
+        eprintln!("Metal2 heights: a wire 0.20 um wide beside a via pad 0.20 um across at 0.21 um space needs 0.41 um; 2.52 um of band holds six steps, so seven heights 0.42 um apart from 0.63 um");
+        let frame = frame();
+        assert_eq!(frame.heights, vec![630, 1050, 1470, 1890, 2310, 2730, 3150]);
+        assert_eq!(frame.via_m2_pad(), (100, 150));
+        assert_eq!(crate::frame::spread(0, 1000, 410, 5), vec![0, 500, 1000]);
+        assert_eq!(crate::frame::spread(0, 1005, 250, 5), vec![0, 255, 505, 755, 1005]);
+    }
+
+    #[test]
+    fn neighbouring_heights_carry_two_nets_at_the_pitch_and_not_closer() {
+        eprintln!("Metal2 heights: a wire and a via pad on heights 0.41 um apart may carry different nets; 0.405 um apart they may not");
+        let frame = frame();
+        for (step, apart) in [(410, true), (405, false)] {
+            let mut moved = frame.clone();
+            moved.heights[3] = moved.heights[2] + step;
+            let grid = inverter(&moved, 8);
+            let conflicts = conflict::build(&moved, &grid);
+            let stop = (0..grid.stops.len()).find(|&s| grid.stops[s].metal2 && grid.index.contains_key(&What::Wire2H(s, 2))).unwrap();
+            let wire = grid.index[&What::Wire2H(stop, 2)];
+            let track = strap_tracks(&grid.tracks, grid.heights[3])[0];
+            let via = grid.index[&What::Via(Via { stop, height: 3, track, across: true, long_y: false })];
+            let paired = conflicts.pairs.iter().any(|(a, b, _)| (*a, *b) == (wire.min(via), wire.max(via)));
+            eprintln!("  {:.3} um apart: {}", step as f64 / 1000.0, if paired { "paired" } else { "free" });
+            assert_eq!(paired, !apart);
+        }
+    }
+
+    #[test]
+    fn strapped_vias_on_each_side_of_a_track_are_clean() {
+        eprintln!("Metal2 heights: a via above its track (1.05 um on 0.995 um) and one below it (2.31 um on 2.425 um) enclose their Via1 and join their track wire");
+        let frame = frame();
+        let grid = inverter(&frame, 8);
+        let conflicts = conflict::build(&frame, &grid);
+        for (height, track) in [(1, 1), (4, 5)] {
+            assert_eq!(strap_tracks(&grid.tracks, grid.heights[height]), vec![track]);
+            let stop = (0..grid.stops.len()).find(|&s| grid.stops[s].metal2).unwrap();
+            let via = grid.index[&What::Via(Via { stop, height, track, across: true, long_y: false })];
+            let shapes = &grid.items[via].shapes;
+            let metal1 = shapes.iter().find(|(layer, _, _)| *layer == Layer::Metal1).unwrap().1;
+            let cut = shapes.iter().find(|(layer, _, _)| *layer == Layer::Via1).unwrap().1;
+
+            // V1.c and V1.c1 enclosures, and the strap covers the track wire
+            assert!(cut.x0 - metal1.x0 >= frame.via_m1 && metal1.x1 - cut.x1 >= frame.via_m1);
+            assert!(cut.y0 - metal1.y0 >= frame.via_m1_end && metal1.y1 - cut.y1 >= frame.via_m1_end);
+            assert!(metal1.y0 <= grid.tracks[track] - frame.m1_width / 2 && metal1.y1 >= grid.tracks[track] + frame.m1_width / 2);
+
+            // no relation keeps the via from the wires of its own node
+            let node = grid.index[&What::Node1(stop, track)];
+            for wire in grid.items.iter().enumerate().filter(|(_, item)| item.ends.contains(&End::Node(node)) && matches!(item.what, What::Wire1H(..) | What::Wire1V(..))).map(|(index, _)| index) {
+                let relation = conflicts.pairs.iter().find(|(a, b, _)| (*a, *b) == (via.min(wire), via.max(wire))).map(|(_, _, relation)| relation.clone());
+                assert!(!matches!(relation, Some(Relation::Exclusive)), "{} and {} exclude each other", grid.items[via].name, grid.items[wire].name);
+            }
+        }
     }
 }

@@ -259,15 +259,16 @@ impl<'a> Search<'a> {
         for via in vias {
             let End::Node(node) = self.grid.items[via].ends[0] else { continue };
             let wires = self.wires.get(&node).map(|list| list.as_slice()).unwrap_or(&[]);
-            let carried: i64 = wires.iter().filter(|wire| tree.contains(wire)).map(|&wire| self.grid.beyond_pad(wire)).sum();
-            if carried >= self.grid.via_need {
+            let need = self.grid.via_need(via);
+            let carried: i64 = wires.iter().filter(|wire| tree.contains(wire)).map(|&wire| self.grid.beyond_pad(via, wire)).sum();
+            if carried >= need {
                 continue;
             }
             let stub = wires
                 .iter()
                 .copied()
                 .filter(|wire| !tree.contains(wire) && self.grid.items[*wire].nets.contains(&net))
-                .filter(|&wire| carried + self.grid.beyond_pad(wire) >= self.grid.via_need)
+                .filter(|&wire| carried + self.grid.beyond_pad(via, wire) >= need)
                 .filter(|&wire| !self.near[wire].iter().any(|&(other, always)| always && tree.contains(&other)))
                 .min_by_key(|&wire| (self.cost(wire, net), wire));
             if let Some(stub) = stub {

@@ -348,8 +348,9 @@ mod tests {
                 Terminal { net: 0, kind: TerminalKind::Diffusion(1, 0), x: 1000 },
             ],
             activ: vec![],
-            via_need: 0,
-            via_reach: 0,
+            heights: vec![],
+            m1_area: 0,
+            m1_width: 0,
         }
     }
 
@@ -397,10 +398,14 @@ mod tests {
 
     #[test]
     fn via_area_matches_the_hand_figure() {
-        eprintln!("via area: (0.09 - 0.29 x 0.21) um2 / 0.16 um = 0.182 um of wire past a 0.145 um pad");
-        let template = crate::tech::load_template(Path::new("tech/sg13g2_template.toml")).unwrap();
-        let rules = crate::tech::load_rules(Path::new("tech/sg13g2_rules.toml")).unwrap();
-        let frame = Frame::new(&template, &rules, 130).unwrap();
-        assert_eq!(grid::via_area(&frame), (182, 65));
+        eprintln!("via area: (0.09 - 0.29 x 0.21) um2 / 0.16 um = 0.182 um of wire past a 0.145 um pad, and a wire of 1 um carries 0.935 um past it");
+        let pad = vec![(Layer::Metal1, Rect::new(-145, -105, 145, 105), true)];
+        let wire = vec![(Layer::Metal1, Rect::new(-80, -80, 1080, 80), true)];
+        let mut grid = two_contacts(870);
+        grid.m1_area = 90_000;
+        grid.m1_width = 160;
+        grid.items = vec![item(What::Fixed(0), pad, vec![]), item(What::Fixed(1), wire, vec![])];
+        assert_eq!(grid.via_need(0), 182);
+        assert_eq!(grid.beyond_pad(0, 1), 1000 - 65);
     }
 }

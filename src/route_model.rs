@@ -225,11 +225,11 @@ fn via_areas(model: &mut Model, grid: &Grid, variables: &Variables, slack: &mut 
         for &(net, literal) in &variables.uses[index] {
             let terms: Vec<(usize, i64)> = wires[*node]
                 .iter()
-                .filter_map(|&wire| lit(variables, wire, net).map(|wire_literal| (wire_literal.var(), grid.beyond_pad(wire))))
+                .filter_map(|&wire| lit(variables, wire, net).map(|wire_literal| (wire_literal.var(), grid.beyond_pad(index, wire))))
                 .collect();
             let mut enforce = vec![literal];
             enforce.extend(slack.literal(model).map(|broken| broken.not()));
-            model.linear(&terms, grid.via_need, i64::MAX, &enforce);
+            model.linear(&terms, grid.via_need(index), i64::MAX, &enforce);
         }
     }
 }

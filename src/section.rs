@@ -4,7 +4,7 @@ use crate::conflict::{self, Conflicts};
 use crate::cuts;
 use crate::draw;
 use crate::frame::Frame;
-use crate::grid::{self, Grid, Layer, Placed, TerminalKind};
+use crate::grid::{self, Grid, Placed, TerminalKind};
 use crate::netlist::Subckt;
 use crate::place;
 use crate::route::{self, RouteError, Routed};
@@ -154,7 +154,7 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
     // the whole cell once more, apart from the section models
     route::check(&grid, &conflicts, &used).map_err(|message| error(format!("{cell}: joined sections: {message}")))?;
     route::connected(&grid, &routed, &used).map_err(|message| error(format!("{cell}: joined sections: {message}")))?;
-    let trunk_metal2: i64 = plan.trunks.iter().filter(|trunk| trunk.layer == Layer::Metal2).map(|trunk| trunk.rect.x1 - trunk.rect.x0).sum();
+    let trunk_metal2: i64 = plan.trunks.iter().map(|trunk| trunk.rect.x1 - trunk.rect.x0).sum();
     let mut usage = draw::usage(&grid, &used);
     usage.metal2_length += trunk_metal2;
     let routed = Routed {
@@ -233,12 +233,7 @@ fn wanted(subckt: &Subckt, source: &LayoutSource, sections: &[(String, Vec<usize
         if wanted.iter().any(|other: &Wanted| other.net == trunk.net) {
             return Err(error(format!("trunk {} is listed twice", trunk.net)));
         }
-        let layer = match trunk.layer.as_deref() {
-            Some("Metal1") => Some(Layer::Metal1),
-            Some(_) => Some(Layer::Metal2),
-            None => None,
-        };
-        wanted.push(Wanted { net: trunk.net.clone(), layer });
+        wanted.push(Wanted { net: trunk.net.clone() });
     }
     if sections.len() > trunk::MOST_SECTIONS {
         return Err(error(format!("{} sections; the trunk model orders at most {}", sections.len(), trunk::MOST_SECTIONS)));

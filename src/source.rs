@@ -10,12 +10,12 @@ pub struct Stage {
     pub devices: Vec<String>,
 }
 
-/// A net that joins sections, or one promoted from a section's core, on a horizontal trunk.
+/// A net that joins sections, or one promoted from a section's core, on a horizontal Metal2 trunk.
 #[derive(Debug, Deserialize, Clone)]
 #[serde(deny_unknown_fields)]
 pub struct TrunkSource {
     pub net: String,
-    /// Metal1 or Metal2, or the trunk model's choice where left out
+    /// Metal2 where given; a trunk on any other layer is refused
     pub layer: Option<String>,
 }
 
@@ -71,8 +71,9 @@ pub fn read(path: &Path) -> Result<LayoutSource, String> {
     }
     for trunk in &source.trunk {
         if let Some(layer) = &trunk.layer {
-            if layer != "Metal1" && layer != "Metal2" {
-                return Err(format!("{}: trunk {} lies on {layer}; a trunk lies on Metal1 or Metal2", path.display(), trunk.net));
+            // a Metal1 trunk walls off every NMOS-to-PMOS join under its span
+            if layer != "Metal2" {
+                return Err(format!("{}: trunk {} lies on {layer}; trunks lie on Metal2 only", path.display(), trunk.net));
             }
         }
     }

@@ -16,10 +16,14 @@ pub fn section_margin(frame: &Frame) -> i64 {
 /// Most sections that the model orders by trying every order and flip.
 pub const MOST_SECTIONS: usize = 5;
 
-/// Metal2 heights and reserved Metal1 tracks in the order that they are tried. A Metal2 trunk next to a contact row
+/// Metal2 heights in the order that they are tried, from the middle of the band outwards. A trunk at a contact row
 /// takes the Via1 of every foreign contact under it, so the heights between the rows come first.
-const METAL2_TRACKS: [usize; 8] = [2, 5, 3, 4, 0, 7, 1, 6];
-const METAL1_TRACKS: [usize; 6] = [3, 4, 2, 5, 1, 6];
+fn height_order(frame: &Frame) -> Vec<usize> {
+    let middle = (frame.heights.len() as i64 - 1) as f64 / 2.0;
+    let mut order: Vec<usize> = (0..frame.heights.len()).collect();
+    order.sort_by(|a, b| ((*a as f64 - middle).abs(), *a).partial_cmp(&((*b as f64 - middle).abs(), *b)).unwrap());
+    order
+}
 
 /// A placed section, its gate columns left to right as placed.
 pub struct Block {
@@ -27,17 +31,16 @@ pub struct Block {
     pub columns: Vec<[Option<usize>; 2]>,
 }
 
-/// A trunk as the model lays it.
+/// A trunk as the model lays it, on a Metal2 height.
 #[derive(Clone, Debug)]
 pub struct Trunk {
     pub net: String,
-    pub layer: Layer,
-    pub track: usize,
+    pub height: usize,
     pub x0: i64,
     pub x1: i64,
     /// drawn wire
     pub rect: Rect,
-    /// vertical Metal2 tracks of the block that a Metal2 trunk crosses
+    /// vertical Metal2 tracks of the block that the trunk crosses
     pub cut: usize,
 }
 
@@ -49,13 +52,12 @@ pub enum PlanError {
     Input(String),
 }
 
-/// Search nodes that one layer and track assignment may visit before it is undecided.
+/// Search nodes that one height assignment may visit before it is undecided.
 const SEARCH_NODES: usize = 20_000;
 
-/// A trunk that the layout source asks for, with the layer that it fixes.
+/// A trunk that the layout source asks for.
 pub struct Wanted {
     pub net: String,
-    pub layer: Option<Layer>,
 }
 
 /// Section order and flips, the joined columns and the trunks.
@@ -74,7 +76,7 @@ pub struct Plan {
 
 impl Plan {
     pub fn metal2_cut(&self) -> usize {
-        self.trunks.iter().filter(|trunk| trunk.layer == Layer::Metal2).map(|trunk| trunk.cut).sum()
+        self.trunks.iter().map(|trunk| trunk.cut).sum()
     }
 }
 
@@ -144,13 +146,13 @@ pub fn sections_of(places: &[i64], ranges: &[(i64, i64)]) -> Vec<usize> {
     (0..ranges.len()).filter(|&section| places.iter().any(|x| ranges[section].0 <= *x && *x < ranges[section].1)).collect()
 }
 
-/// Try every order and flip of the sections, lay the trunks of each, and keep the narrowest, then the one with the
-/// fewest reserved Metal1 tracks, then the one whose Metal2 trunks cut the fewest block tracks, then the shortest trunks.
+/// Try every order and flip of the sections, lay the trunks of each, and keep the narrowest, then the one whose trunks
+/// cut the fewest block tracks, then the shortest trunks.
 pub fn plan(frame: &Frame, subckt: &Subckt, blocks: &[Block], placed_flips: &[bool], wanted: &[Wanted], pins: &[String], sites: i64) -> Result<Plan, PlanError> {
     if blocks.len() > MOST_SECTIONS {
         return Err(PlanError::Input(format!("{} sections; the trunk model orders at most {MOST_SECTIONS}", blocks.len())));
     }
-    let mut best: Option<((i64, usize, usize, i64), Plan)> = None;
+    let mut best: Option<((i64, usize, i64), Plan)> = None;
     let mut tried = 0;
     let mut refusal = String::new();
     let mut undecided = false;
@@ -164,9 +166,8 @@ pub fn plan(frame: &Frame, subckt: &Subckt, blocks: &[Block], placed_flips: &[bo
             match lay(frame, subckt, &joined, &xs, width, &ranges, &order, wanted, pins) {
                 Ok(trunks) => {
                     let span: i64 = trunks.iter().map(|trunk| trunk.x1 - trunk.x0).sum();
-                    let cut: usize = trunks.iter().filter(|trunk| trunk.layer == Layer::Metal2).map(|trunk| trunk.cut).sum();
-                    let reserved = trunks.iter().filter(|trunk| trunk.layer == Layer::Metal1).count();
-                    let score = (*xs.last().unwrap(), reserved, cut, span);
+                    let cut: usize = trunks.iter().map(|trunk| trunk.cut).sum();
+                    let score = (*xs.last().unwrap(), cut, span);
                     if best.as_ref().is_none_or(|(other, _)| score < *other) {
                         let plan = Plan { order: order.clone(), flips, gate: joined.gate, flipped: joined.flipped, xs, width, ranges, trunks, tried: 0 };
                         best = Some((score, plan));
@@ -187,7 +188,7 @@ pub fn plan(frame: &Frame, subckt: &Subckt, blocks: &[Block], placed_flips: &[bo
             Ok(plan)
         }
         None if tried == 0 => Err(PlanError::Full(format!("no order of the sections fits {sites} sites"))),
-        None if undecided => Err(PlanError::Undecided(format!("the layer and track search is undecided at its limit of {SEARCH_NODES} nodes ({refusal})"))),
+        None if undecided => Err(PlanError::Undecided(format!("the height search is undecided at its limit of {SEARCH_NODES} nodes ({refusal})"))),
         None => Err(PlanError::Full(format!("the trunk capacity is full in every order and flip of the sections ({tried} tried); last refusal: {refusal}"))),
     }
 }
@@ -222,8 +223,7 @@ fn permutations(n: usize) -> Vec<Vec<usize>> {
     all
 }
 
-/// Spans of the wanted trunks in one joined placement, then a layer and track for each within the capacities.
-#[allow(clippy::too_many_arguments)]
+/// Spans of the wanted trunks in one joined placement, then a height for each within the capacities.
 #[allow(clippy::too_many_arguments)]
 fn lay(frame: &Frame, subckt: &Subckt, joined: &Joined, xs: &[i64], width: i64, ranges: &[(i64, i64)], order: &[usize], wanted: &[Wanted], pins: &[String]) -> Result<Vec<Trunk>, PlanError> {
     let places = net_places(subckt, &joined.gate, &joined.flipped, xs);
@@ -240,20 +240,21 @@ fn lay(frame: &Frame, subckt: &Subckt, joined: &Joined, xs: &[i64], width: i64, 
         let high = *at.iter().max().unwrap();
         spans.push((low, high));
     }
-    let windows = pin_windows(frame, &places, ranges, order, pins, width, &stops);
+    let contacts = contact_places(frame, subckt, &joined.gate, &joined.flipped, xs);
+    let windows = pin_windows(frame, &places, &contacts, ranges, order, pins, width, &stops);
     assign(frame, &stops, wanted, &spans, &windows)
 }
 
-/// A layer and track for every trunk, longest first, each on the first that keeps every capacity.
-pub fn assign(frame: &Frame, stops: &[i64], wanted: &[Wanted], spans: &[(i64, i64)], windows: &[(String, Vec<i64>)]) -> Result<Vec<Trunk>, PlanError> {
+/// A height for every trunk, longest first, each on the first that keeps every capacity.
+pub fn assign(frame: &Frame, stops: &[i64], wanted: &[Wanted], spans: &[(i64, i64)], windows: &[Window]) -> Result<Vec<Trunk>, PlanError> {
     let names = || wanted.iter().map(|want| want.net.as_str()).collect::<Vec<_>>().join(", ");
 
-    // one height holds one trunk at any x, on either layer, so more trunks over one x than heights are refused at once
-    let most = frame.tracks.len();
+    // one height holds one trunk at any x, so more trunks over one x than heights are refused at once
+    let most = frame.heights.len();
     for (low, _) in spans {
         let over = spans.iter().filter(|(a, b)| a <= low && low <= b).count();
         if over > most {
-            return Err(PlanError::Full(format!("{over} trunks overlap at x = {:.3} um and the two layers hold {most}", *low as f64 / 1000.0)));
+            return Err(PlanError::Full(format!("{over} trunks overlap at x = {:.3} um and Metal2 holds {most}", *low as f64 / 1000.0)));
         }
     }
 
@@ -263,14 +264,46 @@ pub fn assign(frame: &Frame, stops: &[i64], wanted: &[Wanted], spans: &[(i64, i6
     let mut nodes = 0;
     match search(frame, stops, wanted, spans, windows, &sequence, 0, &mut laid, &mut nodes) {
         Some(true) => Ok(laid.into_iter().map(Option::unwrap).collect()),
-        Some(false) => Err(PlanError::Full(format!("no layer and track is left for the trunks {}", names()))),
+        Some(false) => Err(PlanError::Full(format!("no height is left for the trunks {}", names()))),
         None => Err(PlanError::Undecided(format!("the search for the trunks {} passed {SEARCH_NODES} nodes", names()))),
     }
 }
 
-/// Pin nets with the block Metal2 stops where their access point may lie.
-fn pin_windows(frame: &Frame, places: &BTreeMap<String, Vec<i64>>, ranges: &[(i64, i64)], order: &[usize], pins: &[String], width: i64, stops: &[i64]) -> Vec<(String, Vec<i64>)> {
-    let (reach, _) = grid::pin_pad(frame);
+/// A pin net with the block Metal2 stops where its access point may lie, each with the Metal1 tracks where the
+/// access point's pad clears every contact of another net.
+pub type Window = (String, Vec<(i64, Vec<i64>)>);
+
+/// Every place where a diffusion contact may stand: its net, x and the tracks that fit inside the device.
+pub fn contact_places(frame: &Frame, subckt: &Subckt, gate: &[[Option<usize>; 2]], flipped: &[bool], xs: &[i64]) -> Vec<(String, i64, Vec<i64>)> {
+    let reach = frame.contact / 2 + frame.activ_contact;
+    let mut found = Vec::new();
+    for (column, devices) in gate.iter().enumerate() {
+        for device in devices.iter().flatten() {
+            let device_ref = &subckt.devices[*device];
+            let (low, high) = grid::device_span(frame, device_ref.kind, device_ref.width);
+            let fits: Vec<i64> = frame.tracks.iter().copied().filter(|y| y - reach >= low && y + reach <= high).collect();
+            let (left, right) = place::sides(device_ref, flipped[*device]);
+            found.push((left.to_string(), xs[2 * column], fits.clone()));
+            found.push((right.to_string(), xs[2 * column + 2], fits));
+        }
+    }
+    found
+}
+
+/// Pin nets with the block Metal2 stops where their access point may lie, and the tracks open at each.
+#[allow(clippy::too_many_arguments)]
+fn pin_windows(
+    frame: &Frame,
+    places: &BTreeMap<String, Vec<i64>>,
+    contacts: &[(String, i64, Vec<i64>)],
+    ranges: &[(i64, i64)],
+    order: &[usize],
+    pins: &[String],
+    width: i64,
+    stops: &[i64],
+) -> Vec<Window> {
+    let (reach, pad_half) = grid::pin_pad(frame);
+    let contact_half = (frame.contact / 2 + frame.m1_end, frame.m1_width / 2);
     let margin = REGION_COLUMNS * 2 * frame.half_pitch + REGION_PITCHES * frame.vertical_pitch;
     let mut windows = Vec::new();
     for pin in pins {
@@ -290,20 +323,35 @@ fn pin_windows(frame: &Frame, places: &BTreeMap<String, Vec<i64>>, ranges: &[(i6
             .iter()
             .copied()
             .filter(|x| *x >= low && *x <= high && x - reach >= room.0.max(0) && x + reach <= room.1.min(width))
+            .map(|x| {
+                // a pad clears every contact of another net that may stand near it
+                let open = frame
+                    .tracks
+                    .iter()
+                    .copied()
+                    .filter(|&y| {
+                        let pad = grid::around(x, y, reach, pad_half);
+                        contacts.iter().filter(|(net, _, _)| net != pin).all(|(_, cx, fits)| {
+                            fits.iter().all(|&cy| distance(&pad, &grid::around(*cx, cy, contact_half.0, contact_half.1)) >= frame.m1_space as f64)
+                        })
+                    })
+                    .collect();
+                (x, open)
+            })
             .collect();
         windows.push((pin.clone(), eligible));
     }
     windows
 }
 
-/// Depth-first layer and track search: whether it found an assignment, or none at its node limit.
+/// Depth-first height search: whether it found an assignment, or none at its node limit.
 #[allow(clippy::too_many_arguments)]
 fn search(
     frame: &Frame,
     stops: &[i64],
     wanted: &[Wanted],
     spans: &[(i64, i64)],
-    windows: &[(String, Vec<i64>)],
+    windows: &[Window],
     sequence: &[usize],
     depth: usize,
     laid: &mut Vec<Option<Trunk>>,
@@ -314,79 +362,57 @@ fn search(
     if *nodes > SEARCH_NODES {
         return None;
     }
-    let layers = match wanted[index].layer {
-        Some(layer) => vec![layer],
-        None => vec![Layer::Metal2, Layer::Metal1],
-    };
-    for layer in layers {
-        let tracks: &[usize] = if layer == Layer::Metal2 { &METAL2_TRACKS } else { &METAL1_TRACKS };
-        for &track in tracks {
-            let trunk = shape(frame, stops, &wanted[index].net, layer, track, spans[index]);
-            let placed: Vec<&Trunk> = laid.iter().flatten().collect();
-            if placed.iter().all(|other| apart(frame, &trunk, other)) && pins_keep_room(frame, windows, &placed, &trunk) {
-                laid[index] = Some(trunk);
-                match search(frame, stops, wanted, spans, windows, sequence, depth + 1, laid, nodes) {
-                    Some(false) => laid[index] = None,
-                    found => return found,
-                }
+    for height in height_order(frame) {
+        let trunk = shape(frame, stops, &wanted[index].net, height, spans[index]);
+        let placed: Vec<&Trunk> = laid.iter().flatten().collect();
+        if placed.iter().all(|other| apart(frame, &trunk, other)) && pins_keep_room(frame, windows, &placed, &trunk) {
+            laid[index] = Some(trunk);
+            match search(frame, stops, wanted, spans, windows, sequence, depth + 1, laid, nodes) {
+                Some(false) => laid[index] = None,
+                found => return found,
             }
         }
     }
     Some(false)
 }
 
-/// A trunk's ends and drawn wire: a Metal2 trunk ends on block tracks, and either is long enough for its area rule.
-pub fn shape(frame: &Frame, stops: &[i64], net: &str, layer: Layer, track: usize, (low, high): (i64, i64)) -> Trunk {
-    let y = frame.tracks[track];
-    let (x0, x1, rect) = if layer == Layer::Metal2 {
-        // one block track past each end, so that the outermost terminals have a tap on either side
-        let mut first = stops.iter().rposition(|x| *x <= low).unwrap_or(0).saturating_sub(1);
-        let mut last = (stops.iter().position(|x| *x >= high).unwrap_or(stops.len() - 1) + 1).min(stops.len() - 1);
-        let half = frame.via / 2 + frame.via_m2;
-        let least = (frame.m2_area + frame.m2_width - 1) / frame.m2_width;
-        while stops[last] - stops[first] + 2 * half < least && (first > 0 || last + 1 < stops.len()) {
-            if last + 1 < stops.len() {
-                last += 1;
-            } else {
-                first -= 1;
-            }
+/// A trunk's ends and drawn wire: it ends on block tracks and is long enough for its area rule.
+pub fn shape(frame: &Frame, stops: &[i64], net: &str, height: usize, (low, high): (i64, i64)) -> Trunk {
+    let y = frame.heights[height];
+
+    // one block track past each end, so that the outermost terminals have a tap on either side
+    let mut first = stops.iter().rposition(|x| *x <= low).unwrap_or(0).saturating_sub(1);
+    let mut last = (stops.iter().position(|x| *x >= high).unwrap_or(stops.len() - 1) + 1).min(stops.len() - 1);
+    let half = frame.via / 2 + frame.via_m2;
+    let least = (frame.m2_area + frame.m2_width - 1) / frame.m2_width;
+    while stops[last] - stops[first] + 2 * half < least && (first > 0 || last + 1 < stops.len()) {
+        if last + 1 < stops.len() {
+            last += 1;
+        } else {
+            first -= 1;
         }
-        let (x0, x1) = (stops[first], stops[last]);
-        (x0, x1, Rect::new(x0 - half, y - frame.m2_width / 2, x1 + half, y + frame.m2_width / 2))
-    } else {
-        let half = frame.m1_width / 2;
-        let least = (frame.m1_area + frame.m1_width - 1) / frame.m1_width;
-        let grow = ((least - (high - low) - 2 * half).max(0) + 1) / 2;
-        let (x0, x1) = (low - grow, high + grow);
-        (x0, x1, Rect::new(x0 - half, y - half, x1 + half, y + half))
-    };
-    let cut = if layer == Layer::Metal2 { stops.iter().filter(|x| **x >= rect.x0 && **x <= rect.x1).count() } else { 0 };
-    Trunk { net: net.to_string(), layer, track, x0, x1, rect, cut }
+    }
+    let (x0, x1) = (stops[first], stops[last]);
+    let rect = Rect::new(x0 - half, y - frame.m2_width / 2, x1 + half, y + frame.m2_width / 2);
+    let cut = stops.iter().filter(|x| **x >= rect.x0 && **x <= rect.x1).count();
+    Trunk { net: net.to_string(), height, x0, x1, rect, cut }
 }
 
-/// Two trunks keep their space: Metal2 trunks with room for the tap via pads, and never one height on both layers.
+/// Two trunks keep the Metal2 space, with room for the tap vias' pads along each height.
 fn apart(frame: &Frame, a: &Trunk, b: &Trunk) -> bool {
     let gap_x = (a.rect.x0 - b.rect.x1).max(b.rect.x0 - a.rect.x1);
-    let dy = (frame.tracks[a.track] - frame.tracks[b.track]).abs();
-    match (a.layer, b.layer) {
-        (Layer::Metal2, Layer::Metal2) => gap_x >= frame.m2_space || dy >= frame.via_m2_end + frame.m2_width / 2 + frame.m2_space,
-        (Layer::Metal1, Layer::Metal1) => gap_x >= frame.m1_space || dy >= frame.m1_width + frame.m1_space,
-        _ => gap_x >= frame.m1_space.max(frame.m2_space) || a.track != b.track,
-    }
+    let dy = (frame.heights[a.height] - frame.heights[b.height]).abs();
+    let (pad_across, _) = frame.via_m2_pad();
+    gap_x >= frame.m2_space || dy >= pad_across + frame.m2_width / 2 + frame.m2_space
 }
 
-/// Every pin keeps one access point whose Metal2 keep-out and Metal1 pad clear the trunks.
-fn pins_keep_room(frame: &Frame, windows: &[(String, Vec<i64>)], placed: &[&Trunk], trunk: &Trunk) -> bool {
-    let (reach, pad_half) = grid::pin_pad(frame);
-    windows.iter().all(|(net, stops)| {
-        stops.iter().any(|&x| {
-            frame.tracks.iter().any(|&y| {
-                let keep = grid::around(x, y, frame.m2_width / 2, frame.stub_half);
-                let pad = grid::around(x, y, reach, pad_half);
-                placed.iter().copied().chain(std::iter::once(trunk)).all(|other| match other.layer {
-                    Layer::Metal2 => distance(&keep, &other.rect) >= frame.m2_space as f64,
-                    _ => other.net == *net || distance(&pad, &other.rect) >= frame.m1_space as f64,
-                })
+/// Every pin keeps one access point, on an open track, whose Metal2 keep-out clears the trunks.
+fn pins_keep_room(frame: &Frame, windows: &[Window], placed: &[&Trunk], trunk: &Trunk) -> bool {
+    windows.iter().all(|(_, stops)| {
+        stops.iter().any(|(x, open)| {
+            open.iter().any(|&y| {
+                let keep = grid::around(*x, y, frame.m2_width / 2, frame.stub_half);
+                placed.iter().copied().chain(std::iter::once(trunk)).all(|other| distance(&keep, &other.rect) >= frame.m2_space as f64)
             })
         })
     })
@@ -396,19 +422,15 @@ fn pins_keep_room(frame: &Frame, windows: &[(String, Vec<i64>)], placed: &[&Trun
 pub fn add_to_grid(grid: &mut Grid, trunks: &[Trunk]) -> Result<(), String> {
     for (index, trunk) in trunks.iter().enumerate() {
         let net = grid.nets.iter().position(|name| *name == trunk.net).ok_or_else(|| format!("trunk net {} is not in the netlist", trunk.net))?;
-        grid.push(What::Trunk(index), vec![(trunk.layer, trunk.rect, true)], vec![], vec![net], 0, Some(net));
+        grid.push(What::Trunk(index), vec![(Layer::Metal2, trunk.rect, true)], vec![], vec![net], 0, Some(net));
         let terminal = grid.terminals.len();
         grid.terminals.push(Terminal { net, kind: TerminalKind::Trunk(index), x: (trunk.x0 + trunk.x1) / 2 });
         for s in 0..grid.stops.len() {
             let x = grid.stops[s].x;
-            if x < trunk.x0 || x > trunk.x1 || (trunk.layer == Layer::Metal2 && !grid.stops[s].metal2) {
+            if x < trunk.x0 || x > trunk.x1 || !grid.stops[s].metal2 {
                 continue;
             }
-            let node = match trunk.layer {
-                Layer::Metal2 => What::Node2(s, trunk.track),
-                _ => What::Node1(s, trunk.track),
-            };
-            let node = grid.index[&node];
+            let node = grid.index[&What::Node2(s, trunk.height)];
             let tap = grid.push(What::Tap(index, node), vec![], vec![End::Terminal(terminal), End::Node(node)], vec![net], 0, None);
             grid.items[tap].span = (x, x);
         }
@@ -416,17 +438,16 @@ pub fn add_to_grid(grid: &mut Grid, trunks: &[Trunk]) -> Result<(), String> {
     Ok(())
 }
 
-/// One line a trunk: net, layer, track height, span and the block tracks that a Metal2 trunk cuts.
+/// One line a trunk: net, height, span and the block tracks that it cuts.
 pub fn describe(frame: &Frame, trunks: &[Trunk]) -> Vec<String> {
     trunks
         .iter()
         .map(|trunk| {
             format!(
-                "trunk {} on {:?} at y = {:.3} um (track {}) from x = {:.3} to {:.3} um, {} block Metal2 tracks cut",
+                "trunk {} on Metal2 at y = {:.3} um (height {}) from x = {:.3} to {:.3} um, {} block Metal2 tracks cut",
                 trunk.net,
-                trunk.layer,
-                frame.tracks[trunk.track] as f64 / 1000.0,
-                trunk.track,
+                frame.heights[trunk.height] as f64 / 1000.0,
+                trunk.height,
                 trunk.x0 as f64 / 1000.0,
                 trunk.x1 as f64 / 1000.0,
                 trunk.cut
@@ -446,73 +467,106 @@ mod tests {
         Frame::new(&template, &rules, 130).unwrap()
     }
 
-    fn metal2(nets: &[&str]) -> Vec<Wanted> {
-        nets.iter().map(|net| Wanted { net: net.to_string(), layer: Some(Layer::Metal2) }).collect()
+    fn nets(names: &[&str]) -> Vec<Wanted> {
+        names.iter().map(|net| Wanted { net: net.to_string() }).collect()
+    }
+
+    fn many(count: usize) -> Vec<Wanted> {
+        (0..count).map(|n| Wanted { net: format!("n{n}") }).collect()
+    }
+
+    /// A pin window at one block stop with the given access tracks open.
+    fn window(x: i64, open: &[i64]) -> Vec<Window> {
+        vec![("p".to_string(), vec![(x, open.to_vec())])]
     }
 
     #[test]
     fn metal2_trunk_cut_matches_the_hand_count() {
-        eprintln!("trunk cost: a Metal2 trunk between terminals 2.88 um apart runs one track past each, 3.84 um, and crosses 3.84 / 0.48 + 1 = 9 block tracks");
+        eprintln!("trunk cost: a trunk between terminals 2.88 um apart runs one track past each, 3.84 um, and crosses 3.84 / 0.48 + 1 = 9 block tracks");
         let frame = frame();
         let stops = grid::metal2_stops(&frame, 20_000);
         let (low, high) = (stops[2], stops[8]);
         assert_eq!(high - low, 2880);
-        let trunk = shape(&frame, &stops, "n", Layer::Metal2, 0, (low, high));
+        let trunk = shape(&frame, &stops, "n", 0, (low, high));
         assert_eq!((trunk.x0, trunk.x1, trunk.cut), (stops[1], stops[9], 9));
-        let reserved = shape(&frame, &stops, "n", Layer::Metal1, 3, (low, high));
-        assert_eq!(reserved.cut, 0);
     }
 
     #[test]
-    fn four_metal2_trunks_fit_at_one_x_and_five_do_not() {
-        eprintln!("trunk capacity: four overlapping Metal2 trunks are laid, a fifth is refused");
+    fn seven_trunks_fit_at_one_x_and_eight_do_not() {
+        eprintln!("trunk capacity: seven overlapping trunks take the seven Metal2 heights, an eighth is refused");
         let frame = frame();
         let stops = grid::metal2_stops(&frame, 20_000);
         let span = (stops[1], stops[10]);
-        let four = assign(&frame, &stops, &metal2(&["a", "b", "c", "d"]), &[span; 4], &[]).unwrap();
-        let mut heights: Vec<usize> = four.iter().map(|trunk| trunk.track).collect();
+        let seven = assign(&frame, &stops, &many(7), &[span; 7], &[]).unwrap();
+        let mut heights: Vec<usize> = seven.iter().map(|trunk| trunk.height).collect();
         heights.sort();
-        assert_eq!(heights, vec![0, 2, 5, 7]);
-        assert!(assign(&frame, &stops, &metal2(&["a", "b", "c", "d", "e"]), &[span; 5], &[]).is_err());
-
-        // nine trunks over one x pass the eight heights and are refused before the search, and eight fit on both layers
-        let many: Vec<Wanted> = (0..9).map(|n| Wanted { net: format!("n{n}"), layer: None }).collect();
-        let started = std::time::Instant::now();
-        match assign(&frame, &stops, &many, &[span; 9], &[]) {
-            Err(PlanError::Full(message)) => assert!(message.contains("9 trunks overlap"), "{message}"),
-            other => panic!("nine overlapping trunks were not refused: {other:?}"),
+        assert_eq!(heights, (0..7).collect::<Vec<_>>());
+        match assign(&frame, &stops, &many(8), &[span; 8], &[]) {
+            Err(PlanError::Full(message)) => assert!(message.contains("8 trunks overlap"), "{message}"),
+            other => panic!("eight overlapping trunks were not refused: {other:?}"),
         }
-        assert!(started.elapsed().as_millis() < 100);
-        let eight = assign(&frame, &stops, &many[..8], &[span; 8], &[]).unwrap();
-        assert_eq!(eight.iter().filter(|trunk| trunk.layer == Layer::Metal2).count(), 4);
     }
 
     #[test]
-    fn eight_trunks_beside_a_pin_stop_the_search_at_its_node_limit() {
-        eprintln!("trunk search: eight overlapping trunks where a pin may lie pass the quick count, find no assignment, and stop as undecided");
+    fn neighbouring_heights_keep_the_metal2_space() {
+        eprintln!("trunk spacing: trunks on neighbouring heights 0.42 um apart keep 0.21 um beside a 0.10 um via pad half, one grid step closer they do not");
         let frame = frame();
         let stops = grid::metal2_stops(&frame, 20_000);
-        let many: Vec<Wanted> = (0..8).map(|n| Wanted { net: format!("n{n}"), layer: None }).collect();
-        let windows = vec![("p".to_string(), vec![stops[5]])];
-        let started = std::time::Instant::now();
-        let outcome = assign(&frame, &stops, &many, &[(stops[1], stops[10]); 8], &windows);
-        eprintln!("  search took {:.2} s", started.elapsed().as_secs_f64());
-        assert!(matches!(outcome, Err(PlanError::Undecided(_))), "{outcome:?}");
+        let a = shape(&frame, &stops, "a", 2, (stops[1], stops[10]));
+        let b = shape(&frame, &stops, "b", 3, (stops[1], stops[10]));
+        assert!(apart(&frame, &a, &b));
+        let mut closer = frame.clone();
+        closer.heights[3] -= (closer.heights[3] - closer.heights[2]) - 405;
+        assert!(!apart(&closer, &a, &b));
     }
 
     #[test]
-    fn a_pin_window_leaves_room_for_three() {
-        eprintln!("trunk capacity: where a pin may lie, three overlapping Metal2 trunks are laid and a fourth is refused");
+    fn trunks_beside_a_pin_follow_its_access_track() {
+        eprintln!("trunk capacity: beside a pin, five trunks on a contact track, four on 0.995, 1.355, 2.425 and 2.785 um, three on 1.71 and 2.07 um");
         let frame = frame();
         let stops = grid::metal2_stops(&frame, 20_000);
         let span = (stops[1], stops[10]);
-        let windows = vec![("p".to_string(), vec![stops[5]])];
-        assert!(assign(&frame, &stops, &metal2(&["a", "b", "c"]), &[span; 3], &windows).is_ok());
-        assert!(assign(&frame, &stops, &metal2(&["a", "b", "c", "d"]), &[span; 4], &windows).is_err());
+        let limits = [5, 4, 4, 3, 3, 4, 4, 5];
+        assert_eq!(frame.tracks, vec![630, 995, 1355, 1710, 2070, 2425, 2785, 3150]);
+        for (&y, &limit) in frame.tracks.iter().zip(&limits) {
+            eprintln!("  access track {:.3} um: {limit} trunks laid, {} refused", y as f64 / 1000.0, limit + 1);
+            let pin = window(stops[5], &[y]);
+            assert!(assign(&frame, &stops, &many(limit), &vec![span; limit], &pin).is_ok(), "{limit} trunks beside a pin on {y}");
+            assert!(assign(&frame, &stops, &many(limit + 1), &vec![span; limit + 1], &pin).is_err(), "{} trunks beside a pin on {y}", limit + 1);
+        }
+    }
 
-        // a pin beside the trunks' ends keeps its window, so four fit again
-        let beside = vec![("p".to_string(), vec![stops[13]])];
-        assert!(assign(&frame, &stops, &metal2(&["a", "b", "c", "d"]), &[span; 4], &beside).is_ok());
+    #[test]
+    fn five_trunks_are_refused_where_only_inner_tracks_are_open() {
+        eprintln!("trunk capacity: with the contact tracks closed at a pin, five trunks are refused and four are laid");
+        let frame = frame();
+        let stops = grid::metal2_stops(&frame, 20_000);
+        let span = (stops[1], stops[10]);
+        let inner = &frame.tracks[1..frame.tracks.len() - 1];
+        let pin = window(stops[5], inner);
+        assert!(assign(&frame, &stops, &many(5), &[span; 5], &pin).is_err());
+        assert!(assign(&frame, &stops, &many(4), &[span; 4], &pin).is_ok());
+
+        // a pin beside the trunks' ends keeps its window, so seven fit again
+        let beside = window(stops[13], inner);
+        assert!(assign(&frame, &stops, &many(7), &[span; 7], &beside).is_ok());
+    }
+
+    #[test]
+    fn a_pin_pad_clears_contacts_of_other_nets() {
+        eprintln!("pin window: a contact of another net beside the pin closes the contact track, a contact of the pin's own net does not");
+        let frame = frame();
+        let stops = grid::metal2_stops(&frame, 20_000);
+        let places = BTreeMap::from([("p".to_string(), vec![stops[5]])]);
+        let ranges = vec![(0, 20_000)];
+        let pins = vec!["p".to_string()];
+        let contact = |net: &str| vec![(net.to_string(), stops[5] + 255, vec![frame.tracks[0]])];
+        let foreign = pin_windows(&frame, &places, &contact("q"), &ranges, &[0], &pins, 20_000, &stops);
+        let own = pin_windows(&frame, &places, &contact("p"), &ranges, &[0], &pins, 20_000, &stops);
+        let open_at = |windows: &[Window]| windows[0].1.iter().find(|(x, _)| *x == stops[5]).unwrap().1.clone();
+        assert!(!open_at(&foreign).contains(&frame.tracks[0]));
+        assert!(open_at(&foreign).contains(&frame.tracks[1]));
+        assert!(open_at(&own).contains(&frame.tracks[0]));
     }
 
     #[test]
@@ -523,18 +577,18 @@ mod tests {
         let places = BTreeMap::from([("P".to_string(), vec![2_000, 15_000])]);
         let ranges = vec![(0, 10_000), (10_000, 20_000)];
         let pins = vec!["P".to_string()];
-        let forward = pin_windows(&frame, &places, &ranges, &[0, 1], &pins, 20_000, &stops);
-        let backward = pin_windows(&frame, &places, &ranges, &[1, 0], &pins, 20_000, &stops);
-        assert!(forward[0].1.iter().all(|x| *x < 10_000) && !forward[0].1.is_empty());
-        assert!(backward[0].1.iter().all(|x| *x > 10_000) && !backward[0].1.is_empty());
+        let forward = pin_windows(&frame, &places, &[], &ranges, &[0, 1], &pins, 20_000, &stops);
+        let backward = pin_windows(&frame, &places, &[], &ranges, &[1, 0], &pins, 20_000, &stops);
+        assert!(forward[0].1.iter().all(|(x, _)| *x < 10_000) && !forward[0].1.is_empty());
+        assert!(backward[0].1.iter().all(|(x, _)| *x > 10_000) && !backward[0].1.is_empty());
     }
 
     #[test]
     fn trunks_apart_in_x_share_a_height() {
-        eprintln!("trunk capacity: two Metal2 trunks that do not overlap may take one height");
+        eprintln!("trunk capacity: two trunks that do not overlap may take one height");
         let frame = frame();
         let stops = grid::metal2_stops(&frame, 20_000);
-        let trunks = assign(&frame, &stops, &metal2(&["a", "b"]), &[(stops[1], stops[4]), (stops[7], stops[10])], &[]).unwrap();
-        assert_eq!(trunks[0].track, trunks[1].track);
+        let trunks = assign(&frame, &stops, &nets(&["a", "b"]), &[(stops[1], stops[4]), (stops[7], stops[10])], &[]).unwrap();
+        assert_eq!(trunks[0].height, trunks[1].height);
     }
 }
