@@ -211,7 +211,7 @@ The router holds every net of a cell in one CP-SAT model on a grid of Metal1 sto
 Sections and trunks
 -------------------
 
-A cell of more than about 20 transistors is built from sections of latch size joined by horizontal trunks. The trunk model tries every order and flip of the sections, runs each trunk from the first to the last gate or diffusion of its net, and lays it on a Metal2 height or a reserved Metal1 track. Each section is placed twice, the second time with its joining nets pulled towards their other sections, and the sections are routed one after another from the left, each in its own model with the trunks as terminals and the wires of the sections before it fixed. Rows 31 to 37 are the faults of the plan's review of sections and trunks that this builds, rows 38 to 45 come from a review of the built change, in which each high finding was shown by a run, and rows 46 and 47 from layouts of A_dfre_1.
+A cell of more than about 20 transistors is built from sections of latch size joined by horizontal trunks. The trunk model tries every order and flip of the sections, runs each trunk from the first to the last gate or diffusion of its net, and lays it on a Metal2 height or, until row 52, a reserved Metal1 track. Each section is placed twice, the second time with its joining nets pulled towards their other sections, and the sections are routed one after another from the left, each in its own model with the trunks as terminals and the wires of the sections before it fixed. Rows 31 to 37 are the faults of the plan's review of sections and trunks that this builds, rows 38 to 45 come from a review of the built change, in which each high finding was shown by a run, and rows 46 and 47 from layouts of A_dfre_1.
 
 .. list-table::
    :header-rows: 1
@@ -322,3 +322,43 @@ A cell of more than about 20 transistors is built from sections of latch size jo
      - high
      - Partly. The step is 2 ps, not 1 ps, and the warm bracket is half as wide as before. The stage prints its time, and the measured figure of each release stands in its closing note. The budget is not met by design.
      - The ``stage characterise`` line of CI.
+
+Metal2 heights, split-gate escapes and stage order
+--------------------------------------------------
+
+Horizontal Metal2 now lies on seven heights of its own at 0.42 um, the least pitch that the rule table allows for two wires with via pads (0.41 um) spread over the band of the Metal1 tracks, and a via off a Metal1 track stands on a Metal1 strap from the nearest track. Trunks lie on these heights only. The placement gives every enclosed split-gate column an escape, and stages are ordered by a model. Rows 51 to 55 are the faults of the review of this change, each with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 51
+     - Two of the three escapes first credited for an enclosed split-gate column could not be drawn. At A_dfre_1's slave input gate the NMOS-to-PMOS joins on both neighbouring slots leave 0.35 um of free Metal1, while a gate contact's Metal1 needs 0.52 um with its spacing and a Via1 pad 0.57 um, and no other gate of clkp in the NMOS row or of clkn in the PMOS row lies in the slave, so the rule would have passed a column that then fails to route.
+     - high
+     - Only escapes that can be drawn count: a crossed transmission gate, a rail-side channel to another gate of the same net in the same row, or one join lifted onto vertical Metal2 (row 53 replaces the empty column of the first fix).
+     - The Rust tests ``an_enclosed_column_beside_empty_columns_is_refused`` and ``an_enclosed_column_is_accepted_crossed_with_partners_or_lifted``.
+   * - 52
+     - Room for five trunks beside a pin held only when the pin's access point lies on a contact track. A trunk clears the block router's keep-out only 0.67 um from the access point, so an access point on 0.995, 1.355, 2.425 or 2.785 um leaves four trunks and one on 1.71 or 2.07 um leaves three. A pin pad fits on a contact track only between contacts 0.73 um apart, and the trunk model's pin check saw supply contacts alone.
+     - medium
+     - Trunks lie on seven Metal2 heights of their own. The trunk model keeps for each pin an access point whose pad clears every contact of another net and whose keep-out clears every trunk, so the capacity beside a pin follows its access track.
+     - The Rust tests ``trunks_beside_a_pin_follow_its_access_track`` (each track at and one over its limit), ``five_trunks_are_refused_where_only_inner_tracks_are_open`` and ``a_pin_pad_clears_contacts_of_other_nets``.
+   * - 53
+     - An empty column beside a join is no escape for an enclosed split-gate column. The join still spans the band from row to row, the gate pad's Metal1 is 0.26 um along x (0.62 um needed between joins), and a Via1 on the pad needs a Metal2 stop within 0.145 um of the gate. A_dfre_1's stage placement had empty columns beside both split-gate columns and its clashes stayed at the slave input gate.
+     - high
+     - The placement model gives every enclosed split-gate column a crossed transmission gate, a channel partner for both gates, or a join lifted onto vertical Metal2 at a Metal2 stop offered at the slot, and the joined placement is checked again, naming any column without one.
+     - The Rust tests of row 51, ``a_transmission_gate_alone_is_placed_crossed``, and the escapes printed for A_dfre_1 in reports/a_dfre_1_one_model.md.
+   * - 54
+     - Hand-ordered stages put A_dfre_1's clock stage at one end, so clkn and clkp crossed most of the cell and, with sf, RESET_B, m and sx, held the clashes that were left after the split gates were crossed.
+     - medium
+     - Stages are ordered and flipped as blocks by an exact search that keeps the widest cut demand of the nets between them smallest, then their summed span, and every run prints the order and that demand.
+     - The Rust test ``stage_order_keeps_the_shared_net_short_in_either_listing``, and the stage order printed in reports/a_dfre_1_one_model.md.
+   * - 55
+     - Stage order decides whether a repair of the negotiated route can stay local. With the clock stage moved by hand between master and slave, A_dfre_1's negotiated route left 13 clashing items at 32 sites instead of 20, and the broken constraints after the soft repair gathered around one pin.
+     - medium
+     - Stage order is chosen by the model of row 54.
+     - The clash table of A_dfre_1 for the chosen order in reports/a_dfre_1_one_model.md.

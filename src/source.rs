@@ -79,3 +79,27 @@ pub fn read(path: &Path) -> Result<LayoutSource, String> {
     }
     Ok(source)
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn read_text(name: &str, text: &str) -> Result<LayoutSource, String> {
+        let path = std::env::temp_dir().join(format!("iterflop_source_{}_{name}.toml", std::process::id()));
+        std::fs::write(&path, text).unwrap();
+        let result = read(&path);
+        let _ = std::fs::remove_file(&path);
+        result
+    }
+
+    const HEAD: &str = "cell = \"x\"\nsites = 20\npins = [\"A\"]\nplacement_limit = 1.0\nrouting_limit = 1.0\ncolumn_weight = 50\n\n[[section]]\nname = \"a\"\ndevices = [\"M1\"]\n\n";
+
+    #[test]
+    fn a_metal1_trunk_is_refused_by_name() {
+        eprintln!("layout source: a trunk on Metal1 is refused with its net named, one on Metal2 or without a layer is read");
+        let message = read_text("metal1", &format!("{HEAD}[[trunk]]\nnet = \"clkp\"\nlayer = \"Metal1\"\n")).unwrap_err();
+        assert!(message.contains("trunk clkp lies on Metal1"), "{message}");
+        assert!(read_text("metal2", &format!("{HEAD}[[trunk]]\nnet = \"clkp\"\nlayer = \"Metal2\"\n")).is_ok());
+        assert!(read_text("none", &format!("{HEAD}[[trunk]]\nnet = \"clkp\"\n")).is_ok());
+    }
+}

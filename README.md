@@ -52,9 +52,9 @@ Each cell's layout source (cells/CELL/layout.toml) gives the committed width and
 | metal1_stops | 3 to add Metal1 stops at the thirds of every half pitch, 1 (the default) for slots and gates alone |
 | [[stage]] | devices placed together, in order, for a cell routed in one model |
 | [[section]] | devices placed and routed together, for a cell built from sections |
-| [[trunk]] | a net carried between sections on a horizontal trunk, with an optional `layer` of Metal1 or Metal2 |
+| [[trunk]] | a net carried between sections on a horizontal Metal2 trunk (a `layer` other than Metal2 is refused) |
 
-A cell of more than about 20 transistors is built from sections of latch size. Every net that meets two sections must have a trunk. The trunk model tries every order and flip of the sections, runs each trunk from the first to the last gate or diffusion of its net, and lays it on a Metal2 height, one block track past each end, or on a reserved Metal1 track. At most four Metal2 trunks overlap at one x, and each pin keeps one block Metal2 track where its access point and the block router's keep-out clear every trunk. The model keeps the narrowest plan, then the one with the fewest Metal1 trunks, then the one whose Metal2 trunks cut the fewest vertical Metal2 tracks of the block. Each section is then placed again with its joining nets pulled towards their other sections, and the sections are routed one after another from the left, each in its own model with the trunks as terminals and the wires of the sections before it fixed. Every run prints the trunks with their layers, tracks, spans and the block tracks that they cut, and a cut table for each section. A section whose demand at a cut exceeds the tracks that the grid has free there is refused as unsatisfiable before any routing model is built.
+A cell of more than about 20 transistors is built from sections of latch size. Every net that meets two sections must have a trunk. The trunk model tries every order and flip of the sections, runs each trunk from the first to the last gate or diffusion of its net, and lays it on a Metal2 height, one block track past each end. Trunks lie on Metal2 only, because a Metal1 trunk would wall off every NMOS-to-PMOS join under it. At most seven trunks overlap at one x. Each pin keeps one block Metal2 track and one Metal1 track where its access pad clears every contact of another net and the block router's keep-out clears every trunk, which leaves room for five trunks beside a pin on a contact track (0.63 or 3.15 um), four on 0.995, 1.355, 2.425 or 2.785 um, and three on 1.71 or 2.07 um. The model keeps the narrowest plan, then the one whose trunks cut the fewest vertical Metal2 tracks of the block. Each section is then placed again with its joining nets pulled towards their other sections, and the sections are routed one after another from the left, each in its own model with the trunks as terminals and the wires of the sections before it fixed. Every run prints the trunks with their heights, spans and the block tracks that they cut, and a cut table for each section. A section whose demand at a cut exceeds the tracks that the grid has free there is refused as unsatisfiable before any routing model is built.
 
 `iterflop explore CELL` finds the width and the trunks. It starts at the narrowest width that holds the counting bound, with every joining net on a trunk. When a section's routing model is unsatisfiable, the nets of its infeasible core that are not yet trunks are promoted to trunks and the width is tried again. With nothing new to promote, a refused cut or a full trunk capacity, it widens by one site, and it stops with the word undecided at an undecided model. It prints each width with its trunks, cut tables and status, and the trunks to commit when a width routes. It is a designer's command and is not run by `make` or CI.
 
