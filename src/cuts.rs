@@ -96,7 +96,7 @@ fn demand_spans(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>) -> Vec<Need> 
 
 /// The horizontal Metal1 or Metal2 wire on each track that passes x.
 fn crossing(grid: &Grid, x: i64, metal2: bool) -> Vec<usize> {
-    let stops: Vec<usize> = (0..grid.stops.len()).filter(|&s| !metal2 || grid.stops[s].metal2).collect();
+    let stops: Vec<usize> = (0..grid.stops.len()).filter(|&s| !metal2 || grid.stops[s].carries_metal2()).collect();
     let Some(at) = stops.iter().rposition(|&s| grid.stops[s].x <= x) else { return Vec::new() };
     let at = if at + 1 == stops.len() {
         if !metal2 && at > 0 && grid.stops[stops[at]].x == x {
@@ -187,7 +187,7 @@ mod tests {
         items.push(Item { name: "pad".into(), what: What::Fixed(6), shapes: vec![(Layer::Metal1, Rect::new(-130, 550, 130, 710), true)], ends: vec![], nets: vec![3], fixed: Some(3), cost: 0, span: (-130, 130) });
         let jog = What::Jog(0, Part::Joined, Part::Joined, 1);
         items.push(Item { name: "jog".into(), what: jog, shapes: vec![], ends: vec![], nets: vec![5], fixed: None, cost: 1, span: (0, 480) });
-        let stops = (0..3).map(|p| Stop { x: 480 * p as i64, position: Some(p), metal2: true }).collect();
+        let stops = (0..3).map(|p| Stop { x: 480 * p as i64, position: Some(p), metal2: true, lift: false }).collect();
         let diffusion = |net: usize, x: i64| Terminal { net, kind: TerminalKind::Diffusion(0, 0), x };
         let grid = Grid {
             nets: vec!["a".into(), "b".into(), "c".into(), "VSS".into(), "VDD".into(), "d".into()],

@@ -14,6 +14,8 @@ pub struct Placed {
     /// device index in the NMOS and PMOS row of each gate column
     pub gate: Vec<[Option<usize>; 2]>,
     pub flipped: Vec<bool>,
+    /// slots whose NMOS-to-PMOS join is lifted onto vertical Metal2
+    pub lifted: Vec<usize>,
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -112,7 +114,17 @@ pub struct Terminal {
 pub struct Stop {
     pub x: i64,
     pub position: Option<usize>,
+    /// a Metal2 track of the block, which pins and trunk taps use
     pub metal2: bool,
+    /// a slot whose join is lifted onto Metal2, with Metal2 of its own that pins and trunks do not use
+    pub lift: bool,
+}
+
+impl Stop {
+    /// Whether the stop carries Metal2 nodes, wires and vias.
+    pub fn carries_metal2(&self) -> bool {
+        self.metal2 || self.lift
+    }
 }
 
 #[derive(Clone)]
@@ -332,17 +344,22 @@ pub fn strap_tracks(tracks: &[i64], y: i64) -> Vec<usize> {
 
 /// Slots, gates, the stops between them and the block's Metal2 tracks inside the cell, merged where they coincide.
 fn stops(frame: &Frame, placed: &Placed, fine: i64) -> Vec<Stop> {
-    let mut stops: Vec<Stop> = placed.xs.iter().enumerate().map(|(p, &x)| Stop { x, position: Some(p), metal2: false }).collect();
+    let mut stops: Vec<Stop> = placed
+        .xs
+        .iter()
+        .enumerate()
+        .map(|(p, &x)| Stop { x, position: Some(p), metal2: false, lift: p % 2 == 0 && placed.lifted.contains(&(p / 2)) })
+        .collect();
     for pair in placed.xs.windows(2) {
         for part in 1..fine {
             let x = pair[0] + (pair[1] - pair[0]) * part / fine / frame.grid * frame.grid;
-            stops.push(Stop { x, position: None, metal2: false });
+            stops.push(Stop { x, position: None, metal2: false, lift: false });
         }
     }
     for x in metal2_stops(frame, placed.width) {
         match stops.iter_mut().find(|stop| stop.x == x) {
             Some(stop) => stop.metal2 = true,
-            None => stops.push(Stop { x, position: None, metal2: true }),
+            None => stops.push(Stop { x, position: None, metal2: true, lift: false }),
         }
     }
     stops.sort_by_key(|stop| stop.x);
@@ -445,13 +462,13 @@ impl<'a> Builder<'a> {
         y - reach >= span.0 && y + reach <= span.1
     }
 
-    /// Metal1 nodes on every stop and track, Metal2 nodes on every Metal2 stop and height, and the wires and vias between them.
+    /// Metal1 nodes on every stop and track, Metal2 nodes on every block track and lifted slot, and the wires and vias between them.
     fn metal(&mut self) -> Result<(), String> {
         let frame = self.frame;
         let tracks = frame.tracks.clone();
         let heights = frame.heights.clone();
         let xs: Vec<i64> = self.grid.stops.iter().map(|stop| stop.x).collect();
-        let metal2: Vec<bool> = self.grid.stops.iter().map(|stop| stop.metal2).collect();
+        let metal2: Vec<bool> = self.grid.stops.iter().map(Stop::carries_metal2).collect();
         let half1 = frame.m1_width / 2;
         let half2 = frame.m2_width / 2;
         let via_long = frame.via / 2 + frame.via_m1_end;
@@ -492,7 +509,8 @@ impl<'a> Builder<'a> {
             }
         }
 
-        // Metal2 and vias lie on the block's Metal2 tracks, so that every in-cell Metal2 blocks as few of them as it can
+        // Metal2 and vias lie on the block's Metal2 tracks, so that every in-cell Metal2 blocks as few of them as it can,
+        // and on lifted slots, whose joins have no room on Metal1
         let grid_stops: Vec<usize> = (0..xs.len()).filter(|&s| metal2[s]).collect();
         for (position, &s) in grid_stops.iter().enumerate() {
             for k in 0..heights.len() {
@@ -809,11 +827,31 @@ mod tests {
 
     /// The narrow inverter of the test cells in one column of a cell of the given sites.
     fn inverter(frame: &Frame, sites: i64) -> Grid {
+        lifted_inverter(frame, sites, vec![])
+    }
+
+    fn lifted_inverter(frame: &Frame, sites: i64, lifted: Vec<usize>) -> Grid {
         let subckt = crate::netlist::read(Path::new("tests/cases/inv_t/inv_t.cdl"), "inv_t").unwrap();
         let gate = vec![[Some(0), Some(1)]];
         let (xs, width) = crate::layout::positions(frame, &gate, sites).unwrap();
-        let placed = Placed { columns: 1, xs, width, gate, flipped: vec![false, false] };
+        let placed = Placed { columns: 1, xs, width, gate, flipped: vec![false, false], lifted };
         build(frame, &subckt, &placed, &["A".to_string(), "Y".to_string()], 1).unwrap()
+    }
+
+    #[test]
+    fn a_lifted_slot_has_metal2_that_pins_do_not_use() {
+        eprintln!("Metal2 stops: a lifted slot gets Metal2 nodes, vertical wires, vias and wires to the block tracks beside it, and no pin");
+        let frame = frame();
+        let grid = lifted_inverter(&frame, 8, vec![1]);
+        let slot = grid.stops.iter().position(|stop| stop.position == Some(2)).unwrap();
+        assert!(grid.stops[slot].lift && !grid.stops[slot].metal2);
+        assert!(grid.index.contains_key(&What::Node2(slot, 0)) && grid.index.contains_key(&What::Wire2V(slot, 0)));
+        assert!(grid.index.keys().any(|what| matches!(what, What::Via(via) if via.stop == slot)));
+        let before = (0..slot).rev().find(|&s| grid.stops[s].metal2).unwrap();
+        let wire = grid.index[&What::Wire2H(before, 0)];
+        assert_eq!(grid.items[wire].ends[1], End::Node(grid.index[&What::Node2(slot, 0)]));
+        assert!(grid.index.contains_key(&What::Wire2H(slot, 0)));
+        assert!(!grid.index.keys().any(|what| matches!(what, What::Pin(_, s, _) if *s == slot)));
     }
 
     #[test]
