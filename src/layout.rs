@@ -125,7 +125,7 @@ pub fn lay_out(inputs: &Inputs, sites: i64, folder: &Path) -> Result<CellLayout,
         let placement = place(frame, subckt, source, &stages, sites, folder, cell)?;
         let columns = placement.gate.len();
         let (xs, width) = positions(frame, &placement.gate, sites)?;
-        let placed = Placed { columns, xs, width, gate: placement.gate, flipped: placement.flipped };
+        let placed = Placed { columns, xs, width, gate: placement.gate, flipped: placement.flipped, lifted: placement.lifted };
         let what = format!("routing model of {cell} at {sites} sites");
         let routed = route::route(frame, subckt, &placed, &source.pins, source.metal1_stops, source.routing_limit, folder, &what)?;
         (routed, placed, placement.bound, (placement.variables, placement.constraints, placement.time), None)
@@ -244,6 +244,7 @@ pub fn members(subckt: &netlist::Subckt, groups: &[source::Stage], kind: &str) -
 struct Placement {
     gate: Vec<[Option<usize>; 2]>,
     flipped: Vec<bool>,
+    lifted: Vec<usize>,
     bound: usize,
     variables: usize,
     constraints: usize,
@@ -267,6 +268,7 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
     let mut placement_variables = 0;
     let mut placement_constraints = 0;
     let mut placement_time = 0.0;
+    let mut lifted_devices = Vec::new();
     for (index, (name, members)) in stages.iter().enumerate() {
         let others: usize = bound_total - bounds[index];
         let stage_limit = limit.saturating_sub(others);
@@ -301,6 +303,7 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
         placement_variables += result.variables;
         placement_constraints += result.constraints;
         placement_time += result.deterministic_time;
+        lifted_devices.extend(result.lifted.iter().map(|&position| members[position]));
         placed_stages.push((members.clone(), result));
     }
 
@@ -332,8 +335,25 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
     }
 
     place::print_columns(cell, &subckt.devices, &gate, &flipped);
+    let lifted = check_escapes(cell, &subckt.devices, &gate, &flipped, &lifted_devices)?;
 
-    Ok(Placement { gate, flipped, bound: bound_total, variables: placement_variables, constraints: placement_constraints, time: placement_time })
+    Ok(Placement { gate, flipped, lifted, bound: bound_total, variables: placement_variables, constraints: placement_constraints, time: placement_time })
+}
+
+/// Print the escape of every enclosed split column, refuse a column without one, and return the lifted slots.
+pub fn check_escapes(cell: &str, devices: &[netlist::Device], gate: &[[Option<usize>; 2]], flipped: &[bool], lifted_devices: &[usize]) -> Result<Vec<usize>, String> {
+    let candidates = place::lifted_slots(gate, lifted_devices);
+    let enclosures = place::escapes(devices, gate, flipped, &candidates).map_err(|message| format!("placement of {cell}: {message}"))?;
+    for line in place::describe_escapes(devices, &enclosures) {
+        eprintln!("layout {cell}: {line}");
+    }
+    Ok(enclosures
+        .iter()
+        .filter_map(|enclosure| match enclosure.escape {
+            place::Escape::Lifted(slot) => Some(slot),
+            _ => None,
+        })
+        .collect())
 }
 
 /// x of every slot and gate, with the columns centred in a cell of the given sites, and the cell's width.

@@ -109,8 +109,32 @@ pub fn group_bound(devices: &[Device], members: &[usize]) -> usize {
         .unwrap_or(0)
 }
 
+/// Placement cost of lifting one join onto Metal2, against 30 for a crowded or split column.
+pub const LIFT_COST: i64 = 200;
+
+/// Flips of an NMOS and a PMOS in one column that join both of its slots on signal nets.
+pub fn enclosing_flips(nmos: &Device, pmos: &Device) -> Vec<(bool, bool)> {
+    let mut combinations = Vec::new();
+    for flip_n in [false, true] {
+        for flip_p in [false, true] {
+            let (left_n, right_n) = sides(nmos, flip_n);
+            let (left_p, right_p) = sides(pmos, flip_p);
+            if left_n == left_p && right_n == right_p && signal(left_n) && signal(right_n) {
+                combinations.push((flip_n, flip_p));
+            }
+        }
+    }
+    combinations
+}
+
+fn signal(net: &str) -> bool {
+    net != "VDD" && net != "VSS"
+}
+
 pub struct StageResult {
     pub spots: Vec<Spot>,
+    /// positions of the NMOS devices whose enclosed split column has one join lifted onto Metal2
+    pub lifted: Vec<usize>,
     pub columns: usize,
     pub variables: usize,
     pub constraints: usize,
@@ -154,6 +178,7 @@ pub fn place_stage(
 
     // one device per column and row, and shared diffusion between neighbours
     let mut crowded = Vec::new();
+    let mut next_of: BTreeMap<(usize, usize), Lit> = BTreeMap::new();
     for row in &rows {
         for (position, &a) in row.iter().enumerate() {
             for &b in &row[position + 1..] {
@@ -168,6 +193,7 @@ pub fn place_stage(
                 let next = model.boolean(&format!("next_{}_{}", devices[a].name, devices[b].name));
                 model.linear(&[(column[b], 1), (column[a], -1)], 1, 1, &[next]);
                 model.linear_domain(&[(column[b], 1), (column[a], -1)], &[i64::MIN, 0, 2, i64::MAX], &[next.not()]);
+                next_of.insert((a, b), next);
 
                 // neighbouring gates of different nets crowd the gate contacts
                 if devices[a].gate != devices[b].gate {
@@ -191,6 +217,7 @@ pub fn place_stage(
     // gates of one net in one column, and split columns counted
     let mut aligned = Vec::new();
     let mut split = Vec::new();
+    let mut split_of: BTreeMap<(usize, usize), Lit> = BTreeMap::new();
     for &n in &rows[0] {
         for &p in &rows[1] {
             if devices[n].gate == devices[p].gate {
@@ -201,7 +228,51 @@ pub fn place_stage(
                 let same = model.boolean(&format!("split_{}_{}", devices[n].name, devices[p].name));
                 model.linear_domain(&[(column[n], 1), (column[p], -1)], &[i64::MIN, -1, 1, i64::MAX], &[same.not()]);
                 split.push(same);
+                split_of.insert((n, p), same);
             }
+        }
+    }
+
+    // an enclosed split column needs channel partners for both gates or a join lifted onto Metal2
+    let mut lifts = Vec::new();
+    for (&(n, p), &same) in &split_of {
+        let combinations = enclosing_flips(devices[n], devices[p]);
+        if combinations.is_empty() {
+            continue;
+        }
+        let lift = model.boolean(&format!("lift_{}_{}", devices[n].name, devices[p].name));
+        lifts.push((n, p, lift));
+        let pair = format!("{}_{}", devices[n].name, devices[p].name);
+        let partners = |model: &mut Model, device: usize, row: &[usize]| -> Option<Lit> {
+            let neighbours: Vec<Lit> = row
+                .iter()
+                .filter(|&&other| other != device && devices[other].gate == devices[device].gate)
+                .flat_map(|&other| [next_of[&(other, device)], next_of[&(device, other)]])
+                .collect();
+            if neighbours.is_empty() {
+                return None;
+            }
+            let partner = model.boolean(&format!("partner_{pair}_{}", devices[device].name));
+            let mut clause = vec![partner.not()];
+            clause.extend(neighbours);
+            model.bool_or(&clause);
+            Some(partner)
+        };
+        let channel = match (partners(&mut model, n, &rows[0]), partners(&mut model, p, &rows[1])) {
+            (Some(a), Some(b)) => {
+                let both = model.boolean(&format!("channel_{pair}"));
+                model.bool_or(&[both.not(), a]);
+                model.bool_or(&[both.not(), b]);
+                Some(both)
+            }
+            _ => None,
+        };
+        for (flip_n, flip_p) in combinations {
+            let unlike_n = if flip_n { flip[n].not() } else { flip[n] };
+            let unlike_p = if flip_p { flip[p].not() } else { flip[p] };
+            let mut clause = vec![same.not(), unlike_n, unlike_p, lift];
+            clause.extend(channel);
+            model.bool_or(&clause);
         }
     }
 
@@ -245,6 +316,9 @@ pub fn place_stage(
     for literal in crowded.iter().chain(split.iter()) {
         model.minimize(literal.var(), 30);
     }
+    for (_, _, lift) in &lifts {
+        model.minimize(lift.var(), LIFT_COST);
+    }
     for (low, top) in &spans {
         model.minimize(*top, 2);
         model.minimize(*low, -2);
@@ -254,13 +328,123 @@ pub fn place_stage(
     let spots = (0..count)
         .map(|index| Spot { column: answer.value(column[index]) as usize, flipped: answer.holds(flip[index]) })
         .collect();
+    let lifted = lifts.iter().filter(|(n, p, lift)| answer.holds(*lift) && answer.holds(split_of[&(*n, *p)])).map(|(n, _, _)| *n).collect();
     Ok(StageResult {
         spots,
+        lifted,
         columns: answer.value(width) as usize,
         variables: model.variable_count(),
         constraints: model.constraint_count(),
         deterministic_time: answer.deterministic_time,
     })
+}
+
+/// How a split column keeps room for its two gate pads.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub enum Escape {
+    /// the devices share both diffusion nets and neither slot joins
+    Crossed,
+    /// each gate meets a gate of its net in a neighbouring column of its row
+    Channel(usize, usize),
+    /// the join at this slot lies on vertical Metal2
+    Lifted(usize),
+}
+
+/// A split column whose two gates need room between its slots, with its escape.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Enclosure {
+    pub column: usize,
+    pub nmos: usize,
+    pub pmos: usize,
+    pub escape: Escape,
+}
+
+/// Signal net that joins the NMOS and PMOS diffusions at a slot, if any.
+pub fn slot_join<'a>(devices: &'a [Device], gate: &[[Option<usize>; 2]], flipped: &[bool], slot: usize) -> Option<&'a str> {
+    let net = |row: usize| -> Option<&'a str> {
+        if let Some(device) = gate.get(slot).and_then(|pair| pair[row]) {
+            return Some(sides(&devices[device], flipped[device]).0);
+        }
+        let device = slot.checked_sub(1).and_then(|column| gate[column][row])?;
+        Some(sides(&devices[device], flipped[device]).1)
+    };
+    match (net(0), net(1)) {
+        (Some(a), Some(b)) if a == b && signal(a) => Some(a),
+        _ => None,
+    }
+}
+
+/// Every split column that would enclose its gate pads, with its escape: crossed devices, channel partners, or a
+/// lifted join among `lifted`. Refuse a placement where an enclosed column has none.
+pub fn escapes(devices: &[Device], gate: &[[Option<usize>; 2]], flipped: &[bool], lifted: &[usize]) -> Result<Vec<Enclosure>, String> {
+    let mut found = Vec::new();
+    for (column, pair) in gate.iter().enumerate() {
+        let [Some(n), Some(p)] = *pair else { continue };
+        if devices[n].gate == devices[p].gate {
+            continue;
+        }
+        let joins = [slot_join(devices, gate, flipped, column), slot_join(devices, gate, flipped, column + 1)];
+        let escape = match joins {
+            [None, None] => {
+                let mut nets_n = [devices[n].source.as_str(), devices[n].drain.as_str()];
+                let mut nets_p = [devices[p].source.as_str(), devices[p].drain.as_str()];
+                nets_n.sort();
+                nets_p.sort();
+                if nets_n != nets_p || !nets_n.iter().all(|net| signal(net)) {
+                    continue;
+                }
+                Escape::Crossed
+            }
+            [Some(_), Some(_)] => {
+                let partner = |row: usize, own: usize| {
+                    [column.checked_sub(1), Some(column + 1)]
+                        .into_iter()
+                        .flatten()
+                        .filter_map(|other| gate.get(other).and_then(|pair| pair[row]))
+                        .find(|&other| devices[other].gate == devices[own].gate)
+                };
+                if let (Some(a), Some(b)) = (partner(0, n), partner(1, p)) {
+                    Escape::Channel(a, b)
+                } else if let Some(&slot) = [column, column + 1].iter().find(|slot| lifted.contains(slot)) {
+                    Escape::Lifted(slot)
+                } else {
+                    return Err(format!(
+                        "column {column} ({}/{}) is enclosed by the joins on {} and {} and has no escape: cross its devices, give both gates a channel partner, or lift a join onto Metal2",
+                        devices[n].name,
+                        devices[p].name,
+                        joins[0].unwrap(),
+                        joins[1].unwrap()
+                    ));
+                }
+            }
+            _ => continue,
+        };
+        found.push(Enclosure { column, nmos: n, pmos: p, escape });
+    }
+    Ok(found)
+}
+
+/// One line an enclosure: the column, its devices and its escape.
+pub fn describe_escapes(devices: &[Device], enclosures: &[Enclosure]) -> Vec<String> {
+    enclosures
+        .iter()
+        .map(|enclosure| {
+            let escape = match &enclosure.escape {
+                Escape::Crossed => "crossed".to_string(),
+                Escape::Channel(a, b) => format!("channel partners {}/{}", devices[*a].name, devices[*b].name),
+                Escape::Lifted(slot) => format!("join at slot {slot} lifted onto Metal2"),
+            };
+            format!("column {} ({}/{}): {escape}", enclosure.column, devices[enclosure.nmos].name, devices[enclosure.pmos].name)
+        })
+        .collect()
+}
+
+/// Slots to lift for the NMOS devices that a placement lifted: the left slot of each one's column.
+pub fn lifted_slots(gate: &[[Option<usize>; 2]], nmos: &[usize]) -> Vec<usize> {
+    let mut slots: Vec<usize> = nmos.iter().filter_map(|device| gate.iter().position(|pair| pair[0] == Some(*device))).collect();
+    slots.sort();
+    slots.dedup();
+    slots
 }
 
 #[cfg(test)]
@@ -278,6 +462,64 @@ mod tests {
             width: 420,
             length: 130,
         }
+    }
+
+    fn pmos(name: &str, drain: &str, gate: &str, source: &str) -> Device {
+        Device { kind: Kind::Pmos, bulk: "VDD".into(), ..device(name, drain, gate, source) }
+    }
+
+    /// A transmission gate and, where asked, a split column on its left that shares its gate nets.
+    fn transmission_gate(partners: bool) -> (Vec<Device>, Vec<[Option<usize>; 2]>) {
+        let mut devices = vec![device("MN6", "dm", "clkn", "mx"), pmos("MP6", "dm", "clkp", "mx")];
+        let mut gate = vec![[None, None], [Some(0), Some(1)], [None, None]];
+        if partners {
+            devices.push(device("MN7", "mx", "clkn", "x"));
+            devices.push(pmos("MP7", "mx", "clkp", "y"));
+            gate[0] = [Some(2), Some(3)];
+        }
+        (devices, gate)
+    }
+
+    #[test]
+    fn an_enclosed_column_beside_empty_columns_is_refused() {
+        eprintln!("escapes: a transmission gate joined on both slots with only empty columns beside it is refused by name");
+        let (devices, gate) = transmission_gate(false);
+        let message = escapes(&devices, &gate, &[false, false], &[]).unwrap_err();
+        assert!(message.contains("column 1 (MN6/MP6)"), "{message}");
+    }
+
+    #[test]
+    fn an_enclosed_column_is_accepted_crossed_with_partners_or_lifted() {
+        eprintln!("escapes: the same column is accepted crossed, with channel partners on its left, and with its left join on Metal2");
+        let (devices, gate) = transmission_gate(false);
+        let crossed = escapes(&devices, &gate, &[false, true], &[]).unwrap();
+        assert_eq!(crossed[0].escape, Escape::Crossed);
+
+        let (devices, gate) = transmission_gate(true);
+        let partnered = escapes(&devices, &gate, &[false, false, false, false], &[]).unwrap();
+        assert_eq!(partnered.iter().find(|found| found.column == 1).unwrap().escape, Escape::Channel(2, 3));
+
+        let (devices, gate) = transmission_gate(false);
+        let lifted = escapes(&devices, &gate, &[false, false], &lifted_slots(&gate, &[0])).unwrap();
+        assert_eq!(lifted[0].escape, Escape::Lifted(1));
+    }
+
+    #[test]
+    fn a_transmission_gate_alone_is_placed_crossed() {
+        eprintln!("placement model: a transmission gate in one column crosses its devices rather than enclose its gate pads");
+        if std::env::var("ITERFLOP_PYTHON").is_err() {
+            panic!("ITERFLOP_PYTHON must name a Python with ortools to run this test");
+        }
+        let (devices, _) = transmission_gate(false);
+        let folder = std::env::temp_dir().join(format!("iterflop_place_{}", std::process::id()));
+        let refs: Vec<&Device> = devices.iter().collect();
+        let result = place_stage("tgate", &refs, 1, 5.0, 50, &BTreeMap::new(), &folder, "placement model of a transmission gate").unwrap();
+        let _ = std::fs::remove_dir_all(&folder);
+        let mut flipped = vec![false; 2];
+        let gate = columns_of(&devices, &[0, 1], &result, &mut flipped);
+        let found = escapes(&devices, &gate, &flipped, &[]).unwrap();
+        eprintln!("  {}", describe_escapes(&devices, &found).join("; "));
+        assert_eq!(found[0].escape, Escape::Crossed);
     }
 
     #[test]

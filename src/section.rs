@@ -96,7 +96,7 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
     let mut placement = (0, 0, 0.0);
     let mut planned = None;
     for pass in ["first", "pulled"] {
-        let (blocks, placed_flips) = place_sections(subckt, source, sections, &bounds, limit, &pulls, sites, folder, pass, &mut placement)?;
+        let (blocks, placed_flips, lifted_devices) = place_sections(subckt, source, sections, &bounds, limit, &pulls, sites, folder, pass, &mut placement)?;
         let plan = trunk::plan(frame, subckt, &blocks, &placed_flips, &wanted, &source.pins, sites).map_err(|failure| {
             let what = format!("trunk model of {cell} at {sites} sites");
             match failure {
@@ -106,9 +106,9 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
             }
         })?;
         pulls = pulls_of(subckt, sections, &plan);
-        planned = Some((blocks, plan));
+        planned = Some((blocks, plan, lifted_devices));
     }
-    let (blocks, plan) = planned.unwrap();
+    let (blocks, plan, lifted_devices) = planned.unwrap();
     let mut tables = vec![format!(
         "order {} ({} orders and flips tried)",
         plan.order.iter().map(|&index| format!("{}{}", blocks[index].name, if plan.flips[index] { " flipped" } else { "" })).collect::<Vec<_>>().join(", "),
@@ -118,9 +118,10 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
     tables.push(format!("trunk Metal2 cuts {} block tracks", plan.metal2_cut()));
     print_lines(cell, &tables);
     place::print_columns(cell, &subckt.devices, &plan.gate, &plan.flipped);
+    let lifted = crate::layout::check_escapes(cell, &subckt.devices, &plan.gate, &plan.flipped, &lifted_devices)?;
 
     // grid with the trunks, and each section's nets
-    let placed = Placed { columns: plan.gate.len(), xs: plan.xs.clone(), width: plan.width, gate: plan.gate.clone(), flipped: plan.flipped.clone() };
+    let placed = Placed { columns: plan.gate.len(), xs: plan.xs.clone(), width: plan.width, gate: plan.gate.clone(), flipped: plan.flipped.clone(), lifted };
     let mut grid = grid::build(frame, subckt, &placed, &source.pins, source.metal1_stops)?;
     trunk::add_to_grid(&mut grid, &plan.trunks)?;
     let conflicts = conflict::build(frame, &grid);
@@ -183,11 +184,12 @@ fn place_sections(
     folder: &Path,
     pass: &str,
     placement: &mut (usize, usize, f64),
-) -> Result<(Vec<Block>, Vec<bool>), Failure> {
+) -> Result<(Vec<Block>, Vec<bool>, Vec<usize>), Failure> {
     let cell = &source.cell;
     let bound: usize = bounds.iter().sum();
     let mut blocks = Vec::new();
     let mut placed_flips = vec![false; subckt.devices.len()];
+    let mut lifted_devices = Vec::new();
     for (index, (name, members)) in sections.iter().enumerate() {
         let room = limit.saturating_sub(bound - bounds[index]);
         let devices: Vec<&crate::netlist::Device> = members.iter().map(|&member| &subckt.devices[member]).collect();
@@ -199,9 +201,10 @@ fn place_sections(
         );
         *placement = (placement.0 + result.variables, placement.1 + result.constraints, placement.2 + result.deterministic_time);
         let columns = place::columns_of(&subckt.devices, members, &result, &mut placed_flips);
+        lifted_devices.extend(result.lifted.iter().map(|&position| members[position]));
         blocks.push(Block { name: name.clone(), columns });
     }
-    Ok((blocks, placed_flips))
+    Ok((blocks, placed_flips, lifted_devices))
 }
 
 /// For each section, the joining nets whose other sections all lie on one side in the plan, pulled to that side
