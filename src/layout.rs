@@ -6,6 +6,7 @@ use crate::netlist::{self, Kind};
 use crate::place;
 use crate::route::{self, Placed};
 use crate::{gds_out, lef_out, section, source, tech};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
@@ -251,7 +252,11 @@ struct Placement {
     time: f64,
 }
 
-/// Place each stage within the columns that the others' counting bounds leave, and join them.
+/// Most stages that the order model takes: it tries every order that keeps the least widest cut, and every flip of each.
+pub const MOST_STAGES: usize = 7;
+
+/// Place each stage on its own, order and flip the stages as blocks, place them again pulled towards their chosen
+/// neighbours, and join them.
 fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource, stages: &[(String, Vec<usize>)], sites: i64, folder: &Path, cell: &str) -> Result<Placement, String> {
     // counting bounds and column limits of the stages
     let limit = frame.columns_for_sites(sites);
@@ -262,56 +267,114 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
         subckt.devices.len(),
         stages.len()
     );
-
-    // place each stage
-    let mut placed_stages = Vec::new();
-    let mut placement_variables = 0;
-    let mut placement_constraints = 0;
-    let mut placement_time = 0.0;
-    let mut lifted_devices = Vec::new();
-    for (index, (name, members)) in stages.iter().enumerate() {
-        let others: usize = bound_total - bounds[index];
-        let stage_limit = limit.saturating_sub(others);
-        let devices: Vec<&netlist::Device> = members.iter().map(|&member| &subckt.devices[member]).collect();
-
-        // nets that continue only to the left or only to the right of this stage
-        let mut pull: std::collections::BTreeMap<String, i64> = Default::default();
-        let touches = |stage: &Vec<usize>, net: &str| {
-            stage.iter().any(|&d| {
-                let device = &subckt.devices[d];
-                device.gate == net || device.source == net || device.drain == net
-            })
-        };
-        for net in subckt.nets() {
-            if net == "VDD" || net == "VSS" || !touches(members, &net) {
-                continue;
-            }
-            let left = stages[..index].iter().any(|(_, other)| touches(other, &net));
-            let right = stages[index + 1..].iter().any(|(_, other)| touches(other, &net));
-            match (left, right) {
-                (true, false) => pull.insert(net, -1),
-                (false, true) => pull.insert(net, 1),
-                _ => None,
-            };
-        }
-        let what = format!("placement model {name} of {cell}");
-        let result = place::place_stage(name, &devices, stage_limit, source.placement_limit, source.column_weight, &pull, folder, &what)?;
-        eprintln!(
-            "layout {cell}: stage {name}: {} columns ({} variables, {} constraints, deterministic time {:.2})",
-            result.columns, result.variables, result.constraints, result.deterministic_time
-        );
-        placement_variables += result.variables;
-        placement_constraints += result.constraints;
-        placement_time += result.deterministic_time;
-        lifted_devices.extend(result.lifted.iter().map(|&position| members[position]));
-        placed_stages.push((members.clone(), result));
+    if stages.len() > MOST_STAGES {
+        return Err(format!("{} stages; the stage order model takes at most {MOST_STAGES}", stages.len()));
     }
 
-    // join the stages, with an empty column where boundary diffusions differ
+    // place each stage, choose the order, and place again with the nets pulled to their other stages
+    let mut totals = (0, 0, 0.0);
+    let unpulled = vec![BTreeMap::new(); stages.len()];
+    let mut placed = place_stages(subckt, source, stages, &bounds, limit, &unpulled, folder, "first", &mut totals)?;
+    let choice = choose_order(subckt, stages, &placed.blocks, &placed.flipped)?;
+    eprintln!(
+        "layout {cell}: stage order {} (widest cut demand {}, summed net span {} half pitches, {} orders and flips tried)",
+        describe_order(stages, &choice),
+        choice.widest,
+        choice.span,
+        choice.tried
+    );
+    if stages.len() > 1 {
+        let pulls = section::pulls_of(subckt, stages, &choice.order, &choice.flips);
+        placed = place_stages(subckt, source, stages, &bounds, limit, &pulls, folder, "pulled", &mut totals)?;
+    }
+
+    // join the stages in the chosen order and flips
+    let (gate, flipped) = join_stages(subckt, &placed.blocks, &placed.flipped, &choice.order, &choice.flips);
+    let columns = gate.len();
+    if columns > limit {
+        return Err(format!(
+            "the joined stages need {columns} columns and {sites} sites allow {limit}"
+        ));
+    }
+    eprintln!(
+        "layout {cell}: joined stages: widest cut demand {}, summed net span {} half pitches",
+        choice.widest,
+        net_span(subckt, &gate, &flipped)
+    );
+
+    place::print_columns(cell, &subckt.devices, &gate, &flipped);
+    let lifted = check_escapes(cell, &subckt.devices, &gate, &flipped, &placed.lifted)?;
+
+    let (variables, constraints, time) = totals;
+    Ok(Placement { gate, flipped, lifted, bound: bound_total, variables, constraints, time })
+}
+
+/// Stages placed on their own: the gate columns of each, the device flips and the NMOS devices of lifted joins.
+struct PlacedStages {
+    blocks: Vec<Vec<[Option<usize>; 2]>>,
+    flipped: Vec<bool>,
+    lifted: Vec<usize>,
+}
+
+/// Place every stage within the columns that the others' counting bounds leave.
+#[allow(clippy::too_many_arguments)]
+fn place_stages(
+    subckt: &netlist::Subckt,
+    source: &source::LayoutSource,
+    stages: &[(String, Vec<usize>)],
+    bounds: &[usize],
+    limit: usize,
+    pulls: &[BTreeMap<String, i64>],
+    folder: &Path,
+    pass: &str,
+    totals: &mut (usize, usize, f64),
+) -> Result<PlacedStages, String> {
+    let cell = &source.cell;
+    let bound_total: usize = bounds.iter().sum();
+    let mut placed = PlacedStages { blocks: Vec::new(), flipped: vec![false; subckt.devices.len()], lifted: Vec::new() };
+    for (index, (name, members)) in stages.iter().enumerate() {
+        let stage_limit = limit.saturating_sub(bound_total - bounds[index]);
+        let devices: Vec<&netlist::Device> = members.iter().map(|&member| &subckt.devices[member]).collect();
+        let what = format!("placement model {name} of {cell}");
+        let result = place::place_stage(&format!("{name}_{pass}"), &devices, stage_limit, source.placement_limit, source.column_weight, &pulls[index], folder, &what)?;
+        eprintln!(
+            "layout {cell}: stage {name}, {pass} placement: {} columns ({} variables, {} constraints, deterministic time {:.2})",
+            result.columns, result.variables, result.constraints, result.deterministic_time
+        );
+        *totals = (totals.0 + result.variables, totals.1 + result.constraints, totals.2 + result.deterministic_time);
+        placed.lifted.extend(result.lifted.iter().map(|&position| members[position]));
+        placed.blocks.push(place::columns_of(&subckt.devices, members, &result, &mut placed.flipped));
+    }
+    Ok(placed)
+}
+
+/// Stage order and flips, with the widest cut demand and summed net span that they give.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct StageOrder {
+    pub order: Vec<usize>,
+    pub flips: Vec<bool>,
+    pub widest: usize,
+    pub span: i64,
+    pub tried: usize,
+}
+
+fn describe_order(stages: &[(String, Vec<usize>)], choice: &StageOrder) -> String {
+    choice.order.iter().map(|&index| format!("{}{}", stages[index].0, if choice.flips[index] { " flipped" } else { "" })).collect::<Vec<_>>().join(", ")
+}
+
+/// Join placed stages left to right in an order, each reversed where flipped, with an empty column where the
+/// boundary diffusions differ.
+pub fn join_stages(subckt: &netlist::Subckt, blocks: &[Vec<[Option<usize>; 2]>], placed_flips: &[bool], order: &[usize], flips: &[bool]) -> (Vec<[Option<usize>; 2]>, Vec<bool>) {
     let mut gate: Vec<[Option<usize>; 2]> = Vec::new();
-    let mut flipped = vec![false; subckt.devices.len()];
-    for (members, result) in &placed_stages {
-        let columns = place::columns_of(&subckt.devices, members, result, &mut flipped);
+    let mut flipped = placed_flips.to_vec();
+    for &stage in order {
+        let mut columns = blocks[stage].clone();
+        if flips[stage] {
+            columns.reverse();
+            for device in columns.iter().flatten().flatten() {
+                flipped[*device] = !placed_flips[*device];
+            }
+        }
         if let (Some(last), Some(first)) = (gate.last(), columns.first()) {
             let clash = (0..2).any(|row| match (last[row], first[row]) {
                 (Some(a), Some(b)) => {
@@ -327,17 +390,98 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
         }
         gate.extend(columns);
     }
-    let columns = gate.len();
-    if columns > limit {
-        return Err(format!(
-            "the joined stages need {columns} columns and {sites} sites allow {limit}"
-        ));
+    (gate, flipped)
+}
+
+/// Summed span of the signal nets in half pitches, from the first to the last gate or diffusion of each.
+pub fn net_span(subckt: &netlist::Subckt, gate: &[[Option<usize>; 2]], flipped: &[bool]) -> i64 {
+    let mut ends: BTreeMap<&str, (i64, i64)> = BTreeMap::new();
+    for (column, pair) in gate.iter().enumerate() {
+        for &device in pair.iter().flatten() {
+            let (left, right) = place::sides(&subckt.devices[device], flipped[device]);
+            let at = 2 * column as i64;
+            for (net, position) in [(left, at), (subckt.devices[device].gate.as_str(), at + 1), (right, at + 2)] {
+                if net != "VDD" && net != "VSS" {
+                    let entry = ends.entry(net).or_insert((position, position));
+                    *entry = (entry.0.min(position), entry.1.max(position));
+                }
+            }
+        }
+    }
+    ends.values().map(|(low, high)| high - low).sum()
+}
+
+/// Order and flip placed stages so that the widest cut demand between them is least, where the demand at a cut
+/// counts the signal nets with terminals on both sides, and among those orders the summed net span is least.
+pub fn choose_order(subckt: &netlist::Subckt, stages: &[(String, Vec<usize>)], blocks: &[Vec<[Option<usize>; 2]>], placed_flips: &[bool]) -> Result<StageOrder, String> {
+    let count = stages.len();
+    if count > MOST_STAGES {
+        return Err(format!("{count} stages; the stage order model takes at most {MOST_STAGES}"));
     }
 
-    place::print_columns(cell, &subckt.devices, &gate, &flipped);
-    let lifted = check_escapes(cell, &subckt.devices, &gate, &flipped, &lifted_devices)?;
+    // stages that hold each signal net, as a mask
+    let mut holders: BTreeMap<&str, usize> = BTreeMap::new();
+    for (index, (_, members)) in stages.iter().enumerate() {
+        for &member in members {
+            let device = &subckt.devices[member];
+            for net in [&device.gate, &device.source, &device.drain] {
+                if net != "VDD" && net != "VSS" {
+                    *holders.entry(net.as_str()).or_default() |= 1 << index;
+                }
+            }
+        }
+    }
+    let full = (1usize << count) - 1;
+    let demand = |set: usize| holders.values().filter(|&&mask| mask & set != 0 && mask & !set & full != 0).count();
 
-    Ok(Placement { gate, flipped, lifted, bound: bound_total, variables: placement_variables, constraints: placement_constraints, time: placement_time })
+    // least widest cut over every order, by the sets that an order's prefixes pass through
+    let mut least = vec![usize::MAX; full + 1];
+    least[0] = 0;
+    for set in 1..=full {
+        let own = if set == full { 0 } else { demand(set) };
+        for stage in 0..count {
+            if set >> stage & 1 == 1 && least[set ^ 1 << stage] != usize::MAX {
+                least[set] = least[set].min(least[set ^ 1 << stage].max(own));
+            }
+        }
+    }
+    let widest = least[full];
+
+    // every order that keeps the widest cut, and every flip of it, by summed net span
+    let mut best: Option<StageOrder> = None;
+    let mut tried = 0;
+    let mut order = Vec::new();
+    orders(count, full, &demand, widest, &mut order, 0, &mut |order| {
+        for mask in 0..(1usize << count) {
+            let flips: Vec<bool> = (0..count).map(|stage| mask >> stage & 1 == 1).collect();
+            let (gate, flipped) = join_stages(subckt, blocks, placed_flips, order, &flips);
+            let span = net_span(subckt, &gate, &flipped);
+            tried += 1;
+            if best.as_ref().is_none_or(|other| span < other.span) {
+                best = Some(StageOrder { order: order.to_vec(), flips, widest, span, tried: 0 });
+            }
+        }
+    });
+    let mut choice = best.ok_or_else(|| "no stage order keeps the least widest cut".to_string())?;
+    choice.tried = tried;
+    Ok(choice)
+}
+
+/// Visit every order of the stages whose prefixes keep the cut demand within `widest`, in lexical order.
+fn orders(count: usize, full: usize, demand: &dyn Fn(usize) -> usize, widest: usize, order: &mut Vec<usize>, set: usize, visit: &mut dyn FnMut(&[usize])) {
+    if order.len() == count {
+        visit(order);
+        return;
+    }
+    for stage in 0..count {
+        let next = set | 1 << stage;
+        if set >> stage & 1 == 1 || (next != full && demand(next) > widest) {
+            continue;
+        }
+        order.push(stage);
+        orders(count, full, demand, widest, order, next, visit);
+        order.pop();
+    }
 }
 
 /// Print the escape of every enclosed split column, refuse a column without one, and return the lifted slots.
@@ -455,4 +599,59 @@ fn union_area(rects: &[Rect]) -> i64 {
         area += covered * (right - left);
     }
     area
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::Device;
+
+    fn device(name: &str, kind: Kind, drain: &str, gate: &str, source: &str) -> Device {
+        let bulk = if kind == Kind::Nmos { "VSS" } else { "VDD" };
+        Device { name: name.into(), kind, drain: drain.into(), gate: gate.into(), source: source.into(), bulk: bulk.into(), width: 420, length: 130 }
+    }
+
+    /// Stage "drive" drives y from its left slot beside an unrelated inverter; stage "load" takes y on its gate.
+    fn two_stages() -> (netlist::Subckt, Vec<(String, Vec<usize>)>, Vec<Vec<[Option<usize>; 2]>>) {
+        let devices = vec![
+            device("MN1", Kind::Nmos, "VSS", "A", "y"),
+            device("MP1", Kind::Pmos, "VDD", "A", "y"),
+            device("MN2", Kind::Nmos, "q", "B", "VSS"),
+            device("MP2", Kind::Pmos, "q", "B", "VDD"),
+            device("MN3", Kind::Nmos, "z", "y", "VSS"),
+            device("MP3", Kind::Pmos, "z", "y", "VDD"),
+        ];
+        let subckt = netlist::Subckt { name: "two".into(), ports: vec![], devices, directions: Default::default() };
+        let stages = vec![("drive".to_string(), vec![0, 1, 2, 3]), ("load".to_string(), vec![4, 5])];
+        let blocks = vec![vec![[Some(0), Some(1)], [Some(2), Some(3)]], vec![[Some(4), Some(5)]]];
+        (subckt, stages, blocks)
+    }
+
+    #[test]
+    fn stage_order_keeps_the_shared_net_short_in_either_listing() {
+        eprintln!("stage order: y spans 7 half pitches with drive unflipped before load and 3 at best; either listing of the stages gives 3");
+        let (subckt, stages, blocks) = two_stages();
+        let flipped = vec![false; subckt.devices.len()];
+        let (gate, joined) = join_stages(&subckt, &blocks, &flipped, &[0, 1], &[false, false]);
+        assert_eq!(net_span(&subckt, &gate, &joined), 7);
+
+        for listing in [[0, 1], [1, 0]] {
+            let listed: Vec<_> = listing.iter().map(|&index| stages[index].clone()).collect();
+            let listed_blocks: Vec<_> = listing.iter().map(|&index| blocks[index].clone()).collect();
+            let choice = choose_order(&subckt, &listed, &listed_blocks, &flipped).unwrap();
+            let (gate, joined) = join_stages(&subckt, &listed_blocks, &flipped, &choice.order, &choice.flips);
+            eprintln!("  listed {}: {} (widest cut demand {}, span {})", listed[0].0, describe_order(&listed, &choice), choice.widest, choice.span);
+            assert_eq!((choice.widest, choice.span), (1, 3));
+            assert_eq!(net_span(&subckt, &gate, &joined), 3);
+        }
+    }
+
+    #[test]
+    fn more_stages_than_the_order_model_takes_are_refused() {
+        eprintln!("stage order: {} stages are refused with the limit named", MOST_STAGES + 1);
+        let (subckt, _, _) = two_stages();
+        let stages: Vec<(String, Vec<usize>)> = (0..=MOST_STAGES).map(|index| (format!("s{index}"), vec![])).collect();
+        let message = choose_order(&subckt, &stages, &vec![vec![]; stages.len()], &[]).unwrap_err();
+        assert!(message.contains(&format!("at most {MOST_STAGES}")), "{message}");
+    }
 }

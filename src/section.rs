@@ -105,7 +105,7 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
                 PlanError::Input(message) => error(format!("{what}: {message}")),
             }
         })?;
-        pulls = pulls_of(subckt, sections, &plan);
+        pulls = pulls_of(subckt, sections, &plan.order, &plan.flips);
         planned = Some((blocks, plan, lifted_devices));
     }
     let (blocks, plan, lifted_devices) = planned.unwrap();
@@ -207,10 +207,10 @@ fn place_sections(
     Ok((blocks, placed_flips, lifted_devices))
 }
 
-/// For each section, the joining nets whose other sections all lie on one side in the plan, pulled to that side
-/// of the section as it is placed before any flip.
-fn pulls_of(subckt: &Subckt, sections: &[(String, Vec<usize>)], plan: &Plan) -> Vec<BTreeMap<String, i64>> {
-    let rank: Vec<usize> = (0..sections.len()).map(|section| plan.order.iter().position(|&other| other == section).unwrap()).collect();
+/// For each section or stage, the joining nets whose other holders all lie on one side in the order, pulled to that
+/// side of the group as it is placed before any flip.
+pub fn pulls_of(subckt: &Subckt, sections: &[(String, Vec<usize>)], order: &[usize], flips: &[bool]) -> Vec<BTreeMap<String, i64>> {
+    let rank: Vec<usize> = (0..sections.len()).map(|section| order.iter().position(|&other| other == section).unwrap()).collect();
     let joining = joining_nets(subckt, sections);
     let mut pulls = vec![BTreeMap::new(); sections.len()];
     for (net, names) in &joining {
@@ -223,7 +223,7 @@ fn pulls_of(subckt: &Subckt, sections: &[(String, Vec<usize>)], plan: &Plan) -> 
                 (false, true) => 1,
                 _ => continue,
             };
-            pulls[section].insert(net.clone(), if plan.flips[section] { -side } else { side });
+            pulls[section].insert(net.clone(), if flips[section] { -side } else { side });
         }
     }
     pulls
