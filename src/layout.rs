@@ -277,9 +277,10 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
     let mut placed = place_stages(subckt, source, stages, &bounds, limit, &unpulled, folder, "first", &mut totals)?;
     let choice = choose_order(subckt, stages, &placed.blocks, &placed.flipped)?;
     eprintln!(
-        "layout {cell}: stage order {} (widest cut demand {}, summed net span {} half pitches, {} orders and flips tried)",
+        "layout {cell}: stage order {} (widest cut demand {} against {} as listed, summed net span {} half pitches, {} orders and flips tried)",
         describe_order(stages, &choice),
         choice.widest,
+        choice.listed_widest,
         choice.span,
         choice.tried
     );
@@ -354,6 +355,8 @@ pub struct StageOrder {
     pub order: Vec<usize>,
     pub flips: Vec<bool>,
     pub widest: usize,
+    /// widest cut demand of the order that the layout source lists
+    pub listed_widest: usize,
     pub span: i64,
     pub tried: usize,
 }
@@ -446,6 +449,7 @@ pub fn choose_order(subckt: &netlist::Subckt, stages: &[(String, Vec<usize>)], b
         }
     }
     let widest = least[full];
+    let listed_widest = (1..count).map(|length| demand((1 << length) - 1)).max().unwrap_or(0);
 
     // every order that keeps the widest cut, and every flip of it, by summed net span
     let mut best: Option<StageOrder> = None;
@@ -458,7 +462,7 @@ pub fn choose_order(subckt: &netlist::Subckt, stages: &[(String, Vec<usize>)], b
             let span = net_span(subckt, &gate, &flipped);
             tried += 1;
             if best.as_ref().is_none_or(|other| span < other.span) {
-                best = Some(StageOrder { order: order.to_vec(), flips, widest, span, tried: 0 });
+                best = Some(StageOrder { order: order.to_vec(), flips, widest, listed_widest, span, tried: 0 });
             }
         }
     });
