@@ -277,11 +277,12 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
     let mut placed = place_stages(subckt, source, stages, &bounds, limit, &unpulled, folder, "first", &mut totals)?;
     let choice = choose_order(subckt, stages, &placed.blocks, &placed.flipped)?;
     eprintln!(
-        "layout {cell}: stage order {} (widest cut demand {} against {} as listed, summed net span {} half pitches, {} orders and flips tried)",
+        "layout {cell}: stage order {} (widest cut demand {}, summed net span {} half pitches; as listed {} and {}; {} orders and flips tried)",
         describe_order(stages, &choice),
         choice.widest,
-        choice.listed_widest,
         choice.span,
+        choice.listed_widest,
+        choice.listed_span,
         choice.tried
     );
     if stages.len() > 1 {
@@ -355,8 +356,9 @@ pub struct StageOrder {
     pub order: Vec<usize>,
     pub flips: Vec<bool>,
     pub widest: usize,
-    /// widest cut demand of the order that the layout source lists
+    /// widest cut demand and summed net span of the order that the layout source lists, unflipped
     pub listed_widest: usize,
+    pub listed_span: i64,
     pub span: i64,
     pub tried: usize,
 }
@@ -450,6 +452,8 @@ pub fn choose_order(subckt: &netlist::Subckt, stages: &[(String, Vec<usize>)], b
     }
     let widest = least[full];
     let listed_widest = (1..count).map(|length| demand((1 << length) - 1)).max().unwrap_or(0);
+    let (listed_gate, listed_flipped) = join_stages(subckt, blocks, placed_flips, &(0..count).collect::<Vec<_>>(), &vec![false; count]);
+    let listed_span = net_span(subckt, &listed_gate, &listed_flipped);
 
     // every order that keeps the widest cut, and every flip of it, by summed net span
     let mut best: Option<StageOrder> = None;
@@ -462,7 +466,7 @@ pub fn choose_order(subckt: &netlist::Subckt, stages: &[(String, Vec<usize>)], b
             let span = net_span(subckt, &gate, &flipped);
             tried += 1;
             if best.as_ref().is_none_or(|other| span < other.span) {
-                best = Some(StageOrder { order: order.to_vec(), flips, widest, listed_widest, span, tried: 0 });
+                best = Some(StageOrder { order: order.to_vec(), flips, widest, listed_widest, listed_span, span, tried: 0 });
             }
         }
     });
