@@ -50,9 +50,13 @@ Each cell's layout source (cells/CELL/layout.toml) gives the committed width and
 | placement_limit, routing_limit | deterministic time of each placement and routing solve |
 | column_weight | placement cost of a gate column, against 30 for a crowded or split one |
 | metal1_stops | 3 to add Metal1 stops at the thirds of every half pitch, 1 (the default) for slots and gates alone |
-| [[stage]] | devices placed together, in order, for a cell routed in one model |
+| [[stage]] | devices placed together, for a cell routed in one model; the stage order model orders and flips at most seven stages |
 | [[section]] | devices placed and routed together, for a cell built from sections |
 | [[trunk]] | a net carried between sections on a horizontal trunk, with an optional `layer` of Metal1 or Metal2 |
+
+Stages are placed once each, then ordered and flipped as blocks so that the widest cut demand between them (the signal nets with terminals on both sides of a cut) is least, and among those orders the summed span of the nets is least. Each stage is then placed again with its nets pulled towards the stages that share them, and the stages are joined. Every run prints the chosen order and flips with the widest cut demand, and the same figures for the listed order.
+
+A split column whose NMOS and PMOS join on the same signal net at both of its slots, such as an uncrossed transmission gate, leaves no room for its two gate pads between the joins. The placement model forbids such a column unless both gates have a channel partner (a gate of the same net in a neighbouring column of the same row) or one of its joins is lifted onto vertical Metal2 at a cost of 200; crossing the two devices so that neither slot joins costs nothing. The joined placement is checked again, every such column is printed with its escape (crossed, channel partners or lifted join), and a column without one is refused by name. The routing grid offers Metal2 at each lifted slot as well as on the block's Metal2 tracks; pins and trunks use the block tracks alone.
 
 A cell of more than about 20 transistors is built from sections of latch size. Every net that meets two sections must have a trunk. The trunk model tries every order and flip of the sections, runs each trunk from the first to the last gate or diffusion of its net, and lays it on a Metal2 height, one block track past each end, or on a reserved Metal1 track. At most four Metal2 trunks overlap at one x, and each pin keeps one block Metal2 track where its access point and the block router's keep-out clear every trunk. The model keeps the narrowest plan, then the one with the fewest Metal1 trunks, then the one whose Metal2 trunks cut the fewest vertical Metal2 tracks of the block. Each section is then placed again with its joining nets pulled towards their other sections, and the sections are routed one after another from the left, each in its own model with the trunks as terminals and the wires of the sections before it fixed. Every run prints the trunks with their layers, tracks, spans and the block tracks that they cut, and a cut table for each section. A section whose demand at a cut exceeds the tracks that the grid has free there is refused as unsatisfiable before any routing model is built.
 
