@@ -12,15 +12,37 @@ SEED = 1
 WORKERS = 4
 BATCH_SIZE = 4
 
+# Routing solves leave out the subsolvers that solve linear relaxations. On A_dfre_1's whole
+# routing model at 32 sites they spent 60 deterministic seconds in root LPs after 10 conflicts,
+# and without them the same solve searched 212,022 conflicts.
+LP_SUBSOLVERS = [
+    "default_lp",
+    "max_lp",
+    "max_lp_sym",
+    "reduced_costs",
+    "pseudo_costs",
+    "lb_tree_search",
+    "objective_lb_search",
+    "probing",
+    "probing_max_lp",
+]
 
-def parameters(solver, limit):
-    solver.parameters.num_workers = WORKERS
-    solver.parameters.interleave_search = True
-    solver.parameters.interleave_batch_size = BATCH_SIZE
+
+def parameters(solver, limit, kind):
     solver.parameters.random_seed = SEED
     solver.parameters.max_deterministic_time = limit
     # probing in presolve spends the whole limit on the routing models before any search
     solver.parameters.cp_model_probing_level = 0
+    if kind == "core":
+        # one worker, so that the infeasible core names only the assumptions that it needs
+        solver.parameters.num_workers = 1
+        solver.parameters.interleave_search = False
+        return
+    solver.parameters.num_workers = WORKERS
+    solver.parameters.interleave_search = True
+    solver.parameters.interleave_batch_size = BATCH_SIZE
+    if kind == "route":
+        solver.parameters.ignore_subsolvers.extend(LP_SUBSOLVERS)
 
 
 def load(model_path):
@@ -32,59 +54,58 @@ def load(model_path):
     return model
 
 
-def solve_once(model, assumptions, limit):
-    from ortools.sat.python import cp_model
+class FirstSolution:
+    """Deterministic and wall time of the first solution."""
 
-    model.clear_assumptions()
-    model.add_assumptions([model.get_bool_var_from_proto_index(literal) for literal in assumptions])
-    solver = cp_model.CpSolver()
-    parameters(solver, limit)
-    status = solver.solve(model)
-    return solver, status
+    def __init__(self):
+        from ortools.sat.python import cp_model
 
+        class Callback(cp_model.CpSolverSolutionCallback):
+            def __init__(inner):
+                super().__init__()
+                inner.first = None
 
-def shrink_core(model, core, limit):
-    """Drop each assumption in turn and keep it out where the rest stays infeasible."""
-    from ortools.sat.python import cp_model
+            def on_solution_callback(inner):
+                if inner.first is None:
+                    inner.first = (inner.deterministic_time, inner.wall_time)
 
-    kept = list(core)
-    minimal = True
-    for literal in list(core):
-        if literal not in kept:
-            continue
-        trial = [other for other in kept if other != literal]
-        solver, status = solve_once(model, trial, limit)
-        if status == cp_model.INFEASIBLE:
-            smaller = set(solver.sufficient_assumptions_for_infeasibility())
-            kept = [other for other in trial if other in smaller] if smaller else trial
-        elif status not in (cp_model.FEASIBLE, cp_model.OPTIMAL):
-            minimal = False
-    return kept, minimal
+        self.callback = Callback()
+
+    @property
+    def first(self):
+        return self.callback.first
 
 
-def solve_cpsat(model_path, limit, core_limit):
+def solve_cpsat(model_path, limit, kind):
     from ortools.sat.python import cp_model
 
     model = load(model_path)
     names = [variable.name for variable in model.proto.variables]
     assumptions = list(model.proto.assumptions)
+    if kind == "core":
+        model.clear_objective()
+    elif assumptions:
+        raise SystemExit(f"solve.py: {model_path} holds assumptions, which only a core solve takes")
 
-    solver, status = solve_once(model, assumptions, limit)
+    solver = cp_model.CpSolver()
+    parameters(solver, limit, kind)
+    first = FirstSolution()
+    status = solver.solve(model, first.callback)
     response = solver.response_proto
     answer = {
         "status": solver.status_name(status),
         "deterministic_time": response.deterministic_time,
         "objective": response.objective_value,
+        "conflicts": response.num_conflicts,
+        "branches": response.num_branches,
     }
+    if first.first is not None:
+        answer["first_solution_deterministic_time"] = first.first[0]
+        answer["first_solution_wall_time"] = first.first[1]
     if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         answer["values"] = dict(zip(names, response.solution))
     elif status == cp_model.INFEASIBLE and assumptions:
-        core = list(solver.sufficient_assumptions_for_infeasibility())
-        minimal = False
-        if core_limit > 0:
-            core, minimal = shrink_core(model, core, core_limit)
-        answer["core"] = [names[literal] for literal in core]
-        answer["core_minimal"] = minimal
+        answer["core"] = [names[literal] for literal in solver.sufficient_assumptions_for_infeasibility()]
     return answer
 
 
@@ -93,11 +114,11 @@ def main():
     parser.add_argument("--model", required=True)
     parser.add_argument("--answer", required=True)
     parser.add_argument("--limit", type=float, required=True, help="CP-SAT deterministic time")
-    parser.add_argument("--core-limit", type=float, default=0.0, help="deterministic time of each core shrinking solve")
+    parser.add_argument("--kind", choices=["place", "route", "core"], default="place", help="the parameters of the solve")
     arguments = parser.parse_args()
 
     start = time.process_time()
-    answer = solve_cpsat(arguments.model, arguments.limit, arguments.core_limit)
+    answer = solve_cpsat(arguments.model, arguments.limit, arguments.kind)
     answer["cpu_seconds"] = time.process_time() - start
 
     with open(arguments.answer, "w") as handle:

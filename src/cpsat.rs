@@ -1,6 +1,6 @@
 // CP-SAT model writer and solver runner
 
-use std::collections::HashMap;
+use std::collections::{BTreeMap, HashMap};
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -112,25 +112,27 @@ impl Model {
         self.assumptions.push(literal);
     }
 
-    pub fn name(&self, var: usize) -> &str {
-        &self.variables[var].name
-    }
-
-    pub fn find(&self, name: &str) -> Option<usize> {
-        self.names.get(name).copied()
-    }
-
     /// Suggest a value that the search starts from.
     pub fn hint(&mut self, var: usize, value: i64) {
         self.hint.push((var, value));
+    }
+
+    /// The hinted value of every hinted variable.
+    pub fn hinted(&self) -> BTreeMap<usize, i64> {
+        self.hint.iter().copied().collect()
     }
 
     pub fn clear_hint(&mut self) {
         self.hint.clear();
     }
 
-    /// Variables of the constraints that the hint breaks, with unhinted variables taken as zero.
-    pub fn broken_by_hint(&self) -> Vec<usize> {
+    /// Fix a variable to one value.
+    pub fn fix(&mut self, var: usize, value: i64) {
+        self.linear(&[(var, 1)], value, value, &[]);
+    }
+
+    /// The variables of each constraint that the hint breaks, with unhinted variables taken as zero.
+    pub fn broken_by_hint(&self) -> Vec<Vec<usize>> {
         let mut values = vec![0; self.variables.len()];
         for &(var, value) in &self.hint {
             values[var] = value;
@@ -147,7 +149,7 @@ impl Model {
                 Constraint::BoolOr(literals) => (literals.iter().any(holds), literals.iter().map(|lit| lit.var()).collect()),
             };
             if !ok {
-                broken.extend(vars);
+                broken.push(vars);
             }
         }
         broken
@@ -205,6 +207,58 @@ pub struct Answer {
     pub values: Vec<i64>,
     pub deterministic_time: f64,
     pub cpu_seconds: f64,
+    pub stats: Stats,
+}
+
+/// What a solve did: its search and the deterministic time of its first solution.
+#[derive(Debug, Clone, Default)]
+pub struct Stats {
+    pub deterministic_time: f64,
+    pub conflicts: i64,
+    pub branches: i64,
+    pub first_solution: Option<f64>,
+}
+
+impl Stats {
+    fn read(json: &serde_json::Value) -> Stats {
+        Stats {
+            deterministic_time: json["deterministic_time"].as_f64().unwrap_or(0.0),
+            conflicts: json["conflicts"].as_i64().unwrap_or(0),
+            branches: json["branches"].as_i64().unwrap_or(0),
+            first_solution: json["first_solution_deterministic_time"].as_f64(),
+        }
+    }
+
+    pub fn line(&self) -> String {
+        format!(
+            "{:.2} deterministic s, {} conflicts, {} branches, {}",
+            self.deterministic_time,
+            self.conflicts,
+            self.branches,
+            match self.first_solution {
+                Some(time) => format!("first solution at {time:.3} deterministic s"),
+                None => "no solution".to_string(),
+            }
+        )
+    }
+}
+
+/// The parameters of a solve: a placement, a routing solve, or the one-worker solve of an infeasible core.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    Place,
+    Route,
+    Core,
+}
+
+impl Kind {
+    fn name(self) -> &'static str {
+        match self {
+            Kind::Place => "place",
+            Kind::Route => "route",
+            Kind::Core => "core",
+        }
+    }
 }
 
 impl Answer {
@@ -226,11 +280,11 @@ impl Answer {
 pub struct Failure {
     pub message: String,
     pub core: Vec<String>,
-    pub core_minimal: bool,
+    pub stats: Stats,
 }
 
 fn failure(message: String) -> Failure {
-    Failure { message, core: Vec::new(), core_minimal: false }
+    Failure { message, core: Vec::new(), stats: Stats::default() }
 }
 
 /// Error from a solve: the words unsatisfiable or undecided lead the message.
@@ -260,13 +314,9 @@ pub fn read_outcome(model: &Model, path: &Path, what: &str) -> Result<Answer, Fa
                     core.push(name.to_string());
                 }
             }
-            return Err(Failure {
-                message: format!("{what} is unsatisfiable (solver proved that no solution exists)"),
-                core,
-                core_minimal: json["core_minimal"].as_bool().unwrap_or(false),
-            });
+            return Err(Failure { message: format!("{what} is unsatisfiable (solver proved that no solution exists)"), core, stats: Stats::read(&json) });
         }
-        "UNKNOWN" => return Err(failure(format!("{what} is undecided at its solver limit"))),
+        "UNKNOWN" => return Err(Failure { message: format!("{what} is undecided at its solver limit"), core: Vec::new(), stats: Stats::read(&json) }),
         other => return Err(failure(format!("{what}: solver returned status {other}"))),
     };
     let values = json["values"].as_object().ok_or_else(|| failure(format!("{what}: solver answer has no values")))?;
@@ -291,6 +341,7 @@ pub fn read_outcome(model: &Model, path: &Path, what: &str) -> Result<Answer, Fa
         values,
         deterministic_time: json["deterministic_time"].as_f64().unwrap_or(0.0),
         cpu_seconds: json["cpu_seconds"].as_f64().unwrap_or(0.0),
+        stats: Stats::read(&json),
     })
 }
 
@@ -301,13 +352,24 @@ pub fn python() -> Result<PathBuf, String> {
     }
 }
 
-/// Write the model, run the solver runner and read its answer.
+/// Write a placement model, run the solver runner and read its answer.
 pub fn solve(model: &Model, folder: &Path, name: &str, limit: f64, what: &str) -> Result<Answer, String> {
-    solve_outcome(model, folder, name, limit, 0.0, what).map_err(|failure| failure.message)
+    solve_outcome(model, folder, name, limit, Kind::Place, what).map_err(|failure| failure.message)
 }
 
-/// Solve, and shrink the infeasible core with solves of `core_limit` each where there is one.
-pub fn solve_outcome(model: &Model, folder: &Path, name: &str, limit: f64, core_limit: f64, what: &str) -> Result<Answer, Failure> {
+/// Solve with the parameters of its kind, and print what the search did.
+pub fn solve_outcome(model: &Model, folder: &Path, name: &str, limit: f64, kind: Kind, what: &str) -> Result<Answer, Failure> {
+    let outcome = run(model, folder, name, limit, kind, what);
+    if kind != Kind::Place {
+        match &outcome {
+            Ok(answer) => eprintln!("{what}: {name} solve {:?}: {}", answer.status, answer.stats.line()),
+            Err(failure) => eprintln!("{what}: {name} solve without answer: {}", failure.stats.line()),
+        }
+    }
+    outcome
+}
+
+fn run(model: &Model, folder: &Path, name: &str, limit: f64, kind: Kind, what: &str) -> Result<Answer, Failure> {
     std::fs::create_dir_all(folder).map_err(|error| failure(format!("cannot create {}: {error}", folder.display())))?;
     let model_path = folder.join(format!("{name}.pbtxt"));
     let answer_path = folder.join(format!("{name}.answer.json"));
@@ -327,8 +389,8 @@ pub fn solve_outcome(model: &Model, folder: &Path, name: &str, limit: f64, core_
         .arg(&answer_path)
         .arg("--limit")
         .arg(format!("{limit}"))
-        .arg("--core-limit")
-        .arg(format!("{core_limit}"))
+        .arg("--kind")
+        .arg(kind.name())
         .output()
         .map_err(|error| failure(format!("{what}: cannot run the solver runner: {error}")))?;
     if !output.status.success() {

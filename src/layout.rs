@@ -168,10 +168,18 @@ pub fn lay_out(inputs: &Inputs, sites: i64, folder: &Path) -> Result<CellLayout,
 
     let pins = pin_definitions(subckt);
 
+    // first legal route against the share of the step that found it
+    let (clashes, repaired) = routed.clashes;
+    let (first_step, first_time) = routed.first_route.clone().unwrap_or_else(|| ("none".to_string(), 0.0));
+    eprintln!(
+        "layout {cell}: {clashes} broken constraints after the negotiated route, {} after the repair; first legal route from the {first_step} at {first_time:.3} deterministic s",
+        repaired.map_or("no repair".to_string(), |left| left.to_string())
+    );
+
     // short report of the solve
     let (placement_variables, placement_constraints, placement_time) = placement_stats;
     let report = format!(
-        "cell {cell}\ndevices {}\nsites {}\nwidth_nm {width}\ncolumns {columns}\ncounting_bound {bound_total}\n{}placement_variables {placement_variables}\nplacement_constraints {placement_constraints}\nplacement_deterministic_time {placement_time:.3}\nrouting_items {}\nrouting_variables {}\nrouting_constraints {}\nrouting_deterministic_time {:.3}\nrouting_cpu_seconds {:.1}\nrouting_optimal {}\nmetal2_nm {}\nvias {}\nchannel_poly_nm {}\njog_poly_nm {}\nseconds {:.1}\n",
+        "cell {cell}\ndevices {}\nsites {}\nwidth_nm {width}\ncolumns {columns}\ncounting_bound {bound_total}\n{}placement_variables {placement_variables}\nplacement_constraints {placement_constraints}\nplacement_deterministic_time {placement_time:.3}\nrouting_items {}\nrouting_variables {}\nrouting_constraints {}\nrouting_deterministic_time {:.3}\nrouting_cpu_seconds {:.1}\nrouting_optimal {}\nhint_broken_constraints {clashes}\nrepair_broken_constraints {}\nfirst_route_step {}\nfirst_route_deterministic_time {first_time:.3}\nmetal2_nm {}\nvias {}\nchannel_poly_nm {}\njog_poly_nm {}\nseconds {:.1}\n",
         subckt.devices.len(),
         width / frame.site,
         sectioned.unwrap_or_default(),
@@ -181,6 +189,8 @@ pub fn lay_out(inputs: &Inputs, sites: i64, folder: &Path) -> Result<CellLayout,
         routed.deterministic_time,
         routed.cpu_seconds,
         routed.optimal,
+        repaired.map_or("none".to_string(), |left| left.to_string()),
+        first_step.replace(' ', "_"),
         routed.usage.metal2_length,
         routed.usage.vias,
         routed.usage.channel_length,
@@ -275,9 +285,9 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
     let mut totals = (0, 0, 0.0);
     let unpulled = vec![BTreeMap::new(); stages.len()];
     let mut placed = place_stages(subckt, source, stages, &bounds, limit, &unpulled, folder, "first", &mut totals)?;
-    let choice = choose_order(subckt, stages, &placed.blocks, &placed.flipped)?;
+    let mut choice = choose_order(subckt, stages, &placed.blocks, &placed.flipped)?;
     eprintln!(
-        "layout {cell}: stage order {} (widest cut demand {}, summed net span {} half pitches; as listed {} and {}; {} orders and flips tried)",
+        "layout {cell}: stage order {} (widest cut demand {}, summed cut demand {}; as listed {} and {}; {} steps of the order model)",
         describe_order(stages, &choice),
         choice.widest,
         choice.span,
@@ -285,6 +295,12 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
         choice.listed_span,
         choice.tried
     );
+
+    // a committed order and flips take the place of the model's
+    if let Some(committed) = &source.stage_order {
+        (choice.order, choice.flips) = committed_order(stages, committed)?;
+        eprintln!("layout {cell}: stage order {} as the layout source commits it", describe_order(stages, &choice));
+    }
     if stages.len() > 1 {
         let pulls = section::pulls_of(subckt, stages, &choice.order, &choice.flips);
         placed = place_stages(subckt, source, stages, &bounds, limit, &pulls, folder, "pulled", &mut totals)?;
@@ -356,7 +372,7 @@ pub struct StageOrder {
     pub order: Vec<usize>,
     pub flips: Vec<bool>,
     pub widest: usize,
-    /// widest cut demand and summed net span of the order that the layout source lists, unflipped
+    /// widest and summed cut demand of the order that the layout source lists, unflipped
     pub listed_widest: usize,
     pub listed_span: i64,
     pub span: i64,
@@ -416,80 +432,145 @@ pub fn net_span(subckt: &netlist::Subckt, gate: &[[Option<usize>; 2]], flipped: 
     ends.values().map(|(low, high)| high - low).sum()
 }
 
-/// Order and flip placed stages so that the widest cut demand between them is least, where the demand at a cut
-/// counts the signal nets with terminals on both sides, and among those orders the summed net span is least.
+/// Stage order and flips from the layout source's `stage_order`, each name once, with " flipped" after a flipped stage.
+pub fn committed_order(stages: &[(String, Vec<usize>)], committed: &[String]) -> Result<(Vec<usize>, Vec<bool>), String> {
+    let mut order = Vec::new();
+    let mut flips = vec![false; stages.len()];
+    for entry in committed {
+        let (name, flipped) = match entry.strip_suffix(" flipped") {
+            Some(name) => (name, true),
+            None => (entry.as_str(), false),
+        };
+        let index = stages.iter().position(|(stage, _)| stage == name).ok_or_else(|| format!("stage_order names {name}, which is no stage"))?;
+        if order.contains(&index) {
+            return Err(format!("stage_order names {name} twice"));
+        }
+        order.push(index);
+        flips[index] = flipped;
+    }
+    if let Some((name, _)) = stages.iter().enumerate().find(|(index, _)| !order.contains(index)).map(|(_, stage)| stage) {
+        return Err(format!("stage_order leaves out stage {name}"));
+    }
+    Ok((order, flips))
+}
+
+/// Order and flip placed stages so that the widest cut demand is least, where the demand at a cut between two
+/// columns counts the signal nets with terminals on both sides, and among those the summed demand of every cut.
 pub fn choose_order(subckt: &netlist::Subckt, stages: &[(String, Vec<usize>)], blocks: &[Vec<[Option<usize>; 2]>], placed_flips: &[bool]) -> Result<StageOrder, String> {
     let count = stages.len();
     if count > MOST_STAGES {
         return Err(format!("{count} stages; the stage order model takes at most {MOST_STAGES}"));
     }
 
-    // stages that hold each signal net, as a mask
-    let mut holders: BTreeMap<&str, usize> = BTreeMap::new();
-    for (index, (_, members)) in stages.iter().enumerate() {
-        for &member in members {
-            let device = &subckt.devices[member];
-            for net in [&device.gate, &device.source, &device.drain] {
-                if net != "VDD" && net != "VSS" {
-                    *holders.entry(net.as_str()).or_default() |= 1 << index;
+    // signal nets of each column of each stage, unflipped and flipped
+    let mut names: Vec<&str> = Vec::new();
+    let mut columns: Vec<[Vec<u128>; 2]> = Vec::new();
+    for (stage, block) in blocks.iter().enumerate() {
+        let mut masks = Vec::new();
+        for pair in block {
+            let mut mask = 0u128;
+            for &device in pair.iter().flatten() {
+                let (left, right) = place::sides(&subckt.devices[device], placed_flips[device]);
+                for net in [left, subckt.devices[device].gate.as_str(), right] {
+                    if net == "VDD" || net == "VSS" {
+                        continue;
+                    }
+                    let index = match names.iter().position(|name| *name == net) {
+                        Some(index) => index,
+                        None => {
+                            names.push(net);
+                            names.len() - 1
+                        }
+                    };
+                    if index >= 128 {
+                        return Err(format!("stage {} brings the signal nets past the 128 that the stage order model counts", stages[stage].0));
+                    }
+                    mask |= 1 << index;
                 }
             }
+            masks.push(mask);
         }
+        let reversed: Vec<u128> = masks.iter().rev().copied().collect();
+        columns.push([masks, reversed]);
     }
+    let whole: Vec<u128> = columns.iter().map(|pair| pair[0].iter().fold(0, |all, mask| all | mask)).collect();
     let full = (1usize << count) - 1;
-    let demand = |set: usize| holders.values().filter(|&&mask| mask & set != 0 && mask & !set & full != 0).count();
+    let nets_of = |set: usize| (0..count).filter(|stage| set >> stage & 1 == 1).fold(0u128, |all, stage| all | whole[stage]);
 
-    // least widest cut over every order, by the sets that an order's prefixes pass through
+    // widest and summed demand of the cuts inside a stage and after it, with a set of stages on its left
+    let local = |set: usize, stage: usize, flip: usize| -> (usize, usize) {
+        let rest = full & !(set | 1 << stage);
+        let right_of = nets_of(rest);
+        let list = &columns[stage][flip];
+        let mut left = nets_of(set);
+        let (mut widest, mut summed) = (0, 0);
+        for (index, mask) in list.iter().enumerate() {
+            left |= mask;
+            let right = list[index + 1..].iter().fold(right_of, |all, other| all | other);
+            if index + 1 == list.len() && rest == 0 {
+                break;
+            }
+            let demand = (left & right).count_ones() as usize;
+            widest = widest.max(demand);
+            summed += demand;
+        }
+        (widest, summed)
+    };
+
+    // least widest cut over every order and flip, by the sets that an order's prefixes pass through
     let mut least = vec![usize::MAX; full + 1];
     least[0] = 0;
-    for set in 1..=full {
-        let own = if set == full { 0 } else { demand(set) };
-        for stage in 0..count {
-            if set >> stage & 1 == 1 && least[set ^ 1 << stage] != usize::MAX {
-                least[set] = least[set].min(least[set ^ 1 << stage].max(own));
+    for set in 0..full {
+        if least[set] == usize::MAX {
+            continue;
+        }
+        for stage in (0..count).filter(|stage| set >> stage & 1 == 0) {
+            for flip in 0..2 {
+                let next = set | 1 << stage;
+                least[next] = least[next].min(least[set].max(local(set, stage, flip).0));
             }
         }
     }
     let widest = least[full];
-    let listed_widest = (1..count).map(|length| demand((1 << length) - 1)).max().unwrap_or(0);
-    let (listed_gate, listed_flipped) = join_stages(subckt, blocks, placed_flips, &(0..count).collect::<Vec<_>>(), &vec![false; count]);
-    let listed_span = net_span(subckt, &listed_gate, &listed_flipped);
 
-    // every order that keeps the widest cut, and every flip of it, by summed net span
-    let mut best: Option<StageOrder> = None;
+    // least summed demand among the orders that keep the widest cut
+    let mut summed: Vec<Option<(usize, usize, usize, usize)>> = vec![None; full + 1];
+    summed[0] = Some((0, 0, 0, 0));
     let mut tried = 0;
-    let mut order = Vec::new();
-    orders(count, full, &demand, widest, &mut order, 0, &mut |order| {
-        for mask in 0..(1usize << count) {
-            let flips: Vec<bool> = (0..count).map(|stage| mask >> stage & 1 == 1).collect();
-            let (gate, flipped) = join_stages(subckt, blocks, placed_flips, order, &flips);
-            let span = net_span(subckt, &gate, &flipped);
-            tried += 1;
-            if best.as_ref().is_none_or(|other| span < other.span) {
-                best = Some(StageOrder { order: order.to_vec(), flips, widest, listed_widest, listed_span, span, tried: 0 });
+    for set in 0..full {
+        let Some((total, _, _, _)) = summed[set] else { continue };
+        for stage in (0..count).filter(|stage| set >> stage & 1 == 0) {
+            for flip in 0..2 {
+                tried += 1;
+                let (wide, sum) = local(set, stage, flip);
+                let next = set | 1 << stage;
+                if wide <= widest && summed[next].is_none_or(|(other, _, _, _)| total + sum < other) {
+                    summed[next] = Some((total + sum, set, stage, flip));
+                }
             }
         }
-    });
-    let mut choice = best.ok_or_else(|| "no stage order keeps the least widest cut".to_string())?;
-    choice.tried = tried;
-    Ok(choice)
-}
-
-/// Visit every order of the stages whose prefixes keep the cut demand within `widest`, in lexical order.
-fn orders(count: usize, full: usize, demand: &dyn Fn(usize) -> usize, widest: usize, order: &mut Vec<usize>, set: usize, visit: &mut dyn FnMut(&[usize])) {
-    if order.len() == count {
-        visit(order);
-        return;
     }
-    for stage in 0..count {
-        let next = set | 1 << stage;
-        if set >> stage & 1 == 1 || (next != full && demand(next) > widest) {
-            continue;
-        }
+    let (span, _, _, _) = summed[full].ok_or_else(|| "no stage order keeps the least widest cut".to_string())?;
+    let mut order = Vec::new();
+    let mut flips = vec![false; count];
+    let mut set = full;
+    while set != 0 {
+        let (_, before, stage, flip) = summed[set].unwrap();
         order.push(stage);
-        orders(count, full, demand, widest, order, next, visit);
-        order.pop();
+        flips[stage] = flip == 1;
+        set = before;
     }
+    order.reverse();
+
+    // the listed order, unflipped, for comparison
+    let (mut listed_widest, mut listed_span, mut set) = (0, 0, 0);
+    for stage in 0..count {
+        let (wide, sum) = local(set, stage, 0);
+        listed_widest = listed_widest.max(wide);
+        listed_span += sum;
+        set |= 1 << stage;
+    }
+    Ok(StageOrder { order, flips, widest, listed_widest, listed_span: listed_span as i64, span: span as i64, tried })
 }
 
 /// Print the escape of every enclosed split column, refuse a column without one, and return the lifted slots.
@@ -637,7 +718,7 @@ mod tests {
 
     #[test]
     fn stage_order_keeps_the_shared_net_short_in_either_listing() {
-        eprintln!("stage order: y spans 7 half pitches with drive unflipped before load and 3 at best; either listing of the stages gives 3");
+        eprintln!("stage order: y spans 7 half pitches with drive unflipped before load and 3 at best, crossing one column cut; either listing of the stages gives 3");
         let (subckt, stages, blocks) = two_stages();
         let flipped = vec![false; subckt.devices.len()];
         let (gate, joined) = join_stages(&subckt, &blocks, &flipped, &[0, 1], &[false, false]);
@@ -649,8 +730,24 @@ mod tests {
             let choice = choose_order(&subckt, &listed, &listed_blocks, &flipped).unwrap();
             let (gate, joined) = join_stages(&subckt, &listed_blocks, &flipped, &choice.order, &choice.flips);
             eprintln!("  listed {}: {} (widest cut demand {}, span {})", listed[0].0, describe_order(&listed, &choice), choice.widest, choice.span);
-            assert_eq!((choice.widest, choice.span), (1, 3));
+            assert_eq!((choice.widest, choice.span), (1, 1));
             assert_eq!(net_span(&subckt, &gate, &joined), 3);
+        }
+    }
+
+    #[test]
+    fn a_committed_stage_order_is_read_and_a_wrong_one_refused() {
+        eprintln!("stage order: a committed order with a flipped stage is read; an unknown, repeated or missing stage is refused");
+        let (_, stages, _) = two_stages();
+        let words = |list: &[&str]| list.iter().map(|word| word.to_string()).collect::<Vec<_>>();
+        assert_eq!(committed_order(&stages, &words(&["load", "drive flipped"])).unwrap(), (vec![1, 0], vec![true, false]));
+        for (list, expected) in [
+            (vec!["load", "clock"], "names clock, which is no stage"),
+            (vec!["load", "load"], "names load twice"),
+            (vec!["load"], "leaves out stage drive"),
+        ] {
+            let message = committed_order(&stages, &words(&list)).unwrap_err();
+            assert!(message.contains(expected), "{message}");
         }
     }
 

@@ -1,7 +1,7 @@
 // Cell routing
 
 use crate::conflict::{self, Conflicts, Relation};
-use crate::cpsat::{self, Model};
+use crate::cpsat;
 use crate::draw;
 use crate::frame::Frame;
 use crate::geom::{Groups, Shape};
@@ -23,6 +23,8 @@ pub struct Routed {
     pub optimal: bool,
     pub usage: draw::Usage,
     pub items: usize,
+    pub clashes: (usize, Option<usize>),
+    pub first_route: Option<(String, f64)>,
 }
 
 /// Why a routing model gave no answer: unsatisfiable with the nets of its core, undecided, or another error.
@@ -55,7 +57,19 @@ pub struct Solved {
     pub cpu_seconds: f64,
     pub optimal: bool,
     pub items: usize,
+    /// clashing constraints after the negotiated route and after the repair
+    pub clashes: (usize, Option<usize>),
+    /// the step that found the first legal route and the deterministic time that it took
+    pub first_route: Option<(String, f64)>,
 }
+
+/// Shares of the routing limit: the repair windows together, the whole model, and the core solve.
+pub const WINDOW_SHARE: f64 = 0.5;
+pub const WHOLE_SHARE: f64 = 0.5;
+pub const CORE_SHARE: f64 = 0.25;
+
+/// Columns either side of each clash in the repair windows, widened in turn.
+const WINDOW_COLUMNS: [i64; 3] = [2, 4, 8];
 
 pub fn route(frame: &Frame, subckt: &Subckt, placed: &Placed, pins: &[String], fine: i64, limit: f64, folder: &Path, what: &str) -> Result<Routed, String> {
     let mut grid = grid::build(frame, subckt, placed, pins, fine)?;
@@ -71,10 +85,13 @@ pub fn route(frame: &Frame, subckt: &Subckt, placed: &Placed, pins: &[String], f
         optimal: solved.optimal,
         usage: draw::usage(&grid, &solved.used),
         items: solved.items,
+        clashes: solved.clashes,
+        first_route: solved.first_route,
     })
 }
 
-/// Route the given nets on a grid in one model, read the answer back and check it.
+/// Route the given nets on a grid: negotiate a route, repair its clashes in windows, then solve the whole model once
+/// from the repaired route, read the answer back and check it.
 pub fn solve(frame: &Frame, grid: &mut Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<usize>>, limit: f64, folder: &Path, what: &str) -> Result<Solved, RouteError> {
     route_model::restrict(grid, conflicts, routed, 2 * frame.half_pitch, frame.vertical_pitch);
     let grid = &*grid;
@@ -97,49 +114,67 @@ pub fn solve(frame: &Frame, grid: &mut Grid, conflicts: &Conflicts, routed: &BTr
         }
     }
 
+    // step 1: the negotiated route, checked against every constraint of the model
     let (mut model, variables) = route_model::build(grid, conflicts, routed, false);
+    eprintln!("{what}: {} items, {} nets, {} variables, {} constraints", grid.items.len(), routed.len(), model.variable_count(), model.constraint_count());
     let started = std::time::Instant::now();
     let seed = hint::route(grid, conflicts, routed);
-    eprintln!(
-        "{what}: negotiated route for the hint after {} rounds in {:.1} s leaves {} clashing items and {} nets cut off",
-        seed.rounds,
-        started.elapsed().as_secs_f64(),
-        seed.clashes,
-        seed.cut_off
-    );
     let _ = std::fs::create_dir_all(folder);
     let _ = std::fs::write(folder.join("hint_clashes.txt"), seed.report.join("\n") + "\n");
     route_model::hint(&mut model, grid, &variables, routed, &seed.used);
-    if seed.clashes > 0 || seed.cut_off > 0 || !model.broken_by_hint().is_empty() {
-        repair(&mut model, grid, conflicts, routed, &seed, limit / 2.0, folder, what);
-    }
+    let owners = owners(grid, &variables);
+    let broken = model.broken_by_hint();
+    let clash_items = items_of(&broken, &owners, &model.hinted());
     eprintln!(
-        "{what}: {} items, {} nets, {} variables, {} constraints",
-        grid.items.len(),
-        routed.len(),
-        model.variable_count(),
-        model.constraint_count()
+        "{what}: step 1, negotiated route after {} rounds in {:.1} s: {} broken constraints over {} items ({} clashing items and {} nets cut off as the router counts them)",
+        seed.rounds,
+        started.elapsed().as_secs_f64(),
+        broken.len(),
+        clash_items.len(),
+        seed.clashes,
+        seed.cut_off
     );
-    let answer = match cpsat::solve_outcome(&model, folder, "route", limit, limit / 4.0, what) {
+    let mut first_route = broken.is_empty().then(|| ("negotiated route".to_string(), 0.0));
+
+    // step 2: every item outside the windows around the clashes fixed to the route, the windows widened in turn
+    let mut start = seed.used.clone();
+    let mut repaired = None;
+    if !broken.is_empty() {
+        let repair = repair(frame, grid, &model, &variables, &seed.used, &clash_items, limit * WINDOW_SHARE, folder, what).map_err(RouteError::Other)?;
+        match repair.used {
+            Some(used) => {
+                start = used;
+                first_route = repair.first_route;
+                repaired = Some(0);
+            }
+            None => {
+                repaired = Some(broken.len());
+                eprintln!("{what}: step 2 repaired nothing; the whole model starts from the negotiated route with its {} broken constraints", broken.len());
+            }
+        }
+    }
+
+    // step 3: the whole model once, from the repaired route; its answer is final
+    model.clear_hint();
+    route_model::hint(&mut model, grid, &variables, routed, &start);
+    let answer = match cpsat::solve_outcome(&model, folder, "route", limit * WHOLE_SHARE, cpsat::Kind::Route, what) {
         Ok(answer) => answer,
-        Err(failure) if !failure.core.is_empty() || failure.message.contains("unsatisfiable") => {
-            let core: Vec<String> = failure.core.iter().map(|name| name.trim_start_matches("net__").to_string()).collect();
-            let message = format!("{}; {}", failure.message, core_report(grid, routed, &core, failure.core_minimal));
-            return Err(RouteError::Unsatisfiable { message, core });
+        Err(failure) if failure.message.contains("unsatisfiable") => {
+            let (core, report) = core(grid, conflicts, routed, limit * CORE_SHARE, folder, what);
+            return Err(RouteError::Unsatisfiable { message: format!("{}; {report}", failure.message), core });
         }
         Err(failure) if failure.message.contains("undecided") => return Err(RouteError::Undecided(failure.message)),
         Err(failure) => return Err(RouteError::Other(failure.message)),
     };
+    if first_route.is_none() {
+        first_route = Some(("whole model".to_string(), answer.stats.first_solution.unwrap_or(answer.deterministic_time)));
+    }
+    if let Some((step, time)) = &first_route {
+        eprintln!("{what}: first legal route from the {step} at {time:.3} deterministic s");
+    }
 
     // read back the nets of the items, keep what the roots reach, and check the answer
-    let mut used: Vec<Option<usize>> = vec![None; grid.items.len()];
-    for (index, list) in variables.uses.iter().enumerate() {
-        for &(net, literal) in list {
-            if answer.holds(literal) {
-                used[index] = Some(net);
-            }
-        }
-    }
+    let mut used = read_used(grid, &variables, &answer);
     prune(grid, routed, &mut used);
     let mut listing = String::new();
     for (&net, _) in routed {
@@ -158,25 +193,136 @@ pub fn solve(frame: &Frame, grid: &mut Grid, conflicts: &Conflicts, routed: &BTr
         cpu_seconds: answer.cpu_seconds,
         optimal: answer.status == cpsat::Status::Optimal,
         items: grid.items.len(),
+        clashes: (broken.len(), repaired),
+        first_route,
     })
 }
 
-/// Start from the hint in a soft model, where breaking a spacing or area constraint only costs, and hint what that solve reaches.
-fn repair(model: &mut Model, grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<usize>>, seed: &hint::Hint, limit: f64, folder: &Path, what: &str) {
-    let (mut soft, soft_variables) = route_model::build(grid, conflicts, routed, true);
-    route_model::hint(&mut soft, grid, &soft_variables, routed, &seed.used);
-    match cpsat::solve(&soft, folder, "repair", limit, what) {
-        Ok(answer) => {
-            let breaks = (0..soft.variable_count()).filter(|&var| soft.name(var).starts_with("break_") && answer.values[var] != 0).count();
-            model.clear_hint();
-            for var in 0..model.variable_count() {
-                if let Some(index) = soft.find(model.name(var)) {
-                    model.hint(var, answer.values[index]);
+/// What the repair windows gave: a legal route where one succeeded, when it was found, and each width tried.
+pub struct Repair {
+    pub used: Option<Vec<Option<usize>>>,
+    pub first_route: Option<(String, f64)>,
+    pub tried: Vec<(i64, String)>,
+}
+
+/// Solve the hard model with every item outside the windows around the clashes fixed to the route, widening the
+/// windows while something outside stays fixed. A window without a route proves nothing and only widens.
+#[allow(clippy::too_many_arguments)]
+pub fn repair(frame: &Frame, grid: &Grid, model: &cpsat::Model, variables: &route_model::Variables, used: &[Option<usize>], clash_items: &BTreeSet<usize>, share: f64, folder: &Path, what: &str) -> Result<Repair, String> {
+    let mut outcome = Repair { used: None, first_route: None, tried: Vec::new() };
+    let mut spent = 0.0;
+    for (count, columns) in WINDOW_COLUMNS.into_iter().enumerate() {
+        let reach = columns * 2 * frame.half_pitch;
+        let spans = windows(grid, clash_items, reach);
+        let outside: Vec<usize> = (0..grid.items.len()).filter(|&index| !variables.uses[index].is_empty() && !inside(&grid.items[index], &spans)).collect();
+        if outside.is_empty() {
+            eprintln!("{what}: step 2, windows of {columns} columns hold the whole cell, so the whole model repairs the route");
+            outcome.tried.push((columns, "whole cell".to_string()));
+            break;
+        }
+        let free = (0..grid.items.len()).filter(|&index| !variables.uses[index].is_empty()).count() - outside.len();
+        eprintln!("{what}: step 2, windows of {columns} columns around {} clashing items leave {free} items free", clash_items.len());
+        let mut window = model.clone();
+        for &index in &outside {
+            for &(net, literal) in &variables.uses[index] {
+                window.fix(literal.var(), i64::from(used[index] == Some(net)));
+            }
+        }
+
+        // each width left gets an equal part of what remains of the share
+        let part = (share - spent) / (WINDOW_COLUMNS.len() - count) as f64;
+        match cpsat::solve_outcome(&window, folder, &format!("window_{columns}"), part, cpsat::Kind::Route, what) {
+            Ok(answer) => {
+                let found = spent + answer.stats.first_solution.unwrap_or(answer.deterministic_time);
+                eprintln!("{what}: step 2, windows of {columns} columns repaired the route, first legal route at {found:.3} deterministic s");
+                outcome.used = Some(read_used(grid, variables, &answer));
+                outcome.first_route = Some((format!("windows of {columns} columns"), found));
+                outcome.tried.push((columns, "repaired".to_string()));
+                break;
+            }
+            Err(failure) if !failure.message.contains("unsatisfiable") && !failure.message.contains("undecided") => return Err(failure.message),
+            Err(failure) => {
+                spent += failure.stats.deterministic_time;
+                eprintln!("{what}: step 2, windows of {columns} columns gave no route ({}), so they widen", failure.message);
+                outcome.tried.push((columns, failure.message));
+                if spent >= share {
+                    break;
                 }
             }
-            eprintln!("{what}: the soft model repaired the hint to {breaks} broken constraints");
         }
-        Err(message) => eprintln!("{what}: the hint stays as routed ({message})"),
+    }
+    Ok(outcome)
+}
+
+/// The item of every use literal and flow variable of the model.
+fn owners(grid: &Grid, variables: &route_model::Variables) -> BTreeMap<usize, usize> {
+    let mut owners = BTreeMap::new();
+    for index in 0..grid.items.len() {
+        for (_, literal) in &variables.uses[index] {
+            owners.insert(literal.var(), index);
+        }
+    }
+    for (&(index, _), &(forward, backward)) in &variables.flows {
+        owners.insert(forward, index);
+        owners.insert(backward, index);
+    }
+    owners
+}
+
+/// Items that the route uses in each broken constraint, or every item of one that the route leaves unused.
+fn items_of(broken: &[Vec<usize>], owners: &BTreeMap<usize, usize>, hinted: &BTreeMap<usize, i64>) -> BTreeSet<usize> {
+    let mut items = BTreeSet::new();
+    for vars in broken {
+        let owned: Vec<usize> = vars.iter().copied().filter(|var| owners.contains_key(var)).collect();
+        let used: Vec<usize> = owned.iter().copied().filter(|var| hinted.get(var).is_some_and(|value| *value != 0)).collect();
+        let chosen = if used.is_empty() { owned } else { used };
+        items.extend(chosen.iter().map(|var| owners[var]));
+    }
+    items
+}
+
+/// x ranges around the clashing items, merged where they overlap.
+fn windows(grid: &Grid, items: &BTreeSet<usize>, reach: i64) -> Vec<(i64, i64)> {
+    let mut spans: Vec<(i64, i64)> = items.iter().map(|&index| (grid.items[index].span.0 - reach, grid.items[index].span.1 + reach)).collect();
+    spans.sort();
+    let mut merged: Vec<(i64, i64)> = Vec::new();
+    for (low, high) in spans {
+        match merged.last_mut() {
+            Some(last) if low <= last.1 => last.1 = last.1.max(high),
+            _ => merged.push((low, high)),
+        }
+    }
+    merged
+}
+
+fn inside(item: &grid::Item, spans: &[(i64, i64)]) -> bool {
+    spans.iter().any(|(low, high)| item.span.0 <= *high && item.span.1 >= *low)
+}
+
+/// The net that an answer gives each item.
+fn read_used(grid: &Grid, variables: &route_model::Variables, answer: &cpsat::Answer) -> Vec<Option<usize>> {
+    let mut used: Vec<Option<usize>> = vec![None; grid.items.len()];
+    for (index, list) in variables.uses.iter().enumerate() {
+        for &(net, literal) in list {
+            if answer.holds(literal) {
+                used[index] = Some(net);
+            }
+        }
+    }
+    used
+}
+
+/// The infeasible core over the nets, from a solve with one worker and an assumption a net.
+fn core(grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<usize>>, limit: f64, folder: &Path, what: &str) -> (Vec<String>, String) {
+    let (model, _) = route_model::build(grid, conflicts, routed, true);
+    match cpsat::solve_outcome(&model, folder, "core", limit, cpsat::Kind::Core, what) {
+        Err(failure) if failure.message.contains("unsatisfiable") => {
+            let core: Vec<String> = failure.core.iter().map(|name| name.trim_start_matches("net__").to_string()).collect();
+            let report = core_report(grid, routed, &core);
+            (core, report)
+        }
+        Err(failure) => (Vec::new(), format!("no infeasible core within the core solve's limit ({})", failure.message)),
+        Ok(_) => (Vec::new(), "the core solve found a route that the routing solve proved impossible".to_string()),
     }
 }
 
@@ -190,7 +336,7 @@ fn describe(grid: &Grid, terminal: usize) -> String {
 }
 
 /// The nets of a core and the cuts between columns that two or more of them cross.
-fn core_report(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, core: &[String], minimal: bool) -> String {
+fn core_report(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, core: &[String]) -> String {
     if core.is_empty() {
         return "no infeasible core over the nets (the fixed shapes alone conflict)".to_string();
     }
@@ -212,8 +358,7 @@ fn core_report(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, core: &[String
         }
     }
     format!(
-        "infeasible core{}: {}; cuts they share: {}",
-        if minimal { " (minimal)" } else { "" },
+        "infeasible core: {}; cuts they share: {}",
         core.join(", "),
         if cuts.is_empty() { "none".to_string() } else { cuts.join("; ") }
     )
@@ -407,5 +552,189 @@ mod tests {
         grid.items = vec![item(What::Fixed(0), pad, vec![]), item(What::Fixed(1), wire, vec![])];
         assert_eq!(grid.via_need(0), 182);
         assert_eq!(grid.beyond_pad(0, 1), 1000 - 65);
+    }
+
+    /// Seven inverters in separate columns: I0 drives Y0 across the cell to I1 at the far end, and I2 to I6 form a
+    /// chain between them. The route is legal: the negotiated one, or else the whole model's answer.
+    struct Long {
+        frame: Frame,
+        grid: Grid,
+        conflicts: Conflicts,
+        routed: BTreeMap<usize, Vec<usize>>,
+        model: cpsat::Model,
+        variables: route_model::Variables,
+        used: Vec<Option<usize>>,
+        xs: Vec<i64>,
+    }
+
+    fn long_cell(name: &str) -> Long {
+        use crate::netlist::{Device, Kind};
+        let template = crate::tech::load_template(Path::new("tech/sg13g2_template.toml")).unwrap();
+        let rules = crate::tech::load_rules(Path::new("tech/sg13g2_rules.toml")).unwrap();
+        let frame = Frame::new(&template, &rules, 130).unwrap();
+        let inverter = |index: usize, input: &str, output: &str| {
+            [Kind::Nmos, Kind::Pmos].map(|kind| {
+                let (prefix, rail) = if kind == Kind::Nmos { ("MN", "VSS") } else { ("MP", "VDD") };
+                Device { name: format!("{prefix}{index}"), kind, drain: output.into(), gate: input.into(), source: rail.into(), bulk: rail.into(), width: 420, length: 130 }
+            })
+        };
+        let chain = [("A", "Y0"), ("Y0", "Z"), ("B", "b2"), ("b2", "b3"), ("b3", "b4"), ("b4", "b5"), ("b5", "W")];
+        let devices: Vec<Device> = chain.iter().enumerate().flat_map(|(index, (input, output))| inverter(index, input, output)).collect();
+        let ports = ["Z", "W", "A", "B", "VDD", "VSS"].map(String::from).to_vec();
+        let subckt = Subckt { name: "long_t".into(), ports, devices, directions: Default::default() };
+
+        // I0, I2 to I6, then I1, with an empty column between each two
+        let mut gate = Vec::new();
+        for inverter in [0, 2, 3, 4, 5, 6, 1] {
+            if !gate.is_empty() {
+                gate.push([None, None]);
+            }
+            gate.push([Some(2 * inverter), Some(2 * inverter + 1)]);
+        }
+        let (xs, width) = crate::layout::positions(&frame, &gate, 20).unwrap();
+        let placed = Placed { columns: gate.len(), xs: xs.clone(), width, gate, flipped: vec![false; subckt.devices.len()], lifted: vec![] };
+        let pins = ["A", "B", "W", "Z"].map(String::from).to_vec();
+        let mut grid = grid::build(&frame, &subckt, &placed, &pins, 1).unwrap();
+        let conflicts = conflict::build(&frame, &grid);
+        let routed = route_model::routed_nets(&grid).unwrap();
+        route_model::restrict(&mut grid, &conflicts, &routed, 2 * frame.half_pitch, frame.vertical_pitch);
+        let (mut model, variables) = route_model::build(&grid, &conflicts, &routed, false);
+        let seed = hint::route(&grid, &conflicts, &routed);
+        route_model::hint(&mut model, &grid, &variables, &routed, &seed.used);
+        let mut used = seed.used;
+        if !model.broken_by_hint().is_empty() {
+            let folder = std::env::temp_dir().join(format!("iterflop_long_{}_{name}", std::process::id()));
+            let answer = cpsat::solve_outcome(&model, &folder, "base", 20.0, cpsat::Kind::Route, "long_t").map_err(|failure| failure.message).unwrap();
+            used = read_used(&grid, &variables, &answer);
+            let _ = std::fs::remove_dir_all(&folder);
+        }
+        Long { frame, grid, conflicts, routed, model, variables, used, xs }
+    }
+
+    impl Long {
+        /// An unused item beside a used one, given to another net near x, which breaks one spacing constraint.
+        fn plant(&self, used: &mut [Option<usize>], x: i64) -> usize {
+            let centre = |item: usize| (self.grid.items[item].span.0 + self.grid.items[item].span.1) / 2;
+            let (_, item, net) = self
+                .conflicts
+                .pairs
+                .iter()
+                .flat_map(|(a, b, _)| [(*a, *b), (*b, *a)])
+                .filter_map(|(taken, free)| {
+                    let owner = used[taken]?;
+                    if used[free].is_some() || self.grid.items[free].fixed.is_some() {
+                        return None;
+                    }
+                    let other = self.variables.uses[free].iter().map(|(net, _)| *net).find(|net| *net != owner)?;
+                    Some(((centre(free) - x).abs(), free, other))
+                })
+                .min()
+                .unwrap();
+            used[item] = Some(net);
+            item
+        }
+
+        fn broken(&self, used: &[Option<usize>]) -> (usize, BTreeSet<usize>) {
+            let mut model = self.model.clone();
+            model.clear_hint();
+            route_model::hint(&mut model, &self.grid, &self.variables, &self.routed, used);
+            let broken = model.broken_by_hint();
+            (broken.len(), items_of(&broken, &owners(&self.grid, &self.variables), &model.hinted()))
+        }
+
+        fn repair(&self, used: &[Option<usize>], clashes: &BTreeSet<usize>, name: &str) -> Repair {
+            let folder = std::env::temp_dir().join(format!("iterflop_repair_{}_{name}", std::process::id()));
+            let outcome = repair(&self.frame, &self.grid, &self.model, &self.variables, used, clashes, 30.0, &folder, name).unwrap();
+            let _ = std::fs::remove_dir_all(&folder);
+            outcome
+        }
+
+        fn gate_x(&self, column: usize) -> i64 {
+            self.xs[2 * column + 1]
+        }
+    }
+
+    #[test]
+    fn one_planted_clash_is_repaired_inside_its_window() {
+        eprintln!("repair: a clash planted in the middle of a legal route is repaired by the two-column window, and nothing outside it moves");
+        let cell = long_cell("one");
+        assert_eq!(cell.broken(&cell.used).0, 0, "the base route is not legal");
+        let mut planted = cell.used.clone();
+        cell.plant(&mut planted, cell.gate_x(6));
+        let (count, clashes) = cell.broken(&planted);
+        assert!(count > 0, "the planted item breaks nothing");
+        let outcome = cell.repair(&planted, &clashes, "one");
+        assert_eq!(outcome.tried.len(), 1, "{:?}", outcome.tried);
+        let repaired = outcome.used.expect("the window did not repair the route");
+        assert_eq!(cell.broken(&repaired).0, 0);
+        let spans = windows(&cell.grid, &clashes, 2 * 2 * cell.frame.half_pitch);
+        for index in (0..cell.grid.items.len()).filter(|&index| !inside(&cell.grid.items[index], &spans)) {
+            assert_eq!(repaired[index], planted[index], "{} outside the window moved", cell.grid.items[index].name);
+        }
+    }
+
+    #[test]
+    fn two_clashes_eleven_columns_apart_are_repaired_in_one_model() {
+        eprintln!("repair: clashes planted at columns 0 and 11 lie in two windows that one solve repairs");
+        let cell = long_cell("two");
+        let mut planted = cell.used.clone();
+        cell.plant(&mut planted, cell.gate_x(0));
+        cell.plant(&mut planted, cell.gate_x(11));
+        let (_, clashes) = cell.broken(&planted);
+        assert_eq!(windows(&cell.grid, &clashes, 2 * 2 * cell.frame.half_pitch).len(), 2, "the two clashes share a window");
+        let outcome = cell.repair(&planted, &clashes, "two");
+        assert_eq!(outcome.tried.len(), 1, "{:?}", outcome.tried);
+        assert_eq!(cell.broken(&outcome.used.expect("no repair")).0, 0);
+    }
+
+    #[test]
+    fn a_window_without_a_route_widens_and_never_fails_the_cell() {
+        eprintln!("repair: with Y0's wires cut at columns 2 and 3, the two-column windows around its cut-off diffusions find no route, and wider ones repair it");
+        let cell = long_cell("widen");
+        let y0 = cell.grid.nets.iter().position(|net| net == "Y0").unwrap();
+        let mut planted = cell.used.clone();
+        let (low, high) = (cell.gate_x(2), cell.gate_x(3));
+        for (index, item) in cell.grid.items.iter().enumerate() {
+            if planted[index] == Some(y0) && item.fixed.is_none() && item.span.1 >= low && item.span.0 <= high {
+                planted[index] = None;
+            }
+        }
+        let (count, clashes) = cell.broken(&planted);
+        assert!(count > 0);
+        let outcome = cell.repair(&planted, &clashes, "widen");
+        eprintln!("  widths tried: {:?}", outcome.tried);
+        assert!(outcome.tried.len() >= 2 && outcome.tried[0].1 != "repaired", "{:?}", outcome.tried);
+        assert!(outcome.tried.iter().all(|(_, result)| !result.contains("repaired") || result == "repaired"));
+        assert_eq!(cell.broken(&outcome.used.expect("no window repaired the route")).0, 0);
+    }
+
+    #[test]
+    fn a_planted_pin_collision_counts_as_a_clash() {
+        eprintln!("clash check: two pins moved onto one Metal2 track of the block break the one-pin constraint, which the router's own count misses");
+        let cell = long_cell("pins");
+        let pin_of = |used: &[Option<usize>], net: &str| {
+            let net = cell.grid.nets.iter().position(|name| name == net).unwrap();
+            (0..cell.grid.items.len()).find(|&index| used[index] == Some(net) && matches!(cell.grid.items[index].what, What::Pin(..))).unwrap()
+        };
+        let (a, b) = (pin_of(&cell.used, "A"), pin_of(&cell.used, "B"));
+        let (What::Pin(_, stop_a, _), What::Pin(net_b, stop_b, track_b)) = (cell.grid.items[a].what.clone(), cell.grid.items[b].what.clone()) else { unreachable!() };
+        assert_ne!(stop_a, stop_b);
+        let mut planted = cell.used.clone();
+        let moved = (0..cell.frame.tracks.len())
+            .filter_map(|track| cell.grid.index.get(&What::Pin(net_b, stop_a, track)).copied())
+            .find(|&index| index != a && cell.variables.uses[index].iter().any(|(net, _)| *net == net_b));
+        let Some(moved) = moved else { panic!("pin B has no access point on pin A's track") };
+        planted[b] = None;
+        planted[moved] = Some(net_b);
+        eprintln!("  pin B moved from stop {stop_b} track {track_b} to pin A's stop {stop_a}");
+        let mut model = cell.model.clone();
+        model.clear_hint();
+        route_model::hint(&mut model, &cell.grid, &cell.variables, &cell.routed, &planted);
+        let owners = owners(&cell.grid, &cell.variables);
+        let both = model.broken_by_hint().iter().any(|vars| {
+            let items: BTreeSet<usize> = vars.iter().filter_map(|var| owners.get(var).copied()).collect();
+            items.contains(&a) && items.contains(&moved)
+        });
+        assert!(both, "no broken constraint holds both pins");
     }
 }

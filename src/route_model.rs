@@ -79,30 +79,9 @@ pub fn restrict(grid: &mut Grid, conflicts: &Conflicts, routed: &BTreeMap<usize,
     }
 }
 
-/// Cost of one broken spacing or area constraint in the soft model, above any routing cost.
-const BREAK_COST: i64 = 1_000_000;
-
-/// Where a soft model lets a spacing or area constraint break at a cost.
-struct Slack {
-    soft: bool,
-    count: usize,
-}
-
-impl Slack {
-    /// A literal that may switch the constraint off, or none in the hard model.
-    fn literal(&mut self, model: &mut Model) -> Option<Lit> {
-        if !self.soft {
-            return None;
-        }
-        let literal = model.boolean(&format!("break_{}", self.count));
-        self.count += 1;
-        model.minimize(literal.var(), BREAK_COST);
-        Some(literal)
-    }
-}
-
-/// The routing model; a soft one lets spacing and area constraints break at a cost, so that any complete route is a solution.
-pub fn build(grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<usize>>, soft: bool) -> (Model, Variables) {
+/// The routing model. A core model holds one assumption a net for the infeasible core; a routing model holds
+/// none and fixes every net on, because CP-SAT solves a model with assumptions on one sequential worker.
+pub fn build(grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<usize>>, core: bool) -> (Model, Variables) {
     let mut model = Model::default();
     let mut uses: Vec<Vec<(usize, Lit)>> = vec![Vec::new(); grid.items.len()];
     for (index, item) in grid.items.iter().enumerate() {
@@ -116,23 +95,28 @@ pub fn build(grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<us
     let mut enable = BTreeMap::new();
     for &net in routed.keys() {
         let literal = model.boolean(&format!("net__{}", grid.nets[net]));
-        model.assume(literal);
+        if core {
+            model.assume(literal);
+        } else {
+            model.bool_or(&[literal]);
+        }
         enable.insert(net, literal);
     }
     let mut variables = Variables { uses, enable, flows: BTreeMap::new() };
 
-    let mut slack = Slack { soft, count: 0 };
     one_net_an_item(&mut model, &variables);
-    relations(&mut model, grid, &variables, conflicts, &mut slack);
-    via_areas(&mut model, grid, &variables, &mut slack);
+    relations(&mut model, grid, &variables, conflicts);
+    via_areas(&mut model, grid, &variables);
     access_limits(&mut model, grid, &variables);
     flows(&mut model, grid, &mut variables, routed);
 
     // Metal2 first, then wire length
-    for (index, list) in variables.uses.iter().enumerate() {
-        for (_, literal) in list {
-            if grid.items[index].cost > 0 {
-                model.minimize(literal.var(), grid.items[index].cost);
+    if !core {
+        for (index, list) in variables.uses.iter().enumerate() {
+            for (_, literal) in list {
+                if grid.items[index].cost > 0 {
+                    model.minimize(literal.var(), grid.items[index].cost);
+                }
             }
         }
     }
@@ -151,7 +135,7 @@ fn one_net_an_item(model: &mut Model, variables: &Variables) {
     }
 }
 
-fn relations(model: &mut Model, grid: &Grid, variables: &Variables, conflicts: &Conflicts, slack: &mut Slack) {
+fn relations(model: &mut Model, grid: &Grid, variables: &Variables, conflicts: &Conflicts) {
     let count = variables.uses.len();
     let mut foreign: Vec<Vec<usize>> = vec![Vec::new(); count];
     let mut exclusive: Vec<Vec<usize>> = vec![Vec::new(); count];
@@ -163,7 +147,6 @@ fn relations(model: &mut Model, grid: &Grid, variables: &Variables, conflicts: &
                 let Some(literal) = lit(variables, item, owner) else { continue };
                 let mut terms = vec![(literal.var(), 1)];
                 terms.extend(bridges.iter().filter_map(|&bridge| lit(variables, bridge, owner)).map(|bridge| (bridge.var(), -1)));
-                terms.extend(slack.literal(model).map(|broken| (broken.var(), -1)));
                 model.at_most(&terms, 0);
             }
         }
@@ -181,7 +164,6 @@ fn relations(model: &mut Model, grid: &Grid, variables: &Variables, conflicts: &
                     let Some(other) = lit(variables, *b, net) else { continue };
                     let mut terms = vec![(literal.var(), 1), (other.var(), 1)];
                     terms.extend(bridges.iter().filter_map(|&bridge| lit(variables, bridge, net)).map(|bridge| (bridge.var(), -1)));
-                    terms.extend(slack.literal(model).map(|broken| (broken.var(), -1)));
                     model.at_most(&terms, 1);
                 }
             }
@@ -199,15 +181,13 @@ fn relations(model: &mut Model, grid: &Grid, variables: &Variables, conflicts: &
                 terms.extend(variables.uses[other].iter().map(|(_, l)| (l.var(), 1)));
             }
             if !terms.is_empty() {
-                let mut enforce = vec![literal];
-                enforce.extend(slack.literal(model).map(|broken| broken.not()));
-                model.linear(&terms, 0, 0, &enforce);
+                model.linear(&terms, 0, 0, &[literal]);
             }
         }
     }
 }
 
-fn via_areas(model: &mut Model, grid: &Grid, variables: &Variables, slack: &mut Slack) {
+fn via_areas(model: &mut Model, grid: &Grid, variables: &Variables) {
     let mut wires: Vec<Vec<usize>> = vec![Vec::new(); grid.items.len()];
     for (index, item) in grid.items.iter().enumerate() {
         if matches!(item.what, What::Wire1H(..) | What::Wire1V(..)) {
@@ -227,9 +207,7 @@ fn via_areas(model: &mut Model, grid: &Grid, variables: &Variables, slack: &mut 
                 .iter()
                 .filter_map(|&wire| lit(variables, wire, net).map(|wire_literal| (wire_literal.var(), grid.beyond_pad(index, wire))))
                 .collect();
-            let mut enforce = vec![literal];
-            enforce.extend(slack.literal(model).map(|broken| broken.not()));
-            model.linear(&terms, grid.via_need(index), i64::MAX, &enforce);
+            model.linear(&terms, grid.via_need(index), i64::MAX, &[literal]);
         }
     }
 }

@@ -167,6 +167,8 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
         optimal: stats.optimal,
         usage,
         items: stats.items,
+        clashes: stats.clashes,
+        first_route: stats.first_route,
     };
     Ok(Built { routed, placed, bound, plan, trunk_metal2, placement })
 }
@@ -309,6 +311,9 @@ struct Stats {
     cpu_seconds: f64,
     optimal: bool,
     items: usize,
+    /// clashes summed over the sections, and the latest first legal route of any section
+    clashes: (usize, Option<usize>),
+    first_route: Option<(String, f64)>,
 }
 
 /// Route the sections left to right, each within its x range and clear of what the sections before it use.
@@ -326,7 +331,7 @@ fn route_sections(
 ) -> Result<(Vec<Option<usize>>, Stats), Failure> {
     let cell = &source.cell;
     let mut used: Vec<Option<usize>> = vec![None; grid.items.len()];
-    let mut stats = Stats { variables: 0, constraints: 0, deterministic_time: 0.0, cpu_seconds: 0.0, optimal: true, items: 0 };
+    let mut stats = Stats { variables: 0, constraints: 0, deterministic_time: 0.0, cpu_seconds: 0.0, optimal: true, items: 0, clashes: (0, None), first_route: None };
     let margin = trunk::section_margin(frame);
     for &index in &plan.order {
         let name = &blocks[index].name;
@@ -375,6 +380,15 @@ fn route_sections(
         stats.cpu_seconds += solved.cpu_seconds;
         stats.optimal &= solved.optimal;
         stats.items += solved.items;
+        stats.clashes.0 += solved.clashes.0;
+        if let Some(left) = solved.clashes.1 {
+            stats.clashes.1 = Some(stats.clashes.1.unwrap_or(0) + left);
+        }
+        if let Some((step, time)) = solved.first_route {
+            if stats.first_route.as_ref().is_none_or(|(_, latest)| time > *latest) {
+                stats.first_route = Some((format!("{step} of section {name}"), time));
+            }
+        }
     }
     Ok((used, stats))
 }

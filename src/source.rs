@@ -38,6 +38,9 @@ pub struct LayoutSource {
     pub metal1_stops: i64,
     #[serde(default)]
     pub stage: Vec<Stage>,
+    /// stage order and flips found by a designer's run, each stage name once with " flipped" where it is
+    #[serde(default)]
+    pub stage_order: Option<Vec<String>>,
     /// sections placed and routed each on its own, joined by trunks
     #[serde(default)]
     pub section: Vec<Stage>,
@@ -65,6 +68,9 @@ pub fn read(path: &Path) -> Result<LayoutSource, String> {
     }
     if !source.section.is_empty() && !source.stage.is_empty() {
         return Err(format!("{}: a layout source has stages or sections, not both", path.display()));
+    }
+    if source.stage_order.is_some() && source.stage.is_empty() {
+        return Err(format!("{}: stage_order orders stages, and the source has none", path.display()));
     }
     if source.section.is_empty() && !source.trunk.is_empty() {
         return Err(format!("{}: trunks join sections, and the source has none", path.display()));

@@ -289,7 +289,7 @@ fn unroutable_section_fails_at_its_committed_width() {
 
 #[test]
 fn explore_ends_an_unroutable_section_with_its_core() {
-    eprintln!("explore: {UNROUTABLE_CELL} at 4 sites promotes the core of its first section, whose trunks then leave pin A1 no access, and stops with that section and core");
+    eprintln!("explore: {UNROUTABLE_CELL} at 4 sites promotes the core of its first section, which then stays unsatisfiable on its trunks, and stops with that section and core");
     let folder = sectioned("sections_explore");
     let output = Command::new(env!("CARGO_BIN_EXE_iterflop"))
         .args(["explore", UNROUTABLE_CELL, "--sites", "4", "--widest", "4", "--out", "build"])
@@ -302,8 +302,8 @@ fn explore_ends_an_unroutable_section_with_its_core() {
     assert!(!output.status.success(), "explore should fail but passed:\n{printed}");
     for expected in [
         "promoting A1, Y1 to trunks",
-        "unsatisfiable at 4 sites: section first, core A1, with nothing new to promote",
-        "the pin of net A1 has no access left on the grid; infeasible core: A1",
+        "unsatisfiable at 4 sites: section first, core A1, Y1, with nothing new to promote",
+        "infeasible core (minimal): A1, Y1",
     ] {
         eprintln!("  check: explore prints '{expected}'");
         assert!(printed.contains(expected), "explore did not print '{expected}':\n{printed}");
