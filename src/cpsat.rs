@@ -103,6 +103,10 @@ impl Model {
         self.constraints.push(Constraint::BoolOr(literals.to_vec()));
     }
 
+    pub fn clear_objective(&mut self) {
+        self.objective.clear();
+    }
+
     pub fn minimize(&mut self, var: usize, coeff: i64) {
         self.objective.push((var, coeff));
     }

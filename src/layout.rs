@@ -172,8 +172,8 @@ pub fn lay_out(inputs: &Inputs, sites: i64, folder: &Path) -> Result<CellLayout,
     let (clashes, repaired) = routed.clashes;
     let (first_step, first_time) = routed.first_route.clone().unwrap_or_else(|| ("none".to_string(), 0.0));
     eprintln!(
-        "layout {cell}: {clashes} broken constraints after the negotiated route, {} after the repair; first legal route from the {first_step} at {first_time:.3} deterministic s",
-        repaired.map_or("no repair".to_string(), |left| left.to_string())
+        "layout {cell}: {clashes} broken constraints after the negotiated route and {} after the repair; first legal route from the {first_step} at {first_time:.3} deterministic s",
+        repaired.map_or("none to repair".to_string(), |left| left.to_string())
     );
 
     // short report of the solve

@@ -63,7 +63,8 @@ pub struct Solved {
     pub first_route: Option<(String, f64)>,
 }
 
-/// Shares of the routing limit: the repair windows together, the whole model, and the core solve.
+/// Shares of the routing limit: the repair windows together, the core solve, and the least that the whole model
+/// gets, which also takes whatever the windows leave.
 pub const WINDOW_SHARE: f64 = 0.5;
 pub const WHOLE_SHARE: f64 = 0.5;
 pub const CORE_SHARE: f64 = 0.25;
@@ -139,8 +140,14 @@ pub fn solve(frame: &Frame, grid: &mut Grid, conflicts: &Conflicts, routed: &BTr
     // step 2: every item outside the windows around the clashes fixed to the route, the windows widened in turn
     let mut start = seed.used.clone();
     let mut repaired = None;
+    let mut spent = 0.0;
     if !broken.is_empty() {
         let repair = repair(frame, grid, &model, &variables, &seed.used, &clash_items, limit * WINDOW_SHARE, folder, what).map_err(RouteError::Other)?;
+        spent = repair.spent;
+        if let Some(message) = repair.unsatisfiable {
+            let (core, report) = core(grid, conflicts, routed, limit * CORE_SHARE, folder, what);
+            return Err(RouteError::Unsatisfiable { message: format!("{message}; {report}"), core });
+        }
         match repair.used {
             Some(used) => {
                 start = used;
@@ -157,7 +164,8 @@ pub fn solve(frame: &Frame, grid: &mut Grid, conflicts: &Conflicts, routed: &BTr
     // step 3: the whole model once, from the repaired route; its answer is final
     model.clear_hint();
     route_model::hint(&mut model, grid, &variables, routed, &start);
-    let answer = match cpsat::solve_outcome(&model, folder, "route", limit * WHOLE_SHARE, cpsat::Kind::Route, what) {
+    let whole = (limit - spent).max(limit * WHOLE_SHARE);
+    let answer = match cpsat::solve_outcome(&model, folder, "route", whole, cpsat::Kind::Route, what) {
         Ok(answer) => answer,
         Err(failure) if failure.message.contains("unsatisfiable") => {
             let (core, report) = core(grid, conflicts, routed, limit * CORE_SHARE, folder, what);
@@ -198,54 +206,72 @@ pub fn solve(frame: &Frame, grid: &mut Grid, conflicts: &Conflicts, routed: &BTr
     })
 }
 
-/// What the repair windows gave: a legal route where one succeeded, when it was found, and each width tried.
+/// What the repair windows gave: a legal route where one succeeded, when it was found, each width tried, and the
+/// proof of a whole-cell window that no route exists.
 pub struct Repair {
     pub used: Option<Vec<Option<usize>>>,
     pub first_route: Option<(String, f64)>,
-    pub tried: Vec<(i64, String)>,
+    pub tried: Vec<(String, String)>,
+    pub unsatisfiable: Option<String>,
+    /// deterministic time of the window solves
+    pub spent: f64,
 }
 
-/// Solve the hard model with every item outside the windows around the clashes fixed to the route, widening the
-/// windows while something outside stays fixed. A window without a route proves nothing and only widens.
+/// Find a legal route near the negotiated one. Every item outside the windows around the clashes is fixed to the
+/// route, and the windows widen while something outside stays fixed; a window without a route proves nothing. Where
+/// none repairs the route, one whole-cell window follows within what is left of the share. Window solves carry no
+/// objective, because the whole model optimises the route that they find.
 #[allow(clippy::too_many_arguments)]
 pub fn repair(frame: &Frame, grid: &Grid, model: &cpsat::Model, variables: &route_model::Variables, used: &[Option<usize>], clash_items: &BTreeSet<usize>, share: f64, folder: &Path, what: &str) -> Result<Repair, String> {
-    let mut outcome = Repair { used: None, first_route: None, tried: Vec::new() };
-    let mut spent = 0.0;
-    for (count, columns) in WINDOW_COLUMNS.into_iter().enumerate() {
-        let reach = columns * 2 * frame.half_pitch;
-        let spans = windows(grid, clash_items, reach);
+    let mut outcome = Repair { used: None, first_route: None, tried: Vec::new(), unsatisfiable: None, spent: 0.0 };
+    let mut plans: Vec<(String, Vec<usize>)> = Vec::new();
+    for columns in WINDOW_COLUMNS {
+        let spans = windows(grid, clash_items, columns * 2 * frame.half_pitch);
         let outside: Vec<usize> = (0..grid.items.len()).filter(|&index| !variables.uses[index].is_empty() && !inside(&grid.items[index], &spans)).collect();
         if outside.is_empty() {
-            eprintln!("{what}: step 2, windows of {columns} columns hold the whole cell, so the whole model repairs the route");
-            outcome.tried.push((columns, "whole cell".to_string()));
             break;
         }
-        let free = (0..grid.items.len()).filter(|&index| !variables.uses[index].is_empty()).count() - outside.len();
-        eprintln!("{what}: step 2, windows of {columns} columns around {} clashing items leave {free} items free", clash_items.len());
+        plans.push((format!("windows of {columns} columns"), outside));
+    }
+    plans.push(("whole-cell window".to_string(), Vec::new()));
+
+    let count = plans.len();
+    for (index, (name, outside)) in plans.into_iter().enumerate() {
+        let free = (0..grid.items.len()).filter(|&item| !variables.uses[item].is_empty()).count() - outside.len();
+        eprintln!("{what}: step 2, {name} around {} clashing items leave {free} items free", clash_items.len());
         let mut window = model.clone();
-        for &index in &outside {
-            for &(net, literal) in &variables.uses[index] {
-                window.fix(literal.var(), i64::from(used[index] == Some(net)));
+        window.clear_objective();
+        for &item in &outside {
+            for &(net, literal) in &variables.uses[item] {
+                window.fix(literal.var(), i64::from(used[item] == Some(net)));
             }
         }
 
-        // each width left gets an equal part of what remains of the share
-        let part = (share - spent) / (WINDOW_COLUMNS.len() - count) as f64;
-        match cpsat::solve_outcome(&window, folder, &format!("window_{columns}"), part, cpsat::Kind::Route, what) {
+        // each window left gets an equal part of what remains of the share
+        let part = (share - outcome.spent) / (count - index) as f64;
+        let file = name.replace(' ', "_").replace("-", "_");
+        match cpsat::solve_outcome(&window, folder, &file, part, cpsat::Kind::Route, what) {
             Ok(answer) => {
-                let found = spent + answer.stats.first_solution.unwrap_or(answer.deterministic_time);
-                eprintln!("{what}: step 2, windows of {columns} columns repaired the route, first legal route at {found:.3} deterministic s");
+                let found = outcome.spent + answer.stats.first_solution.unwrap_or(answer.deterministic_time);
+                outcome.spent += answer.deterministic_time;
+                eprintln!("{what}: step 2, the {name} repaired the route, first legal route at {found:.3} deterministic s");
                 outcome.used = Some(read_used(grid, variables, &answer));
-                outcome.first_route = Some((format!("windows of {columns} columns"), found));
-                outcome.tried.push((columns, "repaired".to_string()));
+                outcome.first_route = Some((name.clone(), found));
+                outcome.tried.push((name, "repaired".to_string()));
                 break;
             }
             Err(failure) if !failure.message.contains("unsatisfiable") && !failure.message.contains("undecided") => return Err(failure.message),
             Err(failure) => {
-                spent += failure.stats.deterministic_time;
-                eprintln!("{what}: step 2, windows of {columns} columns gave no route ({}), so they widen", failure.message);
-                outcome.tried.push((columns, failure.message));
-                if spent >= share {
+                outcome.spent += failure.stats.deterministic_time;
+                if outside.is_empty() && failure.message.contains("unsatisfiable") {
+                    // nothing was fixed, so this is a proof for the cell
+                    eprintln!("{what}: step 2, the {name} proves that no route exists");
+                    outcome.unsatisfiable = Some(failure.message.clone());
+                } else {
+                    eprintln!("{what}: step 2, the {name} gave no route ({})", failure.message);
+                }
+                outcome.tried.push((name, failure.message));
+                if outcome.spent >= share {
                     break;
                 }
             }
@@ -664,7 +690,7 @@ mod tests {
         let (count, clashes) = cell.broken(&planted);
         assert!(count > 0, "the planted item breaks nothing");
         let outcome = cell.repair(&planted, &clashes, "one");
-        assert_eq!(outcome.tried.len(), 1, "{:?}", outcome.tried);
+        assert_eq!(outcome.tried, vec![("windows of 2 columns".to_string(), "repaired".to_string())]);
         let repaired = outcome.used.expect("the window did not repair the route");
         assert_eq!(cell.broken(&repaired).0, 0);
         let spans = windows(&cell.grid, &clashes, 2 * 2 * cell.frame.half_pitch);
@@ -683,7 +709,7 @@ mod tests {
         let (_, clashes) = cell.broken(&planted);
         assert_eq!(windows(&cell.grid, &clashes, 2 * 2 * cell.frame.half_pitch).len(), 2, "the two clashes share a window");
         let outcome = cell.repair(&planted, &clashes, "two");
-        assert_eq!(outcome.tried.len(), 1, "{:?}", outcome.tried);
+        assert_eq!(outcome.tried, vec![("windows of 2 columns".to_string(), "repaired".to_string())]);
         assert_eq!(cell.broken(&outcome.used.expect("no repair")).0, 0);
     }
 
@@ -704,7 +730,7 @@ mod tests {
         let outcome = cell.repair(&planted, &clashes, "widen");
         eprintln!("  widths tried: {:?}", outcome.tried);
         assert!(outcome.tried.len() >= 2 && outcome.tried[0].1 != "repaired", "{:?}", outcome.tried);
-        assert!(outcome.tried.iter().all(|(_, result)| !result.contains("repaired") || result == "repaired"));
+        assert!(outcome.unsatisfiable.is_none());
         assert_eq!(cell.broken(&outcome.used.expect("no window repaired the route")).0, 0);
     }
 

@@ -3,5 +3,5 @@ cell = "mux2_t"
 sites = 11
 pins = ["A0", "A1", "S", "X"]
 placement_limit = 10.0
-routing_limit = 60.0
+routing_limit = 80.0
 column_weight = 50

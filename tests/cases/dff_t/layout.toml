@@ -1,0 +1,31 @@
+# dff_t layout source
+cell = "dff_t"
+sites = 27
+pins = ["D", "CLK", "RESET_B", "Q"]
+placement_limit = 20.0
+routing_limit = 60.0
+column_weight = 50
+
+[[stage]]
+name = "master_gate"
+devices = ["MN6", "MP6"]
+
+[[stage]]
+name = "master"
+devices = ["MP9", "MP10", "MN10", "MN9", "MN7", "MN8", "MP7", "MP8"]
+
+[[stage]]
+name = "slave_gate"
+devices = ["MN11", "MP11"]
+
+[[stage]]
+name = "slave"
+devices = ["MP13", "MP14", "MP15", "MN15", "MN13", "MN14"]
+
+[[stage]]
+name = "output"
+devices = ["MN12", "MP12", "MN16", "MP16"]
+
+[[stage]]
+name = "clock"
+devices = ["MN1", "MP1", "MN2", "MP2"]

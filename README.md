@@ -51,16 +51,21 @@ Each cell's layout source (cells/CELL/layout.toml) gives the committed width and
 | column_weight | placement cost of a gate column, against 30 for a crowded or split one |
 | metal1_stops | 3 to add Metal1 stops at the thirds of every half pitch, 1 (the default) for slots and gates alone |
 | [[stage]] | devices placed together, for a cell routed in one model; the stage order model orders and flips at most seven stages |
+| stage_order | the stage order to build, each stage name once with " flipped" after a flipped stage, which takes the place of the model's order |
 | [[section]] | devices placed and routed together, for a cell built from sections |
 | [[trunk]] | a net carried between sections on a horizontal Metal2 trunk (a `layer` other than Metal2 is refused) |
 
-Stages are placed once each, then ordered and flipped as blocks so that the widest cut demand between them (the signal nets with terminals on both sides of a cut) is least, and among those orders the summed span of the nets is least. Each stage is then placed again with its nets pulled towards the stages that share them, and the stages are joined. Every run prints the chosen order and flips with the widest cut demand, and the same figures for the listed order.
+Stages are placed once each, then ordered and flipped as blocks so that the widest cut demand between two columns (the signal nets with terminals on both sides of the cut) is least, and among those orders the summed demand of all cuts is least. Each stage is then placed again with its nets pulled towards the stages that share them, and the stages are joined. Every run prints the chosen order and flips with the widest and summed cut demand, and the same figures for the listed order. A layout source that states `stage_order` is built in that order, and the run prints both.
 
 A split column whose NMOS and PMOS join on the same signal net at both of its slots, such as an uncrossed transmission gate, leaves no room for its two gate pads between the joins. The placement model forbids such a column unless both gates have a channel partner (a gate of the same net in a neighbouring column of the same row) or one of its joins is lifted onto vertical Metal2 at a cost of 200; crossing the two devices so that neither slot joins costs nothing. The joined placement is checked again, every such column is printed with its escape (crossed, channel partners or lifted join), and a column without one is refused by name. The routing grid offers Metal2 at each lifted slot as well as on the block's Metal2 tracks; pins and trunks use the block tracks alone.
 
 A cell of more than about 20 transistors is built from sections of latch size. Every net that meets two sections must have a trunk. The trunk model tries every order and flip of the sections, runs each trunk from the first to the last gate or diffusion of its net, and lays it on a Metal2 height, one block track past each end. Trunks lie on Metal2 only, because a Metal1 trunk would wall off every NMOS-to-PMOS join under it. At most seven trunks overlap at one x. Each pin keeps one block Metal2 track and one Metal1 track where its access pad clears every contact of another net and the block router's keep-out clears every trunk, which leaves room for five trunks beside a pin on a contact track (0.63 or 3.15 um), four on 0.995, 1.355, 2.425 or 2.785 um, and three on 1.71 or 2.07 um. The model keeps the narrowest plan, then the one whose trunks cut the fewest vertical Metal2 tracks of the block. Each section is then placed again with its joining nets pulled towards their other sections, and the sections are routed one after another from the left, each in its own model with the trunks as terminals and the wires of the sections before it fixed. Every run prints the trunks with their heights, spans and the block tracks that they cut, and a cut table for each section. A section whose demand at a cut exceeds the tracks that the grid has free there is refused as unsatisfiable before any routing model is built.
 
 `iterflop explore CELL` finds the width and the trunks. It starts at the narrowest width that holds the counting bound, with every joining net on a trunk. When a section's routing model is unsatisfiable, the nets of its infeasible core that are not yet trunks are promoted to trunks and the width is tried again. With nothing new to promote, a refused cut or a full trunk capacity, it widens by one site, and it stops with the word undecided at an undecided model. It prints each width with its trunks, cut tables and status, and the trunks to commit when a width routes. It is a designer's command and is not run by `make` or CI.
+
+The routing grid holds Metal1 on eight horizontal tracks and on verticals at every slot and gate, and Metal2 on the block's vertical tracks (0.48 um) and on seven horizontal heights of its own (0.63 to 3.15 um at 0.42 um, the least pitch of two Metal2 wires with via pads, 0.41 um, spread over the band of the Metal1 tracks). A via off a Metal1 track stands on a Metal1 strap from the nearest track, and its Metal2 pad lies along x or along y.
+
+A cell or section is routed in three steps. First, the negotiated route is checked against every constraint of the routing model, and a clash is any constraint that it breaks. Second, where clashes remain, one model is solved with every item outside the windows around all clashes fixed to the route: two columns either side of each clash, then four, then eight, for as long as something outside stays fixed. A window without a route only widens. Third, the whole model is solved once, started from the repaired route or, where no window succeeded, from the negotiated one, and its answer is final. The windows share half of the routing limit (each width an equal part of what is left), and the whole model has the other half. An unsatisfiable whole model is followed by a solve of one worker with one assumption a net and no objective, within a quarter of the routing limit, whose core names the nets. Routing solves hold no assumptions and leave out CP-SAT's linear relaxation subsolvers, because on A_dfre_1 those spent the whole limit in root LPs. Every solve prints its conflicts, branches, deterministic time and the time of its first solution, and every layout prints the step that found the first legal route and when.
 
 ## Characterisation
 
