@@ -12,11 +12,11 @@ BUILT_CELLS := $(filter-out $(MISSED_LAYOUTS),$(CELLS))
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 REFERENCE_CELLS := sg13g2_dfrbpq_1 sg13g2_mux2_1
 
-CASES := inv_t invw_t nand2_t nor2_t nand3_t a21oi_t o21ai_t and2_t mux2_t xor2_t lat_t
+CASES := inv_t invw_t nand2_t nor2_t nand3_t a21oi_t o21ai_t and2_t mux2_t xor2_t lat_t dff_t
 
 # Test cells whose layout does not build yet. make test tries each, prints the
 # result, and goes on.
-MISSED_CASES :=
+MISSED_CASES := dff_t
 BUILT_CASES := $(filter-out $(MISSED_CASES),$(CASES))
 
 # Keep the checks in a variable, because a comma inside call would split its
@@ -269,7 +269,7 @@ test:
 check: unit benches models reference cases-models cases-signoff signoff
 
 unit:
-	@$(call stage,unit,$(CARGO) test --release --locked -j $(JOBS) && python3 tests/char_summary_test.py)
+	@$(call stage,unit,$(CARGO) test --release --locked -j $(JOBS) && python3 tests/char_summary_test.py && $(VENV)/bin/python tests/solve_parameters_test.py)
 
 benches:
 	@$(call stage,benches,status=0; for corner in typ slow; do benches/run_function.sh $$corner || status=1; done; exit $$status)

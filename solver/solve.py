@@ -12,9 +12,9 @@ SEED = 1
 WORKERS = 4
 BATCH_SIZE = 4
 
-# Routing solves leave out the subsolvers that solve linear relaxations. On A_dfre_1's whole
-# routing model at 32 sites they spent 60 deterministic seconds in root LPs after 10 conflicts,
-# and without them the same solve searched 212,022 conflicts.
+# Routing and core solves leave out the subsolvers that solve linear relaxations, and the rest run
+# without one. On A_dfre_1's whole routing model at 32 sites they spent 60 deterministic seconds
+# in root LPs after 10 conflicts, and without them the same solve searched 212,022 conflicts.
 LP_SUBSOLVERS = [
     "default_lp",
     "max_lp",
@@ -33,6 +33,8 @@ def parameters(solver, limit, kind):
     solver.parameters.max_deterministic_time = limit
     # probing in presolve spends the whole limit on the routing models before any search
     solver.parameters.cp_model_probing_level = 0
+    if kind != "place":
+        solver.parameters.linearization_level = 0
     if kind == "core":
         # one worker, so that the infeasible core names only the assumptions that it needs
         solver.parameters.num_workers = 1

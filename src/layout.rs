@@ -170,16 +170,16 @@ pub fn lay_out(inputs: &Inputs, sites: i64, folder: &Path) -> Result<CellLayout,
 
     // first legal route against the share of the step that found it
     let (clashes, repaired) = routed.clashes;
-    let (first_step, first_time) = routed.first_route.clone().unwrap_or_else(|| ("none".to_string(), 0.0));
+    let (first_step, first_time, allowance) = routed.first_route.clone().unwrap_or_else(|| ("none".to_string(), 0.0, 0.0));
     eprintln!(
-        "layout {cell}: {clashes} broken constraints after the negotiated route and {} after the repair; first legal route from the {first_step} at {first_time:.3} deterministic s",
+        "layout {cell}: {clashes} broken constraints after the negotiated route and {} after the repair; first legal route from the {first_step} at {first_time:.3} of its {allowance:.1} deterministic s",
         repaired.map_or("none to repair".to_string(), |left| left.to_string())
     );
 
     // short report of the solve
     let (placement_variables, placement_constraints, placement_time) = placement_stats;
     let report = format!(
-        "cell {cell}\ndevices {}\nsites {}\nwidth_nm {width}\ncolumns {columns}\ncounting_bound {bound_total}\n{}placement_variables {placement_variables}\nplacement_constraints {placement_constraints}\nplacement_deterministic_time {placement_time:.3}\nrouting_items {}\nrouting_variables {}\nrouting_constraints {}\nrouting_deterministic_time {:.3}\nrouting_cpu_seconds {:.1}\nrouting_optimal {}\nhint_broken_constraints {clashes}\nrepair_broken_constraints {}\nfirst_route_step {}\nfirst_route_deterministic_time {first_time:.3}\nmetal2_nm {}\nvias {}\nchannel_poly_nm {}\njog_poly_nm {}\nseconds {:.1}\n",
+        "cell {cell}\ndevices {}\nsites {}\nwidth_nm {width}\ncolumns {columns}\ncounting_bound {bound_total}\n{}placement_variables {placement_variables}\nplacement_constraints {placement_constraints}\nplacement_deterministic_time {placement_time:.3}\nrouting_items {}\nrouting_variables {}\nrouting_constraints {}\nrouting_deterministic_time {:.3}\nrouting_cpu_seconds {:.1}\nrouting_optimal {}\nhint_broken_constraints {clashes}\nrepair_broken_constraints {}\nfirst_route_step {}\nfirst_route_deterministic_time {first_time:.3}\nfirst_route_allowance {allowance:.1}\nmetal2_nm {}\nvias {}\nchannel_poly_nm {}\njog_poly_nm {}\nseconds {:.1}\n",
         subckt.devices.len(),
         width / frame.site,
         sectioned.unwrap_or_default(),

@@ -24,7 +24,7 @@ pub struct Routed {
     pub usage: draw::Usage,
     pub items: usize,
     pub clashes: (usize, Option<usize>),
-    pub first_route: Option<(String, f64)>,
+    pub first_route: Option<(String, f64, f64)>,
 }
 
 /// Why a routing model gave no answer: unsatisfiable with the nets of its core, undecided, or another error.
@@ -60,14 +60,15 @@ pub struct Solved {
     /// clashing constraints after the negotiated route and after the repair
     pub clashes: (usize, Option<usize>),
     /// the step that found the first legal route and the deterministic time that it took
-    pub first_route: Option<(String, f64)>,
+    /// the step that found the first legal route, the deterministic time within that step, and the step's allowance
+    pub first_route: Option<(String, f64, f64)>,
 }
 
-/// Shares of the routing limit: the repair windows together, the core solve, and the least that the whole model
-/// gets, which also takes whatever the windows leave.
-pub const WINDOW_SHARE: f64 = 0.5;
-pub const WHOLE_SHARE: f64 = 0.5;
-pub const CORE_SHARE: f64 = 0.25;
+/// Shares of the routing limit: the narrow windows together, the whole-cell window, and the optimisation of a legal
+/// route, which the core solve takes instead where the whole-cell window proves that no route exists.
+pub const NARROW_SHARE: f64 = 0.3;
+pub const WHOLE_WINDOW_SHARE: f64 = 0.4;
+pub const OPTIMISE_SHARE: f64 = 0.3;
 
 /// Columns either side of each clash in the repair windows, widened in turn.
 const WINDOW_COLUMNS: [i64; 3] = [2, 4, 8];
@@ -135,50 +136,39 @@ pub fn solve(frame: &Frame, grid: &mut Grid, conflicts: &Conflicts, routed: &BTr
         seed.clashes,
         seed.cut_off
     );
-    let mut first_route = broken.is_empty().then(|| ("negotiated route".to_string(), 0.0));
+    let mut first_route = broken.is_empty().then(|| ("negotiated route".to_string(), 0.0, 0.0));
 
-    // step 2: every item outside the windows around the clashes fixed to the route, the windows widened in turn
+    // step 2: every item outside the windows around the clashes fixed to the route, the windows widened in turn,
+    // then the whole cell; the whole model runs only from a legal route
     let mut start = seed.used.clone();
     let mut repaired = None;
     let mut spent = 0.0;
     if !broken.is_empty() {
-        let repair = repair(frame, grid, &model, &variables, &seed.used, &clash_items, limit * WINDOW_SHARE, folder, what).map_err(RouteError::Other)?;
+        let repair = repair(frame, grid, &model, &variables, &seed.used, &clash_items, limit, folder, what).map_err(RouteError::Other)?;
         spent = repair.spent;
         if let Some(message) = repair.unsatisfiable {
-            let (core, report) = core(grid, conflicts, routed, limit * CORE_SHARE, folder, what);
+            let (core, report) = core(grid, conflicts, routed, limit * OPTIMISE_SHARE, folder, what);
             return Err(RouteError::Unsatisfiable { message: format!("{message}; {report}"), core });
         }
-        match repair.used {
-            Some(used) => {
-                start = used;
-                first_route = repair.first_route;
-                repaired = Some(0);
-            }
-            None => {
-                repaired = Some(broken.len());
-                eprintln!("{what}: step 2 repaired nothing; the whole model starts from the negotiated route with its {} broken constraints", broken.len());
-            }
-        }
+        let Some(used) = repair.used else {
+            let last = repair.tried.last().map(|(_, result)| result.clone()).unwrap_or_default();
+            return Err(RouteError::Undecided(format!("{what} is undecided: no repair window found a legal route within its allowance ({last})")));
+        };
+        start = used;
+        first_route = repair.first_route;
+        repaired = Some(0);
     }
 
-    // step 3: the whole model once, from the repaired route; its answer is final
+    // step 3: the whole model once, from the legal route, to shorten it; its answer is final
     model.clear_hint();
     route_model::hint(&mut model, grid, &variables, routed, &start);
-    let whole = (limit - spent).max(limit * WHOLE_SHARE);
-    let answer = match cpsat::solve_outcome(&model, folder, "route", whole, cpsat::Kind::Route, what) {
+    let answer = match cpsat::solve_outcome(&model, folder, "route", limit * OPTIMISE_SHARE, cpsat::Kind::Route, what) {
         Ok(answer) => answer,
-        Err(failure) if failure.message.contains("unsatisfiable") => {
-            let (core, report) = core(grid, conflicts, routed, limit * CORE_SHARE, folder, what);
-            return Err(RouteError::Unsatisfiable { message: format!("{}; {report}", failure.message), core });
-        }
-        Err(failure) if failure.message.contains("undecided") => return Err(RouteError::Undecided(failure.message)),
-        Err(failure) => return Err(RouteError::Other(failure.message)),
+        Err(failure) => return Err(RouteError::Other(format!("the whole model gave no answer from a legal route: {}", failure.message))),
     };
-    if first_route.is_none() {
-        first_route = Some(("whole model".to_string(), answer.stats.first_solution.unwrap_or(answer.deterministic_time)));
-    }
-    if let Some((step, time)) = &first_route {
-        eprintln!("{what}: first legal route from the {step} at {time:.3} deterministic s");
+    spent += answer.deterministic_time;
+    if let Some((step, time, allowance)) = &first_route {
+        eprintln!("{what}: first legal route from the {step} at {time:.3} of its {allowance:.1} deterministic s; routing used {spent:.1} of {limit:.1} deterministic s");
     }
 
     // read back the nets of the items, keep what the roots reach, and check the answer
@@ -197,7 +187,7 @@ pub fn solve(frame: &Frame, grid: &mut Grid, conflicts: &Conflicts, routed: &BTr
         used,
         variables: model.variable_count(),
         constraints: model.constraint_count(),
-        deterministic_time: answer.deterministic_time,
+        deterministic_time: spent,
         cpu_seconds: answer.cpu_seconds,
         optimal: answer.status == cpsat::Status::Optimal,
         items: grid.items.len(),
@@ -210,7 +200,7 @@ pub fn solve(frame: &Frame, grid: &mut Grid, conflicts: &Conflicts, routed: &BTr
 /// proof of a whole-cell window that no route exists.
 pub struct Repair {
     pub used: Option<Vec<Option<usize>>>,
-    pub first_route: Option<(String, f64)>,
+    pub first_route: Option<(String, f64, f64)>,
     pub tried: Vec<(String, String)>,
     pub unsatisfiable: Option<String>,
     /// deterministic time of the window solves
@@ -222,7 +212,7 @@ pub struct Repair {
 /// none repairs the route, one whole-cell window follows within what is left of the share. Window solves carry no
 /// objective, because the whole model optimises the route that they find.
 #[allow(clippy::too_many_arguments)]
-pub fn repair(frame: &Frame, grid: &Grid, model: &cpsat::Model, variables: &route_model::Variables, used: &[Option<usize>], clash_items: &BTreeSet<usize>, share: f64, folder: &Path, what: &str) -> Result<Repair, String> {
+pub fn repair(frame: &Frame, grid: &Grid, model: &cpsat::Model, variables: &route_model::Variables, used: &[Option<usize>], clash_items: &BTreeSet<usize>, limit: f64, folder: &Path, what: &str) -> Result<Repair, String> {
     let mut outcome = Repair { used: None, first_route: None, tried: Vec::new(), unsatisfiable: None, spent: 0.0 };
     let mut plans: Vec<(String, Vec<usize>)> = Vec::new();
     for columns in WINDOW_COLUMNS {
@@ -233,9 +223,10 @@ pub fn repair(frame: &Frame, grid: &Grid, model: &cpsat::Model, variables: &rout
         }
         plans.push((format!("windows of {columns} columns"), outside));
     }
+    let narrow = plans.len();
     plans.push(("whole-cell window".to_string(), Vec::new()));
 
-    let count = plans.len();
+    let mut narrow_spent = 0.0;
     for (index, (name, outside)) in plans.into_iter().enumerate() {
         let free = (0..grid.items.len()).filter(|&item| !variables.uses[item].is_empty()).count() - outside.len();
         eprintln!("{what}: step 2, {name} around {} clashing items leave {free} items free", clash_items.len());
@@ -247,37 +238,47 @@ pub fn repair(frame: &Frame, grid: &Grid, model: &cpsat::Model, variables: &rout
             }
         }
 
-        // each window left gets an equal part of what remains of the share
-        let part = (share - outcome.spent) / (count - index) as f64;
+        let part = allowance(limit, narrow, index, narrow_spent);
         let file = name.replace(' ', "_").replace("-", "_");
         match cpsat::solve_outcome(&window, folder, &file, part, cpsat::Kind::Route, what) {
             Ok(answer) => {
-                let found = outcome.spent + answer.stats.first_solution.unwrap_or(answer.deterministic_time);
+                let found = answer.stats.first_solution.unwrap_or(answer.deterministic_time);
                 outcome.spent += answer.deterministic_time;
-                eprintln!("{what}: step 2, the {name} repaired the route, first legal route at {found:.3} deterministic s");
+                eprintln!("{what}: step 2, the {name} repaired the route, first legal route at {found:.3} of its {part:.1} deterministic s");
                 outcome.used = Some(read_used(grid, variables, &answer));
-                outcome.first_route = Some((name.clone(), found));
+                outcome.first_route = Some((name.clone(), found, part));
                 outcome.tried.push((name, "repaired".to_string()));
                 break;
             }
             Err(failure) if !failure.message.contains("unsatisfiable") && !failure.message.contains("undecided") => return Err(failure.message),
             Err(failure) => {
                 outcome.spent += failure.stats.deterministic_time;
+                if index < narrow {
+                    narrow_spent += failure.stats.deterministic_time;
+                }
                 if outside.is_empty() && failure.message.contains("unsatisfiable") {
-                    // nothing was fixed, so this is a proof for the cell
+                    // the repair fixed nothing here, so this proves the model unsatisfiable, given whatever the
+                    // model itself holds fixed (the wires of earlier sections)
                     eprintln!("{what}: step 2, the {name} proves that no route exists");
                     outcome.unsatisfiable = Some(failure.message.clone());
                 } else {
                     eprintln!("{what}: step 2, the {name} gave no route ({})", failure.message);
                 }
                 outcome.tried.push((name, failure.message));
-                if outcome.spent >= share {
-                    break;
-                }
             }
         }
     }
     Ok(outcome)
+}
+
+/// Deterministic time of a repair window: each narrow width an equal part of what the narrower ones left of their
+/// share, and the whole cell a share of its own that no narrow window touches.
+pub fn allowance(limit: f64, narrow: usize, index: usize, narrow_spent: f64) -> f64 {
+    if index < narrow {
+        (limit * NARROW_SHARE - narrow_spent).max(0.0) / (narrow - index) as f64
+    } else {
+        limit * WHOLE_WINDOW_SHARE
+    }
 }
 
 /// The item of every use literal and flow variable of the model.
@@ -670,7 +671,7 @@ mod tests {
 
         fn repair(&self, used: &[Option<usize>], clashes: &BTreeSet<usize>, name: &str) -> Repair {
             let folder = std::env::temp_dir().join(format!("iterflop_repair_{}_{name}", std::process::id()));
-            let outcome = repair(&self.frame, &self.grid, &self.model, &self.variables, used, clashes, 30.0, &folder, name).unwrap();
+            let outcome = repair(&self.frame, &self.grid, &self.model, &self.variables, used, clashes, 60.0, &folder, name).unwrap();
             let _ = std::fs::remove_dir_all(&folder);
             outcome
         }
@@ -732,6 +733,35 @@ mod tests {
         assert!(outcome.tried.len() >= 2 && outcome.tried[0].1 != "repaired", "{:?}", outcome.tried);
         assert!(outcome.unsatisfiable.is_none());
         assert_eq!(cell.broken(&outcome.used.expect("no window repaired the route")).0, 0);
+    }
+
+    #[test]
+    fn window_allowances_keep_the_whole_cell_share() {
+        eprintln!("repair budget: at a limit of 60 the shares add up to the limit, the whole-cell window keeps 24 after zero, one or three narrow windows, and narrow widths split 18");
+        assert!((NARROW_SHARE + WHOLE_WINDOW_SHARE + OPTIMISE_SHARE - 1.0).abs() < 1e-9);
+        assert_eq!(allowance(60.0, 0, 0, 0.0), 24.0);
+        assert_eq!(allowance(60.0, 1, 0, 0.0), 18.0);
+        assert_eq!(allowance(60.0, 1, 1, 18.0), 24.0);
+        assert_eq!(allowance(60.0, 3, 0, 0.0), 6.0);
+        assert_eq!(allowance(60.0, 3, 1, 2.0), 8.0);
+        assert_eq!(allowance(60.0, 3, 2, 18.5), 0.0);
+        assert_eq!(allowance(60.0, 3, 3, 18.0), 24.0);
+    }
+
+    #[test]
+    fn an_undecided_whole_cell_window_leaves_no_route_and_no_proof() {
+        eprintln!("repair: at a tiny limit every window, the whole cell too, ends undecided, so the repair gives neither a route nor a proof");
+        let cell = long_cell("tiny");
+        let mut planted = cell.used.clone();
+        cell.plant(&mut planted, cell.gate_x(6));
+        let (_, clashes) = cell.broken(&planted);
+        let folder = std::env::temp_dir().join(format!("iterflop_repair_{}_tiny", std::process::id()));
+        let outcome = repair(&cell.frame, &cell.grid, &cell.model, &cell.variables, &planted, &clashes, 0.001, &folder, "tiny").unwrap();
+        let _ = std::fs::remove_dir_all(&folder);
+        eprintln!("  tried: {:?}", outcome.tried);
+        assert!(outcome.used.is_none() && outcome.unsatisfiable.is_none());
+        assert_eq!(outcome.tried.last().map(|(name, _)| name.as_str()), Some("whole-cell window"));
+        assert!(outcome.tried.iter().all(|(_, result)| result.contains("undecided")));
     }
 
     #[test]

@@ -304,6 +304,16 @@ fn share_terminals(grid: &Grid, routed: &BTreeMap<usize, Vec<usize>>, plan: &Pla
     Ok(shares)
 }
 
+/// Part of the routing limit that a section may use: its own share, or an equal part of what the others leave.
+pub fn section_share(source: &LayoutSource, name: &str) -> f64 {
+    let own = source.section.iter().find(|section| section.name == name).and_then(|section| section.share);
+    own.unwrap_or_else(|| {
+        let given: f64 = source.section.iter().filter_map(|section| section.share).sum();
+        let open = source.section.iter().filter(|section| section.share.is_none()).count().max(1);
+        (1.0 - given).max(0.0) / open as f64
+    })
+}
+
 struct Stats {
     variables: usize,
     constraints: usize,
@@ -313,7 +323,7 @@ struct Stats {
     items: usize,
     /// clashes summed over the sections, and the latest first legal route of any section
     clashes: (usize, Option<usize>),
-    first_route: Option<(String, f64)>,
+    first_route: Option<(String, f64, f64)>,
 }
 
 /// Route the sections left to right, each within its x range and clear of what the sections before it use.
@@ -355,13 +365,15 @@ fn route_sections(
             format!("routing model of section {name} of {cell} at {sites} sites, with the wires of section {} fixed", before.join(" and "))
         };
         let section_folder = folder.join(format!("section_{name}"));
-        let solved = route::solve(frame, &mut section_grid, conflicts, &shares[index], source.routing_limit, &section_folder, &what).map_err(|failure| match failure {
+        let budget = source.routing_limit * section_share(source, name);
+        eprintln!("layout {cell}: section {name}: {budget:.1} deterministic s of the routing limit of {:.1}", source.routing_limit);
+        let solved = route::solve(frame, &mut section_grid, conflicts, &shares[index], budget, &section_folder, &what).map_err(|failure| match failure {
             RouteError::Unsatisfiable { message, core } => Failure { status: Status::Unsatisfiable, section: Some(name.clone()), core, message },
             RouteError::Undecided(message) => Failure { status: Status::Undecided, section: Some(name.clone()), core: Vec::new(), message },
             RouteError::Other(message) => Failure { status: Status::Error, section: Some(name.clone()), core: Vec::new(), message },
         })?;
         eprintln!(
-            "layout {cell}: section {name}: routed ({} items, {} variables, {} constraints, deterministic time {:.2}, {:.1} CPU s, {})",
+            "layout {cell}: section {name}: routed ({} items, {} variables, {} constraints, deterministic time {:.2} of its {budget:.1}, {:.1} CPU s, {})",
             solved.items,
             solved.variables,
             solved.constraints,
@@ -384,9 +396,10 @@ fn route_sections(
         if let Some(left) = solved.clashes.1 {
             stats.clashes.1 = Some(stats.clashes.1.unwrap_or(0) + left);
         }
-        if let Some((step, time)) = solved.first_route {
-            if stats.first_route.as_ref().is_none_or(|(_, latest)| time > *latest) {
-                stats.first_route = Some((format!("{step} of section {name}"), time));
+        // keep the section whose first route used the most of its allowance
+        if let Some((step, time, allowance)) = solved.first_route {
+            if stats.first_route.as_ref().is_none_or(|(_, latest, room)| time * room > latest * allowance) {
+                stats.first_route = Some((format!("{step} of section {name}"), time, allowance));
             }
         }
     }

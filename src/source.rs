@@ -8,6 +8,9 @@ use std::path::Path;
 pub struct Stage {
     pub name: String,
     pub devices: Vec<String>,
+    /// part of the cell's routing limit that a section's routing may use; the sections without one share what is left
+    #[serde(default)]
+    pub share: Option<f64>,
 }
 
 /// A net that joins sections, or one promoted from a section's core, on a horizontal Metal2 trunk.
@@ -69,6 +72,13 @@ pub fn read(path: &Path) -> Result<LayoutSource, String> {
     if !source.section.is_empty() && !source.stage.is_empty() {
         return Err(format!("{}: a layout source has stages or sections, not both", path.display()));
     }
+    if source.stage.iter().any(|stage| stage.share.is_some()) {
+        return Err(format!("{}: a share of the routing limit belongs to a section, not a stage", path.display()));
+    }
+    let given: f64 = source.section.iter().filter_map(|section| section.share).sum();
+    if source.section.iter().any(|section| section.share.is_some_and(|share| share <= 0.0)) || given > 1.0 + 1e-9 {
+        return Err(format!("{}: section shares of the routing limit must be positive and add up to at most 1, and they add up to {given}", path.display()));
+    }
     if source.stage_order.is_some() && source.stage.is_empty() {
         return Err(format!("{}: stage_order orders stages, and the source has none", path.display()));
     }
@@ -99,6 +109,15 @@ mod tests {
     }
 
     const HEAD: &str = "cell = \"x\"\nsites = 20\npins = [\"A\"]\nplacement_limit = 1.0\nrouting_limit = 1.0\ncolumn_weight = 50\n\n[[section]]\nname = \"a\"\ndevices = [\"M1\"]\n\n";
+
+    #[test]
+    fn section_shares_past_the_whole_limit_are_refused() {
+        eprintln!("layout source: section shares adding up to 1 are read, 1.05 is refused, and so is a share of zero");
+        let two = |a: &str, b: &str| format!("cell = \"x\"\nsites = 20\npins = [\"A\"]\nplacement_limit = 1.0\nrouting_limit = 1.0\ncolumn_weight = 50\n\n[[section]]\nname = \"a\"\ndevices = [\"M1\"]\nshare = {a}\n\n[[section]]\nname = \"b\"\ndevices = [\"M2\"]\nshare = {b}\n");
+        assert!(read_text("whole", &two("0.6", "0.4")).is_ok());
+        assert!(read_text("over", &two("0.6", "0.45")).unwrap_err().contains("add up to 1.05"));
+        assert!(read_text("zero", &two("0.0", "0.4")).is_err());
+    }
 
     #[test]
     fn a_metal1_trunk_is_refused_by_name() {

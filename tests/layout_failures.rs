@@ -170,6 +170,24 @@ fn nand2_t_answer_is_the_same_on_two_cores() {
     same_output(&narrow, &wide, CELL, "between two cores and every core");
 }
 
+#[test]
+fn a_window_repaired_answer_is_the_same_on_two_cores() {
+    eprintln!("layout: o21ai_t, whose negotiated route is repaired by a window and whose whole model stops at its limit, gives the same GDS, LEF and routing report on cores 0 and 1 as on every core");
+    let narrow = scratch("window_two_cores", "o21ai_t");
+    let wide = scratch("window_every_core", "o21ai_t");
+    layout_passes(&narrow, "o21ai_t", &["taskset", "-c", "0,1"]);
+    layout_passes(&wide, "o21ai_t", &[]);
+    same_output(&narrow, &wide, "o21ai_t", "between two cores and every core");
+    let report = |folder: &Path| -> Vec<String> {
+        let text = std::fs::read_to_string(folder.join("build/layout/o21ai_t/report.txt")).unwrap();
+        text.lines().filter(|line| line.starts_with("first_route") || line.starts_with("routing_deterministic_time") || line.contains("broken_constraints")).map(String::from).collect()
+    };
+    let (first, second) = (report(&narrow), report(&wide));
+    eprintln!("  check: the report's repair and first-route lines agree: {first:?}");
+    assert!(first.iter().any(|line| line == "first_route_step windows_of_2_columns"), "{first:?}");
+    assert_eq!(first, second);
+}
+
 // Site limits
 
 #[test]
@@ -303,7 +321,7 @@ fn explore_ends_an_unroutable_section_with_its_core() {
     for expected in [
         "promoting A1, Y1 to trunks",
         "unsatisfiable at 4 sites: section first, core A1, Y1, with nothing new to promote",
-        "infeasible core (minimal): A1, Y1",
+        "infeasible core: A1, Y1",
     ] {
         eprintln!("  check: explore prints '{expected}'");
         assert!(printed.contains(expected), "explore did not print '{expected}':\n{printed}");
