@@ -362,3 +362,103 @@ Horizontal Metal2 now lies on seven heights of its own at 0.42 um, the least pit
      - medium
      - Stage order is chosen by the model of row 54.
      - The clash table of A_dfre_1 for the chosen order in reports/a_dfre_1_one_model.md.
+
+Three-step routing solve
+------------------------
+
+A cell or section is routed in three steps: the negotiated route is checked against every constraint of the routing model, its clashes are repaired in windows with everything outside them fixed, and the whole model then shortens the legal route. Rows 56 to 62 are the faults of the plan's review of this solve, rows 63 to 70 come from a review of the built change, and rows 71 and 72 from runs of A_dfre_1 and mux2_t.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 56
+     - Four sections that each took the cell's whole routing limit did not fit the layout budget of a flip-flop, and the spacing fault repeats the build.
+     - medium
+     - The routing limit is one budget for the cell. A section may state its ``share`` in the layout source, the others split what is left equally, and every run prints each section's budget and use.
+     - The Rust test ``section_shares_past_the_whole_limit_are_refused``, and the section lines printed by every sectioned layout.
+   * - 57
+     - The negotiated route's clash count left out the one pin on each Metal2 track of the block, so a route without clashes could hand the model a complete but infeasible hint. nand2_t's negotiated route breaks exactly that constraint while the router counts no clash.
+     - high
+     - A clash is any constraint of the routing model that the route breaks, as the model reports for a hint, and windows are drawn around the items that the route uses in each broken constraint.
+     - The Rust test ``a_planted_pin_collision_counts_as_a_clash``, and nand2_t's printed count of one broken constraint.
+   * - 58
+     - A last window of the whole cell started from the unrepaired route, and an unsatisfiable one was solved again in the next step at twice the cost.
+     - high
+     - Windows widen to two, four and eight columns only while something outside stays fixed, a window without a route only widens, and the whole model runs once, from a legal route.
+     - The Rust tests ``a_window_without_a_route_widens_and_never_fails_the_cell`` and ``an_undecided_whole_cell_window_leaves_no_route_and_no_proof``.
+   * - 59
+     - With four interleaved workers CP-SAT returned every assumption as the core, and shrinking it took one solve for each net.
+     - medium
+     - The core comes from a solve of one worker with one assumption a net, no objective and no linear relaxation, within the optimisation share of the routing limit.
+     - The failure tests ``unroutable_cell_names_its_blocking_nets`` and ``explore_ends_an_unroutable_section_with_its_core``.
+   * - 60
+     - A margin of twice the first-route time tied to the last step allowed any limit, because that step accepts a legal hint at once, and no figure was kept for the first legal route of the earlier steps.
+     - low
+     - Every layout prints and reports the step that found the first legal route, the deterministic time within that step and the step's allowance, and each committed routing limit keeps the allowance at twice that time or more.
+     - reports/routing_margin.md.
+   * - 61
+     - One window solve for each clash fixes the other clashes' items, which break hard constraints, so every such window is infeasible by construction.
+     - low
+     - All windows are free at once in one model.
+     - The Rust test ``two_clashes_eleven_columns_apart_are_repaired_in_one_model``.
+   * - 62
+     - Every routing solve carried one assumption literal a net, so CP-SAT ran one sequential worker, which spent the limit in root linear relaxations. A_dfre_1's whole model at 32 sites made 10 conflicts in 60 deterministic s, and 212,022 without the LP subsolvers.
+     - high
+     - Routing solves hold no assumptions, leave out CP-SAT's LP subsolvers and build no linear relaxation, and every solve prints its conflicts, branches, deterministic time and first solution.
+     - tests/solve_parameters_test.py, and the solve lines of every layout in ``make test``.
+   * - 63
+     - Where the whole-cell window was undecided, the whole model ran again from the same negotiated route with the objective added, which is the harder search. mux2_t found no route with its objective in 61 deterministic s and found one without it in 15.6.
+     - high
+     - The whole model runs only from a legal route. An undecided whole-cell window ends the cell as undecided.
+     - The Rust test ``an_undecided_whole_cell_window_leaves_no_route_and_no_proof``.
+   * - 64
+     - The whole-cell window's time depended on how many narrow windows had run before it (half the limit for mux2_t, an eighth of it after three narrow windows), and the first-route time added in the earlier windows' time.
+     - high
+     - The narrow windows share 0.3 of the limit, the whole-cell window has 0.4 of its own, and the optimisation 0.3. The first route is recorded within its step, beside that step's allowance.
+     - The Rust test ``window_allowances_keep_the_whole_cell_share``, and the first-route lines of reports/routing_margin.md.
+   * - 65
+     - The one-worker core solve ran CP-SAT's default linear relaxation. A core model of mux2_t made 3,365 conflicts in 4 deterministic s with it and 208,275 in 15 s without it, so a large cell would end with no core.
+     - high
+     - The core solve builds no linear relaxation.
+     - tests/solve_parameters_test.py. A core of a cell larger than pins_t is not tested, and signoff/pending lists that.
+   * - 66
+     - Routing solves still ran a linear relaxation in the quick_restart subsolver, which the ignore list did not name (an LP of 998 rows in o21ai_t's window).
+     - medium
+     - Routing solves set the linearization level to 0. A rerun of that window then reported no LP iterations.
+     - tests/solve_parameters_test.py.
+   * - 67
+     - The whole model always used all of its time, and any rise of a limit for the first-route margin became optimisation time.
+     - medium
+     - The optimisation has a share of its own (0.3 of the limit), apart from the repair allowances that the margin sets.
+     - The routing time of every test cell in reports/routing_margin.md.
+   * - 68
+     - In a section, an unsatisfiable whole-cell window proves only that the section has no route beside the wires of the sections before it.
+     - medium
+     - Not fixed. The message of a section names the sections whose wires it holds, and no joint solve with the earlier sections is built.
+     - signoff/pending (review:section_joint_proof).
+   * - 69
+     - The test of the answer on two cores built nand2_t, which no window repairs and whose solve ends optimal, so the chain of allowances was never compared.
+     - medium
+     - A second test builds o21ai_t, which a window repairs and whose optimisation stops at its limit, and compares the report's repair and first-route lines as well as the GDS and LEF.
+     - The Rust test ``a_window_repaired_answer_is_the_same_on_two_cores``.
+   * - 70
+     - The shares did not add up to the limit (the core solve came on top), and each section of a cell took the whole limit.
+     - low
+     - The shares add up to 1, the core solve takes the optimisation share in place of the optimisation, each section has its budget, and every layout prints the routing time used against its limit. CP-SAT overruns a limit by a few percent.
+     - The Rust test ``window_allowances_keep_the_whole_cell_share``, and the printed use of every layout.
+   * - 71
+     - The stage order that the model chose for A_dfre_1 (widest cut demand 6 against 8 as listed) left 47 clashing items at 32 sites, where the listed order left 34 and a hand order with the clock stage between master and slave 14. Two hand orders with the same widest demand and summed span left 14 and 34, so neither figure predicts the clashes.
+     - medium
+     - A layout source may commit a ``stage_order`` found by trying orders, which takes the place of the model's. The model stays as the default.
+     - The clash table of reports/a_dfre_1_one_model.md.
+   * - 72
+     - Without the soft model of the earlier solve, mux2_t's whole model with its objective stayed undecided at 61 deterministic s from a negotiated route with 4 broken constraints, because its two-column windows already hold the whole cell.
+     - medium
+     - Window solves carry no objective, and the last repair is a whole-cell window. mux2_t's routing limit is 80, so that the whole-cell window keeps twice its first-route time.
+     - mux2_t's row in reports/routing_margin.md.

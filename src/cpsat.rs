@@ -218,6 +218,7 @@ pub struct Answer {
 #[derive(Debug, Clone, Default)]
 pub struct Stats {
     pub deterministic_time: f64,
+    pub cpu_seconds: f64,
     pub conflicts: i64,
     pub branches: i64,
     pub first_solution: Option<f64>,
@@ -227,6 +228,7 @@ impl Stats {
     fn read(json: &serde_json::Value) -> Stats {
         Stats {
             deterministic_time: json["deterministic_time"].as_f64().unwrap_or(0.0),
+            cpu_seconds: json["cpu_seconds"].as_f64().unwrap_or(0.0),
             conflicts: json["conflicts"].as_i64().unwrap_or(0),
             branches: json["branches"].as_i64().unwrap_or(0),
             first_solution: json["first_solution_deterministic_time"].as_f64(),

@@ -143,9 +143,11 @@ pub fn solve(frame: &Frame, grid: &mut Grid, conflicts: &Conflicts, routed: &BTr
     let mut start = seed.used.clone();
     let mut repaired = None;
     let mut spent = 0.0;
+    let mut cpu_seconds = 0.0;
     if !broken.is_empty() {
         let repair = repair(frame, grid, &model, &variables, &seed.used, &clash_items, limit, folder, what).map_err(RouteError::Other)?;
         spent = repair.spent;
+        cpu_seconds = repair.cpu_seconds;
         if let Some(message) = repair.unsatisfiable {
             let (core, report) = core(grid, conflicts, routed, limit * OPTIMISE_SHARE, folder, what);
             return Err(RouteError::Unsatisfiable { message: format!("{message}; {report}"), core });
@@ -167,6 +169,7 @@ pub fn solve(frame: &Frame, grid: &mut Grid, conflicts: &Conflicts, routed: &BTr
         Err(failure) => return Err(RouteError::Other(format!("the whole model gave no answer from a legal route: {}", failure.message))),
     };
     spent += answer.deterministic_time;
+    cpu_seconds += answer.cpu_seconds;
     if let Some((step, time, allowance)) = &first_route {
         eprintln!("{what}: first legal route from the {step} at {time:.3} of its {allowance:.1} deterministic s; routing used {spent:.1} of {limit:.1} deterministic s");
     }
@@ -188,7 +191,7 @@ pub fn solve(frame: &Frame, grid: &mut Grid, conflicts: &Conflicts, routed: &BTr
         variables: model.variable_count(),
         constraints: model.constraint_count(),
         deterministic_time: spent,
-        cpu_seconds: answer.cpu_seconds,
+        cpu_seconds,
         optimal: answer.status == cpsat::Status::Optimal,
         items: grid.items.len(),
         clashes: (broken.len(), repaired),
@@ -203,8 +206,9 @@ pub struct Repair {
     pub first_route: Option<(String, f64, f64)>,
     pub tried: Vec<(String, String)>,
     pub unsatisfiable: Option<String>,
-    /// deterministic time of the window solves
+    /// deterministic time and CPU time of the window solves
     pub spent: f64,
+    pub cpu_seconds: f64,
 }
 
 /// Find a legal route near the negotiated one. Every item outside the windows around the clashes is fixed to the
@@ -213,7 +217,7 @@ pub struct Repair {
 /// objective, because the whole model optimises the route that they find.
 #[allow(clippy::too_many_arguments)]
 pub fn repair(frame: &Frame, grid: &Grid, model: &cpsat::Model, variables: &route_model::Variables, used: &[Option<usize>], clash_items: &BTreeSet<usize>, limit: f64, folder: &Path, what: &str) -> Result<Repair, String> {
-    let mut outcome = Repair { used: None, first_route: None, tried: Vec::new(), unsatisfiable: None, spent: 0.0 };
+    let mut outcome = Repair { used: None, first_route: None, tried: Vec::new(), unsatisfiable: None, spent: 0.0, cpu_seconds: 0.0 };
     let mut plans: Vec<(String, Vec<usize>)> = Vec::new();
     for columns in WINDOW_COLUMNS {
         let spans = windows(grid, clash_items, columns * 2 * frame.half_pitch);
@@ -244,6 +248,7 @@ pub fn repair(frame: &Frame, grid: &Grid, model: &cpsat::Model, variables: &rout
             Ok(answer) => {
                 let found = answer.stats.first_solution.unwrap_or(answer.deterministic_time);
                 outcome.spent += answer.deterministic_time;
+                outcome.cpu_seconds += answer.cpu_seconds;
                 eprintln!("{what}: step 2, the {name} repaired the route, first legal route at {found:.3} of its {part:.1} deterministic s");
                 outcome.used = Some(read_used(grid, variables, &answer));
                 outcome.first_route = Some((name.clone(), found, part));
@@ -253,6 +258,7 @@ pub fn repair(frame: &Frame, grid: &Grid, model: &cpsat::Model, variables: &rout
             Err(failure) if !failure.message.contains("unsatisfiable") && !failure.message.contains("undecided") => return Err(failure.message),
             Err(failure) => {
                 outcome.spent += failure.stats.deterministic_time;
+                outcome.cpu_seconds += failure.stats.cpu_seconds;
                 if index < narrow {
                     narrow_spent += failure.stats.deterministic_time;
                 }
