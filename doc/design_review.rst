@@ -366,7 +366,7 @@ Horizontal Metal2 now lies on seven heights of its own at 0.42 um, the least pit
 Three-step routing solve
 ------------------------
 
-A cell or section is routed in three steps: the negotiated route is checked against every constraint of the routing model, its clashes are repaired in windows with everything outside them fixed, and the whole model then shortens the legal route. Rows 56 to 62 are the faults of the plan's review of this solve, rows 63 to 70 come from a review of the built change, and rows 71 and 72 from runs of A_dfre_1 and mux2_t.
+A cell or section is routed in three steps: the negotiated route is checked against every constraint of the routing model, its clashes are repaired in windows with everything outside them fixed, and the whole model then shortens the legal route. Rows 56 to 62 are the faults of the plan's review of this solve, rows 63 to 70 come from a review of the built change, and rows 71 to 73 from runs of A_dfre_1 and mux2_t.
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +445,7 @@ A cell or section is routed in three steps: the negotiated route is checked agai
    * - 69
      - The test of the answer on two cores built nand2_t, which no window repairs and whose solve ends optimal, so the chain of allowances was never compared.
      - medium
-     - A second test builds o21ai_t, which a window repairs and whose optimisation stops at its limit, and compares the report's repair and first-route lines as well as the GDS and LEF.
+     - A second test builds xor2_t, which a window repairs and whose optimisation stops at its limit, and compares the report's repair and first-route lines as well as the GDS and LEF.
      - The Rust test ``a_window_repaired_answer_is_the_same_on_two_cores``.
    * - 70
      - The shares did not add up to the limit (the core solve came on top), and each section of a cell took the whole limit.
@@ -462,3 +462,8 @@ A cell or section is routed in three steps: the negotiated route is checked agai
      - medium
      - Window solves carry no objective, and the last repair is a whole-cell window. mux2_t's routing limit is 80, so that the whole-cell window keeps twice its first-route time.
      - mux2_t's row in reports/routing_margin.md.
+   * - 73
+     - CP-SAT 9.15's interleaved search with four workers gave different answers for one model from run to run. mux2_t's whole-cell window found a route at 12.5 deterministic s in one run and none within 33.8 in the next, and two runs of the same window at 6 deterministic s counted 11,667 and 13,769 conflicts, with or without a hint, a solution callback or the feasibility jump. One worker repeated 70,050 conflicts exactly.
+     - high
+     - Every solve runs one worker without interleaving. The committed routing limits are measured again under it.
+     - tests/solve_parameters_test.py, the Rust tests ``nand2_t_answer_is_the_same_on_two_cores`` and ``a_window_repaired_answer_is_the_same_on_two_cores``, and reports/routing_margin.md.

@@ -7,14 +7,15 @@ import time
 
 SEED = 1
 
-# The answer of CP-SAT depends on its worker count and, with interleaved search, on its batch
-# size, so both are fixed here and never read from the machine.
-WORKERS = 4
-BATCH_SIZE = 4
+# The answer of CP-SAT depends on its worker count, so it is fixed here and never read from the
+# machine. Every solve runs one worker: CP-SAT 9.15's interleaved search with four workers gave
+# different answers for one model from run to run (mux2_t's whole-cell window found a route at
+# 12.5 deterministic s in one run and none within 33.8 in the next), and one worker repeats.
+WORKERS = 1
 
-# Routing and core solves leave out the subsolvers that solve linear relaxations, and the rest run
-# without one. On A_dfre_1's whole routing model at 32 sites they spent 60 deterministic seconds
-# in root LPs after 10 conflicts, and without them the same solve searched 212,022 conflicts.
+# Routing and core solves build no linear relaxation. On A_dfre_1's whole routing model at 32 sites
+# the LP subsolvers spent 60 deterministic seconds in root LPs after 10 conflicts, and without them
+# the same solve searched 212,022 conflicts. The list keeps them out should the worker count rise.
 LP_SUBSOLVERS = [
     "default_lp",
     "max_lp",
@@ -35,14 +36,8 @@ def parameters(solver, limit, kind):
     solver.parameters.cp_model_probing_level = 0
     if kind != "place":
         solver.parameters.linearization_level = 0
-    if kind == "core":
-        # one worker, so that the infeasible core names only the assumptions that it needs
-        solver.parameters.num_workers = 1
-        solver.parameters.interleave_search = False
-        return
     solver.parameters.num_workers = WORKERS
-    solver.parameters.interleave_search = True
-    solver.parameters.interleave_batch_size = BATCH_SIZE
+    solver.parameters.interleave_search = False
     if kind == "route":
         solver.parameters.ignore_subsolvers.extend(LP_SUBSOLVERS)
 

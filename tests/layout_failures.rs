@@ -172,14 +172,14 @@ fn nand2_t_answer_is_the_same_on_two_cores() {
 
 #[test]
 fn a_window_repaired_answer_is_the_same_on_two_cores() {
-    eprintln!("layout: o21ai_t, whose negotiated route is repaired by a window and whose whole model stops at its limit, gives the same GDS, LEF and routing report on cores 0 and 1 as on every core");
-    let narrow = scratch("window_two_cores", "o21ai_t");
-    let wide = scratch("window_every_core", "o21ai_t");
-    layout_passes(&narrow, "o21ai_t", &["taskset", "-c", "0,1"]);
-    layout_passes(&wide, "o21ai_t", &[]);
-    same_output(&narrow, &wide, "o21ai_t", "between two cores and every core");
+    eprintln!("layout: xor2_t, whose negotiated route is repaired by a window, gives the same GDS, LEF and routing report on cores 0 and 1 as on every core");
+    let narrow = scratch("window_two_cores", "xor2_t");
+    let wide = scratch("window_every_core", "xor2_t");
+    layout_passes(&narrow, "xor2_t", &["taskset", "-c", "0,1"]);
+    layout_passes(&wide, "xor2_t", &[]);
+    same_output(&narrow, &wide, "xor2_t", "between two cores and every core");
     let report = |folder: &Path| -> Vec<String> {
-        let text = std::fs::read_to_string(folder.join("build/layout/o21ai_t/report.txt")).unwrap();
+        let text = std::fs::read_to_string(folder.join("build/layout/xor2_t/report.txt")).unwrap();
         text.lines().filter(|line| line.starts_with("first_route") || line.starts_with("routing_deterministic_time") || line.contains("broken_constraints")).map(String::from).collect()
     };
     let (first, second) = (report(&narrow), report(&wide));

@@ -27,9 +27,9 @@ def parameters(kind):
     return solver.parameters
 
 
-# routing solves run no linear relaxation, on a fixed worker count
+# routing solves run no linear relaxation, on one worker
 route = parameters("route")
-check("route solves keep four workers and the batch size", route.num_workers == 4 and route.interleave_batch_size == 4)
+check("route solves run one worker without interleaving", route.num_workers == 1 and not route.interleave_search)
 check("route solves ignore every LP subsolver", set(solve.LP_SUBSOLVERS) <= set(route.ignore_subsolvers))
 check("route solves build no linear relaxation", route.linearization_level == 0)
 
@@ -38,9 +38,9 @@ core = parameters("core")
 check("core solves run one worker", core.num_workers == 1 and not core.interleave_search)
 check("core solves build no linear relaxation", core.linearization_level == 0)
 
-# placements keep CP-SAT's own subsolvers
+# placements keep CP-SAT's linear relaxation, on the same one worker
 place = parameters("place")
-check("placements keep the LP subsolvers", len(place.ignore_subsolvers) == 0 and place.linearization_level == 1)
+check("placements keep the linear relaxation on one worker", place.num_workers == 1 and place.linearization_level == 1)
 
 # a routing model that still holds assumptions is refused
 model = cp_model.CpModel()

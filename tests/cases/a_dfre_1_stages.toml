@@ -5,6 +5,7 @@ pins = ["DE", "D", "CLK", "RESET_B", "Q"]
 placement_limit = 20.0
 routing_limit = 60.0
 column_weight = 50
+stage_order = ["enable", "master_gate", "master", "clock", "slave_gate", "slave", "output"]
 
 [[stage]]
 name = "enable"

@@ -17,7 +17,7 @@ cd "$repo"
 bin=${BIN:-build/target/release/iterflop}
 export ITERFLOP_PYTHON=${ITERFLOP_PYTHON:-$repo/build/venv/bin/python}
 out=build/sweep
-# interleaved search runs its workers in turn on one thread, so one layout a core
+# every solve runs one worker, so one layout a core
 jobs=$(nproc)
 
 # Check tools and inputs

@@ -65,7 +65,7 @@ A cell of more than about 20 transistors is built from sections of latch size. E
 
 The routing grid holds Metal1 on eight horizontal tracks and on verticals at every slot and gate, and Metal2 on the block's vertical tracks (0.48 um) and on seven horizontal heights of its own (0.63 to 3.15 um at 0.42 um, the least pitch of two Metal2 wires with via pads, 0.41 um, spread over the band of the Metal1 tracks). A via off a Metal1 track stands on a Metal1 strap from the nearest track, and its Metal2 pad lies along x or along y.
 
-A cell or section is routed in three steps. First, the negotiated route is checked against every constraint of the routing model, and a clash is any constraint that it breaks. Second, where clashes remain, one model is solved with every item outside the windows around all clashes fixed to the route: two columns either side of each clash, then four, then eight, for as long as something outside stays fixed. A window without a route only widens. Third, the whole model is solved once, started from the repaired route or, where no window succeeded, from the negotiated one, and its answer is final. The windows share half of the routing limit (each width an equal part of what is left), and the whole model has the other half. An unsatisfiable whole model is followed by a solve of one worker with one assumption a net and no objective, within a quarter of the routing limit, whose core names the nets. Routing solves hold no assumptions and leave out CP-SAT's linear relaxation subsolvers, because on A_dfre_1 those spent the whole limit in root LPs. Every solve prints its conflicts, branches, deterministic time and the time of its first solution, and every layout prints the step that found the first legal route and when.
+A cell or section is routed in three steps. First, the negotiated route is checked against every constraint of the routing model, and a clash is any constraint that it breaks. Second, where clashes remain, the route is repaired in windows: one model, without objective, with every item outside the windows around all clashes fixed to the route, two columns either side of each clash, then four, then eight, for as long as something outside stays fixed, and last the whole cell. A window without a route only widens. An unsatisfiable whole-cell window proves that no route exists, and a solve of one assumption a net then names the nets of its core. An undecided one ends the layout as undecided. Third, the whole model shortens the legal route once, and its answer is final. The narrow windows share 0.3 of the cell's routing limit, the whole-cell window has 0.4 and the last step, or the core solve, 0.3. Every solve runs one CP-SAT worker, which repeats its answer where four interleaved workers did not, holds no assumptions and builds no linear relaxation, because on A_dfre_1 the relaxations took the whole limit. Every solve prints its conflicts, branches, deterministic time and the time of its first solution, and every layout prints the step that found the first legal route, when within that step's allowance, and the routing time used. Each committed routing limit gives that step at least twice the time it took (reports/routing_margin.md).
 
 ## Characterisation
 
@@ -150,6 +150,6 @@ These are schematic figures without parasitics. Liberty figures will come from t
 
 A_dfre_1 holds the enable mux that the kit's pair places in a separate sg13g2_mux2_1 (18.1 um2 and a worst delay of 232 ps at the same point), in the 49.0 um2 of sg13g2_dfrbpq_1 alone. Its clock-to-Q is about 25% longer, because its output inverter (0.64 um NMOS, 0.74 um PMOS) is narrower than the kit's (0.74 um, 1.12 um). These are pre-layout figures, and the library's Liberty will come from the extracted layout.
 
-The layout of A_dfre_1 does not route yet. Its layout source divides its 32 transistors into four sections (enable, master, clock and slave) joined by six trunks (clkn, clkp, m, sf, RESET_B and dm), and holds it to 27 sites, the width of sg13g2_dfrbpq_1. The sections' counting bounds add up to 18 gate columns, and their placements take 23 with an empty column between each pair, within the 24 that 27 sites allow. The enable section, the DE inverter and a transmission-gate mux in four columns, does not route. Its routing model is unsatisfiable with the minimal core D, dm, sf, the three nets on the mux's slots. reports/a_dfre_1_sections.md gives the order, the trunks and the cut tables of the committed run. `make test` tries the layout, prints the result and goes on, and signoff/pending lists the layout and every check that needs it.
+The layout of A_dfre_1 does not route yet. Its layout source divides its 32 transistors into four sections (enable, master, clock and slave) joined by six Metal2 trunks (clkn, clkp, m, sf, RESET_B and dm), and holds it to 27 sites, the width of sg13g2_dfrbpq_1. The enable section, the DE inverter and a transmission-gate mux in four columns, does not route: its whole-cell repair window is unsatisfiable, and the core solve names D, DE, den, dm and sf. In one model, from the seven stages of tests/cases/a_dfre_1_stages.toml at 32 sites, the negotiated route breaks 14 constraints and no repair window finds a route within its allowance. reports/a_dfre_1_one_model.md gives the clashes after each change of the generator, the stage orders tried and where the clashes sit, and reports/a_dfre_1_sections.md the sections, trunks and cut tables of an earlier run. `make test` tries the layout, prints the result and goes on, and signoff/pending lists the layout and every check that needs it.
 
-The router is proved on the test cells of tests/cases, each held to the width of the kit's cell of the same function. They are laid out by `make` and pass drc, lvs, abutment, lef, pex and original in `make test`. reports/routing_cases.md gives each cell's width, Metal2, model size and solver time, from `tests/cases/sweep.sh`.
+The router is proved on the test cells of tests/cases, each held to the width of the kit's cell of the same function. They are laid out by `make` and pass drc, lvs, abutment, lef, pex and original in `make test`. reports/routing_margin.md gives each cell's first-route margin and routing time, from `reports/routing_margin.sh`, and reports/routing_cases.md each cell's width, Metal2, model size and solver time at every width up to four sites more, from `tests/cases/sweep.sh`. dff_t, A_dfre_1 without its enable mux, is the second flip-flop among them and does not route yet.
