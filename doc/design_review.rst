@@ -460,8 +460,8 @@ A cell or section is routed in three steps: the negotiated route is checked agai
    * - 72
      - Without the soft model of the earlier solve, mux2_t's whole model with its objective stayed undecided at 61 deterministic s from a negotiated route with 4 broken constraints, because its two-column windows already hold the whole cell.
      - medium
-     - Window solves carry no objective, and the last repair is a whole-cell window. mux2_t's routing limit is 80, so that the whole-cell window keeps twice its first-route time.
-     - mux2_t's row in reports/routing_margin.md.
+     - Window solves carry no objective, and the last repair is a whole-cell window. With four workers that window found mux2_t's route at 11 sites. With the one worker of row 73 it does not, and mux2_t is held to 12 sites, where the two-column windows repair it, and listed.
+     - mux2_t's row in reports/routing_margin.md, and signoff/pending (case:mux2_t:width).
    * - 73
      - CP-SAT 9.15's interleaved search with four workers gave different answers for one model from run to run. mux2_t's whole-cell window found a route at 12.5 deterministic s in one run and none within 33.8 in the next, and two runs of the same window at 6 deterministic s counted 11,667 and 13,769 conflicts, with or without a hint, a solution callback or the feasibility jump. One worker repeated 70,050 conflicts exactly.
      - high

@@ -50,11 +50,20 @@ The same stages in that order, at 32 sites, at commit 9c5f8f7 of the three-step 
 | whole-cell window (2,771 items free, no objective) | no route at 25.44 of 24 deterministic s, 67,713 conflicts |
 | result | undecided, 5 min 45 s wall on two cores |
 
+At commit c5667b0 every solve runs one CP-SAT worker, because four interleaved workers did not repeat their answers. The stages are then placed differently (the same order, other columns), and the run of the same source at 32 sites gave:
+
+| Step | Result |
+|---|---|
+| negotiated route | 33 broken constraints over 65 items (30 clashing items as the router counts them) |
+| windows of 2 columns (2,650 items free) | no route at 18.00 of 18 deterministic s, 120,542 conflicts |
+| whole-cell window (2,797 items free, no objective) | no route at 24.30 of 24 deterministic s, 357,314 conflicts |
+| result | undecided, 6 min 21 s wall on one core |
+
 Two longer solves of the whole model as commit 7852550 writes it, outside the generator, also gave no route: 300 deterministic s with the objective (1,417,791 conflicts) and 150 deterministic s without it (626,129 conflicts). With every net outside the clashing nets also fixed inside the windows, the 2- and 4-column windows were proved unsatisfiable in 5 and 3 deterministic s.
 
 ## Where the clashes sit
 
-The 14 clashes of the order above sit at three places, by the placement that the run printed:
+The 14 clashes of the run at 9c5f8f7 sit at three places, by the placement that the run printed:
 
 - the CLK pin's access point beside the CLK gate (column 16) against the Metal1 of n7 from slot 15 (MN8 in column 14);
 - RESET_B's gate pad in column 22 (MN14 and MP14) against a via of sx;
