@@ -27,19 +27,19 @@ commit=$(git rev-parse --short HEAD)
     echo
     echo "Each committed routing limit must give the step that found the first legal route at least twice the deterministic time at which that step found it. The negotiated route needs no solver time. A window's allowance is its part of the limit (narrow windows share 0.3 of it, the whole-cell window has 0.4), and the optimisation of the legal route has the last 0.3. A cell without a report did not build, and its row says so."
     echo
-    echo "| Cell | Sites | Routing limit (s) | Broken constraints after the negotiated route | First legal route from | At (s) | Allowance (s) | Margin held | Routing time used (s) | Routing CPU (s) |"
-    echo "|---|---|---|---|---|---|---|---|---|---|"
+    echo "| Cell | Sites | Routing limit (s) | Broken constraints after the negotiated route | First legal route from | At (s) | Allowance (s) | Margin held | Routing time used (s) | Routing CPU (s) | Metal2 (um) | Vias |"
+    echo "|---|---|---|---|---|---|---|---|---|---|---|---|"
     for cell in $cells; do
         limit=$(awk -F ' = ' '$1 == "routing_limit" { print $2 }' "tests/cases/$cell/layout.toml")
         if [ ! -f "$layouts/$cell/report.txt" ]; then
-            echo "| $cell | | $limit | | did not build | | | no | | |"
+            echo "| $cell | | $limit | | did not build | | | no | | | | |"
             continue
         fi
         step=$(value "$cell" first_route_step)
         at=$(value "$cell" first_route_deterministic_time)
         allowance=$(value "$cell" first_route_allowance)
         held=$(awk -v at="$at" -v allowance="$allowance" -v step="$step" 'BEGIN { print (step == "negotiated_route" || allowance >= 2 * at) ? "yes" : "no" }')
-        echo "| $cell | $(value "$cell" sites) | $limit | $(value "$cell" hint_broken_constraints) | ${step//_/ } | $at | $allowance | $held | $(value "$cell" routing_deterministic_time) | $(value "$cell" routing_cpu_seconds) |"
+        echo "| $cell | $(value "$cell" sites) | $limit | $(value "$cell" hint_broken_constraints) | ${step//_/ } | $at | $allowance | $held | $(value "$cell" routing_deterministic_time) | $(value "$cell" routing_cpu_seconds) | $(awk -v nm="$(value "$cell" metal2_nm)" 'BEGIN { printf "%.2f", nm / 1000 }') | $(value "$cell" vias) |"
     done
 } > "$report"
 echo "routing margin: wrote $report"
