@@ -188,6 +188,29 @@ fn a_window_repaired_answer_is_the_same_on_two_cores() {
     assert_eq!(first, second);
 }
 
+#[test]
+fn a_clash_free_negotiated_route_is_the_first_solution() {
+    eprintln!("layout: the negotiated routes of inv_t and nor2_t break no constraint, and the whole model takes each as its first solution");
+    for cell in ["inv_t", "nor2_t"] {
+        let folder = scratch(&format!("clash_free_{cell}"), cell);
+        layout_passes(&folder, cell, &[]);
+        let report = std::fs::read_to_string(folder.join(format!("build/layout/{cell}/report.txt"))).unwrap();
+        for line in ["hint_broken_constraints 0", "first_route_step negotiated_route"] {
+            eprintln!("  check: {cell}'s report says '{line}'");
+            assert!(report.lines().any(|text| text == line), "{cell}'s report lacks '{line}':\n{report}");
+        }
+        let answer = std::fs::read_to_string(folder.join(format!("build/layout/{cell}/route.answer.json"))).unwrap();
+        let first = answer
+            .split("\"first_solution_deterministic_time\": ")
+            .nth(1)
+            .and_then(|rest| rest.split([',', '}']).next())
+            .and_then(|number| number.trim().parse::<f64>().ok())
+            .expect("the answer has no first-solution time");
+        eprintln!("  check: {cell}'s whole model found its first solution at {first} deterministic s");
+        assert!(first < 0.05, "{cell}'s whole model took {first} deterministic s to its first solution");
+    }
+}
+
 // Site limits
 
 #[test]
