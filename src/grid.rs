@@ -833,7 +833,7 @@ mod tests {
     fn lifted_inverter(frame: &Frame, sites: i64, lifted: Vec<usize>) -> Grid {
         let subckt = crate::netlist::read(Path::new("tests/cases/inv_t/inv_t.cdl"), "inv_t").unwrap();
         let gate = vec![[Some(0), Some(1)]];
-        let (xs, width) = crate::layout::positions(frame, &gate, sites).unwrap();
+        let (xs, width) = crate::place::positions(frame, &gate, sites).unwrap();
         let placed = Placed { columns: 1, xs, width, gate, flipped: vec![false, false], lifted };
         build(frame, &subckt, &placed, &["A".to_string(), "Y".to_string()], 1).unwrap()
     }

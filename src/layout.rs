@@ -125,7 +125,7 @@ pub fn lay_out(inputs: &Inputs, sites: i64, folder: &Path) -> Result<CellLayout,
         let stages = members(subckt, &source.stage, "stage")?;
         let placement = place(frame, subckt, source, &stages, sites, folder, cell)?;
         let columns = placement.gate.len();
-        let (xs, width) = positions(frame, &placement.gate, sites)?;
+        let (xs, width) = place::positions(frame, &placement.gate, sites)?;
         let placed = Placed { columns, xs, width, gate: placement.gate, flipped: placement.flipped, lifted: placement.lifted };
         let what = format!("routing model of {cell} at {sites} sites");
         let routed = route::route(frame, subckt, &placed, &source.pins, source.metal1_stops, source.routing_limit, folder, &what)?;
@@ -270,7 +270,7 @@ pub const MOST_STAGES: usize = 7;
 fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource, stages: &[(String, Vec<usize>)], sites: i64, folder: &Path, cell: &str) -> Result<Placement, String> {
     // counting bounds and column limits of the stages
     let limit = frame.columns_for_sites(sites);
-    let bounds: Vec<usize> = stages.iter().map(|(_, members)| place::group_bound(&subckt.devices, members)).collect();
+    let bounds = place::given_bounds(&subckt.devices, stages, &source.stage);
     let bound_total: usize = bounds.iter().sum();
     eprintln!(
         "layout {cell}: {} devices, {} stages, counting bound {bound_total} columns, {sites} sites allow {limit} columns",
@@ -321,7 +321,7 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
     );
 
     place::print_columns(cell, &subckt.devices, &gate, &flipped);
-    let lifted = check_escapes(cell, &subckt.devices, &gate, &flipped, &placed.lifted)?;
+    let lifted = place::check_escapes(cell, &subckt.devices, &gate, &flipped, &placed.lifted)?;
 
     let (variables, constraints, time) = totals;
     Ok(Placement { gate, flipped, lifted, bound: bound_total, variables, constraints, time })
@@ -354,7 +354,7 @@ fn place_stages(
         let stage_limit = limit.saturating_sub(bound_total - bounds[index]);
         let devices: Vec<&netlist::Device> = members.iter().map(|&member| &subckt.devices[member]).collect();
         let what = format!("placement model {name} of {cell}");
-        let result = place::place_stage(&format!("{name}_{pass}"), &devices, stage_limit, source.placement_limit, source.column_weight, &pulls[index], folder, &what)?;
+        let result = place::place_stage(&format!("{name}_{pass}"), &devices, bounds[index], stage_limit, source.placement_limit, source.column_weight, &pulls[index], folder, &what)?;
         eprintln!(
             "layout {cell}: stage {name}, {pass} placement: {} columns ({} variables, {} constraints, deterministic time {:.2})",
             result.columns, result.variables, result.constraints, result.deterministic_time
@@ -571,43 +571,6 @@ pub fn choose_order(subckt: &netlist::Subckt, stages: &[(String, Vec<usize>)], b
         set |= 1 << stage;
     }
     Ok(StageOrder { order, flips, widest, listed_widest, listed_span: listed_span as i64, span: span as i64, tried })
-}
-
-/// Print the escape of every enclosed split column, refuse a column without one, and return the lifted slots.
-pub fn check_escapes(cell: &str, devices: &[netlist::Device], gate: &[[Option<usize>; 2]], flipped: &[bool], lifted_devices: &[usize]) -> Result<Vec<usize>, String> {
-    let candidates = place::lifted_slots(gate, lifted_devices);
-    let enclosures = place::escapes(devices, gate, flipped, &candidates).map_err(|message| format!("placement of {cell}: {message}"))?;
-    for line in place::describe_escapes(devices, &enclosures) {
-        eprintln!("layout {cell}: {line}");
-    }
-    Ok(enclosures
-        .iter()
-        .filter_map(|enclosure| match enclosure.escape {
-            place::Escape::Lifted(slot) => Some(slot),
-            _ => None,
-        })
-        .collect())
-}
-
-/// x of every slot and gate, with the columns centred in a cell of the given sites, and the cell's width.
-pub fn positions(frame: &Frame, gate: &[[Option<usize>; 2]], sites: i64) -> Result<(Vec<i64>, i64), String> {
-    let mut xs = vec![0];
-    for column in 0..gate.len() {
-        let empty = gate[column].iter().any(|device| device.is_none());
-        let step = 2 * frame.half_pitch + if empty { frame.break_extra } else { 0 };
-        let slot = *xs.last().unwrap();
-        xs.push(slot + step / 2);
-        xs.push(slot + step);
-    }
-    let needed = xs.last().unwrap() + 2 * frame.margin;
-    let width = sites * frame.site;
-    if needed > width {
-        return Err(format!("the placement needs {needed} nm and {sites} sites give {width}"));
-    }
-    let offset = frame.margin + (width - needed) / 2 / frame.grid * frame.grid;
-    let xs: Vec<i64> = xs.iter().map(|x| x + offset).collect();
-
-    Ok((xs, width))
 }
 
 fn pin_definitions(subckt: &netlist::Subckt) -> Vec<PinDef> {

@@ -1,6 +1,7 @@
 // Transistor placement
 
 use crate::cpsat::{self, Lit, Model};
+use crate::frame::Frame;
 use crate::netlist::{Device, Kind};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
@@ -97,6 +98,17 @@ pub fn print_columns(cell: &str, devices: &[Device], gate: &[[Option<usize>; 2]]
     }
 }
 
+/// Columns that each group of a layout source takes at least: its counting bound, or more where the source gives them.
+pub fn given_bounds(devices: &[Device], groups: &[(String, Vec<usize>)], given: &[crate::source::Stage]) -> Vec<usize> {
+    groups
+        .iter()
+        .map(|(name, members)| {
+            let columns = given.iter().find(|group| &group.name == name).and_then(|group| group.columns).unwrap_or(0);
+            group_bound(devices, members).max(columns)
+        })
+        .collect()
+}
+
 /// Counting bound of a group of devices: the larger of its two rows.
 pub fn group_bound(devices: &[Device], members: &[usize]) -> usize {
     [Kind::Nmos, Kind::Pmos]
@@ -142,9 +154,11 @@ pub struct StageResult {
 }
 
 /// Place one stage of devices into at most `limit` columns.
+#[allow(clippy::too_many_arguments)]
 pub fn place_stage(
     name: &str,
     devices: &[&Device],
+    least: usize,
     limit: usize,
     time_limit: f64,
     spread_weight: i64,
@@ -173,8 +187,8 @@ pub fn place_stage(
         model.linear(&[(width, 1), (column[index], -1)], 1, i64::MAX, &[]);
     }
 
-    // counting bound, so that a limit below it is infeasible at once
-    model.at_least(&[(width, 1)], bound as i64);
+    // counting bound, or the columns that the source gives, so that a limit below it is infeasible at once
+    model.at_least(&[(width, 1)], bound.max(least) as i64);
 
     // one device per column and row, and shared diffusion between neighbours
     let mut crowded = Vec::new();
@@ -447,6 +461,43 @@ pub fn lifted_slots(gate: &[[Option<usize>; 2]], nmos: &[usize]) -> Vec<usize> {
     slots
 }
 
+/// Print the escape of every enclosed split column, refuse a column without one, and return the lifted slots.
+pub fn check_escapes(cell: &str, devices: &[Device], gate: &[[Option<usize>; 2]], flipped: &[bool], lifted_devices: &[usize]) -> Result<Vec<usize>, String> {
+    let candidates = lifted_slots(gate, lifted_devices);
+    let enclosures = escapes(devices, gate, flipped, &candidates).map_err(|message| format!("placement of {cell}: {message}"))?;
+    for line in describe_escapes(devices, &enclosures) {
+        eprintln!("layout {cell}: {line}");
+    }
+    Ok(enclosures
+        .iter()
+        .filter_map(|enclosure| match enclosure.escape {
+            Escape::Lifted(slot) => Some(slot),
+            _ => None,
+        })
+        .collect())
+}
+
+/// x of every slot and gate, with the columns centred in a cell of the given sites, and the cell's width.
+pub fn positions(frame: &Frame, gate: &[[Option<usize>; 2]], sites: i64) -> Result<(Vec<i64>, i64), String> {
+    let mut xs = vec![0];
+    for column in 0..gate.len() {
+        let empty = gate[column].iter().any(|device| device.is_none());
+        let step = 2 * frame.half_pitch + if empty { frame.break_extra } else { 0 };
+        let slot = *xs.last().unwrap();
+        xs.push(slot + step / 2);
+        xs.push(slot + step);
+    }
+    let needed = xs.last().unwrap() + 2 * frame.margin;
+    let width = sites * frame.site;
+    if needed > width {
+        return Err(format!("the placement needs {needed} nm and {sites} sites give {width}"));
+    }
+    let offset = frame.margin + (width - needed) / 2 / frame.grid * frame.grid;
+    let xs: Vec<i64> = xs.iter().map(|x| x + offset).collect();
+
+    Ok((xs, width))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -513,13 +564,35 @@ mod tests {
         let (devices, _) = transmission_gate(false);
         let folder = std::env::temp_dir().join(format!("iterflop_place_{}", std::process::id()));
         let refs: Vec<&Device> = devices.iter().collect();
-        let result = place_stage("tgate", &refs, 1, 5.0, 50, &BTreeMap::new(), &folder, "placement model of a transmission gate").unwrap();
+        let result = place_stage("tgate", &refs, 0, 1, 5.0, 50, &BTreeMap::new(), &folder, "placement model of a transmission gate").unwrap();
         let _ = std::fs::remove_dir_all(&folder);
         let mut flipped = vec![false; 2];
         let gate = columns_of(&devices, &[0, 1], &result, &mut flipped);
         let found = escapes(&devices, &gate, &flipped, &[]).unwrap();
         eprintln!("  {}", describe_escapes(&devices, &found).join("; "));
         assert_eq!(found[0].escape, Escape::Crossed);
+    }
+
+    #[test]
+    fn a_stage_given_more_columns_than_its_bound_takes_them() {
+        eprintln!("placement model: a transmission gate given 3 columns in 5 takes 3, and one given 6 columns in 5 is refused");
+        if std::env::var("ITERFLOP_PYTHON").is_err() {
+            panic!("ITERFLOP_PYTHON must name a Python with ortools to run this test");
+        }
+        let (devices, _) = transmission_gate(false);
+        let folder = std::env::temp_dir().join(format!("iterflop_place_columns_{}", std::process::id()));
+        let refs: Vec<&Device> = devices.iter().collect();
+        let wide = place_stage("wide", &refs, 3, 5, 5.0, 50, &BTreeMap::new(), &folder, "placement model of a widened gate").unwrap();
+        let over = place_stage("over", &refs, 6, 5, 5.0, 50, &BTreeMap::new(), &folder, "placement model of an overwide gate");
+        let _ = std::fs::remove_dir_all(&folder);
+        assert_eq!(wide.columns, 3);
+        let message = over.err().expect("six columns in five were placed");
+        assert!(message.contains("unsatisfiable"), "{message}");
+
+        // the source's columns raise the group's bound
+        let given = crate::source::Stage { name: "gate".into(), devices: vec![], share: None, columns: Some(4) };
+        assert_eq!(given_bounds(&devices, &[("gate".into(), vec![0, 1])], &[given]), vec![4]);
+        assert_eq!(given_bounds(&devices, &[("gate".into(), vec![0, 1])], &[]), vec![1]);
     }
 
     #[test]

@@ -624,7 +624,7 @@ mod tests {
             }
             gate.push([Some(2 * inverter), Some(2 * inverter + 1)]);
         }
-        let (xs, width) = crate::layout::positions(&frame, &gate, 20).unwrap();
+        let (xs, width) = crate::place::positions(&frame, &gate, 20).unwrap();
         let placed = Placed { columns: gate.len(), xs: xs.clone(), width, gate, flipped: vec![false; subckt.devices.len()], lifted: vec![] };
         let pins = ["A", "B", "W", "Z"].map(String::from).to_vec();
         let mut grid = grid::build(&frame, &subckt, &placed, &pins, 1).unwrap();

@@ -84,7 +84,7 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
 
     // place each section, order and flip them, then place again with the joining nets pulled towards their other sections
     let limit = frame.columns_for_sites(sites);
-    let bounds: Vec<usize> = sections.iter().map(|(_, members)| place::group_bound(&subckt.devices, members)).collect();
+    let bounds = place::given_bounds(&subckt.devices, sections, &source.section);
     let bound: usize = bounds.iter().sum();
     eprintln!("layout {cell}: {} devices, {} sections, counting bound {bound} columns, {sites} sites allow {limit} columns", subckt.devices.len(), sections.len());
     if bound > limit {
@@ -118,7 +118,7 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
     tables.push(format!("trunk Metal2 cuts {} block tracks", plan.metal2_cut()));
     print_lines(cell, &tables);
     place::print_columns(cell, &subckt.devices, &plan.gate, &plan.flipped);
-    let lifted = crate::layout::check_escapes(cell, &subckt.devices, &plan.gate, &plan.flipped, &lifted_devices)?;
+    let lifted = crate::place::check_escapes(cell, &subckt.devices, &plan.gate, &plan.flipped, &lifted_devices)?;
 
     // grid with the trunks, and each section's nets
     let placed = Placed { columns: plan.gate.len(), xs: plan.xs.clone(), width: plan.width, gate: plan.gate.clone(), flipped: plan.flipped.clone(), lifted };
@@ -196,7 +196,7 @@ fn place_sections(
         let room = limit.saturating_sub(bound - bounds[index]);
         let devices: Vec<&crate::netlist::Device> = members.iter().map(|&member| &subckt.devices[member]).collect();
         let what = format!("placement model of section {name} of {cell} at {sites} sites");
-        let result = place::place_stage(&format!("{name}_{pass}"), &devices, room, source.placement_limit, source.column_weight, &pulls[index], folder, &what)?;
+        let result = place::place_stage(&format!("{name}_{pass}"), &devices, bounds[index], room, source.placement_limit, source.column_weight, &pulls[index], folder, &what)?;
         eprintln!(
             "layout {cell}: section {name}, {pass} placement: {} columns ({} variables, {} constraints, deterministic time {:.2})",
             result.columns, result.variables, result.constraints, result.deterministic_time
@@ -264,7 +264,7 @@ pub fn counting_bound(subckt: &Subckt, source: &LayoutSource) -> usize {
         .iter()
         .map(|section| {
             let members: Vec<usize> = section.devices.iter().filter_map(|name| subckt.devices.iter().position(|device| &device.name == name)).collect();
-            place::group_bound(&subckt.devices, &members)
+            place::group_bound(&subckt.devices, &members).max(section.columns.unwrap_or(0))
         })
         .sum()
 }

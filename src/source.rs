@@ -11,6 +11,9 @@ pub struct Stage {
     /// part of the cell's routing limit that a section's routing may use; the sections without one share what is left
     #[serde(default)]
     pub share: Option<f64>,
+    /// gate columns given to the group where it needs more than its counting bound
+    #[serde(default)]
+    pub columns: Option<usize>,
 }
 
 /// A net that joins sections, or one promoted from a section's core, on a horizontal Metal2 trunk.

@@ -160,7 +160,7 @@ pub fn plan(frame: &Frame, subckt: &Subckt, blocks: &[Block], placed_flips: &[bo
         for mask in 0..(1usize << blocks.len()) {
             let flips: Vec<bool> = (0..blocks.len()).map(|section| mask >> section & 1 == 1).collect();
             let joined = join(subckt, blocks, placed_flips, &order, &flips);
-            let Ok((xs, width)) = crate::layout::positions(frame, &joined.gate, sites) else { continue };
+            let Ok((xs, width)) = crate::place::positions(frame, &joined.gate, sites) else { continue };
             tried += 1;
             let ranges = section_ranges(&joined, &xs, &order, width);
             match lay(frame, subckt, &joined, &xs, width, &ranges, &order, wanted, pins) {

@@ -52,7 +52,8 @@ Each cell's layout source (cells/CELL/layout.toml) gives the committed width and
 | metal1_stops | 3 to add Metal1 stops at the thirds of every half pitch, 1 (the default) for slots and gates alone |
 | [[stage]] | devices placed together, for a cell routed in one model; the stage order model orders and flips at most seven stages |
 | stage_order | the stage order to build, each stage name once with " flipped" after a flipped stage, which takes the place of the model's order |
-| [[section]] | devices placed and routed together, for a cell built from sections |
+| [[section]] | devices placed and routed together, for a cell built from sections; an optional `share` is the part of the routing limit that its routing may use (the sections without one split what is left equally) |
+| columns | in a [[stage]] or [[section]], the gate columns that it takes where it needs more than its counting bound |
 | [[trunk]] | a net carried between sections on a horizontal Metal2 trunk (a `layer` other than Metal2 is refused) |
 
 Stages are placed once each, then ordered and flipped as blocks so that the widest cut demand between two columns (the signal nets with terminals on both sides of the cut) is least, and among those orders the summed demand of all cuts is least. Each stage is then placed again with its nets pulled towards the stages that share them, and the stages are joined. Every run prints the chosen order and flips with the widest and summed cut demand, and the same figures for the listed order. A layout source that states `stage_order` is built in that order, and the run prints both.
