@@ -187,9 +187,7 @@ mod tests {
     }
 
     fn frame() -> Frame {
-        let template = crate::tech::load_template(std::path::Path::new("tech/sg13g2_template.toml")).unwrap();
-        let rules = crate::tech::load_rules(std::path::Path::new("tech/sg13g2_rules.toml")).unwrap();
-        Frame::new(&template, &rules, 130).unwrap()
+        crate::frame::committed()
     }
 
     #[test]

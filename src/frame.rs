@@ -242,6 +242,14 @@ impl Frame {
     }
 }
 
+/// The frame of the committed row template and rule table at the kit's 130 nm gate length.
+#[cfg(test)]
+pub fn committed() -> Frame {
+    let template = crate::tech::load_template(std::path::Path::new("tech/sg13g2_template.toml")).unwrap();
+    let rules = crate::tech::load_rules(std::path::Path::new("tech/sg13g2_rules.toml")).unwrap();
+    Frame::new(&template, &rules, 130).unwrap()
+}
+
 /// As many heights from `first` to `last` as keep at least `pitch` between neighbours, spread evenly on the grid.
 pub fn spread(first: i64, last: i64, pitch: i64, grid: i64) -> Vec<i64> {
     if last <= first || pitch <= 0 {

@@ -820,9 +820,7 @@ mod tests {
     use std::path::Path;
 
     fn frame() -> Frame {
-        let template = crate::tech::load_template(Path::new("tech/sg13g2_template.toml")).unwrap();
-        let rules = crate::tech::load_rules(Path::new("tech/sg13g2_rules.toml")).unwrap();
-        Frame::new(&template, &rules, 130).unwrap()
+        crate::frame::committed()
     }
 
     /// The narrow inverter of the test cells in one column of a cell of the given sites.

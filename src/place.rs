@@ -555,14 +555,19 @@ mod tests {
         assert_eq!(lifted[0].escape, Escape::Lifted(1));
     }
 
-    #[test]
-    fn a_transmission_gate_alone_is_placed_crossed() {
-        eprintln!("placement model: a transmission gate in one column crosses its devices rather than enclose its gate pads");
+    /// A scratch folder for a placement solve, which needs the project's Python.
+    fn solve_folder(name: &str) -> std::path::PathBuf {
         if std::env::var("ITERFLOP_PYTHON").is_err() {
             panic!("ITERFLOP_PYTHON must name a Python with ortools to run this test");
         }
+        std::env::temp_dir().join(format!("iterflop_place_{name}_{}", std::process::id()))
+    }
+
+    #[test]
+    fn a_transmission_gate_alone_is_placed_crossed() {
+        eprintln!("placement model: a transmission gate in one column crosses its devices rather than enclose its gate pads");
         let (devices, _) = transmission_gate(false);
-        let folder = std::env::temp_dir().join(format!("iterflop_place_{}", std::process::id()));
+        let folder = solve_folder("crossed");
         let refs: Vec<&Device> = devices.iter().collect();
         let result = place_stage("tgate", &refs, 0, 1, 5.0, 50, &BTreeMap::new(), &folder, "placement model of a transmission gate").unwrap();
         let _ = std::fs::remove_dir_all(&folder);
@@ -576,11 +581,8 @@ mod tests {
     #[test]
     fn a_stage_given_more_columns_than_its_bound_takes_them() {
         eprintln!("placement model: a transmission gate given 3 columns in 5 takes 3, and one given 6 columns in 5 is refused");
-        if std::env::var("ITERFLOP_PYTHON").is_err() {
-            panic!("ITERFLOP_PYTHON must name a Python with ortools to run this test");
-        }
         let (devices, _) = transmission_gate(false);
-        let folder = std::env::temp_dir().join(format!("iterflop_place_columns_{}", std::process::id()));
+        let folder = solve_folder("columns");
         let refs: Vec<&Device> = devices.iter().collect();
         let wide = place_stage("wide", &refs, 3, 5, 5.0, 50, &BTreeMap::new(), &folder, "placement model of a widened gate").unwrap();
         let over = place_stage("over", &refs, 6, 5, 5.0, 50, &BTreeMap::new(), &folder, "placement model of an overwide gate");

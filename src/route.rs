@@ -602,9 +602,7 @@ mod tests {
 
     fn long_cell(name: &str) -> Long {
         use crate::netlist::{Device, Kind};
-        let template = crate::tech::load_template(Path::new("tech/sg13g2_template.toml")).unwrap();
-        let rules = crate::tech::load_rules(Path::new("tech/sg13g2_rules.toml")).unwrap();
-        let frame = Frame::new(&template, &rules, 130).unwrap();
+        let frame = crate::frame::committed();
         let inverter = |index: usize, input: &str, output: &str| {
             [Kind::Nmos, Kind::Pmos].map(|kind| {
                 let (prefix, rail) = if kind == Kind::Nmos { ("MN", "VSS") } else { ("MP", "VDD") };
@@ -675,9 +673,9 @@ mod tests {
             (broken.len(), items_of(&broken, &owners(&self.grid, &self.variables), &model.hinted()))
         }
 
-        fn repair(&self, used: &[Option<usize>], clashes: &BTreeSet<usize>, name: &str) -> Repair {
+        fn repair(&self, used: &[Option<usize>], clashes: &BTreeSet<usize>, limit: f64, name: &str) -> Repair {
             let folder = std::env::temp_dir().join(format!("iterflop_repair_{}_{name}", std::process::id()));
-            let outcome = repair(&self.frame, &self.grid, &self.model, &self.variables, used, clashes, 60.0, &folder, name).unwrap();
+            let outcome = repair(&self.frame, &self.grid, &self.model, &self.variables, used, clashes, limit, &folder, name).unwrap();
             let _ = std::fs::remove_dir_all(&folder);
             outcome
         }
@@ -696,7 +694,7 @@ mod tests {
         cell.plant(&mut planted, cell.gate_x(6));
         let (count, clashes) = cell.broken(&planted);
         assert!(count > 0, "the planted item breaks nothing");
-        let outcome = cell.repair(&planted, &clashes, "one");
+        let outcome = cell.repair(&planted, &clashes, 60.0, "one");
         assert_eq!(outcome.tried, vec![("windows of 2 columns".to_string(), "repaired".to_string())]);
         let repaired = outcome.used.expect("the window did not repair the route");
         assert_eq!(cell.broken(&repaired).0, 0);
@@ -715,7 +713,7 @@ mod tests {
         cell.plant(&mut planted, cell.gate_x(11));
         let (_, clashes) = cell.broken(&planted);
         assert_eq!(windows(&cell.grid, &clashes, 2 * 2 * cell.frame.half_pitch).len(), 2, "the two clashes share a window");
-        let outcome = cell.repair(&planted, &clashes, "two");
+        let outcome = cell.repair(&planted, &clashes, 60.0, "two");
         assert_eq!(outcome.tried, vec![("windows of 2 columns".to_string(), "repaired".to_string())]);
         assert_eq!(cell.broken(&outcome.used.expect("no repair")).0, 0);
     }
@@ -734,7 +732,7 @@ mod tests {
         }
         let (count, clashes) = cell.broken(&planted);
         assert!(count > 0);
-        let outcome = cell.repair(&planted, &clashes, "widen");
+        let outcome = cell.repair(&planted, &clashes, 60.0, "widen");
         eprintln!("  widths tried: {:?}", outcome.tried);
         assert!(outcome.tried.len() >= 2 && outcome.tried[0].1 != "repaired", "{:?}", outcome.tried);
         assert!(outcome.unsatisfiable.is_none());
@@ -761,9 +759,7 @@ mod tests {
         let mut planted = cell.used.clone();
         cell.plant(&mut planted, cell.gate_x(6));
         let (_, clashes) = cell.broken(&planted);
-        let folder = std::env::temp_dir().join(format!("iterflop_repair_{}_tiny", std::process::id()));
-        let outcome = repair(&cell.frame, &cell.grid, &cell.model, &cell.variables, &planted, &clashes, 0.001, &folder, "tiny").unwrap();
-        let _ = std::fs::remove_dir_all(&folder);
+        let outcome = cell.repair(&planted, &clashes, 0.001, "tiny");
         eprintln!("  tried: {:?}", outcome.tried);
         assert!(outcome.used.is_none() && outcome.unsatisfiable.is_none());
         assert_eq!(outcome.tried.last().map(|(name, _)| name.as_str()), Some("whole-cell window"));

@@ -459,12 +459,9 @@ pub fn describe(frame: &Frame, trunks: &[Trunk]) -> Vec<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use std::path::Path;
 
     fn frame() -> Frame {
-        let template = crate::tech::load_template(Path::new("tech/sg13g2_template.toml")).unwrap();
-        let rules = crate::tech::load_rules(Path::new("tech/sg13g2_rules.toml")).unwrap();
-        Frame::new(&template, &rules, 130).unwrap()
+        crate::frame::committed()
     }
 
     fn nets(names: &[&str]) -> Vec<Wanted> {
