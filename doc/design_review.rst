@@ -467,3 +467,98 @@ A cell or section is routed in three steps: the negotiated route is checked agai
      - high
      - Every solve runs one worker without interleaving. The committed routing limits are measured again under it.
      - tests/solve_parameters_test.py, the Rust tests ``nand2_t_answer_is_the_same_on_two_cores`` and ``a_window_repaired_answer_is_the_same_on_two_cores``, and reports/routing_margin.md.
+
+Width search by columns
+-----------------------
+
+`iterflop explore` now counts width in columns, gives the failing section or stage one column more when nothing new can be promoted, lays out the best few placements at each width as separate runs, and commits a width only when the fault copies of the sign-off configuration route too. Rows 74 and 75 are the plan's faults that this change answers, and rows 76 to 89 come from a review of the built change before it was committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 74
+     - The spacing fault rebuilds a cell at its committed width with a lowered Cnt_f, so the copy re-solves placement, trunks and route. A width chosen because it just routed may leave the copy undecided, and an undecided rebuild exits before drc and counts as a crash, not a catch.
+     - high
+     - A width is committed only when every fault that rebuilds the cell routes in a patched copy with the candidate source. An undecided or unsatisfiable copy is named and the search widens. A fault that expects a failure is not laid out, and a fault patch that no longer applies to the committed source without fuzz is named.
+     - The Rust tests ``an_undecided_fault_copy_stops_the_commit`` and ``explore_widens_a_narrow_section_until_it_routes``. Both faults caught in ``signoff run`` waits on A_dfre_1's layout (signoff/pending).
+   * - 75
+     - ``explore`` could not widen a sectioned cell. A core that names only trunk nets and a net local to one section repeats, the search stopped at the first undecided placement, and a site more did not always add a column.
+     - medium
+     - When promotion adds nothing, the section whose core was promoted, or else the group that a run names, gets one column more. Undecided placements are listed and the search goes on. Width is counted in columns, and a step without a named group goes to the next width that adds a column.
+     - The Rust test ``explore_widens_a_narrow_section_until_it_routes`` (pins_t widened from 4 to 6 sites, one section at a time), and the A_dfre_1 and dff_t runs in reports/explore_runs.md.
+   * - 76
+     - The earlier explore test expected messages that the new search no longer prints, and the fault lists of the new tests were read by no test.
+     - high
+     - The test was rewritten, and two tests use the fault lists.
+     - ``explore_ends_an_unroutable_section_with_its_core``, ``an_undecided_fault_copy_stops_the_commit``.
+   * - 77
+     - A run was read from its outcome file alone, which is written before the GDS and LEF, so a run that routed and then failed while writing them read as routed.
+     - medium
+     - A run counts as routed only with a zero exit and both files, and a failure only with a non-zero exit. Anything else is an error, which stops the search.
+     - The Rust test ``an_outcome_that_its_exit_or_files_contradict_is_an_error``.
+   * - 78
+     - Only the first routed placement at a width had its fault copies laid out, so the search could widen past a width where another placement passes every copy.
+     - medium
+     - The fault copies of each routed placement are laid out in placement order, and the first placement that passes them all is committed.
+     - Run by ``an_undecided_fault_copy_stops_the_commit`` with one placement. No test has two routed placements whose copies differ.
+   * - 79
+     - A fault copy that failed for another reason counted as a refused width, and the final message could call the cell unsatisfiable although it routed.
+     - medium
+     - A fault copy that ends in error stops the search, and a refusal by a copy is named as such in the final message.
+     - Not tested. The error path is the same function as the main runs', which ``an_outcome_that_its_exit_or_files_contradict_is_an_error`` tests.
+   * - 80
+     - Two branches still widened by one site, which can repeat an attempt unchanged (33 and 34 sites hold the same 30 columns), and one of them kept the promoted trunks.
+     - medium
+     - Both step to the next width that adds a column and drop the promoted trunks. Where promotion left no placement at all, the section promoted for is widened instead.
+     - The A_dfre_1 run in reports/explore_runs.md. No unit test.
+   * - 81
+     - The group widened was the first that any run named, undecided or not, and a widening is never undone, so the columns up to the widest width can go to a section that is only undecided while the one that needs them gets none.
+     - medium
+     - Partly fixed. A proof is preferred to an undecided run, and a section whose core was promoted in vain is widened first. Widenings are still never undone, so an unsatisfiable verdict holds only for the columns as they were split.
+     - signoff/pending (review:explore_widening).
+   * - 82
+     - Promotion takes nets local to one section as well as joining nets, and each promotion costs a whole attempt. In the A_dfre_1 runs no promotion of a local net (mx, n10, p9, Q) let a section route.
+     - low
+     - Kept, because the plan promotes the nets of a core. A section whose core was promoted in vain is the next one widened.
+     - The A_dfre_1 run in reports/explore_runs.md.
+   * - 83
+     - A source with neither sections nor stages ran into a refused candidate and a missing outcome.
+     - low
+     - Such a source is refused before the first attempt.
+     - Not tested.
+   * - 84
+     - The faults were read only after a placement routed, so a bad sign-off file ended a long search at its end, and a fault's name was ignored.
+     - low
+     - The faults are read and their patches checked before the first attempt, and a fault's name is used where it has one.
+     - Not tested.
+   * - 85
+     - tests/faults/unsat_sites.patch edits the line ``sites = 27`` and its neighbours, and the candidate put its order key between them.
+     - low
+     - The order key goes last among the top keys. A patch that does not apply to the committed source without fuzz is named when the search commits, and must be rewritten with the source.
+     - The commit step of ``explore_widens_a_narrow_section_until_it_routes`` runs the check.
+   * - 86
+     - Candidates are written by editing the source's lines, so a group written as ``name="master"`` would lose its columns and the search would repeat its attempt.
+     - low
+     - Each candidate is read back and its sites, columns, order and trunks compared with the search's own before any run.
+     - ``explore_widens_a_narrow_section_until_it_routes`` reads back every candidate. No test has a source that fails it.
+   * - 87
+     - The stage widened in a staged cell is counted from the clashes of the negotiated route, which a repair window may already have removed, and a status is read from the words of a message.
+     - low
+     - Not fixed. The clashes after the repair are not written, and the stage is a hint for the search, never a result.
+     - ``the_stage_with_most_clashes_is_the_one_widened`` tests the count.
+   * - 88
+     - The README and the usage line described the old search, and the search no longer echoes the cut tables.
+     - low
+     - Both describe the new search. Each run's tables are in its layout.log and sections.txt under build/explore.
+     - Read.
+   * - 89
+     - A widest width below the first ended at once with an empty verdict, and a verdict named the widest width rather than the last one tried.
+     - low
+     - Such a widest width is refused, and the verdict names the last width tried.
+     - Not tested.

@@ -110,8 +110,46 @@ pub fn inputs(options: &Options) -> Result<Inputs, String> {
 fn build(options: &Options, folder: &Path) -> Result<(CellLayout, tech::Template), String> {
     let inputs = inputs(options)?;
     let sites = options.sites.unwrap_or(inputs.source.sites);
-    let layout = lay_out(&inputs, sites, folder).map_err(|failure| failure.message)?;
+    let outcome = lay_out(&inputs, sites, folder);
+    write_outcome(folder, sites, &outcome)?;
+    let layout = outcome.map_err(|failure| failure.message)?;
     Ok((layout, inputs.template))
+}
+
+/// Status of one layout for `explore`: routed, unsatisfiable, undecided or error, with the failing section or stage
+/// and the nets of its core.
+fn write_outcome(folder: &Path, sites: i64, outcome: &Result<CellLayout, section::Failure>) -> Result<(), String> {
+    let (status, section, core, message) = match outcome {
+        Ok(_) => ("routed", None, Vec::new(), String::new()),
+        Err(failure) => {
+            let status = match failure.status {
+                section::Status::Unsatisfiable => "unsatisfiable",
+                section::Status::Undecided => "undecided",
+                section::Status::Error => "error",
+            };
+            (status, failure.section.clone(), failure.core.clone(), failure.message.clone())
+        }
+    };
+    let text = serde_json::json!({ "status": status, "sites": sites, "section": section, "core": core, "message": message });
+    let _ = std::fs::create_dir_all(folder);
+    std::fs::write(folder.join("outcome.json"), text.to_string() + "\n").map_err(|error| format!("cannot write {}: {error}", folder.join("outcome.json").display()))
+}
+
+/// The stage whose columns hold the most clashing items of the negotiated route, the first in the netlist's listing
+/// where two hold as many.
+fn clash_stage(stages: &[(String, Vec<usize>)], placed: &Placed, folder: &Path) -> Option<String> {
+    let text = std::fs::read_to_string(folder.join("clash_x.txt")).ok()?;
+    let stage_of = |column: usize| placed.gate[column].iter().flatten().find_map(|device| stages.iter().position(|(_, members)| members.contains(device)));
+    let mut counts = vec![0usize; stages.len()];
+    for x in text.lines().filter_map(|line| line.trim().parse::<i64>().ok()) {
+        let mut columns: Vec<usize> = (0..placed.columns).collect();
+        columns.sort_by_key(|&column| ((placed.xs[2 * column + 1] - x).abs(), column));
+        if let Some(stage) = columns.into_iter().find_map(stage_of) {
+            counts[stage] += 1;
+        }
+    }
+    let most = *counts.iter().max()?;
+    (most > 0).then(|| stages[counts.iter().position(|&count| count == most).unwrap()].0.clone())
 }
 
 /// Place and route a cell at a number of sites, and write the report of the solve.
@@ -128,7 +166,11 @@ pub fn lay_out(inputs: &Inputs, sites: i64, folder: &Path) -> Result<CellLayout,
         let (xs, width) = place::positions(frame, &placement.gate, sites)?;
         let placed = Placed { columns, xs, width, gate: placement.gate, flipped: placement.flipped, lifted: placement.lifted };
         let what = format!("routing model of {cell} at {sites} sites");
-        let routed = route::route(frame, subckt, &placed, &source.pins, source.metal1_stops, source.routing_limit, folder, &what)?;
+        let routed = route::route(frame, subckt, &placed, &source.pins, source.metal1_stops, source.routing_limit, folder, &what).map_err(|message| {
+            let mut failure = section::Failure::from(message);
+            failure.section = clash_stage(&stages, &placed, folder);
+            failure
+        })?;
         (routed, placed, placement.bound, (placement.variables, placement.constraints, placement.time), None)
     } else {
         let sections = members(subckt, &source.section, "section")?;
@@ -298,7 +340,7 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
 
     // a committed order and flips take the place of the model's
     if let Some(committed) = &source.stage_order {
-        (choice.order, choice.flips) = committed_order(stages, committed)?;
+        (choice.order, choice.flips) = committed_order(stages, committed, "stage")?;
         eprintln!("layout {cell}: stage order {} as the layout source commits it", describe_order(stages, &choice));
     }
     if stages.len() > 1 {
@@ -377,6 +419,8 @@ pub struct StageOrder {
     pub listed_span: i64,
     pub span: i64,
     pub tried: usize,
+    /// the best orders with their best flips, best first
+    pub ranked: Vec<(Vec<usize>, Vec<bool>)>,
 }
 
 fn describe_order(stages: &[(String, Vec<usize>)], choice: &StageOrder) -> String {
@@ -432,8 +476,23 @@ pub fn net_span(subckt: &netlist::Subckt, gate: &[[Option<usize>; 2]], flipped: 
     ends.values().map(|(low, high)| high - low).sum()
 }
 
+/// Stage orders with their flips as the order model ranks them after each stage's first placement, written as a
+/// stage_order of the layout source.
+pub fn ranked_stage_orders(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource, stages: &[(String, Vec<usize>)], sites: i64, folder: &Path) -> Result<Vec<Vec<String>>, String> {
+    if stages.len() > MOST_STAGES {
+        return Err(format!("{} stages; the stage order model takes at most {MOST_STAGES}", stages.len()));
+    }
+    let limit = frame.columns_for_sites(sites);
+    let bounds = place::given_bounds(&subckt.devices, stages, &source.stage);
+    let mut totals = (0, 0, 0.0);
+    let unpulled = vec![BTreeMap::new(); stages.len()];
+    let placed = place_stages(subckt, source, stages, &bounds, limit, &unpulled, folder, "first", &mut totals)?;
+    let choice = choose_order(subckt, stages, &placed.blocks, &placed.flipped)?;
+    Ok(choice.ranked.iter().map(|(order, flips)| order.iter().map(|&index| format!("{}{}", stages[index].0, if flips[index] { " flipped" } else { "" })).collect()).collect())
+}
+
 /// Stage order and flips from the layout source's `stage_order`, each name once, with " flipped" after a flipped stage.
-pub fn committed_order(stages: &[(String, Vec<usize>)], committed: &[String]) -> Result<(Vec<usize>, Vec<bool>), String> {
+pub fn committed_order(stages: &[(String, Vec<usize>)], committed: &[String], kind: &str) -> Result<(Vec<usize>, Vec<bool>), String> {
     let mut order = Vec::new();
     let mut flips = vec![false; stages.len()];
     for entry in committed {
@@ -441,15 +500,15 @@ pub fn committed_order(stages: &[(String, Vec<usize>)], committed: &[String]) ->
             Some(name) => (name, true),
             None => (entry.as_str(), false),
         };
-        let index = stages.iter().position(|(stage, _)| stage == name).ok_or_else(|| format!("stage_order names {name}, which is no stage"))?;
+        let index = stages.iter().position(|(stage, _)| stage == name).ok_or_else(|| format!("{kind}_order names {name}, which is no {kind}"))?;
         if order.contains(&index) {
-            return Err(format!("stage_order names {name} twice"));
+            return Err(format!("{kind}_order names {name} twice"));
         }
         order.push(index);
         flips[index] = flipped;
     }
     if let Some((name, _)) = stages.iter().enumerate().find(|(index, _)| !order.contains(index)).map(|(_, stage)| stage) {
-        return Err(format!("stage_order leaves out stage {name}"));
+        return Err(format!("{kind}_order leaves out {kind} {name}"));
     }
     Ok((order, flips))
 }
@@ -570,8 +629,39 @@ pub fn choose_order(subckt: &netlist::Subckt, stages: &[(String, Vec<usize>)], b
         listed_span += sum;
         set |= 1 << stage;
     }
-    Ok(StageOrder { order, flips, widest, listed_widest, listed_span: listed_span as i64, span: span as i64, tried })
+
+    // every order with its best flips, ranked by widest and then summed demand, for `explore`
+    let mut table = vec![[(0, 0); 2]; (full + 1) * count];
+    for set in 0..=full {
+        for stage in (0..count).filter(|stage| set >> stage & 1 == 0) {
+            table[set * count + stage] = [local(set, stage, 0), local(set, stage, 1)];
+        }
+    }
+    let mut ranked: Vec<((usize, usize), Vec<usize>, Vec<bool>)> = Vec::new();
+    for listing in crate::trunk::permutations(count) {
+        let mut best: Option<((usize, usize), usize)> = None;
+        for mask in 0..(1usize << count) {
+            let (mut wide, mut sum, mut set) = (0, 0, 0);
+            for &stage in &listing {
+                let (one_wide, one_sum) = table[set * count + stage][mask >> stage & 1];
+                wide = wide.max(one_wide);
+                sum += one_sum;
+                set |= 1 << stage;
+            }
+            if best.is_none_or(|(score, _)| (wide, sum) < score) {
+                best = Some(((wide, sum), mask));
+            }
+        }
+        let (score, mask) = best.unwrap();
+        ranked.push((score, listing, (0..count).map(|stage| mask >> stage & 1 == 1).collect()));
+    }
+    ranked.sort_by(|first, second| first.0.cmp(&second.0));
+    let ranked = ranked.into_iter().take(RANKED_ORDERS).map(|(_, listing, flipped)| (listing, flipped)).collect();
+    Ok(StageOrder { order, flips, widest, listed_widest, listed_span: listed_span as i64, span: span as i64, tried, ranked })
 }
+
+/// Stage orders that the order model ranks for `explore`.
+pub const RANKED_ORDERS: usize = 16;
 
 fn pin_definitions(subckt: &netlist::Subckt) -> Vec<PinDef> {
     subckt
@@ -699,17 +789,59 @@ mod tests {
     }
 
     #[test]
+    fn ranked_stage_orders_start_with_the_model_choice_in_either_listing() {
+        eprintln!("stage order: the ranked orders hold both orders of two stages, and the first is the model's own choice in either listing");
+        let (subckt, stages, blocks) = two_stages();
+        let flipped = vec![false; subckt.devices.len()];
+        for listing in [[0, 1], [1, 0]] {
+            let listed: Vec<_> = listing.iter().map(|&index| stages[index].clone()).collect();
+            let listed_blocks: Vec<_> = listing.iter().map(|&index| blocks[index].clone()).collect();
+            let choice = choose_order(&subckt, &listed, &listed_blocks, &flipped).unwrap();
+            eprintln!("  listed {} first: ranked {:?}", listed[0].0, choice.ranked);
+            assert_eq!(choice.ranked.len(), 2);
+            assert_eq!(choice.ranked[0], (choice.order.clone(), choice.flips.clone()));
+            assert_ne!(choice.ranked[0].0, choice.ranked[1].0);
+        }
+    }
+
+    #[test]
+    fn a_committed_section_order_names_sections() {
+        eprintln!("section order: a committed section_order is read, and a stage name in it is refused with the word section");
+        let groups = vec![("enable".to_string(), vec![0]), ("master".to_string(), vec![1])];
+        let words = |list: &[&str]| list.iter().map(|word| word.to_string()).collect::<Vec<_>>();
+        assert_eq!(committed_order(&groups, &words(&["master flipped", "enable"]), "section").unwrap(), (vec![1, 0], vec![false, true]));
+        let message = committed_order(&groups, &words(&["master", "slave"]), "section").unwrap_err();
+        assert!(message.contains("section_order names slave, which is no section"), "{message}");
+    }
+
+    #[test]
+    fn the_stage_with_most_clashes_is_the_one_widened() {
+        eprintln!("clash stage: the stage whose columns hold more clashing items is named, in either order, and the first listed on a tie");
+        let (_, stages, _) = two_stages();
+        let placed = Placed { columns: 3, xs: vec![0, 100, 200, 300, 400, 500, 600], width: 600, gate: vec![[Some(0), Some(1)], [Some(2), Some(3)], [Some(4), Some(5)]], flipped: vec![false; 6], lifted: Vec::new() };
+        let folder = std::env::temp_dir().join(format!("iterflop_clash_stage_{}", std::process::id()));
+        let _ = std::fs::create_dir_all(&folder);
+        for (text, expected) in [("100\n300\n500\n", Some("drive")), ("500\n510\n100\n", Some("load")), ("100\n500\n", Some("drive")), ("", None)] {
+            std::fs::write(folder.join("clash_x.txt"), text).unwrap();
+            assert_eq!(clash_stage(&stages, &placed, &folder).as_deref(), expected, "clashes at {text:?}");
+        }
+        std::fs::remove_file(folder.join("clash_x.txt")).unwrap();
+        assert_eq!(clash_stage(&stages, &placed, &folder), None, "a missing clash list names no stage");
+        let _ = std::fs::remove_dir_all(&folder);
+    }
+
+    #[test]
     fn a_committed_stage_order_is_read_and_a_wrong_one_refused() {
         eprintln!("stage order: a committed order with a flipped stage is read; an unknown, repeated or missing stage is refused");
         let (_, stages, _) = two_stages();
         let words = |list: &[&str]| list.iter().map(|word| word.to_string()).collect::<Vec<_>>();
-        assert_eq!(committed_order(&stages, &words(&["load", "drive flipped"])).unwrap(), (vec![1, 0], vec![true, false]));
+        assert_eq!(committed_order(&stages, &words(&["load", "drive flipped"]), "stage").unwrap(), (vec![1, 0], vec![true, false]));
         for (list, expected) in [
             (vec!["load", "clock"], "names clock, which is no stage"),
             (vec!["load", "load"], "names load twice"),
             (vec!["load"], "leaves out stage drive"),
         ] {
-            let message = committed_order(&stages, &words(&list)).unwrap_err();
+            let message = committed_order(&stages, &words(&list), "stage").unwrap_err();
             assert!(message.contains(expected), "{message}");
         }
     }

@@ -138,6 +138,10 @@ pub fn solve(frame: &Frame, grid: &mut Grid, conflicts: &Conflicts, routed: &BTr
     );
     let mut first_route = broken.is_empty().then(|| ("negotiated route".to_string(), 0.0, 0.0));
 
+    // middle of each clashing item, for the stage that `explore` widens
+    let middles: Vec<String> = clash_items.iter().map(|&item| ((grid.items[item].span.0 + grid.items[item].span.1) / 2).to_string()).collect();
+    let _ = std::fs::write(folder.join("clash_x.txt"), middles.join("\n") + "\n");
+
     // step 2: every item outside the windows around the clashes fixed to the route, the windows widened in turn,
     // then the whole cell; the whole model runs only from a legal route
     let mut start = seed.used.clone();
@@ -166,6 +170,7 @@ pub fn solve(frame: &Frame, grid: &mut Grid, conflicts: &Conflicts, routed: &BTr
     route_model::hint(&mut model, grid, &variables, routed, &start);
     let answer = match cpsat::solve_outcome(&model, folder, "route", limit * OPTIMISE_SHARE, cpsat::Kind::Route, what) {
         Ok(answer) => answer,
+        Err(failure) if failure.message.contains("undecided") => return Err(RouteError::Undecided(format!("{what} is undecided: the whole model gave no answer from a legal route ({})", failure.message))),
         Err(failure) => return Err(RouteError::Other(format!("the whole model gave no answer from a legal route: {}", failure.message))),
     };
     spent += answer.deterministic_time;

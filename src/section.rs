@@ -92,20 +92,22 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
             "placement of {cell} at {sites} sites is unsatisfiable: its sections' counting bounds add up to {bound} columns and {sites} sites allow {limit}"
         )));
     }
+    let mut given = match &source.section_order {
+        Some(listed) => Some(crate::layout::committed_order(sections, listed, "section").map_err(error)?),
+        None => None,
+    };
     let mut pulls = vec![BTreeMap::new(); sections.len()];
     let mut placement = (0, 0, 0.0);
     let mut planned = None;
     for pass in ["first", "pulled"] {
         let (blocks, placed_flips, lifted_devices) = place_sections(subckt, source, sections, &bounds, limit, &pulls, sites, folder, pass, &mut placement)?;
-        let plan = trunk::plan(frame, subckt, &blocks, &placed_flips, &wanted, &source.pins, sites).map_err(|failure| {
-            let what = format!("trunk model of {cell} at {sites} sites");
-            match failure {
-                PlanError::Full(message) => Failure { status: Status::Unsatisfiable, section: None, core: Vec::new(), message: format!("{what} is unsatisfiable: {message}") },
-                PlanError::Undecided(message) => Failure { status: Status::Undecided, section: None, core: Vec::new(), message: format!("{what} is undecided: {message}") },
-                PlanError::Input(message) => error(format!("{what}: {message}")),
-            }
-        })?;
+        let plan = trunk::ranked(frame, subckt, &blocks, &placed_flips, &wanted, &source.pins, sites, given.as_ref()).map_err(|failure| plan_failure(cell, sites, failure))?.remove(0);
         pulls = pulls_of(subckt, sections, &plan.order, &plan.flips);
+
+        // a committed order holds in both passes, and so does the first pass's choice where none is committed
+        if given.is_none() && source.section_order.is_none() {
+            given = Some((plan.order.clone(), plan.flips.clone()));
+        }
         planned = Some((blocks, plan, lifted_devices));
     }
     let (blocks, plan, lifted_devices) = planned.unwrap();
@@ -171,6 +173,39 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
         first_route: stats.first_route,
     };
     Ok(Built { routed, placed, bound, plan, trunk_metal2, placement })
+}
+
+fn plan_failure(cell: &str, sites: i64, failure: PlanError) -> Failure {
+    let what = format!("trunk model of {cell} at {sites} sites");
+    match failure {
+        PlanError::Full(message) => Failure { status: Status::Unsatisfiable, section: None, core: Vec::new(), message: format!("{what} is unsatisfiable: {message}") },
+        PlanError::Undecided(message) => Failure { status: Status::Undecided, section: None, core: Vec::new(), message: format!("{what} is undecided: {message}") },
+        PlanError::Input(message) => error(format!("{what}: {message}")),
+    }
+}
+
+/// The best orders and flips of the sections after their first placement, at most `count`, each written as a
+/// section_order of the layout source.
+pub fn candidates(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[(String, Vec<usize>)], sites: i64, folder: &Path, count: usize) -> Result<Vec<Vec<String>>, Failure> {
+    let wanted = wanted(subckt, source, sections)?;
+    let limit = frame.columns_for_sites(sites);
+    let bounds = place::given_bounds(&subckt.devices, sections, &source.section);
+    let bound: usize = bounds.iter().sum();
+    if bound > limit {
+        return Err(Failure::from(format!(
+            "placement of {} at {sites} sites is unsatisfiable: its sections' counting bounds add up to {bound} columns and {sites} sites allow {limit}",
+            source.cell
+        )));
+    }
+    let pulls = vec![BTreeMap::new(); sections.len()];
+    let mut placement = (0, 0, 0.0);
+    let (blocks, placed_flips, _) = place_sections(subckt, source, sections, &bounds, limit, &pulls, sites, folder, "first", &mut placement)?;
+    let plans = trunk::ranked(frame, subckt, &blocks, &placed_flips, &wanted, &source.pins, sites, None).map_err(|failure| plan_failure(&source.cell, sites, failure))?;
+    Ok(plans
+        .iter()
+        .take(count)
+        .map(|plan| plan.order.iter().map(|&index| format!("{}{}", sections[index].0, if plan.flips[index] { " flipped" } else { "" })).collect())
+        .collect())
 }
 
 /// Place every section on its own within the columns that the others' counting bounds leave.
@@ -255,18 +290,6 @@ fn wanted(subckt: &Subckt, source: &LayoutSource, sections: &[(String, Vec<usize
         }
     }
     Ok(wanted)
-}
-
-/// Counting bound of the whole cell: the sum over its sections.
-pub fn counting_bound(subckt: &Subckt, source: &LayoutSource) -> usize {
-    source
-        .section
-        .iter()
-        .map(|section| {
-            let members: Vec<usize> = section.devices.iter().filter_map(|name| subckt.devices.iter().position(|device| &device.name == name)).collect();
-            place::group_bound(&subckt.devices, &members).max(section.columns.unwrap_or(0))
-        })
-        .sum()
 }
 
 /// Each section's nets with their terminals there: gates and diffusions by x, a pin in the first section of its net,

@@ -50,6 +50,9 @@ pub struct LayoutSource {
     /// sections placed and routed each on its own, joined by trunks
     #[serde(default)]
     pub section: Vec<Stage>,
+    /// section order and flips found by `explore`, written as stage_order is
+    #[serde(default)]
+    pub section_order: Option<Vec<String>>,
     #[serde(default)]
     pub trunk: Vec<TrunkSource>,
 }
@@ -84,6 +87,9 @@ pub fn read(path: &Path) -> Result<LayoutSource, String> {
     }
     if source.stage_order.is_some() && source.stage.is_empty() {
         return Err(format!("{}: stage_order orders stages, and the source has none", path.display()));
+    }
+    if source.section_order.is_some() && source.section.is_empty() {
+        return Err(format!("{}: section_order orders sections, and the source has none", path.display()));
     }
     if source.section.is_empty() && !source.trunk.is_empty() {
         return Err(format!("{}: trunks join sections, and the source has none", path.display()));

@@ -146,19 +146,32 @@ pub fn sections_of(places: &[i64], ranges: &[(i64, i64)]) -> Vec<usize> {
     (0..ranges.len()).filter(|&section| places.iter().any(|x| ranges[section].0 <= *x && *x < ranges[section].1)).collect()
 }
 
-/// Try every order and flip of the sections, lay the trunks of each, and keep the narrowest, then the one whose trunks
-/// cut the fewest block tracks, then the shortest trunks.
-pub fn plan(frame: &Frame, subckt: &Subckt, blocks: &[Block], placed_flips: &[bool], wanted: &[Wanted], pins: &[String], sites: i64) -> Result<Plan, PlanError> {
+/// Every order and flip of the sections that fits, or only the given one, with its trunks, best first: least width,
+/// then fewest block tracks cut, then shortest trunks, then the order in which they were tried.
+#[allow(clippy::too_many_arguments)]
+pub fn ranked(
+    frame: &Frame,
+    subckt: &Subckt,
+    blocks: &[Block],
+    placed_flips: &[bool],
+    wanted: &[Wanted],
+    pins: &[String],
+    sites: i64,
+    given: Option<&(Vec<usize>, Vec<bool>)>,
+) -> Result<Vec<Plan>, PlanError> {
     if blocks.len() > MOST_SECTIONS {
         return Err(PlanError::Input(format!("{} sections; the trunk model orders at most {MOST_SECTIONS}", blocks.len())));
     }
-    let mut best: Option<((i64, usize, i64), Plan)> = None;
+    let mut plans: Vec<((i64, usize, i64), Plan)> = Vec::new();
     let mut tried = 0;
     let mut refusal = String::new();
     let mut undecided = false;
     for order in permutations(blocks.len()) {
         for mask in 0..(1usize << blocks.len()) {
             let flips: Vec<bool> = (0..blocks.len()).map(|section| mask >> section & 1 == 1).collect();
+            if given.is_some_and(|(order_given, flips_given)| *order_given != order || *flips_given != flips) {
+                continue;
+            }
             let joined = join(subckt, blocks, placed_flips, &order, &flips);
             let Ok((xs, width)) = crate::place::positions(frame, &joined.gate, sites) else { continue };
             tried += 1;
@@ -168,10 +181,7 @@ pub fn plan(frame: &Frame, subckt: &Subckt, blocks: &[Block], placed_flips: &[bo
                     let span: i64 = trunks.iter().map(|trunk| trunk.x1 - trunk.x0).sum();
                     let cut: usize = trunks.iter().map(|trunk| trunk.cut).sum();
                     let score = (*xs.last().unwrap(), cut, span);
-                    if best.as_ref().is_none_or(|(other, _)| score < *other) {
-                        let plan = Plan { order: order.clone(), flips, gate: joined.gate, flipped: joined.flipped, xs, width, ranges, trunks, tried: 0 };
-                        best = Some((score, plan));
-                    }
+                    plans.push((score, Plan { order: order.clone(), flips, gate: joined.gate, flipped: joined.flipped, xs, width, ranges, trunks, tried: 0 }));
                 }
                 Err(PlanError::Undecided(message)) => {
                     undecided = true;
@@ -182,15 +192,23 @@ pub fn plan(frame: &Frame, subckt: &Subckt, blocks: &[Block], placed_flips: &[bo
             }
         }
     }
-    match best {
-        Some((_, mut plan)) => {
-            plan.tried = tried;
-            Ok(plan)
-        }
-        None if tried == 0 => Err(PlanError::Full(format!("no order of the sections fits {sites} sites"))),
-        None if undecided => Err(PlanError::Undecided(format!("the height search is undecided at its limit of {SEARCH_NODES} nodes ({refusal})"))),
-        None => Err(PlanError::Full(format!("the trunk capacity is full in every order and flip of the sections ({tried} tried); last refusal: {refusal}"))),
+    if plans.is_empty() {
+        return Err(match (tried, undecided) {
+            (0, _) => PlanError::Full(format!("no order of the sections fits {sites} sites")),
+            (_, true) => PlanError::Undecided(format!("the height search is undecided at its limit of {SEARCH_NODES} nodes ({refusal})")),
+            _ => PlanError::Full(format!("the trunk capacity is full in every order and flip of the sections ({tried} tried); last refusal: {refusal}")),
+        });
     }
+
+    // stable sort, so that equal scores keep the order in which they were tried
+    plans.sort_by(|(first, _), (second, _)| first.cmp(second));
+    Ok(plans
+        .into_iter()
+        .map(|(_, mut plan)| {
+            plan.tried = tried;
+            plan
+        })
+        .collect())
 }
 
 /// Section x ranges, split at the shared slot or at the middle of the empty column between sections.
@@ -206,8 +224,8 @@ fn section_ranges(joined: &Joined, xs: &[i64], order: &[usize], width: i64) -> V
     ranges
 }
 
-/// Every order of n sections, the identity first.
-fn permutations(n: usize) -> Vec<Vec<usize>> {
+/// Every order of n sections or stages, the identity first.
+pub fn permutations(n: usize) -> Vec<Vec<usize>> {
     if n == 0 {
         return vec![Vec::new()];
     }
@@ -578,6 +596,47 @@ mod tests {
         let backward = pin_windows(&frame, &places, &[], &ranges, &[1, 0], &pins, 20_000, &stops);
         assert!(forward[0].1.iter().all(|(x, _)| *x < 10_000) && !forward[0].1.is_empty());
         assert!(backward[0].1.iter().all(|(x, _)| *x > 10_000) && !backward[0].1.is_empty());
+    }
+
+    /// Two inverters in a chain, each a section of one column, joined by y.
+    fn chain() -> (Subckt, Vec<Block>) {
+        use crate::netlist::{Device, Kind};
+        let device = |name: &str, kind: Kind, drain: &str, gate: &str| {
+            let rail = if kind == Kind::Nmos { "VSS" } else { "VDD" };
+            Device { name: name.into(), kind, drain: drain.into(), gate: gate.into(), source: rail.into(), bulk: rail.into(), width: 420, length: 130 }
+        };
+        let devices = vec![
+            device("MN1", Kind::Nmos, "y", "A"),
+            device("MP1", Kind::Pmos, "y", "A"),
+            device("MN2", Kind::Nmos, "Z", "y"),
+            device("MP2", Kind::Pmos, "Z", "y"),
+        ];
+        let subckt = Subckt { name: "chain".into(), ports: vec![], devices, directions: Default::default() };
+        let blocks = vec![Block { name: "first".into(), columns: vec![[Some(0), Some(1)]] }, Block { name: "second".into(), columns: vec![[Some(2), Some(3)]] }];
+        (subckt, blocks)
+    }
+
+    #[test]
+    fn ranked_plans_come_best_first_and_a_given_order_alone() {
+        eprintln!("trunk model: every order and flip of two sections is ranked by width, cut and span, best first; a given order yields that order alone, and one that does not fit is refused");
+        let (subckt, blocks) = chain();
+        let frame = frame();
+        let flips = vec![false; 4];
+        let plans = ranked(&frame, &subckt, &blocks, &flips, &nets(&["y"]), &[], 8, None).unwrap();
+        let score = |plan: &Plan| (*plan.xs.last().unwrap(), plan.metal2_cut(), plan.trunks.iter().map(|trunk| trunk.x1 - trunk.x0).sum::<i64>());
+        eprintln!("  {} plans, scores {:?}", plans.len(), plans.iter().map(score).collect::<Vec<_>>());
+        assert_eq!(plans.len(), 8);
+        assert!(plans.windows(2).all(|pair| score(&pair[0]) <= score(&pair[1])));
+        for order in [vec![1, 0], vec![0, 1]] {
+            let given = (order.clone(), vec![true, false]);
+            let alone = ranked(&frame, &subckt, &blocks, &flips, &nets(&["y"]), &[], 8, Some(&given)).unwrap();
+            assert_eq!(alone.len(), 1);
+            assert_eq!((alone[0].order.clone(), alone[0].flips.clone()), given);
+        }
+        match ranked(&frame, &subckt, &blocks, &flips, &nets(&["y"]), &[], 1, Some(&(vec![0, 1], vec![false, false]))) {
+            Err(PlanError::Full(message)) => assert!(message.contains("no order of the sections fits 1 sites"), "{message}"),
+            _ => panic!("two sections at 1 site are not refused"),
+        }
     }
 
     #[test]

@@ -328,30 +328,73 @@ fn unroutable_section_fails_at_its_committed_width() {
     no_output(&folder, UNROUTABLE_CELL);
 }
 
-#[test]
-fn explore_ends_an_unroutable_section_with_its_core() {
-    eprintln!("explore: {UNROUTABLE_CELL} at 4 sites promotes the core of its first section, which then stays unsatisfiable on its trunks, and stops with that section and core");
-    let folder = sectioned("sections_explore");
+fn explore(folder: &Path, extra: &[&str]) -> (bool, String, String) {
     let output = Command::new(env!("CARGO_BIN_EXE_iterflop"))
-        .args(["explore", UNROUTABLE_CELL, "--sites", "4", "--widest", "4", "--out", "build"])
-        .current_dir(&folder)
+        .args(["explore", UNROUTABLE_CELL, "--jobs", "2", "--out", "build"])
+        .args(extra)
+        .current_dir(folder)
         .env("ITERFLOP_PYTHON", python())
         .output()
         .expect("iterflop runs");
-    let printed = String::from_utf8_lossy(&output.stdout).to_string();
-    let message = String::from_utf8_lossy(&output.stderr).to_string();
-    assert!(!output.status.success(), "explore should fail but passed:\n{printed}");
-    for expected in [
-        "promoting A1, Y1 to trunks",
-        "unsatisfiable at 4 sites: section first, core A1, Y1, with nothing new to promote",
-        "infeasible core: A1, Y1",
-    ] {
-        eprintln!("  check: explore prints '{expected}'");
-        assert!(printed.contains(expected), "explore did not print '{expected}':\n{printed}");
+    (output.status.success(), String::from_utf8_lossy(&output.stdout).to_string(), String::from_utf8_lossy(&output.stderr).to_string())
+}
+
+fn explore_prints(printed: &str, expected: &[&str]) {
+    for line in expected {
+        eprintln!("  check: explore prints '{line}'");
+        assert!(printed.contains(line), "explore did not print '{line}':\n{printed}");
     }
-    assert!(message.contains("unsatisfiable at every width from 4 to 4 sites"), "unexpected message:\n{message}");
+}
+
+/// A sectioned run folder with the kit rule fault patch where the explore fault lists name it.
+fn explore_folder(name: &str) -> PathBuf {
+    let folder = sectioned(name);
+    std::fs::create_dir_all(folder.join("tests/faults")).unwrap();
+    std::fs::copy(repository().join("tests/faults/cnt_f_spacing.patch"), folder.join("tests/faults/cnt_f_spacing.patch")).unwrap();
+    folder
+}
+
+#[test]
+fn explore_ends_an_unroutable_section_with_its_core() {
+    eprintln!("explore: {UNROUTABLE_CELL} at 4 sites promotes the cores of its sections, which stay unsatisfiable on their trunks, and stops at the widest width with the section and core");
+    let folder = explore_folder("sections_explore");
+    let (passed, printed, message) = explore(&folder, &["--sites", "4", "--widest", "4", "--placements", "1", "--signoff", "cells/pins_t/explore_rule_fault.toml"]);
+    assert!(!passed, "explore should fail but passed:\n{printed}");
+    explore_prints(&printed, &["promoting A1, Y1 to trunks", "section first widened to 2 columns"]);
+    let expected = "unsatisfiable at 4 sites, the widest given: unsatisfiable in section first, core A1, Y1";
+    eprintln!("  check: the message says '{expected}'");
+    assert!(message.contains(expected), "unexpected message:\n{message}");
     eprintln!("  check: no GDS or LEF anywhere in the run folder");
     assert!(!folder.join("build/gds").exists() && !folder.join("build/lef").exists(), "explore wrote a cell");
+    assert!(!folder.join("build/explore/pins_t/commit.toml").exists(), "explore wrote a source to commit");
+}
+
+#[test]
+fn explore_widens_a_narrow_section_until_it_routes() {
+    eprintln!("explore: {UNROUTABLE_CELL} from 4 sites widens its sections column by column and commits 6 sites, where the rule fault copy also routes");
+    let folder = explore_folder("sections_widened");
+    let (passed, printed, message) = explore(&folder, &["--sites", "4", "--widest", "6", "--placements", "2", "--signoff", "cells/pins_t/explore_rule_fault.toml"]);
+    assert!(passed, "explore failed:\n{printed}\n{message}");
+    explore_prints(&printed, &["section first widened to 2 columns", "section second widened to 2 columns", "fault copy cnt_f_spacing: routed", "routes at 6 sites (4 columns)"]);
+    let commit = std::fs::read_to_string(folder.join("build/explore/pins_t/commit.toml")).expect("explore writes the source to commit");
+    for line in ["sites = 6", "section_order = [", "columns = 2"] {
+        eprintln!("  check: the source to commit holds '{line}'");
+        assert!(commit.contains(line), "the source to commit lacks '{line}':\n{commit}");
+    }
+    eprintln!("  check: the committed source routes on its own");
+    std::fs::copy(folder.join("build/explore/pins_t/commit.toml"), source(&folder, UNROUTABLE_CELL)).unwrap();
+    layout_passes(&folder, UNROUTABLE_CELL, &[]);
+}
+
+#[test]
+fn an_undecided_fault_copy_stops_the_commit() {
+    eprintln!("explore: {UNROUTABLE_CELL} routes at 5 sites, its copy with a tiny routing limit is undecided there, so 5 sites are not committed");
+    let folder = explore_folder("sections_fault_copy");
+    let (passed, printed, message) = explore(&folder, &["--sites", "5", "--widest", "5", "--placements", "1", "--signoff", "cells/pins_t/explore_faults.toml"]);
+    assert!(!passed, "explore should fail but passed:\n{printed}");
+    explore_prints(&printed, &["placement 1 (first flipped, second): routed", "fault copy cnt_f_spacing: routed", "fault copy tiny_limit of placement 1 is undecided at 5 sites, so the width is not committed"]);
+    assert!(message.contains("unsatisfiable at 5 sites, the widest given"), "unexpected message:\n{message}");
+    assert!(!folder.join("build/explore/pins_t/commit.toml").exists(), "explore wrote a source to commit");
 }
 
 #[test]

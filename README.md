@@ -52,6 +52,7 @@ Each cell's layout source (cells/CELL/layout.toml) gives the committed width and
 | metal1_stops | 3 to add Metal1 stops at the thirds of every half pitch, 1 (the default) for slots and gates alone |
 | [[stage]] | devices placed together, for a cell routed in one model; the stage order model orders and flips at most seven stages |
 | stage_order | the stage order to build, each stage name once with " flipped" after a flipped stage, which takes the place of the model's order |
+| section_order | the section order to build, written as stage_order, which takes the place of the trunk model's choice |
 | [[section]] | devices placed and routed together, for a cell built from sections; an optional `share` is the part of the routing limit that its routing may use (the sections without one split what is left equally) |
 | columns | in a [[stage]] or [[section]], the gate columns that it takes where it needs more than its counting bound |
 | [[trunk]] | a net carried between sections on a horizontal Metal2 trunk (a `layer` other than Metal2 is refused) |
@@ -60,9 +61,19 @@ Stages are placed once each, then ordered and flipped as blocks so that the wide
 
 A split column whose NMOS and PMOS join on the same signal net at both of its slots, such as an uncrossed transmission gate, leaves no room for its two gate pads between the joins. The placement model forbids such a column unless both gates have a channel partner (a gate of the same net in a neighbouring column of the same row) or one of its joins is lifted onto vertical Metal2 at a cost of 200; crossing the two devices so that neither slot joins costs nothing. The joined placement is checked again, every such column is printed with its escape (crossed, channel partners or lifted join), and a column without one is refused by name. The routing grid offers Metal2 at each lifted slot as well as on the block's Metal2 tracks; pins and trunks use the block tracks alone.
 
-A cell of more than about 20 transistors is built from sections of latch size. Every net that meets two sections must have a trunk. The trunk model tries every order and flip of the sections, runs each trunk from the first to the last gate or diffusion of its net, and lays it on a Metal2 height, one block track past each end. Trunks lie on Metal2 only, because a Metal1 trunk would wall off every NMOS-to-PMOS join under it. At most seven trunks overlap at one x. Each pin keeps one block Metal2 track and one Metal1 track where its access pad clears every contact of another net and the block router's keep-out clears every trunk, which leaves room for five trunks beside a pin on a contact track (0.63 or 3.15 um), four on 0.995, 1.355, 2.425 or 2.785 um, and three on 1.71 or 2.07 um. The model keeps the narrowest plan, then the one whose trunks cut the fewest vertical Metal2 tracks of the block. Each section is then placed again with its joining nets pulled towards their other sections, and the sections are routed one after another from the left, each in its own model with the trunks as terminals and the wires of the sections before it fixed. Every run prints the trunks with their heights, spans and the block tracks that they cut, and a cut table for each section. A section whose demand at a cut exceeds the tracks that the grid has free there is refused as unsatisfiable before any routing model is built.
+A cell of more than about 20 transistors is built from sections of latch size. Every net that meets two sections must have a trunk. The trunk model tries every order and flip of the sections, runs each trunk from the first to the last gate or diffusion of its net, and lays it on a Metal2 height, one block track past each end. Trunks lie on Metal2 only, because a Metal1 trunk would wall off every NMOS-to-PMOS join under it. At most seven trunks overlap at one x. Each pin keeps one block Metal2 track and one Metal1 track where its access pad clears every contact of another net and the block router's keep-out clears every trunk, which leaves room for five trunks beside a pin on a contact track (0.63 or 3.15 um), four on 0.995, 1.355, 2.425 or 2.785 um, and three on 1.71 or 2.07 um. The model keeps the narrowest plan, then the one whose trunks cut the fewest vertical Metal2 tracks of the block, or the order that `section_order` commits. Each section is then placed again with its joining nets pulled towards their other sections, in the same order, and the sections are routed one after another from the left, each in its own model with the trunks as terminals and the wires of the sections before it fixed. Every run prints the trunks with their heights, spans and the block tracks that they cut, and a cut table for each section. A section whose demand at a cut exceeds the tracks that the grid has free there is refused as unsatisfiable before any routing model is built.
 
-`iterflop explore CELL` finds the width and the trunks. It starts at the narrowest width that holds the counting bound, with every joining net on a trunk. When a section's routing model is unsatisfiable, the nets of its infeasible core that are not yet trunks are promoted to trunks and the width is tried again. With nothing new to promote, a refused cut or a full trunk capacity, it widens by one site, and it stops with the word undecided at an undecided model. It prints each width with its trunks, cut tables and status, and the trunks to commit when a width routes. It is a designer's command and is not run by `make` or CI.
+`iterflop explore CELL` finds a cell's width, and for a sectioned cell its trunks. It starts at the narrowest width that holds the counting bounds, with every joining net on a trunk, and counts width in columns. At each width it lays out the best few placements (`--placements`, 4 by default): the committed order first, then the best section orders of the trunk model or the best stage orders of the stage order model. Each placement is a separate `iterflop layout` run with its own layout source and run folder, `--jobs` of them at a time (4 by default), and each solve inside a run has one worker, so the runs and the outcome do not depend on the number of jobs. When no placement routes, the nets of the first unsatisfiable core that are not yet trunks are promoted to trunks. When nothing new can be promoted, the section whose core was promoted, or else the first section or stage that a run names (a proof before an undecided one), gets one column more than it holds, and the promoted trunks are dropped. In a cell placed in stages, the stage named is the one whose columns hold most of the clashing items of the negotiated route. Undecided placements are listed, and the search goes on. A run that fails for any other reason stops it.
+
+A width that routes is committed only when every fault of the sign-off configuration (`--signoff`, signoff/iterflop.toml by default) whose build rebuilds the cell routes too. The fault's patch is applied to a copy of the rule table, the template and the cell folder that holds the candidate source, and the copy is laid out. An undecided or unsatisfiable copy is named, and the search widens. A fault that expects the layout to fail is not laid out. The search prints the whole layout source to commit (width, `section_order` or `stage_order`, the `columns` of each group and the trunks) and writes it to build/explore/CELL/commit.toml. It also names any fault patch that no longer applies to that source without fuzz. It stops with the word unsatisfiable only at the widest width (`--widest`, 8 sites past the first by default) and only when every placement there was proved unsatisfiable. `explore` is a designer's command, and `make` and CI build each cell once at its committed width.
+
+| Option | Meaning |
+|---|---|
+| --sites N | first width, in sites (the narrowest that holds the counting bounds by default) |
+| --widest N | last width, in sites |
+| --placements N | placements laid out at each width |
+| --jobs N | layouts run at once |
+| --signoff FILE | sign-off configuration whose faults must also route |
 
 The routing grid holds Metal1 on eight horizontal tracks and on verticals at every slot and gate, and Metal2 on the block's vertical tracks (0.48 um) and on seven horizontal heights of its own (0.63 to 3.15 um at 0.42 um, the least pitch of two Metal2 wires with via pads, 0.41 um, spread over the band of the Metal1 tracks). A via off a Metal1 track stands on a Metal1 strap from the nearest track, and its Metal2 pad lies along x or along y.
 
