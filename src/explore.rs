@@ -411,8 +411,8 @@ impl Search {
                 Ok(output) => return Err(format!("explore {cell}: fault {name} does not apply to the candidate source: {}", String::from_utf8_lossy(&output.stdout).trim())),
                 Err(error) => return Err(format!("explore {cell}: cannot run patch: {error}")),
             }
-            let library = copy.join(&self.options.library);
-            let args = self.layout_args(&library.join(cell).join("layout.toml"), &library, &copy.join(&self.options.rules), &copy.join(&self.options.template), &copy.join("build"));
+            let library = within(&copy, &self.options.library);
+            let args = self.layout_args(&library.join(cell).join("layout.toml"), &library, &within(&copy, &self.options.rules), &within(&copy, &self.options.template), &copy.join("build"));
             runs.push((copy, args));
             names.push(name);
         }
@@ -437,10 +437,7 @@ impl Search {
         }
         files.extend(patch_text.lines().filter_map(|line| line.strip_prefix("+++ b/")).map(|path| PathBuf::from(path.split('\t').next().unwrap_or(path).trim())));
         for file in files {
-            if file.is_absolute() {
-                return Err(format!("explore {cell}: {} is not inside the project, so a fault copy cannot hold it", file.display()));
-            }
-            let target = copy.join(&file);
+            let target = within(copy, &file);
             if let Some(parent) = target.parent() {
                 let _ = std::fs::create_dir_all(parent);
             }
@@ -448,7 +445,7 @@ impl Search {
                 std::fs::copy(&file, &target).map_err(|error| format!("explore {cell}: cannot copy {}: {error}", file.display()))?;
             }
         }
-        std::fs::write(copy.join(&cell_folder).join("layout.toml"), text).map_err(|error| format!("explore {cell}: cannot write the copy's source: {error}"))
+        std::fs::write(within(copy, &cell_folder).join("layout.toml"), text).map_err(|error| format!("explore {cell}: cannot write the copy's source: {error}"))
     }
 
     /// Fault patches that change the cell's layout source and no longer apply to the committed text.
@@ -571,6 +568,11 @@ fn status_word(status: section::Status) -> &'static str {
     }
 }
 
+/// Where a file of the project lies in a copy: a relative path below the copy, an absolute one below it without its root.
+fn within(copy: &Path, path: &Path) -> PathBuf {
+    copy.join(path.components().filter(|part| matches!(part, std::path::Component::Normal(_))).collect::<PathBuf>())
+}
+
 fn fault_name(patch: &str) -> String {
     Path::new(patch).file_stem().map(|stem| stem.to_string_lossy().to_string()).unwrap_or_else(|| patch.to_string())
 }
@@ -588,6 +590,13 @@ fn names_cell(command: &str, cell: &str) -> bool {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn a_copy_holds_relative_and_absolute_paths_below_it() {
+        eprintln!("explore: tech/rules.toml and /work/cells both land below the copy");
+        assert_eq!(within(Path::new("/tmp/copy"), Path::new("tech/rules.toml")), PathBuf::from("/tmp/copy/tech/rules.toml"));
+        assert_eq!(within(Path::new("/tmp/copy"), Path::new("/work/cells")), PathBuf::from("/tmp/copy/work/cells"));
+    }
 
     #[test]
     fn a_build_command_names_the_cell_as_a_whole_word() {
