@@ -554,7 +554,7 @@ fn describe(outcome: &Outcome, kind: &str) -> String {
     if !outcome.core.is_empty() {
         words.push_str(&format!(", core {}", outcome.core.join(", ")));
     }
-    if outcome.status == "error" {
+    if outcome.status == "error" || (outcome.section.is_none() && !outcome.message.is_empty()) {
         words.push_str(&format!(": {}", outcome.message));
     }
     words

@@ -101,7 +101,16 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
     let mut planned = None;
     for pass in ["first", "pulled"] {
         let (blocks, placed_flips, lifted_devices) = place_sections(subckt, source, sections, &bounds, limit, &pulls, sites, folder, pass, &mut placement)?;
-        let plan = trunk::ranked(frame, subckt, &blocks, &placed_flips, &wanted, &source.pins, sites, given.as_ref()).map_err(|failure| plan_failure(cell, sites, failure))?.remove(0);
+        let plan = match trunk::ranked(frame, subckt, &blocks, &placed_flips, &wanted, &source.pins, sites, given.as_ref()) {
+            Ok(mut plans) => plans.remove(0),
+
+            // a pulled placement that no longer fits the order leaves the first one in place
+            Err(failure) if planned.is_some() => {
+                eprintln!("layout {cell}: the pulled placement does not fit the order of the first ({}), so the first placement is kept", plan_failure(cell, sites, failure).message);
+                break;
+            }
+            Err(failure) => return Err(plan_failure(cell, sites, failure)),
+        };
         pulls = pulls_of(subckt, sections, &plan.order, &plan.flips);
 
         // a committed order holds in both passes, and so does the first pass's choice where none is committed
