@@ -471,7 +471,7 @@ A cell or section is routed in three steps: the negotiated route is checked agai
 Width search by columns
 -----------------------
 
-`iterflop explore` now counts width in columns, gives the failing section or stage one column more when nothing new can be promoted, lays out the best few placements at each width as separate runs, and commits a width only when the fault copies of the sign-off configuration route too. Rows 74 and 75 are the plan's faults that this change answers, and rows 76 to 89 come from a review of the built change before it was committed.
+`iterflop explore` now counts width in columns, gives the failing section or stage one column more when nothing new can be promoted, lays out the best few placements at each width as separate runs, and commits a width only when the fault copies of the sign-off configuration route too. Rows 74 and 75 are the plan's faults that this change answers, rows 76 to 89 come from a review of the built change before it was committed, and row 90 from the first search of A_dfre_1.
 
 .. list-table::
    :header-rows: 1
@@ -562,3 +562,8 @@ Width search by columns
      - low
      - Such a widest width is refused, and the verdict names the last width tried.
      - Not tested.
+   * - 90
+     - A section layout keeps the first pass's order in its pulled pass, and a pulled placement that takes more columns may no longer fit that order. In the first A_dfre_1 search 36 of its 129 layouts ended in the trunk model with no order that fits, which the search read as a width without a named section.
+     - medium
+     - A pulled placement that does not fit the order leaves the first placement in place, and the run says so.
+     - The second A_dfre_1 search in reports/explore_runs.md.

@@ -353,7 +353,7 @@ fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource,
     let columns = gate.len();
     if columns > limit {
         return Err(format!(
-            "the joined stages need {columns} columns and {sites} sites allow {limit}"
+            "placement of {cell} at {sites} sites is unsatisfiable: the joined stages need {columns} columns and {sites} sites allow {limit}"
         ));
     }
     eprintln!(
