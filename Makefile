@@ -12,7 +12,7 @@ BUILT_CELLS := $(filter-out $(MISSED_LAYOUTS),$(CELLS))
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 REFERENCE_CELLS := sg13g2_dfrbpq_1 sg13g2_mux2_1
 
-CASES := inv_t invw_t nand2_t nor2_t nand3_t a21oi_t o21ai_t and2_t mux2_t xor2_t lat_t dff_t
+CASES := inv_t invw_t nand2_t nor2_t nand3_t a21oi_t o21ai_t and2_t mux2_t xor2_t lat_t lats_t dff_t
 
 # Test cells whose layout does not build yet. make test tries each, prints the
 # result, and goes on.
