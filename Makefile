@@ -16,7 +16,7 @@ CASES := inv_t invw_t nand2_t nor2_t nand3_t a21oi_t o21ai_t and2_t mux2_t xor2_
 
 # Test cells whose layout does not build yet. make test tries each, prints the
 # result, and goes on.
-MISSED_CASES := dff_t
+MISSED_CASES :=
 BUILT_CASES := $(filter-out $(MISSED_CASES),$(CASES))
 
 # Keep the checks in a variable, because a comma inside call would split its
