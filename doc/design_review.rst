@@ -471,7 +471,7 @@ A cell or section is routed in three steps: the negotiated route is checked agai
 Width search by columns
 -----------------------
 
-`iterflop explore` now counts width in columns, gives the failing section or stage one column more when nothing new can be promoted, lays out the best few placements at each width as separate runs, and commits a width only when the fault copies of the sign-off configuration route too. Rows 74 and 75 are the plan's faults that this change answers, rows 76 to 89 come from a review of the built change before it was committed, and row 90 from the first search of A_dfre_1.
+`iterflop explore` now counts width in columns, gives the failing section or stage one column more when nothing new can be promoted, lays out the best few placements at each width as separate runs, and commits a width only when the fault copies of the sign-off configuration route too. Rows 74 and 75 are the plan's faults that this change answers, rows 76 to 89 come from a review of the built change before it was committed, row 90 from the first search of A_dfre_1, and row 91 from a review of promotion after the two searches of A_dfre_1 in sections.
 
 .. list-table::
    :header-rows: 1
@@ -490,7 +490,7 @@ Width search by columns
    * - 75
      - ``explore`` could not widen a sectioned cell. A core that names only trunk nets and a net local to one section repeats, the search stopped at the first undecided placement, and a site more did not always add a column.
      - medium
-     - When promotion adds nothing, the section whose core was promoted, or else the group that a run names, gets one column more. Undecided placements are listed and the search goes on. Width is counted in columns, and a step without a named group goes to the next width that adds a column.
+     - When no placement routes, the group that a proof names, or else one that a run leaves undecided, gets one column more (row 91). Undecided placements are listed and the search goes on. Width is counted in columns, and a step without a named group goes to the next width that adds a column.
      - The Rust test ``explore_widens_a_narrow_section_until_it_routes`` (pins_t widened from 4 to 6 sites, one section at a time), and the A_dfre_1 and dff_t runs in reports/explore_runs.md.
    * - 76
      - The earlier explore test expected messages that the new search no longer prints, and the fault lists of the new tests were read by no test.
@@ -515,18 +515,18 @@ Width search by columns
    * - 80
      - Two branches still widened by one site, which can repeat an attempt unchanged (33 and 34 sites hold the same 30 columns), and one of them kept the promoted trunks.
      - medium
-     - Both step to the next width that adds a column and drop the promoted trunks. Where promotion left no placement at all, the section promoted for is widened instead.
+     - Both step to the next width that adds a column. Promotion, which kept the trunks, is gone (row 91).
      - The A_dfre_1 run in reports/explore_runs.md. No unit test.
    * - 81
      - The group widened was the first that any run named, undecided or not, and a widening is never undone, so the columns up to the widest width can go to a section that is only undecided while the one that needs them gets none.
      - medium
-     - Partly fixed. A proof is preferred to an undecided run, and a section whose core was promoted in vain is widened first. Widenings are still never undone, so an unsatisfiable verdict holds only for the columns as they were split.
+     - Partly fixed. A proof is preferred to an undecided run. Widenings are still never undone, so an unsatisfiable verdict holds only for the columns as they were split.
      - signoff/pending (review:explore_widening).
    * - 82
      - Promotion takes nets local to one section as well as joining nets, and each promotion costs a whole attempt. In the A_dfre_1 runs no promotion of a local net (mx, n10, p9, Q) let a section route.
      - low
-     - Kept, because the plan promotes the nets of a core. A section whose core was promoted in vain is the next one widened.
-     - The A_dfre_1 run in reports/explore_runs.md.
+     - First kept, because the plan promotes the nets of a core, and then dropped after the A_dfre_1 runs (row 91).
+     - Row 91.
    * - 83
      - A source with neither sections nor stages ran into a refused candidate and a missing outcome.
      - low
@@ -567,3 +567,8 @@ Width search by columns
      - medium
      - A pulled placement that does not fit the order leaves the first placement in place, and the run says so.
      - The second A_dfre_1 search in reports/explore_runs.md.
+   * - 91
+     - Every net that joins sections starts on a trunk, so promotion only ever added nets local to one section, which the plan's trunk does not carry. In the two searches of A_dfre_1 in sections (129 and 138 layouts) it made 46 promotions, none of which let a section route. In 10 attempts the promoted trunks filled the trunk capacity so that no placement was left, and in three layouts the promoted pin CLK lost its access. A copy of the clock section with the CLK pin's keep-out removed stayed undecided with the CLK trunk and was proved infeasible offline, and routed without it.
+     - medium
+     - ``explore`` no longer promotes. When no placement routes, it widens the section that a proof names, else one left undecided, else the cell by a column. ``layout`` refuses a trunk whose net lies in one section as an input error naming the net. The plan's Sections and trunks section still describes promotion (signoff/pending).
+     - The Rust tests ``explore_ends_an_unroutable_section_with_its_core``, ``explore_widens_a_narrow_section_until_it_routes`` and ``a_trunk_inside_one_section_is_refused``.

@@ -109,7 +109,6 @@ impl Search {
                 }
             }
         }
-        let initial = self.inputs.source.trunk.len();
         let mut sites = self.options.sites.unwrap_or_else(|| self.narrowest());
         let last = widest.unwrap_or(sites + WIDEST_STEP);
         if last < sites {
@@ -118,7 +117,6 @@ impl Search {
         let mut attempt = 0;
         let mut tried = sites;
         let mut failures: Vec<Outcome> = Vec::new();
-        let mut promoted_for: Option<String> = None;
         loop {
             sites = sites.max(self.narrowest());
             if sites > last {
@@ -142,14 +140,7 @@ impl Search {
                 Err(failure) => {
                     println!("explore {cell}: {sites} sites: no placement: {}", failure.message);
                     failures = vec![Outcome { status: status_word(failure.status).into(), section: failure.section, core: failure.core, message: failure.message }];
-                    self.inputs.source.trunk.truncate(initial);
-                    match promoted_for.take() {
-                        Some(name) => {
-                            let wider = self.widen(&name)?;
-                            println!("explore {cell}: the promoted trunks leave no placement; section {name} widened to {wider} columns instead");
-                        }
-                        None => sites = self.next_column(sites),
-                    }
+                    sites = self.next_column(sites);
                     continue;
                 }
             };
@@ -202,37 +193,14 @@ impl Search {
                 }
                 refusals.extend(refused.iter().map(|(name, outcome)| Outcome { message: format!("fault copy {name}: {}", outcome.message), ..outcome.clone() }));
             }
-            if routed.is_empty() {
-                failures = outcomes.clone();
+            failures = if routed.is_empty() { outcomes.clone() } else { refusals };
 
-                // promote the new nets of the first unsatisfiable core
-                if sectioned {
-                    let new = outcomes.iter().filter(|outcome| outcome.status == "unsatisfiable" && outcome.section.is_some()).find_map(|outcome| {
-                        let new: Vec<String> = outcome.core.iter().filter(|net| !self.inputs.source.trunk.iter().any(|trunk| &trunk.net == *net)).cloned().collect();
-                        (!new.is_empty()).then(|| (outcome.section.clone().unwrap(), new))
-                    });
-                    if let Some((name, new)) = new {
-                        println!("explore {cell}: section {name} is unsatisfiable; promoting {} to trunks", new.join(", "));
-                        promoted_for.get_or_insert(name);
-                        self.inputs.source.trunk.extend(new.into_iter().map(|net| TrunkSource { net, layer: None }));
-                        continue;
-                    }
-                }
-            } else {
-                failures = refusals;
-            }
-
-            // widen the section whose core was promoted in vain, else the group that a proof names first, else one
-            // that is undecided, else the cell by a column; promoted trunks are dropped, so that promotion starts
-            // afresh at the new width
-            self.inputs.source.trunk.truncate(initial);
-            let named = promoted_for.take().or_else(|| {
-                failures
-                    .iter()
-                    .find(|outcome| outcome.status == "unsatisfiable" && outcome.section.is_some())
-                    .or_else(|| failures.iter().find(|outcome| outcome.section.is_some()))
-                    .and_then(|outcome| outcome.section.clone())
-            });
+            // widen the group that a proof names first, else one that is undecided, else the cell by a column
+            let named = failures
+                .iter()
+                .find(|outcome| outcome.status == "unsatisfiable" && outcome.section.is_some())
+                .or_else(|| failures.iter().find(|outcome| outcome.section.is_some()))
+                .and_then(|outcome| outcome.section.clone());
             match named {
                 Some(name) => {
                     let wider = self.widen(&name)?;
@@ -309,7 +277,7 @@ impl Search {
         Ok(orders)
     }
 
-    /// The layout source text with the width, group columns, promoted trunks and order of one placement, read back
+    /// The layout source text with the width, group columns, joining trunks and order of one placement, read back
     /// to make sure that it says what the search meant.
     fn candidate(&self, sites: i64, order: &[String]) -> Result<String, String> {
         let source = &self.inputs.source;

@@ -40,7 +40,7 @@ fn usage() -> String {
         "  template [--kit NAME] [--out FILE]    read the kit's row template",
         "  rules [--kit NAME] [--out FILE]       read the kit's DRC rule table",
         "  layout CELL [--sites N] [--library DIR] [--source FILE] [--rules FILE] [--out DIR]   place, route and write GDS and LEF",
-        "  explore CELL [--sites N] [--widest N] [--placements N] [--jobs N] [--signoff FILE] [--library DIR] [--source FILE] [--out DIR]   widen sections or stages by columns and promote trunks until a placement and the fault copies route",
+        "  explore CELL [--sites N] [--widest N] [--placements N] [--jobs N] [--signoff FILE] [--library DIR] [--source FILE] [--out DIR]   widen sections or stages by columns until a placement and the fault copies route",
         "  lef-library                           join build/lef/*.lef into build/lef/iterflop.lef",
         "  char CELL CORNER [--netlist FILE] [--function FILE] [--area UM2] [--out DIR] [--jobs N]   characterise one cell with ngspice",
         "  liberty CORNER --name LIBRARY --out FILE CELL.lib ...   join characterised cells into a Liberty library",

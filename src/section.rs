@@ -293,10 +293,16 @@ fn wanted(subckt: &Subckt, source: &LayoutSource, sections: &[(String, Vec<usize
             return Err(error(format!("trunk {} is not a signal net of a device", want.net)));
         }
     }
-    for (net, names) in joining_nets(subckt, sections) {
-        if !wanted.iter().any(|want| want.net == net) {
+    let joining = joining_nets(subckt, sections);
+    for (net, names) in &joining {
+        if !wanted.iter().any(|want| &want.net == net) {
             return Err(error(format!("net {net} joins sections {} and has no trunk in the layout source", names.join(" and "))));
         }
+    }
+
+    // a trunk of a net local to one section only takes Metal2 and access from that section
+    if let Some(want) = wanted.iter().find(|want| !joining.contains_key(&want.net)) {
+        return Err(error(format!("trunk {} joins no two sections; a net inside one section is routed there", want.net)));
     }
     Ok(wanted)
 }

@@ -16,7 +16,7 @@ pub struct Stage {
     pub columns: Option<usize>,
 }
 
-/// A net that joins sections, or one promoted from a section's core, on a horizontal Metal2 trunk.
+/// A net that joins sections, on a horizontal Metal2 trunk.
 #[derive(Debug, Deserialize, Clone)]
 #[serde(deny_unknown_fields)]
 pub struct TrunkSource {

@@ -356,11 +356,13 @@ fn explore_folder(name: &str) -> PathBuf {
 
 #[test]
 fn explore_ends_an_unroutable_section_with_its_core() {
-    eprintln!("explore: {UNROUTABLE_CELL} at 4 sites promotes the cores of its sections, which stay unsatisfiable on their trunks, and stops at the widest width with the section and core");
+    eprintln!("explore: {UNROUTABLE_CELL} at 4 sites widens its first section, which then needs 5 sites, and stops at the widest width with the section and core");
     let folder = explore_folder("sections_explore");
     let (passed, printed, message) = explore(&folder, &["--sites", "4", "--widest", "4", "--placements", "1", "--signoff", "cells/pins_t/explore_rule_fault.toml"]);
     assert!(!passed, "explore should fail but passed:\n{printed}");
-    explore_prints(&printed, &["promoting A1, Y1 to trunks", "section first widened to 2 columns"]);
+    explore_prints(&printed, &["section first widened to 2 columns"]);
+    eprintln!("  check: no net is promoted to a trunk");
+    assert!(!printed.contains("promoting"), "explore promoted a net:\n{printed}");
     let expected = "unsatisfiable at 4 sites, the widest given: unsatisfiable in section first, core A1, Y1";
     eprintln!("  check: the message says '{expected}'");
     assert!(message.contains(expected), "unexpected message:\n{message}");
@@ -395,6 +397,20 @@ fn an_undecided_fault_copy_stops_the_commit() {
     explore_prints(&printed, &["placement 1 (first flipped, second): routed", "fault copy cnt_f_spacing: routed", "fault copy tiny_limit of placement 1 is undecided at 5 sites, so the width is not committed"]);
     assert!(message.contains("unsatisfiable at 5 sites, the widest given"), "unexpected message:\n{message}");
     assert!(!folder.join("build/explore/pins_t/commit.toml").exists(), "explore wrote a source to commit");
+}
+
+#[test]
+fn a_trunk_inside_one_section_is_refused() {
+    eprintln!("layout: {UNROUTABLE_CELL} in two sections with a trunk on A1, which meets only the first, fails as an input error naming A1");
+    let folder = sectioned("sections_local_trunk");
+    let path = source(&folder, UNROUTABLE_CELL);
+    let text = std::fs::read_to_string(&path).unwrap() + "\n[[trunk]]\nnet = \"A1\"\n";
+    std::fs::write(&path, text).unwrap();
+    earlier_output(&folder, UNROUTABLE_CELL);
+    let message = layout_fails(&folder, UNROUTABLE_CELL, &["--sites", "5"]);
+    assert!(message.contains("trunk A1 joins no two sections"), "unexpected message:\n{message}");
+    assert!(!message.contains("unsatisfiable"), "an input error reads as unsatisfiable:\n{message}");
+    no_output(&folder, UNROUTABLE_CELL);
 }
 
 #[test]

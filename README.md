@@ -63,7 +63,7 @@ A split column whose NMOS and PMOS join on the same signal net at both of its sl
 
 A cell of more than about 20 transistors is built from sections of latch size. Every net that meets two sections must have a trunk. The trunk model tries every order and flip of the sections, runs each trunk from the first to the last gate or diffusion of its net, and lays it on a Metal2 height, one block track past each end. Trunks lie on Metal2 only, because a Metal1 trunk would wall off every NMOS-to-PMOS join under it. At most seven trunks overlap at one x. Each pin keeps one block Metal2 track and one Metal1 track where its access pad clears every contact of another net and the block router's keep-out clears every trunk, which leaves room for five trunks beside a pin on a contact track (0.63 or 3.15 um), four on 0.995, 1.355, 2.425 or 2.785 um, and three on 1.71 or 2.07 um. The model keeps the narrowest plan, then the one whose trunks cut the fewest vertical Metal2 tracks of the block, or the order that `section_order` commits. Each section is then placed again with its joining nets pulled towards their other sections, in the same order, and the sections are routed one after another from the left, each in its own model with the trunks as terminals and the wires of the sections before it fixed. Every run prints the trunks with their heights, spans and the block tracks that they cut, and a cut table for each section. A section whose demand at a cut exceeds the tracks that the grid has free there is refused as unsatisfiable before any routing model is built.
 
-`iterflop explore CELL` finds a cell's width, and for a sectioned cell its trunks. It starts at the narrowest width that holds the counting bounds, with every joining net on a trunk, and counts width in columns. At each width it lays out the best few placements (`--placements`, 4 by default): the committed order first, then the best section orders of the trunk model or the best stage orders of the stage order model. Each placement is a separate `iterflop layout` run with its own layout source and run folder, `--jobs` of them at a time (4 by default), and each solve inside a run has one worker, so the runs and the outcome do not depend on the number of jobs. When no placement routes, the nets of the first unsatisfiable core that are not yet trunks are promoted to trunks. When nothing new can be promoted, the section whose core was promoted, or else the first section or stage that a run names (a proof before an undecided one), gets one column more than it holds, and the promoted trunks are dropped. In a cell placed in stages, the stage named is the one whose columns hold most of the clashing items of the negotiated route. Undecided placements are listed, and the search goes on. A run that fails for any other reason stops it.
+`iterflop explore CELL` finds a cell's width, its section or stage columns and its order. It starts at the narrowest width that holds the counting bounds, with every joining net on a trunk, and counts width in columns. At each width it lays out the best few placements (`--placements`, 4 by default): the committed order first, then the best section orders of the trunk model or the best stage orders of the stage order model. Each placement is a separate `iterflop layout` run with its own layout source and run folder, `--jobs` of them at a time (4 by default), and each solve inside a run has one worker, so the runs and the outcome do not depend on the number of jobs. When no placement routes, the first section or stage that a run proves unsatisfiable, or else the first that a run leaves undecided, gets one column more than it holds. Explore adds no trunk beyond the joining nets, and `layout` refuses a trunk whose net lies in one section, because such a trunk only takes Metal2 heights and pin access from that section. In a cell placed in stages, the stage named is the one whose columns hold most of the clashing items of the negotiated route. Undecided placements are listed, and the search goes on. A run that fails for any other reason stops it.
 
 A width that routes is committed only when every fault of the sign-off configuration (`--signoff`, signoff/iterflop.toml by default) whose build rebuilds the cell routes too. The fault's patch is applied to a copy of the rule table, the template and the cell folder that holds the candidate source, and the copy is laid out. An undecided or unsatisfiable copy is named, and the search widens. A fault that expects the layout to fail is not laid out. The search prints the whole layout source to commit (width, `section_order` or `stage_order`, the `columns` of each group and the trunks) and writes it to build/explore/CELL/commit.toml. It also names any fault patch that no longer applies to that source without fuzz. It stops with the word unsatisfiable only at the widest width (`--widest`, 8 sites past the first by default) and only when every placement there was proved unsatisfiable. `explore` is a designer's command, and `make` and CI build each cell once at its committed width.
 
