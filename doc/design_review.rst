@@ -471,7 +471,7 @@ A cell or section is routed in three steps: the negotiated route is checked agai
 Width search by columns
 -----------------------
 
-`iterflop explore` now counts width in columns, gives the failing section or stage one column more when nothing new can be promoted, lays out the best few placements at each width as separate runs, and commits a width only when the fault copies of the sign-off configuration route too. Rows 74 and 75 are the plan's faults that this change answers, rows 76 to 89 come from a review of the built change before it was committed, row 90 from the first search of A_dfre_1, and row 91 from a review of promotion after the two searches of A_dfre_1 in sections.
+`iterflop explore` now counts width in columns, gives the failing section or stage one column more when nothing new can be promoted, lays out the best few placements at each width as separate runs, and commits a width only when the fault copies of the sign-off configuration route too. Rows 74 and 75 are the plan's faults that this change answers, rows 76 to 89 come from a review of the built change before it was committed, row 90 from the first search of A_dfre_1, row 91 from a review of promotion after the two searches of A_dfre_1 in sections, and row 92 from a study of one of their failures.
 
 .. list-table::
    :header-rows: 1
@@ -572,3 +572,8 @@ Width search by columns
      - medium
      - ``explore`` no longer promotes. When no placement routes, it widens the section that a proof names, else one left undecided, else the cell by a column. ``layout`` refuses a trunk whose net lies in one section as an input error naming the net. The plan's Sections and trunks section still describes promotion (signoff/pending).
      - The Rust tests ``explore_ends_an_unroutable_section_with_its_core``, ``explore_widens_a_narrow_section_until_it_routes`` and ``a_trunk_inside_one_section_is_refused``.
+   * - 92
+     - In A_dfre_1 at 32 sites in sections, the clock section (two inverters in three columns) was unsatisfiable without any trunk of its own. Its NMOS drains have one contact each on the 0.63 um track, closed on both sides by VSS contacts, so each must rise across 0.995 um at its slot. The clkn trunk over every block track of the section closes the pin's tracks from 1.355 um up, and on 0.995 um the CLK pin pad meets a drain riser at every block track. The trunk model accepted the plan, because its pin window checks contacts and trunks but not the Metal1 that a contact must draw to leave. A copy without the CLK pin keep-out routed the section.
+     - medium
+     - Not fixed. The pin window must also close a track where the pad meets the riser of a contact whose own track is closed on both sides. A cruder rule that closed the track at every signal contact made the trunk model refuse A_dfre_1 at 32 sites.
+     - signoff/pending (review:pin_window_risers).
