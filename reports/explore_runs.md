@@ -1,6 +1,6 @@
 # Width searches of A_dfre_1 and dff_t
 
-These are runs of `iterflop explore` on this machine, each in a run folder of its own under /work/runs and pinned with `taskset`. Every solve inside a layout has one CP-SAT worker, so a run's outcome does not depend on the cores that it was given. The commits name the product code of the binary that each run used. No run found a width at which the cell routes, so nothing was committed to a layout source, and no fault copy was laid out.
+These are runs of `iterflop explore` on this machine, each in a run folder of its own outside the repository and pinned with `taskset`. Every solve inside a layout has one CP-SAT worker, so a run's outcome does not depend on the cores that it was given. The commits name the product code of the binary that each run used. Runs 1 to 4 promoted the nets of unsatisfiable cores to trunks, which explore no longer does (design review row 91). dff_t and the latch in two sections routed, and their sources are committed (tests/cases/dff_t/layout.toml and tests/cases/lats_t/layout.toml). A_dfre_1 did not route in any run, so no fault copy of it was laid out.
 
 | Run | Cell and source | Command | Commit | Cores | Attempts | Layouts | Wall time |
 |---|---|---|---|---|---|---|---|
@@ -8,7 +8,9 @@ These are runs of `iterflop explore` on this machine, each in a run folder of it
 | 2 | the same | the same | cb5bc70 | 2 to 5 | 55 | 138 | 53 min |
 | 3 | A_dfre_1 in seven stages, one model (tests/cases/a_dfre_1_stages.toml) | `explore A_dfre_1 --sites 32 --widest 37 --jobs 2 --placements 2` | a221ab6 | 0, 1 | 5, stopped | 10 | 65 min |
 | 4 | dff_t in six stages, one model (tests/cases/dff_t/layout.toml) | `explore dff_t --sites 27 --widest 33 --jobs 2 --placements 4` | a221ab6 before the review fixes | 6, 7 | 7 | 28 | 70 min |
-| 5 | dff_t, continued from run 4's widened stages at 28 sites | `explore dff_t --sites 28 --widest 33 --jobs 2 --placements 4` | 9f6ef93 | 6, 7 | see below | | |
+| 5 | dff_t, continued from run 4's widened stages at 28 sites | `explore dff_t --sites 28 --widest 33 --jobs 2 --placements 4` | 9f6ef93 | 6, 7 | 7 | 28 | 51 min |
+| 6 | lat_t in two sections (then tests/cases/lat_t/sections.toml) | `explore lat_t --sites 15 --widest 20 --jobs 4 --placements 4` | 9f6ef93 | 2 to 5 | 2 | 4 | 3 min |
+| 7 | A_dfre_1 in seven stages, with dff_t's stage columns and order from run 5 | `explore A_dfre_1 --sites 33 --widest 37 --jobs 6 --placements 6` | 9f6ef93 | 2 to 7 | see below | | |
 
 ## A_dfre_1 in sections
 
@@ -32,3 +34,13 @@ Run 3 tried the committed hand order and the model's best order at 32 sites. All
 ## dff_t
 
 Run 4 stayed at 27 sites, the width of sg13g2_dfrbpq_1, for seven attempts. All 24 layouts were undecided, and the search widened slave_gate to 2 columns, master to 8 and slave to 4. It then stopped on an error, because joined stages wider than the cell were not yet read as an unsatisfiable placement (fixed in 9f6ef93). Run 5 continued from those columns at 28 sites.
+
+Run 5 routed dff_t at 30 sites (27 columns) with its third placement, in the stage order slave, output flipped, slave_gate, master, master_gate, clock and with master given 9 columns, slave 5, slave_gate 3 and master_gate 2. At 28 and 29 sites every placement was undecided or did not fit its columns. Built again from the committed source, the negotiated route breaks no constraint, so it is the first legal route, and the whole model then ran its 18 deterministic s (172.6 CPU s, 197 s of wall time on one core). The model has 4,426 items, 37,114 variables and 94,485 constraints. The cell uses 37.8 um of Metal2 with 16 vias. It passes drc, lvs, abutment, lef, pex and original in signoff/cases.toml (a run of those checks on the GDS of run 5, 54.43 um2 against 48.99 um2 for sg13g2_dfrbpq_1 at 27 sites), and it is built and signed off with the test cells in CI.
+
+## The latch in two sections
+
+Run 6 routed lat_t's two sections at 16 sites with its fourth placement (store, gate flipped), where the source without an order had been undecided in its store section when it was last measured (at f289209). The gate section's trunks gn and gp lie on heights 3 and 2 and cut 15 block tracks. Each section used 9 of its 30 deterministic s, and the layout took 100 s on one core. The source is committed as the test cell lats_t (the latch of lat_t under its own name), which passes the same six checks and is built in CI.
+
+## A_dfre_1 in one model with dff_t's stages
+
+Run 7 started from dff_t's stage columns and order, with the enable stage placed between master_gate and clock, and tried six placements at each width. At 33 sites no placement fitted its columns, and at 35 sites three were undecided (in enable twice and in master once) and three did not fit.
