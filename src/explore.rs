@@ -561,9 +561,9 @@ mod tests {
 
     #[test]
     fn a_copy_holds_relative_and_absolute_paths_below_it() {
-        eprintln!("explore: tech/rules.toml and /work/cells both land below the copy");
+        eprintln!("explore: tech/rules.toml and /data/cells both land below the copy");
         assert_eq!(within(Path::new("/tmp/copy"), Path::new("tech/rules.toml")), PathBuf::from("/tmp/copy/tech/rules.toml"));
-        assert_eq!(within(Path::new("/tmp/copy"), Path::new("/work/cells")), PathBuf::from("/tmp/copy/work/cells"));
+        assert_eq!(within(Path::new("/tmp/copy"), Path::new("/data/cells")), PathBuf::from("/tmp/copy/data/cells"));
     }
 
     #[test]
