@@ -10,7 +10,7 @@ These are runs of `iterflop explore` on this machine, each in a run folder of it
 | 4 | dff_t in six stages, one model (tests/cases/dff_t/layout.toml) | `explore dff_t --sites 27 --widest 33 --jobs 2 --placements 4` | a221ab6 before the review fixes | 6, 7 | 7 | 28 | 70 min |
 | 5 | dff_t, continued from run 4's widened stages at 28 sites | `explore dff_t --sites 28 --widest 33 --jobs 2 --placements 4` | 9f6ef93 | 6, 7 | 7 | 28 | 51 min |
 | 6 | lat_t in two sections (then tests/cases/lat_t/sections.toml) | `explore lat_t --sites 15 --widest 20 --jobs 4 --placements 4` | 9f6ef93 | 2 to 5 | 2 | 4 | 3 min |
-| 7 | A_dfre_1 in seven stages, with dff_t's stage columns and order from run 5 | `explore A_dfre_1 --sites 33 --widest 37 --jobs 6 --placements 6` | 9f6ef93 | 2 to 7 | see below | | |
+| 7 | A_dfre_1 in seven stages, with dff_t's stage columns and order from run 5 | `explore A_dfre_1 --sites 33 --widest 37 --jobs 6 --placements 6` | 9f6ef93 | 2 to 7 | 8 | 48 | 33 min |
 
 ## A_dfre_1 in sections
 
@@ -43,4 +43,4 @@ Run 6 routed lat_t's two sections at 16 sites with its fourth placement (store, 
 
 ## A_dfre_1 in one model with dff_t's stages
 
-Run 7 started from dff_t's stage columns and order, with the enable stage placed between master_gate and clock, and tried six placements at each width. At 33 sites no placement fitted its columns, and at 35 sites three were undecided (in enable twice and in master once) and three did not fit.
+Run 7 started from dff_t's stage columns and order, with the enable stage placed between master_gate and clock, and tried six placements at each width. No placement routed. Of the 48 layouts, 9 were undecided (at 35, 36 and 37 sites, six of them with most clashes in enable) and 39 did not fit, because each stage was placed in more columns than its counting bound or given columns and the joined stages then needed more columns than the width holds (35 or 36 where 37 sites hold 33). The search widened enable from 4 to 8 columns and ended with the word unsatisfiable at 37 sites, which holds only for that split of columns and for the six orders tried.
