@@ -164,4 +164,4 @@ A_dfre_1 holds the enable mux that the kit's pair places in a separate sg13g2_mu
 
 The layout of A_dfre_1 does not route yet. Its layout source divides its 32 transistors into four sections (enable, master, clock and slave) joined by six Metal2 trunks (clkn, clkp, m, sf, RESET_B and dm), and holds it to 27 sites, the width of sg13g2_dfrbpq_1. The enable section, the DE inverter and a transmission-gate mux in four columns, does not route: its whole-cell repair window is unsatisfiable, and the core solve names D, DE, den, dm and sf. In one model, from the seven stages of tests/cases/a_dfre_1_stages.toml at 32 sites, the negotiated route breaks 14 constraints and no repair window finds a route within its allowance. reports/a_dfre_1_one_model.md gives the clashes after each change of the generator, the stage orders tried and where the clashes sit, and reports/a_dfre_1_sections.md the sections, trunks and cut tables of the committed source. `make test` tries the layout, prints the result and goes on, and signoff/pending lists the layout and every check that needs it.
 
-The router is proved on the test cells of tests/cases, each held to the width of the kit's cell of the same function. They are laid out by `make` and pass drc, lvs, abutment, lef, pex and original in `make test`. reports/routing_margin.md gives each cell's first-route margin and routing time, from `reports/routing_margin.sh`, and reports/routing_cases.md each cell's width, Metal2, model size and solver time at every width up to four sites more, from `tests/cases/sweep.sh`. dff_t, A_dfre_1 without its enable mux, is the second flip-flop among them and does not route yet.
+The router is proved on the test cells of tests/cases, each held to the width of the kit's cell of the same function where it reaches it. They are laid out by `make` and pass drc, lvs, abutment, lef, pex and original in `make test`. reports/routing_margin.md gives each cell's first-route margin and routing time, from `reports/routing_margin.sh`, and reports/routing_cases.md each cell's width, Metal2, model size and solver time at every width up to four sites more, from `tests/cases/sweep.sh`. dff_t, A_dfre_1 without its enable mux, routes at 30 sites, 3 more than sg13g2_dfrbpq_1, with the stage columns and order that `iterflop explore` found. lats_t is lat_t's latch built in two sections joined by trunks, at 16 sites.
