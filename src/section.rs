@@ -114,7 +114,7 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
         pulls = pulls_of(subckt, sections, &plan.order, &plan.flips);
 
         // a committed order holds in both passes, and so does the first pass's choice where none is committed
-        if given.is_none() && source.section_order.is_none() {
+        if given.is_none() {
             given = Some((plan.order.clone(), plan.flips.clone()));
         }
         planned = Some((blocks, plan, lifted_devices));
