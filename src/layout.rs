@@ -310,24 +310,15 @@ pub const MOST_STAGES: usize = 7;
 /// Place each stage on its own, order and flip the stages as blocks, place them again pulled towards their chosen
 /// neighbours, and join them.
 fn place(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource, stages: &[(String, Vec<usize>)], sites: i64, folder: &Path, cell: &str) -> Result<Placement, String> {
-    // counting bounds and column limits of the stages
-    let limit = frame.columns_for_sites(sites);
-    let bounds = place::given_bounds(&subckt.devices, stages, &source.stage);
+    // place each stage, choose the order, and place again with the nets pulled to their other stages
+    let mut totals = (0, 0, 0.0);
+    let (bounds, limit, mut placed, mut choice) = first_placement(frame, subckt, source, stages, sites, folder, &mut totals)?;
     let bound_total: usize = bounds.iter().sum();
     eprintln!(
         "layout {cell}: {} devices, {} stages, counting bound {bound_total} columns, {sites} sites allow {limit} columns",
         subckt.devices.len(),
         stages.len()
     );
-    if stages.len() > MOST_STAGES {
-        return Err(format!("{} stages; the stage order model takes at most {MOST_STAGES}", stages.len()));
-    }
-
-    // place each stage, choose the order, and place again with the nets pulled to their other stages
-    let mut totals = (0, 0, 0.0);
-    let unpulled = vec![BTreeMap::new(); stages.len()];
-    let mut placed = place_stages(subckt, source, stages, &bounds, limit, &unpulled, folder, "first", &mut totals)?;
-    let mut choice = choose_order(subckt, stages, &placed.blocks, &placed.flipped)?;
     eprintln!(
         "layout {cell}: stage order {} (widest cut demand {}, summed cut demand {}; as listed {} and {}; {} steps of the order model)",
         describe_order(stages, &choice),
@@ -476,18 +467,31 @@ pub fn net_span(subckt: &netlist::Subckt, gate: &[[Option<usize>; 2]], flipped: 
     ends.values().map(|(low, high)| high - low).sum()
 }
 
-/// Stage orders with their flips as the order model ranks them after each stage's first placement, written as a
-/// stage_order of the layout source.
-pub fn ranked_stage_orders(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource, stages: &[(String, Vec<usize>)], sites: i64, folder: &Path) -> Result<Vec<Vec<String>>, String> {
+/// Counting bounds and column limit of the stages, each stage placed on its own, and the order model's choice.
+fn first_placement(
+    frame: &Frame,
+    subckt: &netlist::Subckt,
+    source: &source::LayoutSource,
+    stages: &[(String, Vec<usize>)],
+    sites: i64,
+    folder: &Path,
+    totals: &mut (usize, usize, f64),
+) -> Result<(Vec<usize>, usize, PlacedStages, StageOrder), String> {
     if stages.len() > MOST_STAGES {
         return Err(format!("{} stages; the stage order model takes at most {MOST_STAGES}", stages.len()));
     }
     let limit = frame.columns_for_sites(sites);
     let bounds = place::given_bounds(&subckt.devices, stages, &source.stage);
-    let mut totals = (0, 0, 0.0);
     let unpulled = vec![BTreeMap::new(); stages.len()];
-    let placed = place_stages(subckt, source, stages, &bounds, limit, &unpulled, folder, "first", &mut totals)?;
+    let placed = place_stages(subckt, source, stages, &bounds, limit, &unpulled, folder, "first", totals)?;
     let choice = choose_order(subckt, stages, &placed.blocks, &placed.flipped)?;
+    Ok((bounds, limit, placed, choice))
+}
+
+/// Stage orders with their flips as the order model ranks them after each stage's first placement, written as a
+/// stage_order of the layout source.
+pub fn ranked_stage_orders(frame: &Frame, subckt: &netlist::Subckt, source: &source::LayoutSource, stages: &[(String, Vec<usize>)], sites: i64, folder: &Path) -> Result<Vec<Vec<String>>, String> {
+    let (_, _, _, choice) = first_placement(frame, subckt, source, stages, sites, folder, &mut (0, 0, 0.0))?;
     Ok(choice.ranked.iter().map(|(order, flips)| order.iter().map(|&index| format!("{}{}", stages[index].0, if flips[index] { " flipped" } else { "" })).collect()).collect())
 }
 

@@ -83,15 +83,8 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
     let wanted = wanted(subckt, source, sections)?;
 
     // place each section, order and flip them, then place again with the joining nets pulled towards their other sections
-    let limit = frame.columns_for_sites(sites);
-    let bounds = place::given_bounds(&subckt.devices, sections, &source.section);
+    let (bounds, limit) = bounds_within(frame, subckt, source, sections, sites)?;
     let bound: usize = bounds.iter().sum();
-    eprintln!("layout {cell}: {} devices, {} sections, counting bound {bound} columns, {sites} sites allow {limit} columns", subckt.devices.len(), sections.len());
-    if bound > limit {
-        return Err(Failure::from(format!(
-            "placement of {cell} at {sites} sites is unsatisfiable: its sections' counting bounds add up to {bound} columns and {sites} sites allow {limit}"
-        )));
-    }
     let mut given = match &source.section_order {
         Some(listed) => Some(crate::layout::committed_order(sections, listed, "section").map_err(error)?),
         None => None,
@@ -184,6 +177,21 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
     Ok(Built { routed, placed, bound, plan, trunk_metal2, placement })
 }
 
+/// Counting bound of each section and the columns that the sites allow, refused where the bounds do not fit.
+fn bounds_within(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[(String, Vec<usize>)], sites: i64) -> Result<(Vec<usize>, usize), Failure> {
+    let cell = &source.cell;
+    let limit = frame.columns_for_sites(sites);
+    let bounds = place::given_bounds(&subckt.devices, sections, &source.section);
+    let bound: usize = bounds.iter().sum();
+    eprintln!("layout {cell}: {} devices, {} sections, counting bound {bound} columns, {sites} sites allow {limit} columns", subckt.devices.len(), sections.len());
+    if bound > limit {
+        return Err(Failure::from(format!(
+            "placement of {cell} at {sites} sites is unsatisfiable: its sections' counting bounds add up to {bound} columns and {sites} sites allow {limit}"
+        )));
+    }
+    Ok((bounds, limit))
+}
+
 fn plan_failure(cell: &str, sites: i64, failure: PlanError) -> Failure {
     let what = format!("trunk model of {cell} at {sites} sites");
     match failure {
@@ -197,15 +205,7 @@ fn plan_failure(cell: &str, sites: i64, failure: PlanError) -> Failure {
 /// section_order of the layout source.
 pub fn candidates(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[(String, Vec<usize>)], sites: i64, folder: &Path, count: usize) -> Result<Vec<Vec<String>>, Failure> {
     let wanted = wanted(subckt, source, sections)?;
-    let limit = frame.columns_for_sites(sites);
-    let bounds = place::given_bounds(&subckt.devices, sections, &source.section);
-    let bound: usize = bounds.iter().sum();
-    if bound > limit {
-        return Err(Failure::from(format!(
-            "placement of {} at {sites} sites is unsatisfiable: its sections' counting bounds add up to {bound} columns and {sites} sites allow {limit}",
-            source.cell
-        )));
-    }
+    let (bounds, limit) = bounds_within(frame, subckt, source, sections, sites)?;
     let pulls = vec![BTreeMap::new(); sections.len()];
     let mut placement = (0, 0, 0.0);
     let (blocks, placed_flips, _) = place_sections(subckt, source, sections, &bounds, limit, &pulls, sites, folder, "first", &mut placement)?;
