@@ -4,7 +4,7 @@ CELLS := A_dfre_1
 
 # Cells whose layout does not build yet. Each stands in signoff/pending with its
 # reason; make test tries it, prints the result, and goes on.
-MISSED_LAYOUTS := A_dfre_1
+MISSED_LAYOUTS :=
 BUILT_CELLS := $(filter-out $(MISSED_LAYOUTS),$(CELLS))
 
 # Corners of the Liberty files, and the kit cells that are characterised in

@@ -577,3 +577,78 @@ Width search by columns
      - medium
      - Not fixed. The pin window must also close a track where the pad meets the riser of a contact whose own track is closed on both sides. A cruder rule that closed the track at every signal contact made the trunk model refuse A_dfre_1 at 32 sites.
      - signoff/pending (review:pin_window_risers).
+
+Notches and stage room
+----------------------
+
+A_dfre_1 first routed in one model from seven stages once each stage was held to the columns that its source gives, once the negotiated route respected notches of one net, and once the conflict model counted a notch between two items that touch elsewhere. Rows 93 to 95 are those changes, found in layouts of A_dfre_1, and rows 96 to 104 come from a review of the built change by a reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 93
+     - A stage given ``columns`` was placed in at least that many, and its spread then took more. In explore run 7 the joined stages of A_dfre_1 needed 35 or 36 columns where 37 sites hold 33.
+     - high
+     - A stage or section given ``columns`` is placed in at most those columns, and ``columns`` below the group's counting bound is refused as an input error naming the group.
+     - ``a_group_given_columns_gets_no_more_room`` and ``a_stage_given_more_columns_than_its_bound_takes_them``.
+   * - 94
+     - The negotiated route ignored two items of one net closer than the spacing rule. In A_dfre_1 at 37 sites with the enable stage last, the router counted no clash and the routing model found 4 broken constraints, every one such a notch, and no repair window found a route.
+     - high
+     - A net's tree keeps apart two of its items that no item of the net can fill between, as it does for exclusive pairs. After the negotiation each notch gets the cheapest free item that fills it, and the step line prints the notches left.
+     - ``a_notch_of_one_net_gets_its_bridge``, ``a_notch_without_a_free_bridge_is_counted``, ``a_pair_that_nothing_can_bridge_is_kept_apart`` and ``the_cheaper_of_two_bridges_is_taken_in_either_listing``.
+   * - 95
+     - Two items whose shapes touched were always allowed to share a net. The kit's DRC found Gat.b (GatPoly space or notch, 0.18 um) at (10.572, 1.89) um in a 39-site A_dfre_1, where two gate pads of one gate met through one pad's poly line and stood 0.06 um apart beside it.
+     - high
+     - Two touching items are foreign only where their own shapes fill every gap closer than the rule between them. Otherwise the pair needs an item that fills what is left, or is exclusive.
+     - ``touching_pads_that_leave_a_notch_are_kept_apart``, ``uncovered_parts_of_a_rectangle``, and the drc item of A_dfre_1 at 36 sites in the library's sign-off.
+   * - 96
+     - A group without ``columns`` still takes all that the other groups' bounds leave, and the room leaves out the break columns of the join, so two such groups can still join wider than the cell.
+     - medium
+     - Not fixed. A_dfre_1's source gives every stage its columns.
+     - signoff/pending (review:stage_room).
+   * - 97
+     - When every group gives ``columns`` and no group is named, explore steps to a width whose new column no group may use, and repeats the attempt with an empty column.
+     - low
+     - Not fixed.
+     - signoff/pending (review:explore_all_columns).
+   * - 98
+     - dff_t, the only test cell with ``columns``, gets a different placement and route, so the figures of reports/explore_runs.md and reports/routing_margin.md for it are those of their commits only.
+     - low
+     - dff_t is laid out again by ``make`` and signed off in signoff/cases.toml. The reports keep the commits that made them.
+     - The cases sign-off in ``make test``.
+   * - 99
+     - The tree does not keep an item away from a fixed shape of its own net when no item of the net can fill the notch, which the routing model forbids.
+     - medium
+     - Not fixed, because a change of the router changes every committed layout again.
+     - signoff/pending (review:router_fixed_notch).
+   * - 100
+     - A notch was counted when no bridge was free and was not counted again after a later bridge filled it, so the printed count could be too high.
+     - low
+     - The notches are counted once, after every bridge is placed.
+     - ``a_bridge_that_fills_two_notches_leaves_none``.
+   * - 101
+     - A via added as a bridge gets a Metal1 stub only where one is clear of the tree's exclusive items, and a via without one breaks the via area rule without being counted.
+     - low
+     - Not fixed.
+     - signoff/pending (review:via_bridge_stub).
+   * - 102
+     - A gap of zero area, between two shapes that meet corner to corner along one line, no longer needs filling.
+     - low
+     - Not fixed. No such pair is in dff_t's Metal1 or Metal2.
+     - signoff/pending (review:zero_area_gap).
+   * - 103
+     - Tests were missing for two bridges of unequal cost in both listings, pads on both sides of a gate, the room with bounds as ``given_bounds`` leaves them and ``columns`` below the bound.
+     - low
+     - Those tests are added. A bridge refused beside another net's item, a via bridge with its stub, a notch with a fixed shape of the net and a gap that two bridges fill only together have no test.
+     - signoff/pending (review:bridge_tests).
+   * - 104
+     - The README's ``columns`` row and its routing section did not describe the change, and the plan's routing section does not describe the bridge step.
+     - low
+     - The README describes both. The plan is not a project file and is not changed here.
+     - signoff/pending (review:plan_bridges).

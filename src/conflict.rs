@@ -1,7 +1,7 @@
 // Spacing conflicts between grid items
 
 use crate::frame::Frame;
-use crate::geom::Rect;
+use crate::geom::{uncovered, Rect};
 use crate::grid::{distance, End, Grid, Layer};
 use std::collections::{BTreeSet, HashSet};
 
@@ -36,10 +36,6 @@ fn gap(a: &Rect, b: &Rect) -> Rect {
         (a.y0.max(b.y0), a.y1.min(b.y1))
     };
     Rect::new(x0, y0, x1, y1)
-}
-
-fn covers(outer: &Rect, inner: &Rect) -> bool {
-    outer.x0 <= inner.x0 && outer.x1 >= inner.x1 && outer.y0 <= inner.y0 && outer.y1 >= inner.y1
 }
 
 /// Shapes of the layers that one rule compares, sorted by their left edge.
@@ -122,19 +118,24 @@ fn without_implied(grid: &Grid, pairs: Vec<(usize, usize, Relation)>) -> Vec<(us
         .collect()
 }
 
-/// Foreign where the two items touch, otherwise bridged by the items that fill every gap.
+/// Foreign where the two items touch and their own shapes fill every gap between them, otherwise bridged by the
+/// items that fill what is left of the gaps, or exclusive where nothing fills them.
 fn spacing_relation(grid: &Grid, layer: Layer, space: i64, a: usize, b: usize, shapes: &[(usize, Rect)]) -> Relation {
     let of = |item: usize| -> Vec<Rect> { grid.items[item].shapes.iter().filter(|(l, _, _)| *l == layer).map(|(_, rect, _)| *rect).collect() };
     let (shapes_a, shapes_b) = (of(a), of(b));
-    if shapes_a.iter().any(|ra| shapes_b.iter().any(|rb| ra.touches(rb))) {
-        return Relation::Foreign;
-    }
+    let own: Vec<Rect> = shapes_a.iter().chain(&shapes_b).copied().collect();
+
+    // the gaps between a shape of each that do not touch, less what the two items' own shapes cover
     let gaps: Vec<Rect> = shapes_a
         .iter()
         .flat_map(|ra| shapes_b.iter().map(move |rb| (ra, rb)))
-        .filter(|(ra, rb)| distance(ra, rb) < space as f64)
-        .map(|(ra, rb)| gap(ra, rb))
+        .filter(|(ra, rb)| !ra.touches(rb) && distance(ra, rb) < space as f64)
+        .flat_map(|(ra, rb)| uncovered(&gap(ra, rb), &own))
         .collect();
+    let touching = shapes_a.iter().any(|ra| shapes_b.iter().any(|rb| ra.touches(rb)));
+    if touching && gaps.is_empty() {
+        return Relation::Foreign;
+    }
     let leftmost = gaps.iter().map(|g| g.x0).min().unwrap_or(i64::MAX);
     let mut bridges = BTreeSet::new();
     for (c, rc) in shapes {
@@ -146,7 +147,7 @@ fn spacing_relation(grid: &Grid, layer: Layer, space: i64, a: usize, b: usize, s
         }
         let drawn: Vec<Rect> = grid.items[*c].shapes.iter().filter(|(l, _, drawn)| *l == layer && *drawn).map(|(_, rect, _)| *rect).collect();
         let joins = shapes_a.iter().any(|ra| drawn.iter().any(|r| ra.touches(r))) && shapes_b.iter().any(|rb| drawn.iter().any(|r| rb.touches(r)));
-        let fills = gaps.iter().all(|g| drawn.iter().any(|r| covers(r, g)));
+        let fills = gaps.iter().all(|g| uncovered(g, &drawn).is_empty());
         if joins && fills {
             bridges.insert(*c);
         }
@@ -200,6 +201,37 @@ mod tests {
         let pairs = build(&frame, &close).pairs;
         assert_eq!(pairs.len(), 1, "wires 0.175 um apart were not paired");
         assert_eq!(pairs[0].2, Relation::Exclusive, "a notch nothing fills must keep the wires apart");
+    }
+
+    fn poly(index: usize, rects: &[Rect]) -> Item {
+        let shapes = rects.iter().map(|rect| (Layer::GatPoly, *rect, true)).collect();
+        Item { what: What::Fixed(index), name: format!("p{index}"), shapes, ends: vec![], nets: vec![0, 1], fixed: None, cost: 1, span: (rects[0].x0, rects[0].x1) }
+    }
+
+    #[test]
+    fn touching_pads_that_leave_a_notch_are_kept_apart() {
+        eprintln!("conflicts: two gate pads of one gate that touch through a line leave a 0.06 um GatPoly notch, so they are exclusive, or bridged by a filler");
+        let frame = frame();
+        // a pad above the gate end with its line down the gate, and a pad beside the gate 0.06 um below it
+        let top = poly(0, &[Rect::new(230, 1920, 530, 2220), Rect::new(315, 1500, 445, 1920)]);
+        let side = poly(1, &[Rect::new(315, 1560, 785, 1860)]);
+        let pairs = build(&frame, &grid(vec![top.clone(), side.clone()])).pairs;
+        assert_eq!(pairs, vec![(0, 1, Relation::Exclusive)]);
+
+        // a filler across the notch bridges it
+        let filler = poly(2, &[Rect::new(400, 1850, 540, 1930)]);
+        let pairs = build(&frame, &grid(vec![top.clone(), side.clone(), filler])).pairs;
+        let between = pairs.iter().find(|(a, b, _)| (*a, *b) == (0, 1)).expect("the two pads were not paired");
+        assert_eq!(between.2, Relation::Bridged(vec![2]));
+
+        // pads on the two sides of the gate, joined through the gate's own line, leave no notch
+        let left = poly(0, &[Rect::new(-155, 1560, 445, 1860)]);
+        let right = poly(1, &[Rect::new(315, 1560, 915, 1860)]);
+        assert_eq!(build(&frame, &grid(vec![left, right])).pairs, vec![(0, 1, Relation::Foreign)]);
+
+        // a side pad level with the top pad's lower edge leaves no notch
+        let level = poly(1, &[Rect::new(315, 1620, 785, 1920)]);
+        assert_eq!(build(&frame, &grid(vec![top, level])).pairs, vec![(0, 1, Relation::Foreign)]);
     }
 
     #[test]

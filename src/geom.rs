@@ -29,6 +29,32 @@ impl Rect {
     pub fn touches(&self, other: &Rect) -> bool {
         self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
     }
+
+    /// The parts of the rectangle that another leaves uncovered, each of positive area.
+    pub fn minus(&self, other: &Rect) -> Vec<Rect> {
+        if self.overlap(other) == 0 {
+            return if self.area() > 0 { vec![*self] } else { Vec::new() };
+        }
+        let (y0, y1) = (self.y0.max(other.y0), self.y1.min(other.y1));
+        [
+            Rect::new(self.x0, self.y0, self.x1, y0),
+            Rect::new(self.x0, y1, self.x1, self.y1),
+            Rect::new(self.x0, y0, self.x0.max(other.x0).min(self.x1), y1),
+            Rect::new(self.x1.min(other.x1).max(self.x0), y0, self.x1, y1),
+        ]
+        .into_iter()
+        .filter(|piece| piece.area() > 0)
+        .collect()
+    }
+}
+
+/// The parts of `area` that no rectangle of `cover` covers.
+pub fn uncovered(area: &Rect, cover: &[Rect]) -> Vec<Rect> {
+    let mut left = if area.area() > 0 { vec![*area] } else { Vec::new() };
+    for rect in cover {
+        left = left.iter().flat_map(|piece| piece.minus(rect)).collect();
+    }
+    left
 }
 
 /// Groups of joined members, by union and find.
@@ -80,4 +106,21 @@ pub struct CellLayout {
     pub height: i64,
     pub shapes: Vec<Shape>,
     pub pins: Vec<PinDef>,
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn uncovered_parts_of_a_rectangle() {
+        eprintln!("geometry: a rectangle less a covering one, a partial one in the middle, one beside it and two that cover it together");
+        let area = Rect::new(0, 0, 100, 60);
+        assert!(uncovered(&area, &[Rect::new(-10, -10, 110, 70)]).is_empty());
+        let middle = uncovered(&area, &[Rect::new(40, 20, 60, 40)]);
+        assert_eq!(middle.iter().map(Rect::area).sum::<i64>(), 6000 - 400);
+        assert_eq!(uncovered(&area, &[Rect::new(100, 0, 200, 60)]), vec![area]);
+        assert_eq!(uncovered(&area, &[Rect::new(0, 0, 30, 60)]), vec![Rect::new(30, 0, 100, 60)]);
+        assert!(uncovered(&area, &[Rect::new(0, 0, 50, 60), Rect::new(50, 0, 100, 60)]).is_empty());
+    }
 }

@@ -37,6 +37,8 @@ pub struct Hint {
     pub report: Vec<String>,
     /// items of other nets, or exclusive ones, that the route still lets clash
     pub clashes: usize,
+    /// pairs of one net's items, or of an item and a fixed shape of its net, that need a bridge and have none
+    pub notches: usize,
     /// nets whose tree misses a terminal
     pub cut_off: usize,
     pub rounds: usize,
@@ -48,6 +50,8 @@ struct Search<'a> {
     links: HashMap<End, Vec<(usize, End)>>,
     near: Vec<Vec<(usize, bool)>>,
     wires: HashMap<usize, Vec<usize>>,
+    /// each item's partners that one net may use together with it only where a bridge fills the gap, with the bridges
+    bridged: Vec<Vec<(usize, Vec<usize>)>>,
     owners: Vec<Vec<usize>>,
     history: Vec<i64>,
     pressure: i64,
@@ -62,10 +66,15 @@ pub fn route(grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<us
         }
     }
     let mut near: Vec<Vec<(usize, bool)>> = vec![Vec::new(); grid.items.len()];
+    let mut bridged: Vec<Vec<(usize, Vec<usize>)>> = vec![Vec::new(); grid.items.len()];
     for (a, b, relation) in &conflicts.pairs {
         let always = *relation == Relation::Exclusive;
         near[*a].push((*b, always));
         near[*b].push((*a, always));
+        if let Relation::Bridged(bridges) = relation {
+            bridged[*a].push((*b, bridges.clone()));
+            bridged[*b].push((*a, bridges.clone()));
+        }
     }
     let mut wires: HashMap<usize, Vec<usize>> = HashMap::new();
     for (index, item) in grid.items.iter().enumerate() {
@@ -83,6 +92,7 @@ pub fn route(grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<us
         links,
         near,
         wires,
+        bridged,
         owners: vec![Vec::new(); grid.items.len()],
         history: vec![0; grid.items.len()],
         pressure: 0,
@@ -101,15 +111,27 @@ pub fn route(grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<us
             break;
         }
     }
-    let (weight, trees, clashing) = best.unwrap_or_default();
-    let clashes = clashing.len();
+    let (weight, mut trees, _) = best.unwrap_or_default();
     let cut_off = weight / grid.items.len().max(1);
-    let mut owners: Vec<Vec<usize>> = vec![Vec::new(); grid.items.len()];
+
+    // fill each notch between two items of one net with a bridge where one is free, then count what is left
+    search.owners = vec![Vec::new(); grid.items.len()];
+    for (net, tree) in &trees {
+        for &item in tree {
+            search.owners[item].push(*net);
+        }
+    }
+    for (net, tree) in trees.iter_mut() {
+        search.bridge(*net, tree);
+    }
+    let notches: usize = trees.iter().map(|(net, tree)| search.notches(*net, tree)).sum();
+    let clashing = search.clashing();
+    let clashes = clashing.len();
+    let owners = search.owners.clone();
     let mut used = vec![None; grid.items.len()];
     for (net, tree) in &trees {
         for &item in tree {
             used[item] = Some(*net);
-            owners[item].push(*net);
         }
     }
     let names = |list: &[usize]| list.iter().map(|&net| grid.nets[net].as_str()).collect::<Vec<_>>().join(" ");
@@ -124,7 +146,7 @@ pub fn route(grid: &Grid, conflicts: &Conflicts, routed: &BTreeMap<usize, Vec<us
             format!("{} [{}] near {}", grid.items[item].name, names(&owners[item]), close.join(", "))
         })
         .collect();
-    Hint { used, report, clashes, cut_off, rounds }
+    Hint { used, report, clashes, notches, cut_off, rounds }
 }
 
 impl<'a> Search<'a> {
@@ -202,8 +224,8 @@ impl<'a> Search<'a> {
         matches!(vertex, End::Terminal(t) if matches!(self.grid.terminals[t].kind, TerminalKind::Diffusion(..) | TerminalKind::Pin))
     }
 
-    /// A tree for the net that keeps clear of its own exclusive pairs where it can, with area stubs at its vias,
-    /// and whether it reaches every terminal.
+    /// A tree for the net that keeps clear of its own exclusive pairs, and of its own pairs that no item of the net
+    /// can bridge, where it can, with area stubs at its vias, and whether it reaches every terminal.
     fn tree(&self, net: usize) -> (BTreeSet<usize>, bool) {
         let mut banned: BTreeSet<usize> = BTreeSet::new();
         let (mut tree, complete) = self.paths(net, &banned);
@@ -213,6 +235,12 @@ impl<'a> Search<'a> {
                 for &(other, always) in &self.near[item] {
                     if always && other > item && tree.contains(&other) {
                         clashing.push(if self.grid.items[other].cost >= self.grid.items[item].cost { other } else { item });
+                    }
+                }
+                // two items of the net that no item of the net can bridge may not meet either
+                for (other, bridges) in &self.bridged[item] {
+                    if *other > item && tree.contains(other) && !bridges.iter().any(|&bridge| self.grid.items[bridge].nets.contains(&net)) {
+                        clashing.push(if self.grid.items[*other].cost >= self.grid.items[item].cost { *other } else { item });
                     }
                 }
             }
@@ -231,6 +259,64 @@ impl<'a> Search<'a> {
         self.stubs(net, &mut tree);
         let complete = self.reaches(net, &tree);
         (tree, complete)
+    }
+
+    /// Pairs of the net's items, or of an item and a fixed shape of its own, that may meet only with a bridge and
+    /// have none in the tree.
+    fn notches(&self, net: usize, tree: &BTreeSet<usize>) -> usize {
+        let mut pairs: BTreeSet<(usize, usize)> = BTreeSet::new();
+        for &item in tree {
+            for (other, bridges) in &self.bridged[item] {
+                let meets = tree.contains(other) || self.grid.items[*other].fixed == Some(net);
+                if meets && !bridges.iter().any(|bridge| tree.contains(bridge)) {
+                    pairs.insert((item.min(*other), item.max(*other)));
+                }
+            }
+        }
+        pairs.len()
+    }
+
+    /// Add a bridge of the net to each pair of its items, or of an item and a fixed shape of its own, that may meet
+    /// only with one, choosing the cheapest bridge that no other net uses or comes close to, with a Metal1 stub for a
+    /// new via. The owners follow the added items.
+    fn bridge(&mut self, net: usize, tree: &mut BTreeSet<usize>) {
+        let mut checked: BTreeSet<(usize, usize)> = BTreeSet::new();
+        let mut queue: Vec<usize> = tree.iter().copied().collect();
+        while let Some(item) = queue.pop() {
+            for (other, bridges) in &self.bridged[item] {
+                let pair = (item.min(*other), item.max(*other));
+                let meets = tree.contains(other) || self.grid.items[*other].fixed == Some(net);
+                if !meets || bridges.iter().any(|bridge| tree.contains(bridge)) || !checked.insert(pair) {
+                    continue;
+                }
+                let free = |candidate: usize| {
+                    self.grid.items[candidate].nets.contains(&net)
+                        && self.owners[candidate].iter().all(|&owner| owner == net)
+                        && !self.grid.items[candidate].ends.iter().any(|&end| self.end_point(end))
+                        && self.near[candidate].iter().all(|&(close, always)| {
+                            if always {
+                                !tree.contains(&close) && self.owners[close].is_empty()
+                            } else {
+                                self.owners[close].iter().all(|&owner| owner == net)
+                            }
+                        })
+                };
+                let Some(chosen) = bridges.iter().copied().filter(|&candidate| free(candidate)).min_by_key(|&candidate| (self.grid.items[candidate].cost, candidate)) else {
+                    continue;
+                };
+                tree.insert(chosen);
+                self.owners[chosen].push(net);
+                queue.push(chosen);
+                if matches!(self.grid.items[chosen].what, What::Via(..)) {
+                    let before: BTreeSet<usize> = tree.clone();
+                    self.stubs(net, tree);
+                    for &added in tree.difference(&before) {
+                        self.owners[added].push(net);
+                        queue.push(added);
+                    }
+                }
+            }
+        }
     }
 
     /// Whether the items join every terminal of the net.
@@ -335,5 +421,113 @@ impl<'a> Search<'a> {
             left.remove(&target);
         }
         (items, true)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::grid::{Item, Terminal};
+
+    fn item(what: What, ends: Vec<End>, nets: Vec<usize>, cost: i64) -> Item {
+        Item { name: format!("{what:?}"), what, shapes: vec![], ends, nets, fixed: None, cost, span: (0, 0) }
+    }
+
+    /// Two diffusion contacts of net a joined by a cheap Metal1 wire (item 4) or a dear one (item 5), and a filler
+    /// (item 6) that joins nothing.
+    fn two_ways(filler_nets: Vec<usize>) -> (Grid, BTreeMap<usize, Vec<usize>>) {
+        let items = vec![
+            item(What::Node1(0, 0), vec![], vec![0], 0),
+            item(What::Node1(1, 0), vec![], vec![0], 0),
+            item(What::Contact(0, 0, 0), vec![End::Terminal(0), End::Node(0)], vec![0], 1),
+            item(What::Contact(1, 0, 0), vec![End::Terminal(1), End::Node(1)], vec![0], 1),
+            item(What::Wire1H(0, 0), vec![End::Node(0), End::Node(1)], vec![0], 1),
+            item(What::Wire1H(0, 1), vec![End::Node(0), End::Node(1)], vec![0], 5),
+            item(What::Wire1H(0, 2), vec![], filler_nets, 1),
+        ];
+        let grid = Grid {
+            nets: vec!["a".into(), "VSS".into(), "VDD".into()],
+            supply: [1, 2],
+            stops: vec![],
+            tracks: vec![0],
+            heights: vec![],
+            items,
+            index: HashMap::new(),
+            terminals: vec![Terminal { net: 0, kind: TerminalKind::Diffusion(0, 0), x: 0 }, Terminal { net: 0, kind: TerminalKind::Diffusion(1, 0), x: 1000 }],
+            activ: vec![],
+            m1_area: 0,
+            m1_width: 0,
+        };
+        (grid, BTreeMap::from([(0, vec![0, 1])]))
+    }
+
+    #[test]
+    fn a_notch_of_one_net_gets_its_bridge() {
+        eprintln!("negotiated route: the two contacts of net a may meet only with the filler, which the route adds");
+        let (grid, routed) = two_ways(vec![0]);
+        let conflicts = Conflicts { pairs: vec![(2, 3, Relation::Bridged(vec![6]))] };
+        let hint = route(&grid, &conflicts, &routed);
+        assert_eq!(hint.used, vec![None, None, Some(0), Some(0), Some(0), None, Some(0)]);
+        assert_eq!((hint.clashes, hint.notches), (0, 0));
+    }
+
+    #[test]
+    fn a_notch_without_a_free_bridge_is_counted() {
+        eprintln!("negotiated route: a filler that net a may not use leaves the notch, and the route counts it");
+        let (grid, routed) = two_ways(vec![]);
+        let conflicts = Conflicts { pairs: vec![(2, 3, Relation::Bridged(vec![6]))] };
+        let hint = route(&grid, &conflicts, &routed);
+        assert_eq!(hint.used[6], None);
+        assert_eq!((hint.clashes, hint.notches), (0, 1));
+
+        // a filler that may not meet an item of the route is not free either
+        let (grid, routed) = two_ways(vec![0]);
+        let conflicts = Conflicts { pairs: vec![(2, 3, Relation::Bridged(vec![6])), (6, 4, Relation::Exclusive)] };
+        let hint = route(&grid, &conflicts, &routed);
+        assert_eq!((hint.used[4], hint.used[6]), (Some(0), None));
+        assert_eq!(hint.notches, 1);
+    }
+
+    #[test]
+    fn the_cheaper_of_two_bridges_is_taken_in_either_listing() {
+        eprintln!("negotiated route: of two fillers at costs 1 and 3 the cheaper is added, whichever is listed first and whichever is cheaper");
+        for (costs, listing, cheaper) in [((1, 3), vec![6, 7], 6), ((1, 3), vec![7, 6], 6), ((3, 1), vec![6, 7], 7), ((3, 1), vec![7, 6], 7)] {
+            let (mut grid, routed) = two_ways(vec![0]);
+            let mut second = grid.items[6].clone();
+            second.what = What::Wire1H(0, 3);
+            grid.items.push(second);
+            grid.items[6].cost = costs.0;
+            grid.items[7].cost = costs.1;
+            let conflicts = Conflicts { pairs: vec![(2, 3, Relation::Bridged(listing.clone()))] };
+            let hint = route(&grid, &conflicts, &routed);
+            let added: Vec<usize> = [6, 7].into_iter().filter(|&item| hint.used[item].is_some()).collect();
+            assert_eq!(added, vec![cheaper], "costs {costs:?}, listed {listing:?}");
+        }
+    }
+
+    #[test]
+    fn a_bridge_that_fills_two_notches_leaves_none() {
+        eprintln!("negotiated route: one filler bridges both the contacts and the cheap wire with the second contact, so no notch is counted");
+        let (grid, routed) = two_ways(vec![0]);
+        let conflicts = Conflicts { pairs: vec![(2, 3, Relation::Bridged(vec![6])), (3, 4, Relation::Bridged(vec![6]))] };
+        let hint = route(&grid, &conflicts, &routed);
+        assert_eq!((hint.used[4], hint.used[6]), (Some(0), Some(0)));
+        assert_eq!((hint.clashes, hint.notches), (0, 0));
+    }
+
+    #[test]
+    fn a_pair_that_nothing_can_bridge_is_kept_apart() {
+        eprintln!("negotiated route: the cheap wire may not meet the second contact and nothing bridges them, so the dear wire is taken");
+        let (grid, routed) = two_ways(vec![0]);
+        let conflicts = Conflicts { pairs: vec![(4, 3, Relation::Bridged(vec![]))] };
+        let hint = route(&grid, &conflicts, &routed);
+        assert_eq!(hint.used[4], None);
+        assert_eq!(hint.used[5], Some(0));
+        assert_eq!((hint.clashes, hint.notches), (0, 0));
+
+        // with a bridge that the net may use, the cheap wire is kept and bridged
+        let conflicts = Conflicts { pairs: vec![(4, 3, Relation::Bridged(vec![6]))] };
+        let hint = route(&grid, &conflicts, &routed);
+        assert_eq!((hint.used[4], hint.used[5], hint.used[6]), (Some(0), None, Some(0)));
     }
 }

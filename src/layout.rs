@@ -367,7 +367,8 @@ struct PlacedStages {
     lifted: Vec<usize>,
 }
 
-/// Place every stage within the columns that the others' counting bounds leave.
+/// Place every stage within the columns that the source gives it, or else within those that the others' counting
+/// bounds leave.
 #[allow(clippy::too_many_arguments)]
 fn place_stages(
     subckt: &netlist::Subckt,
@@ -381,10 +382,10 @@ fn place_stages(
     totals: &mut (usize, usize, f64),
 ) -> Result<PlacedStages, String> {
     let cell = &source.cell;
-    let bound_total: usize = bounds.iter().sum();
+    let given = place::given_columns(stages, &source.stage);
     let mut placed = PlacedStages { blocks: Vec::new(), flipped: vec![false; subckt.devices.len()], lifted: Vec::new() };
     for (index, (name, members)) in stages.iter().enumerate() {
-        let stage_limit = limit.saturating_sub(bound_total - bounds[index]);
+        let stage_limit = place::room(bounds, &given, limit, index);
         let devices: Vec<&netlist::Device> = members.iter().map(|&member| &subckt.devices[member]).collect();
         let what = format!("placement model {name} of {cell}");
         let result = place::place_stage(&format!("{name}_{pass}"), &devices, bounds[index], stage_limit, source.placement_limit, source.column_weight, &pulls[index], folder, &what)?;
@@ -481,6 +482,7 @@ fn first_placement(
         return Err(format!("{} stages; the stage order model takes at most {MOST_STAGES}", stages.len()));
     }
     let limit = frame.columns_for_sites(sites);
+    place::check_given(&subckt.devices, stages, &source.stage)?;
     let bounds = place::given_bounds(&subckt.devices, stages, &source.stage);
     let unpulled = vec![BTreeMap::new(); stages.len()];
     let placed = place_stages(subckt, source, stages, &bounds, limit, &unpulled, folder, "first", totals)?;

@@ -109,6 +109,32 @@ pub fn given_bounds(devices: &[Device], groups: &[(String, Vec<usize>)], given: 
         .collect()
 }
 
+/// Columns that group `index` may take: the columns that the source gives it (its bound where that is more), or else
+/// all that the other groups' bounds leave of `limit`.
+pub fn room(bounds: &[usize], given: &[Option<usize>], limit: usize, index: usize) -> usize {
+    let left = limit.saturating_sub(bounds.iter().sum::<usize>() - bounds[index]);
+    match given[index] {
+        Some(columns) => columns.max(bounds[index]).min(left),
+        None => left,
+    }
+}
+
+/// Refuse columns that the source gives a group below its counting bound, since a group takes exactly its columns.
+pub fn check_given(devices: &[Device], groups: &[(String, Vec<usize>)], given: &[crate::source::Stage]) -> Result<(), String> {
+    for ((name, members), columns) in groups.iter().zip(given_columns(groups, given)) {
+        let bound = group_bound(devices, members);
+        if let Some(columns) = columns.filter(|&columns| columns < bound) {
+            return Err(format!("the layout source gives {name} {columns} columns, below its counting bound of {bound}"));
+        }
+    }
+    Ok(())
+}
+
+/// Columns that the source gives each group, where it gives them.
+pub fn given_columns(groups: &[(String, Vec<usize>)], given: &[crate::source::Stage]) -> Vec<Option<usize>> {
+    groups.iter().map(|(name, _)| given.iter().find(|group| &group.name == name).and_then(|group| group.columns)).collect()
+}
+
 /// Counting bound of a group of devices: the larger of its two rows.
 pub fn group_bound(devices: &[Device], members: &[usize]) -> usize {
     [Kind::Nmos, Kind::Pmos]
@@ -593,8 +619,48 @@ mod tests {
 
         // the source's columns raise the group's bound
         let given = crate::source::Stage { name: "gate".into(), devices: vec![], share: None, columns: Some(4) };
-        assert_eq!(given_bounds(&devices, &[("gate".into(), vec![0, 1])], &[given]), vec![4]);
+        assert_eq!(given_bounds(&devices, &[("gate".into(), vec![0, 1])], &[given.clone()]), vec![4]);
         assert_eq!(given_bounds(&devices, &[("gate".into(), vec![0, 1])], &[]), vec![1]);
+
+        // columns at the bound are taken, and one column below it is refused by name
+        let chain = [device("a", "y", "A", "n"), device("b", "n", "B", "VSS"), device("c", "z", "C", "w")];
+        let groups = [("chain".to_string(), vec![0, 1, 2])];
+        assert_eq!(group_bound(&chain, &[0, 1, 2]), 4, "a stack of two and a separate device need a break");
+        let at = crate::source::Stage { name: "chain".into(), devices: vec![], share: None, columns: Some(4) };
+        assert!(check_given(&chain, &groups, &[at]).is_ok());
+        let below = crate::source::Stage { name: "chain".into(), devices: vec![], share: None, columns: Some(3) };
+        let message = check_given(&chain, &groups, &[below]).unwrap_err();
+        assert!(message.contains("gives chain 3 columns, below its counting bound of 4"), "{message}");
+        assert!(check_given(&chain, &groups, &[]).is_ok());
+    }
+
+    #[test]
+    fn a_group_given_columns_gets_no_more_room() {
+        eprintln!("placement: a group given columns may take those and no more; one without them takes what the others' bounds leave");
+        // bounds as given_bounds leaves them: the second group's counting bound 4 raised to its given 5
+        let bounds = [3, 5, 2];
+        let given = [None, Some(5), None];
+        assert_eq!(room(&bounds, &given, 20, 0), 13);
+        assert_eq!(room(&bounds, &given, 20, 1), 5);
+        assert_eq!(room(&bounds, &given, 20, 2), 12);
+        // given columns below the bound leave the bound, and given columns beyond the room leave the room
+        assert_eq!(room(&[3, 4, 2], &[None, Some(2), None], 20, 1), 4);
+        assert_eq!(room(&[3, 30, 2], &[None, Some(30), None], 20, 1), 15);
+        // one column short of the bounds leaves one group one column short of its bound
+        assert_eq!(room(&[3, 4, 2], &[None; 3], 8, 1), 3);
+        let stages = [("a".to_string(), vec![0]), ("b".to_string(), vec![1])];
+        let listed = crate::source::Stage { name: "b".into(), devices: vec![], share: None, columns: Some(5) };
+        assert_eq!(given_columns(&stages, &[listed]), vec![None, Some(5)]);
+
+        // a split-gate pair that the objective would spread over more columns is held to the given two
+        let pair = [device("n", "x", "A", "y"), pmos("p", "x", "B", "y")];
+        let refs: Vec<&Device> = pair.iter().collect();
+        let folder = solve_folder("room");
+        let free = place_stage("free", &refs, 1, 4, 5.0, 10, &BTreeMap::new(), &folder, "placement model of a free pair").unwrap();
+        let held = place_stage("held", &refs, 1, 1, 5.0, 10, &BTreeMap::new(), &folder, "placement model of a held pair").unwrap();
+        let _ = std::fs::remove_dir_all(&folder);
+        assert_eq!(free.columns, 2, "the split column's cost of 30 outweighs a column at 10");
+        assert_eq!(held.columns, 1);
     }
 
     #[test]

@@ -128,12 +128,13 @@ pub fn solve(frame: &Frame, grid: &mut Grid, conflicts: &Conflicts, routed: &BTr
     let broken = model.broken_by_hint();
     let clash_items = items_of(&broken, &owners, &model.hinted());
     eprintln!(
-        "{what}: step 1, negotiated route after {} rounds in {:.1} s: {} broken constraints over {} items ({} clashing items and {} nets cut off as the router counts them)",
+        "{what}: step 1, negotiated route after {} rounds in {:.1} s: {} broken constraints over {} items ({} clashing items, {} notches without a bridge and {} nets cut off as the router counts them)",
         seed.rounds,
         started.elapsed().as_secs_f64(),
         broken.len(),
         clash_items.len(),
         seed.clashes,
+        seed.notches,
         seed.cut_off
     );
     let mut first_route = broken.is_empty().then(|| ("negotiated route".to_string(), 0.0, 0.0));

@@ -181,6 +181,7 @@ pub fn build(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[
 fn bounds_within(frame: &Frame, subckt: &Subckt, source: &LayoutSource, sections: &[(String, Vec<usize>)], sites: i64) -> Result<(Vec<usize>, usize), Failure> {
     let cell = &source.cell;
     let limit = frame.columns_for_sites(sites);
+    place::check_given(&subckt.devices, sections, &source.section).map_err(error)?;
     let bounds = place::given_bounds(&subckt.devices, sections, &source.section);
     let bound: usize = bounds.iter().sum();
     eprintln!("layout {cell}: {} devices, {} sections, counting bound {bound} columns, {sites} sites allow {limit} columns", subckt.devices.len(), sections.len());
@@ -217,7 +218,8 @@ pub fn candidates(frame: &Frame, subckt: &Subckt, source: &LayoutSource, section
         .collect())
 }
 
-/// Place every section on its own within the columns that the others' counting bounds leave.
+/// Place every section on its own within the columns that the source gives it, or else within those that the
+/// others' counting bounds leave.
 #[allow(clippy::too_many_arguments)]
 fn place_sections(
     subckt: &Subckt,
@@ -232,12 +234,12 @@ fn place_sections(
     placement: &mut (usize, usize, f64),
 ) -> Result<(Vec<Block>, Vec<bool>, Vec<usize>), Failure> {
     let cell = &source.cell;
-    let bound: usize = bounds.iter().sum();
+    let given = place::given_columns(sections, &source.section);
     let mut blocks = Vec::new();
     let mut placed_flips = vec![false; subckt.devices.len()];
     let mut lifted_devices = Vec::new();
     for (index, (name, members)) in sections.iter().enumerate() {
-        let room = limit.saturating_sub(bound - bounds[index]);
+        let room = place::room(bounds, &given, limit, index);
         let devices: Vec<&crate::netlist::Device> = members.iter().map(|&member| &subckt.devices[member]).collect();
         let what = format!("placement model of section {name} of {cell} at {sites} sites");
         let result = place::place_stage(&format!("{name}_{pass}"), &devices, bounds[index], room, source.placement_limit, source.column_weight, &pulls[index], folder, &what)?;

@@ -11,7 +11,7 @@ pub struct Stage {
     /// part of the cell's routing limit that a section's routing may use; the sections without one share what is left
     #[serde(default)]
     pub share: Option<f64>,
-    /// gate columns given to the group where it needs more than its counting bound
+    /// gate columns that the group takes, where it needs more than its counting bound: its placement gets no more
     #[serde(default)]
     pub columns: Option<usize>,
 }

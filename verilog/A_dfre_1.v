@@ -1,4 +1,4 @@
-// Written by iterflop verilog; rebuild with: iterflop verilog A_dfre_1 --out build/verilog/A_dfre_1.v
+// Written by iterflop verilog; rebuild with: iterflop verilog A_dfre_1 --out build/verilog/A_dfre_1.v --lib build/lib/iterflop_typ_1p20V_25C.lib
 
 `timescale 1ns/1ps
 
@@ -70,6 +70,23 @@ module A_dfre_1 (Q, CLK, D, DE, RESET_B);
 	not (int_clear, RESET_B);
 	A_dfre_1_state (int_state, notifier, CLK, int_next, int_clear);
 	buf (Q, int_state);
+
+	// check conditions
+	wire check_D, check_DE;
+	assign check_D = (DE & RESET_B);
+	assign check_DE = RESET_B;
+
+	// timing
+	specify
+		(posedge CLK => (Q : D)) = (0.370266, 0.307062);
+		(negedge RESET_B => (Q : 1'b0)) = 0.352697;
+		$setuphold (posedge CLK &&& check_D, D &&& check_D, 0.109891, -0.049844, notifier);
+		$setuphold (posedge CLK &&& check_DE, DE &&& check_DE, 0.151174, -0.086122, notifier);
+		$recrem (posedge RESET_B, posedge CLK, -0.056489, 0.05774, notifier);
+		$width (posedge CLK, 0.178803, 0, notifier);
+		$width (negedge CLK, 0.186273, 0, notifier);
+		$width (negedge RESET_B, 0.283393, 0, notifier);
+	endspecify
 
 endmodule
 `endcelldefine

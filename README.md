@@ -10,7 +10,7 @@ Asynchronous controls are active low, as in the kit. SCD is the scan data input 
 
 | Cell | Function | Pins besides VDD and VSS | Release | Status |
 |---|---|---|---|---|
-| A_dfre_1 | enable, reset | CLK D DE RESET_B Q | 1 | schematic, benches, function model and pre-layout characterisation built, layout does not route yet |
+| A_dfre_1 | enable, reset | CLK D DE RESET_B Q | 1 | layout, Liberty at both corners and Verilog model built |
 | B_dfre_1 | enable, reset | CLK D DE RESET_B Q Q_N | 1 | not built yet |
 | A_sdfre_1 | scan, enable, reset | CLK D DE SCD SCE RESET_B Q | 1 | not built yet |
 | A_dfsr_1 | set, reset | CLK D SET_B RESET_B Q Q_N | 1 | not built yet |
@@ -36,7 +36,7 @@ make test
 
 Each test cell is held to the width of the kit's cell of the same function. `tests/cases/sweep.sh reports/routing_cases.md` lays out every test cell at its committed width and at every width up to four sites more, and writes the table of results. It is a designer's run of about half an hour on 8 cores and is not part of `make test`.
 
-After a change to a layout, run `make views` to copy the built LEF files into lef/, and commit them. The sign-off compares the committed LEF files with the rebuilt ones. `make tech` regenerates the row template and the rule table in tech/ from the kit, and the Rust tests compare the committed files with a fresh build.
+After a change to a layout or to the characteriser, run `make views` to copy the built LEF, Liberty and Verilog files into lef/, lib/ and verilog/, and commit them. The sign-off compares the committed files with the rebuilt ones, Liberty figures within 1% or 0.5 ps. `make tech` regenerates the row template and the rule table in tech/ from the kit, and the Rust tests compare the committed files with a fresh build.
 
 ## Layout sources
 
@@ -54,7 +54,7 @@ Each cell's layout source (cells/CELL/layout.toml) gives the committed width and
 | stage_order | the stage order to build, each stage name once with " flipped" after a flipped stage, which takes the place of the model's order |
 | section_order | the section order to build, written as stage_order, which takes the place of the trunk model's choice |
 | [[section]] | devices placed and routed together, for a cell built from sections; an optional `share` is the part of the routing limit that its routing may use (the sections without one split what is left equally) |
-| columns | in a [[stage]] or [[section]], the gate columns that it takes where it needs more than its counting bound |
+| columns | in a [[stage]] or [[section]], the gate columns that it takes where it needs more than its counting bound, and no more (a group without them may take all that the others' bounds leave) |
 | [[trunk]] | a net carried between sections on a horizontal Metal2 trunk (a `layer` other than Metal2 is refused) |
 
 Stages are placed once each, then ordered and flipped as blocks so that the widest cut demand between two columns (the signal nets with terminals on both sides of the cut) is least, and among those orders the summed demand of all cuts is least. Each stage is then placed again with its nets pulled towards the stages that share them, and the stages are joined. Every run prints the chosen order and flips with the widest and summed cut demand, and the same figures for the listed order. A layout source that states `stage_order` is built in that order, and the run prints both.
@@ -77,6 +77,8 @@ A width that routes is committed only when every fault of the sign-off configura
 
 The routing grid holds Metal1 on eight horizontal tracks and on verticals at every slot and gate, and Metal2 on the block's vertical tracks (0.48 um) and on seven horizontal heights of its own (0.63 to 3.15 um at 0.42 um, the least pitch of two Metal2 wires with via pads, 0.41 um, spread over the band of the Metal1 tracks). A via off a Metal1 track stands on a Metal1 strap from the nearest track, and its Metal2 pad lies along x or along y.
 
+Two items of one net closer than a spacing rule form a notch, which is legal only with an item that fills it. Two items whose shapes touch count as one piece only where their own shapes fill every such gap between them, so two gate pads of one gate that meet through a poly line but stand 0.06 um apart elsewhere still need a filler. The negotiated route keeps apart two items of one net that no item of the net can fill between, and after the negotiation it gives each notch of a net the cheapest free item that fills it. Its step line prints the notches left without one.
+
 A cell or section is routed in three steps. First, the negotiated route is checked against every constraint of the routing model, and a clash is any constraint that it breaks. Second, where clashes remain, the route is repaired in windows: one model, without objective, with every item outside the windows around all clashes fixed to the route, two columns either side of each clash, then four, then eight, for as long as something outside stays fixed, and last the whole cell. A window without a route only widens. An unsatisfiable whole-cell window proves that no route exists, and a solve of one assumption a net then names the nets of its core. An undecided one ends the layout as undecided. Third, the whole model shortens the legal route once, and its answer is final. The narrow windows share 0.3 of the cell's routing limit, the whole-cell window has 0.4 and the last step, or the core solve, 0.3. Every solve runs one CP-SAT worker, which repeats its answer where four interleaved workers did not, holds no assumptions and builds no linear relaxation, because on A_dfre_1 the relaxations took the whole limit. Every solve prints its conflicts, branches, deterministic time and the time of its first solution, and every layout prints the step that found the first legal route, when within that step's allowance, and the routing time used. Each committed routing limit gives that step at least twice the time it took (reports/routing_margin.md).
 
 ## Characterisation
@@ -98,9 +100,9 @@ The index slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and the loads 0.
 
 `make` characterises the kit's sg13g2_dfrbpq_1 and sg13g2_mux2_1 in the same way into build/lib/reference_CORNER.lib, from their `signoff extract` netlists, so that every comparison with the kit is made with the same method. The kit's own Liberty is not like for like, because its clock energy includes the load's CV squared and its clock-to-Q differs from ngspice on the extracted cell by about 12%. `make test` runs the sign-off's logic, liberty and arcs checks on these reference libraries and their Verilog models.
 
-`make` also characterises the test cells mux2_t and nand2_t from their generated layouts into build/cases/lib/, with their functions in tests/cases/CELL/function.toml and their areas from their LEF files, and `make test` runs the same three checks on them. Until A_dfre_1 routes, they are the only cells of the project's own layout with a Liberty file, so they prove the path from the generator's GDS through `signoff extract`, `iterflop char` and `iterflop verilog` to the sign-off.
+`make` also characterises the test cells mux2_t and nand2_t from their generated layouts into build/cases/lib/, with their functions in tests/cases/CELL/function.toml and their areas from their LEF files, and `make test` runs the same three checks on them. They prove the same path from the generator's GDS through `signoff extract`, `iterflop char` and `iterflop verilog` to the sign-off on cells other than A_dfre_1.
 
-`iterflop verilog CELL --out FILE [--lib LIBERTY]` writes a cell's Verilog model. Each function becomes a user-defined primitive, so that an unknown input that cannot change the result leaves the output known (A_dfre_1 with DE unknown and D equal to Q keeps Q), and a failed timing check sets the state to x. With `--lib`, the specify block takes each path delay from the typical Liberty at the smallest slew and 23.4 fF, setup and hold as the greater of the rising and falling constraint at the smallest slews, and recovery, removal and pulse widths in the same way. `make` writes build/verilog/CELL.v for every cell, with a specify block once the cell has a Liberty, and `make views` copies it into verilog/, where the sign-off compares it with the rebuilt one. verilog/A_dfre_1.v has no specify block yet, because A_dfre_1 has no Liberty.
+`iterflop verilog CELL --out FILE [--lib LIBERTY]` writes a cell's Verilog model. Each function becomes a user-defined primitive, so that an unknown input that cannot change the result leaves the output known (A_dfre_1 with DE unknown and D equal to Q keeps Q), and a failed timing check sets the state to x. With `--lib`, the specify block takes each path delay from the typical Liberty at the smallest slew and 23.4 fF, setup and hold as the greater of the rising and falling constraint at the smallest slews, and recovery, removal and pulse widths in the same way. `make` writes build/verilog/CELL.v for every cell, with a specify block once the cell has a Liberty, and `make views` copies it into verilog/, where the sign-off compares it with the rebuilt one.
 
 ## Tools
 
@@ -149,7 +151,18 @@ A_dfre_1 has 32 transistors (sg13_lv devices at 1.2 V, L = 0.13 um). Its schemat
 | typ_1p20V_25C | 186.0 ps | 183.5 ps |
 | slow_1p08V_125C | 290.8 ps | 283.2 ps |
 
-These are schematic figures without parasitics. Liberty figures will come from the extracted netlist.
+These are schematic figures without parasitics.
+
+The library's Liberty comes from the extracted layout. The table gives A_dfre_1's figures from lib/iterflop_CORNER.lib beside the kit's sg13g2_dfrbpq_1 from build/lib/reference_CORNER.lib, both written by `make` from `signoff extract` netlists and summarised by `python3 reports/char_summary.py`, with the same points as the schematic table below. The kit's pair of sg13g2_dfrbpq_1 and sg13g2_mux2_1 takes 67.1 um2 (37 sites).
+
+| Corner | Cell (extracted) | Area | Clock-to-Q | Setup D | Hold D | CLK capacitance | Clock energy |
+|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | A_dfre_1 | 65.3 um2 | 404.5 ps | 109.9 ps | -49.8 ps | 2.5 fF | 29.0 fJ |
+| typ_1p20V_25C | sg13g2_dfrbpq_1 | 49.0 um2 | 232.7 ps | 117.4 ps | -86.1 ps | 3.3 fF | 22.6 fJ |
+| slow_1p08V_125C | A_dfre_1 | 65.3 um2 | 638.3 ps | 186.1 ps | -87.2 ps | 2.4 fF | 23.5 fJ |
+| slow_1p08V_125C | sg13g2_dfrbpq_1 | 49.0 um2 | 357.1 ps | 191.0 ps | -141.6 ps | 3.2 fF | 18.3 fJ |
+
+After extraction A_dfre_1's clock-to-Q at the typical corner is about 100 ps longer than its schematic's (304.8 ps) and its clock energy 13.6 fJ higher, while the kit's extracted cell stays within 12 ps and 3 fJ of its schematic. The layout carries 57 um of Metal2, because the mux output dm runs from the enable stage at one end of the cell to master_gate near the other, and the clock nets run from the clock stage at that end back to the slave stage.
 
 `iterflop char` has characterised the schematic of A_dfre_1 beside the kit's sg13g2_dfrbpq_1, its nearest kit cell without the enable, on both cells' schematics, so that the comparison is like for like. The table gives figures from reports/characterisation.md, written by `reports/characterisation.sh` at commit 98fc7ac. Clock-to-Q is the greater of rise and fall at a 96.6 ps input slew and 23.4 fF. Setup and hold of D are taken at 18.6 ps slews. Clock energy is the rise plus fall energy of CLK while Q holds.
 
@@ -162,6 +175,6 @@ These are schematic figures without parasitics. Liberty figures will come from t
 
 A_dfre_1 holds the enable mux that the kit's pair places in a separate sg13g2_mux2_1 (18.1 um2 and a worst delay of 232 ps at the same point), in the 49.0 um2 of sg13g2_dfrbpq_1 alone. Its clock-to-Q is about 25% longer, because its output inverter (0.64 um NMOS, 0.74 um PMOS) is narrower than the kit's (0.74 um, 1.12 um). These are pre-layout figures, and the library's Liberty will come from the extracted layout.
 
-The layout of A_dfre_1 does not route yet. Its layout source divides its 32 transistors into four sections (enable, master, clock and slave) joined by six Metal2 trunks (clkn, clkp, m, sf, RESET_B and dm), and holds it to 27 sites, the width of sg13g2_dfrbpq_1. The enable section, the DE inverter and a transmission-gate mux in four columns, does not route: its whole-cell repair window is unsatisfiable, and the core solve names D, DE, den, dm and sf. In one model, from the seven stages of tests/cases/a_dfre_1_stages.toml at 32 sites, the negotiated route breaks 14 constraints and no repair window finds a route within its allowance. reports/a_dfre_1_one_model.md gives the clashes after each change of the generator, the stage orders tried and where the clashes sit, and reports/a_dfre_1_sections.md the sections, trunks and cut tables of the committed source. `make test` tries the layout, prints the result and goes on, and signoff/pending lists the layout and every check that needs it.
+A_dfre_1 is laid out in one model from seven stages (enable, master_gate, master, slave_gate, slave, output and clock) at 36 sites, 65.3 um2. The stage order is enable, slave, output flipped, slave_gate, master, master_gate and clock, and each stage takes the columns that the layout source gives it. The kit builds the same function from sg13g2_dfrbpq_1 (27 sites) and sg13g2_mux2_1 (10 sites), 37 sites in all. The width, the columns and the order come from a screen of stage placements (reports/explore_runs.md, run 8), and the layout takes about 250 s on one core. reports/a_dfre_1_one_model.md and reports/a_dfre_1_sections.md keep the earlier attempts in seven stages and in four sections, which did not route.
 
 The router is proved on the test cells of tests/cases, each held to the width of the kit's cell of the same function where it reaches it. They are laid out by `make` and pass drc, lvs, abutment, lef, pex and original in `make test`. reports/routing_margin.md gives each cell's first-route margin and routing time, from `reports/routing_margin.sh`, and reports/routing_cases.md each cell's width, Metal2, model size and solver time at every width up to four sites more, from `tests/cases/sweep.sh`. dff_t, A_dfre_1 without its enable mux, routes at 30 sites, 3 more than sg13g2_dfrbpq_1, with the stage columns and order that `iterflop explore` found. lats_t is lat_t's latch built in two sections joined by trunks, at 16 sites.

@@ -11,6 +11,7 @@ These are runs of `iterflop explore` on this machine, each in a run folder of it
 | 5 | dff_t, continued from run 4's widened stages at 28 sites | `explore dff_t --sites 28 --widest 33 --jobs 2 --placements 4` | 9f6ef93 | 6, 7 | 7 | 28 | 51 min |
 | 6 | lat_t in two sections (then tests/cases/lat_t/sections.toml) | `explore lat_t --sites 15 --widest 20 --jobs 4 --placements 4` | 9f6ef93 | 2 to 5 | 2 | 4 | 3 min |
 | 7 | A_dfre_1 in seven stages, with dff_t's stage columns and order from run 5 | `explore A_dfre_1 --sites 33 --widest 37 --jobs 6 --placements 6` | 9f6ef93 | 2 to 7 | 8 | 48 | 33 min |
+| 8 | A_dfre_1 in seven stages, each given its columns (tests/cases/screen_stages.py) | `tests/cases/screen_stages.py BIN OUT 0,1,2,3,4,5 400 2` | the commit of this row, without the later changes of rows 100 and 103, which change no layout | 0 to 5 | 15 ended, stopped | 15 | 13 min |
 
 ## A_dfre_1 in sections
 
@@ -44,3 +45,29 @@ Run 6 routed lat_t's two sections at 16 sites with its fourth placement (store, 
 ## A_dfre_1 in one model with dff_t's stages
 
 Run 7 started from dff_t's stage columns and order, with the enable stage placed between master_gate and clock, and tried six placements at each width. No placement routed. Of the 48 layouts, 9 were undecided (at 35, 36 and 37 sites, six of them with most clashes in enable) and 39 did not fit, because each stage was placed in more columns than its counting bound or given columns and the joined stages then needed more columns than the width holds (35 or 36 where 37 sites hold 33). The search widened enable from 4 to 8 columns and ended with the word unsatisfiable at 37 sites, which holds only for that split of columns and for the six orders tried.
+
+## A_dfre_1 in one model, screened
+
+Run 8 is not a run of `explore`. tests/cases/screen_stages.py lays out stage placements of A_dfre_1 drawn with a fixed seed from four stage orders (dff_t's order with the enable stage first or last, flipped or not) and from the columns of each stage (enable 4 to 6, master 8 to 10, slave 5 or 6, output 2 or 3, clock 3 or 4, master_gate 2 and slave_gate 3). Every stage is given its columns, so that it is placed in exactly those. A layout whose negotiated route broke more than 2 constraints was stopped. The binary held the product code of this commit, with the stage room, the notch bridges of the negotiated route and the notch rule of touching items (doc/design_review.rst rows 93 to 95). The run was stopped by hand after 15 placements had ended, when one had routed at 36 sites.
+
+| Placement | Order | Columns (enable, master, slave, output, clock) | Sites | Broken after the negotiated route | Outcome |
+|---|---|---|---|---|---|
+| 0 | flop, enable | 5, 10, 6, 2, 4 | 38 | 1 | undecided |
+| 1 | enable flipped, flop | 5, 8, 6, 3, 4 | 39 | 2 | routed |
+| 2 | flop, enable | 6, 10, 5, 2, 4 | 38 | 2 | undecided |
+| 3 | enable, flop | 6, 9, 5, 2, 4 | 38 | 5 | stopped |
+| 4 | flop, enable | 6, 10, 5, 3, 3 | 39 | 0 | routed |
+| 5 | flop, enable | 4, 10, 6, 2, 4 | 37 | 4 | stopped |
+| 6 | enable, flop | 4, 8, 5, 3, 3 | 36 | 0 | routed, committed |
+| 7 | flop, enable | 6, 9, 5, 2, 3 | 37 | 8 | stopped |
+| 8 | flop, enable flipped | 6, 8, 5, 2, 4 | 37 | 13 | stopped |
+| 9 | enable flipped, flop | 4, 9, 5, 2, 4 | 36 | 1 | error: a Metal2 piece of 0.06 um2 |
+| 10 | flop, enable flipped | 6, 10, 6, 3, 3 | 40 | 1 | routed |
+| 11 | flop, enable flipped | 4, 10, 6, 3, 3 | 38 | 0 | routed |
+| 12 | enable flipped, flop | 6, 9, 6, 2, 3 | 38 | 5 | stopped |
+| 14 | enable, flop | 5, 9, 6, 2, 3 | 37 | 16 | stopped |
+| 15 | flop, enable | 5, 8, 5, 2, 3 | 36 | 14 | stopped |
+
+Here flop is slave, output flipped, slave_gate, master, master_gate and clock. Placement 6 routes at 36 sites from a negotiated route that breaks no constraint, and it is committed in cells/A_dfre_1/layout.toml. The kit builds the same function from sg13g2_dfrbpq_1 and sg13g2_mux2_1 in 37 sites. Placement 9 ended in the readback check, which found a Metal2 piece below the kit's least area that the routing model had allowed, and it is listed in signoff/pending. The copy of the committed source with the rule fault cnt_f_spacing (Cnt_f one grid step below the kit's) does not route (undecided), because the narrower contacted gate pitch gives another grid.
+
+An earlier screen of the same kind is not in the table, because its binary had the notch bridges but not the notch rule of touching items. It ended 26 placements in eight orders, four of them with the clock stage between master and slave. Four routed, at 37 to 39 sites, and the two of them that were run through the kit's DRC failed Gat.b (row 95).
