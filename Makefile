@@ -1,6 +1,6 @@
 # iter-flop build and test
 
-CELLS := A_dfre_1
+CELLS := A_dfre_1 B_dfre_1
 
 # Cells whose layout does not build yet. Each stands in signoff/pending with its
 # reason; make test tries it, prints the result, and goes on.
@@ -78,10 +78,9 @@ SUBMAKE := $(MAKE) --no-print-directory
 all:
 	@$(call stage,install,$(SUBMAKE) install)
 	@$(call stage,rust,$(SUBMAKE) rust)
-	@$(call stage,layout,$(SUBMAKE) $(LAYOUT_JOBS) layout)
+	@$(call stage,layout,$(SUBMAKE) $(LAYOUT_JOBS) layout cases)
 	@$(call stage,library,$(SUBMAKE) library)
 	@$(call stage,characterise,$(SUBMAKE) characterise)
-	@$(call stage,cases,$(SUBMAKE) $(LAYOUT_JOBS) cases)
 	@$(call stage,characterise-cases,$(SUBMAKE) characterise-cases)
 
 # Debian packages
@@ -272,7 +271,8 @@ unit:
 	@$(call stage,unit,$(CARGO) test --release --locked -j $(JOBS) && python3 tests/char_summary_test.py && $(VENV)/bin/python tests/solve_parameters_test.py)
 
 benches:
-	@$(call stage,benches,status=0; for corner in typ slow; do benches/run_function.sh $$corner || status=1; done; exit $$status)
+	@$(call stage,benches,status=0; for corner in typ slow; do for cell in A_dfre_1 B_dfre_1; do \
+	benches/run_function.sh $$corner $$cell || status=1; done; done; exit $$status)
 
 models:
 	@$(call stage,models,tests/run_model.sh)

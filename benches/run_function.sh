@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
-# A_dfre_1 function bench runner
+# Function bench runner
 
 set -euo pipefail
 
 usage() {
-    echo "usage: $0 typ|slow [cell.cdl]" >&2
+    echo "usage: $0 typ|slow [CELL [cell.cdl]]" >&2
     exit 2
 }
 
@@ -13,13 +13,21 @@ fail() {
     exit 1
 }
 
-[ $# -ge 1 ] && [ $# -le 2 ] || usage
+[ $# -ge 1 ] && [ $# -le 3 ] || usage
 corner=$1
+cell=${2:-A_dfre_1}
 
+# Pick the cell's deck and pin order
+case $cell in
+    A_dfre_1) pins="Q CLK D DE RESET_B VDD VSS" ;;
+    B_dfre_1) pins="Q Q_N CLK D DE RESET_B VDD VSS" ;;
+    *)        usage ;;
+esac
+name=$(echo "$cell" | tr 'A-Z' 'a-z')
 bench_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
 repo=$(dirname "$bench_dir")
-deck=$bench_dir/a_dfre_1_function.sp
-cdl=${2:-$repo/cells/A_dfre_1/A_dfre_1.cdl}
+deck=$bench_dir/${name}_function.sp
+cdl=${3:-$repo/cells/$cell/$cell.cdl}
 
 # Pick the corner
 case $corner in
@@ -41,8 +49,7 @@ done
 grep -qi "^\.lib $section\$" "$kit_ngspice/models/cornerMOSlv.lib" \
     || fail "section $section not in cornerMOSlv.lib"
 
-cell=$(basename "$cdl" .cdl)
-run_dir=$repo/build/bench/a_dfre_1_function/$cell/$corner
+run_dir=$repo/build/bench/${name}_function/$(basename "$cdl" .cdl)/$corner
 echo "run_function: corner $corner ($section, $vdd V, $temp C) in ${run_dir#"$repo"/}"
 rm -rf "$run_dir"
 mkdir -p "$run_dir"
@@ -93,17 +100,17 @@ awk '
         }
         exit bad > 0
     }
-' "$cdl" > "$run_dir/a_dfre_1.spice" || fail "CDL conversion of $cdl"
-grep -qi "^\.subckt A_dfre_1 Q CLK D DE RESET_B VDD VSS *$" "$run_dir/a_dfre_1.spice" \
-    || fail "subcircuit A_dfre_1 with pins Q CLK D DE RESET_B VDD VSS not found"
-echo "run_function: $(grep -c '^X' "$run_dir/a_dfre_1.spice") devices"
+' "$cdl" > "$run_dir/$name.spice" || fail "CDL conversion of $cdl"
+grep -qi "^\.subckt $cell $pins *$" "$run_dir/$name.spice" \
+    || fail "subcircuit $cell with pins $pins not found"
+echo "run_function: $(grep -c '^X' "$run_dir/$name.spice") devices"
 
 cp "$deck" "$run_dir/"
 
 # Run the transient
 echo "run_function: running ngspice"
 status=0
-(cd "$run_dir" && ngspice -b a_dfre_1_function.sp > ngspice.log 2>&1) || status=$?
+(cd "$run_dir" && ngspice -b "${name}_function.sp" > ngspice.log 2>&1) || status=$?
 grep -E '^(INFO|PASS|FAIL|RESULT) ' "$run_dir/ngspice.log" || true
 
 # Judge the log
@@ -122,4 +129,4 @@ passed=$(grep -c '^PASS ' "$log")
     || fail "result line '$result' does not match $passed PASS lines"
 [ "$passed" -gt 0 ] || fail "no checks ran"
 
-echo "$corner: $passed passed, 0 failed"
+echo "$cell $corner: $passed passed, 0 failed"

@@ -652,3 +652,23 @@ A_dfre_1 first routed in one model from seven stages once each stage was held to
      - low
      - The README describes both. The plan is not a project file and is not changed here.
      - signoff/pending (review:plan_bridges).
+
+B_dfre_1
+--------
+
+B_dfre_1 is the first B cell. Its characterisation found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 105
+     - The slow-corner setup table of D rising stopped on ngspice's warning of a singular matrix at node n24, between the two off NMOS devices of the slave's steering NAND of mn, while the operating point was found again by gmin stepping.
+     - medium
+     - Every transient deck of ``iterflop char`` sets ``rshunt=1e15``. The table gave the same eight values with and without the shunt, and a log that says singular still fails the run.
+     - The characterisation of B_dfre_1 at both corners in ``make``.

@@ -125,7 +125,9 @@ impl<'a> Context<'a> {
         for (out_pin, value) in loads {
             out += &format!("cload_{} {} 0 {value}\n", node(out_pin), node(out_pin));
         }
-        out += &format!(".option noinit klu method=gear reltol={reltol} chgtol=1e-16 abstol=1e-13{extra_options}\n");
+        // A 1e15 ohm shunt at every node keeps a node between two off devices of a stack from leaving the operating
+        // point singular, which B_dfre_1's NAND stacks did at the slow corner. It carries about 1 fA at 1.2 V.
+        out += &format!(".option noinit klu method=gear reltol={reltol} chgtol=1e-16 abstol=1e-13 rshunt=1e15{extra_options}\n");
         out
     }
 

@@ -78,7 +78,7 @@ module A_dfre_1 (Q, CLK, D, DE, RESET_B);
 
 	// timing
 	specify
-		(posedge CLK => (Q : D)) = (0.370266, 0.307062);
+		(posedge CLK => (Q : D)) = (0.370266, 0.307072);
 		(negedge RESET_B => (Q : 1'b0)) = 0.352697;
 		$setuphold (posedge CLK &&& check_D, D &&& check_D, 0.109891, -0.049844, notifier);
 		$setuphold (posedge CLK &&& check_DE, DE &&& check_DE, 0.151174, -0.086122, notifier);

@@ -11,7 +11,7 @@ Asynchronous controls are active low, as in the kit. SCD is the scan data input 
 | Cell | Function | Pins besides VDD and VSS | Release | Status |
 |---|---|---|---|---|
 | A_dfre_1 | enable, reset | CLK D DE RESET_B Q | 1 | layout, Liberty at both corners and Verilog model built |
-| B_dfre_1 | enable, reset | CLK D DE RESET_B Q Q_N | 1 | not built yet |
+| B_dfre_1 | enable, reset | CLK D DE RESET_B Q Q_N | 1 | layout, Liberty at both corners, Verilog model and race bench built |
 | A_sdfre_1 | scan, enable, reset | CLK D DE SCD SCE RESET_B Q | 1 | not built yet |
 | A_dfsr_1 | set, reset | CLK D SET_B RESET_B Q Q_N | 1 | not built yet |
 | A_dfe_1 | enable | CLK D DE Q | 2 | not built yet |
@@ -30,7 +30,7 @@ make
 make test
 ```
 
-`make` builds the library. It first installs what the build needs: any missing Debian packages (python3-venv, and Debian's cargo where no Rust toolchain is set up for the current user), and a Python virtual environment in build/venv with the pinned solver packages of solver/requirements.txt. It then builds `iterflop`, lays out each cell into build/gds/ and build/lef/, and joins the cell LEF files into build/lef/iterflop.lef. Each cell has its own target (for example `make layout-A_dfre_1`), and the cells are laid out in parallel. It then characterises every built cell and the kit's reference cells at both corners into build/lib/ (see Characterisation). Last, it lays out the test cells of tests/cases into build/cases/ (for example `make case-lat_t`). Installing Debian packages needs root.
+`make` builds the library. It first installs what the build needs: any missing Debian packages (python3-venv, and Debian's cargo where no Rust toolchain is set up for the current user), and a Python virtual environment in build/venv with the pinned solver packages of solver/requirements.txt. It then builds `iterflop`, lays out each cell into build/gds/ and build/lef/ and the test cells of tests/cases into build/cases/, all in parallel, and joins the cell LEF files into build/lef/iterflop.lef. Each cell has its own target (for example `make layout-A_dfre_1` or `make case-lat_t`). It then characterises every built cell and the kit's reference cells at both corners into build/lib/ (see Characterisation), and two test cells into build/cases/lib/. Installing Debian packages needs root.
 
 `make test` builds the library in the same way and then runs the Rust tests, the ngspice function benches at the typical and slow corners, the Icarus Verilog model test, the model checks of the kit's reference cells (signoff/reference.toml with `--only logic,liberty,arcs`) and of two characterised test cells (signoff/cases_models.toml, the same checks), the sign-off of the test cells and the sign-off of the library on what was just built. The test cells have no block, and most have no Verilog or Liberty, so their configuration (signoff/cases.toml) is run with `--only drc,lvs,abutment,lef,pex,original`, and a whole run of it would fail logic, liberty, arcs and routed. The library's configuration is always run whole. It prints signoff/pending and fails when the sign-off fails. Every stage prints its elapsed time (for example `stage layout: 28 s`). A cell named in MISSED_LAYOUTS of the Makefile has a layout that does not build yet. `make` leaves it out, and `make test` tries it, reports the result as a listed miss and goes on, while its row in signoff/pending keeps the sign-off open.
 
@@ -96,7 +96,7 @@ The library header follows the kit's Liberty: ns, pF, pJ and pW, delays between 
 | input capacitance and input internal energy | 5 input slews | charge from the pin's source over the swing, and supply energy, in a state where no output moves |
 | leakage | every input state and stored state | operating point of all states in one netlist, started from each state's settled node voltages |
 
-The index slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. Each table is one ngspice process with one thread and its own folder under build/char/run/, and as many processes run at once as there are cores (`--jobs N` sets fewer). Its `.control` block loads the models once and steps the points, side states and bisection trials with `alterparam` and `reset`. A bisection's first point starts from a bracket whose low end must fail and whose high end must pass, and takes at least 10 steps. Each later point starts from its neighbour's result with a bracket of a quarter of the ramps' move plus 0.1 ns either side, kept inside the first bracket, checks both ends and takes at least 6 steps, and falls back to the first bracket where the ends do not hold. A wide bracket takes more steps, at most 16, until one step is within 2 ps (4 ps at the slow corner), because the neighbours of a 2 by 2 table lie 4.15 ns of ramp apart. A pulse narrower than its ramp is a triangle that does not reach the other rail, and its width is taken between its two crossings of the middle. The table gives the passing end. A constraint trial passes when the output settles within 10% of the expected rail by a fixed time after the clock and, where it starts at that rail, never crosses the middle. Where an arc has several side states, two probe points (smallest slew and load, largest slew and load) pick the slowest, and each chosen state gets its own table, of which the Liberty takes the greater. A failed measure, an ngspice error, a results line that does not parse, a bracket that does not hold or a missing value stops the run with a non-zero exit.
+The index slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. Every transient deck sets `rshunt=1e15`, because a node between two off devices of a NAND stack left B_dfre_1's operating point singular at the slow corner, and a log that says singular fails the run. The shunt carries about 1 fA, and the setup table where the warning appeared gave the same eight values with and without it. Each table is one ngspice process with one thread and its own folder under build/char/run/, and as many processes run at once as there are cores (`--jobs N` sets fewer). Its `.control` block loads the models once and steps the points, side states and bisection trials with `alterparam` and `reset`. A bisection's first point starts from a bracket whose low end must fail and whose high end must pass, and takes at least 10 steps. Each later point starts from its neighbour's result with a bracket of a quarter of the ramps' move plus 0.1 ns either side, kept inside the first bracket, checks both ends and takes at least 6 steps, and falls back to the first bracket where the ends do not hold. A wide bracket takes more steps, at most 16, until one step is within 2 ps (4 ps at the slow corner), because the neighbours of a 2 by 2 table lie 4.15 ns of ramp apart. A pulse narrower than its ramp is a triangle that does not reach the other rail, and its width is taken between its two crossings of the middle. The table gives the passing end. A constraint trial passes when the output settles within 10% of the expected rail by a fixed time after the clock and, where it starts at that rail, never crosses the middle. Where an arc has several side states, two probe points (smallest slew and load, largest slew and load) pick the slowest, and each chosen state gets its own table, of which the Liberty takes the greater. A failed measure, an ngspice error, a results line that does not parse, a bracket that does not hold or a missing value stops the run with a non-zero exit.
 
 `make` characterises the kit's sg13g2_dfrbpq_1 and sg13g2_mux2_1 in the same way into build/lib/reference_CORNER.lib, from their `signoff extract` netlists, so that every comparison with the kit is made with the same method. The kit's own Liberty is not like for like, because its clock energy includes the load's CV squared and its clock-to-Q differs from ngspice on the extracted cell by about 12%. `make test` runs the sign-off's logic, liberty and arcs checks on these reference libraries and their Verilog models.
 
@@ -153,7 +153,7 @@ A_dfre_1 has 32 transistors (sg13_lv devices at 1.2 V, L = 0.13 um). Its schemat
 
 These are schematic figures without parasitics.
 
-The library's Liberty comes from the extracted layout. The table gives A_dfre_1's figures from lib/iterflop_CORNER.lib beside the kit's sg13g2_dfrbpq_1 from build/lib/reference_CORNER.lib, both written by `make` from `signoff extract` netlists and summarised by `python3 reports/char_summary.py`, with the same points as the schematic table below. The kit's pair of sg13g2_dfrbpq_1 and sg13g2_mux2_1 takes 67.1 um2 (37 sites).
+The library's Liberty comes from the extracted layouts. The table gives A_dfre_1's and B_dfre_1's figures from lib/iterflop_CORNER.lib beside the kit's sg13g2_dfrbpq_1 from build/lib/reference_CORNER.lib, both written by `make` from `signoff extract` netlists and summarised by `python3 reports/char_summary.py`, with the same points as the schematic table below. The kit's pair of sg13g2_dfrbpq_1 and sg13g2_mux2_1 takes 67.1 um2 (37 sites).
 
 | Corner | Cell (extracted) | Area | Clock-to-Q | Setup D | Hold D | CLK capacitance | Clock energy |
 |---|---|---|---|---|---|---|---|
@@ -161,8 +161,25 @@ The library's Liberty comes from the extracted layout. The table gives A_dfre_1'
 | typ_1p20V_25C | sg13g2_dfrbpq_1 | 49.0 um2 | 232.7 ps | 117.4 ps | -86.1 ps | 3.3 fF | 22.6 fJ |
 | slow_1p08V_125C | A_dfre_1 | 65.3 um2 | 638.3 ps | 186.1 ps | -87.2 ps | 2.4 fF | 23.5 fJ |
 | slow_1p08V_125C | sg13g2_dfrbpq_1 | 49.0 um2 | 357.1 ps | 191.0 ps | -141.6 ps | 3.2 fF | 18.3 fJ |
+| typ_1p20V_25C | B_dfre_1 | 101.6 um2 | 425.6 ps | 292.5 ps | -185.0 ps | 5.2 fF | 50.1 fJ |
+| slow_1p08V_125C | B_dfre_1 | 101.6 um2 | 662.0 ps | 485.2 ps | -304.7 ps | 5.0 fF | 40.4 fJ |
 
 After extraction A_dfre_1's clock-to-Q at the typical corner is about 100 ps longer than its schematic's (304.8 ps) and its clock energy 13.6 fJ higher, while the kit's extracted cell stays within 12 ps and 3 fJ of its schematic. The layout carries 57 um of Metal2, because the mux output dm runs from the enable stage at one end of the cell to master_gate near the other, and the clock nets run from the clock stage at that end back to the slave stage.
+
+B_dfre_1 has 64 transistors against A_dfre_1's 32. It is 56% larger, its clock-to-Q is 21 ps longer at the typical corner, its setup time of D is 183 ps longer, its CLK capacitance is twice A_dfre_1's and its clock energy 1.7 times. The setup time is long because D passes the enable select, an inverter and the master's steering NAND and cross-coupled pair before the master closes. What B_dfre_1 buys is a race margin that is positive at both edges, both corners and every clock slew of the index (see Race margin), where A_dfre_1's clock inverters overlap by 61 to 228 ps. Its schematic passes its own function testbench at both corners (benches/b_dfre_1_function.sp, run by `benches/run_function.sh typ B_dfre_1` and `slow`), which also checks Q_N and clocks the cell with RESET_B held low.
+
+### Race margin
+
+benches/race.sp measures B_dfre_1's race margin and benches/race_a.sp A_dfre_1's, at each clock edge and at the smallest and largest clock slew of the Liberty index. At the rising edge the margin runs from the master's isolating device turning off to the slave's passing device turning on, and at the falling edge from the slave's passing device off to the master's isolating device on, each at the 50% point of its gate voltage. Negative is overlap. The sign-off holds B_dfre_1's four figures to at least 0 ps at both corners, and prints A_dfre_1's as stretch rows. The table gives the figures of `signoff sim signoff/iterflop.toml race` and `race_a` on the extracted netlists, in ps.
+
+| Corner | Cell | Rising, 18.6 ps | Falling, 18.6 ps | Rising, 2.5074 ns | Falling, 2.5074 ns |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | B_dfre_1 | 40.8 | 138.6 | 327.2 | 557.7 |
+| slow_1p08V_125C | B_dfre_1 | 66.8 | 221.5 | 350.7 | 675.8 |
+| typ_1p20V_25C | A_dfre_1 | -61.0 | -60.8 | -155.5 | -143.2 |
+| slow_1p08V_125C | A_dfre_1 | -98.6 | -99.4 | -228.1 | -213.3 |
+
+B_dfre_1 keeps its master closed before its slave opens in two ways. Its master receiver is a NOR of CLK and the slave's enable, so the master opens only once the slave has closed, and the slave's enable comes from CLK through two inverters against the master's one. The two receivers also switch at different points (0.636 V for the slave's, 0.535 V for the master's at the typical corner), so the margin grows with the clock's transition time. A_dfre_1 makes clkn and clkp with two inverters, and both transmission gates overlap for the delay between them. The hand calculation in benches/race.sp gives 352 ps for B_dfre_1's rising edge at the largest slew from the two switching points and the clock slope alone, 7% above the extracted figure.
 
 `iterflop char` has characterised the schematic of A_dfre_1 beside the kit's sg13g2_dfrbpq_1, its nearest kit cell without the enable, on both cells' schematics, so that the comparison is like for like. The table gives figures from reports/characterisation.md, written by `reports/characterisation.sh` at commit 98fc7ac. Clock-to-Q is the greater of rise and fall at a 96.6 ps input slew and 23.4 fF. Setup and hold of D are taken at 18.6 ps slews. Clock energy is the rise plus fall energy of CLK while Q holds.
 
@@ -176,5 +193,7 @@ After extraction A_dfre_1's clock-to-Q at the typical corner is about 100 ps lon
 A_dfre_1 holds the enable mux that the kit's pair places in a separate sg13g2_mux2_1 (18.1 um2 and a worst delay of 232 ps at the same point), in the 49.0 um2 of sg13g2_dfrbpq_1 alone. Its clock-to-Q is about 25% longer, because its output inverter (0.64 um NMOS, 0.74 um PMOS) is narrower than the kit's (0.74 um, 1.12 um). These are pre-layout figures, and the library's Liberty will come from the extracted layout.
 
 A_dfre_1 is laid out in one model from seven stages (enable, master_gate, master, slave_gate, slave, output and clock) at 36 sites, 65.3 um2. The stage order is enable, slave, output flipped, slave_gate, master, master_gate and clock, and each stage takes the columns that the layout source gives it. The kit builds the same function from sg13g2_dfrbpq_1 (27 sites) and sg13g2_mux2_1 (10 sites), 37 sites in all. The width, the columns and the order come from a screen of stage placements (reports/explore_runs.md, run 8), and the layout takes about 250 s on one core. reports/a_dfre_1_one_model.md and reports/a_dfre_1_sections.md keep the earlier attempts in seven stages and in four sections, which did not route.
+
+B_dfre_1 is laid out in one model from seven stages (enable, master_steering, master_pair, clock, slave_steering, slave_pair and output) at 56 sites, 101.6 um2, in the stage order that the order model chooses, with the columns that its layout source gives each stage. That width was the first tried, and it routed from a negotiated route that breaks no constraint. No narrower width has been tried. The kit builds the same function with Q_N from sg13g2_dfrbp_1 (29 sites) and sg13g2_mux2_1, 39 sites in all. The layout took 435 s on one core beside other runs and 370 s under `taskset -c 0,1`, against the 4 minutes on one core that the plan allows each cell.
 
 The router is proved on the test cells of tests/cases, each held to the width of the kit's cell of the same function where it reaches it. They are laid out by `make` and pass drc, lvs, abutment, lef, pex and original in `make test`. reports/routing_margin.md gives each cell's first-route margin and routing time, from `reports/routing_margin.sh`, and reports/routing_cases.md each cell's width, Metal2, model size and solver time at every width up to four sites more, from `tests/cases/sweep.sh`. dff_t, A_dfre_1 without its enable mux, routes at 30 sites, 3 more than sg13g2_dfrbpq_1, with the stage columns and order that `iterflop explore` found. lats_t is lat_t's latch built in two sections joined by trunks, at 16 sites.
