@@ -190,7 +190,7 @@ B_dfre_1 keeps its master closed before its slave opens in two ways. Its master 
 | slow_1p08V_125C | A_dfre_1 | 468.5 ps | 111.9 ps | -40.3 ps | 2.7 fF | 12.3 fJ |
 | slow_1p08V_125C | sg13g2_dfrbpq_1 | 365.6 ps | 156.4 ps | -89.7 ps | 3.6 fF | 15.9 fJ |
 
-A_dfre_1 holds the enable mux that the kit's pair places in a separate sg13g2_mux2_1 (18.1 um2 and a worst delay of 232 ps at the same point), in the 49.0 um2 of sg13g2_dfrbpq_1 alone. Its clock-to-Q is about 25% longer, because its output inverter (0.64 um NMOS, 0.74 um PMOS) is narrower than the kit's (0.74 um, 1.12 um). These are pre-layout figures, and the library's Liberty will come from the extracted layout.
+A_dfre_1 holds the enable mux that the kit's pair places in a separate sg13g2_mux2_1 (18.1 um2 and a worst delay of 232 ps at the same point). Its schematic clock-to-Q is about 25% longer than the kit's, because its output inverter (0.64 um NMOS, 0.74 um PMOS) is narrower than the kit's (0.74 um, 1.12 um). These are pre-layout figures, written when A_dfre_1's layout source still held it to 27 sites, and the figures of its extracted 36-site layout are in the table of extracted cells above.
 
 A_dfre_1 is laid out in one model from seven stages (enable, master_gate, master, slave_gate, slave, output and clock) at 36 sites, 65.3 um2. The stage order is enable, slave, output flipped, slave_gate, master, master_gate and clock, and each stage takes the columns that the layout source gives it. The kit builds the same function from sg13g2_dfrbpq_1 (27 sites) and sg13g2_mux2_1 (10 sites), 37 sites in all. The width, the columns and the order come from a screen of stage placements (reports/explore_runs.md, run 8), and the layout takes about 250 s on one core. reports/a_dfre_1_one_model.md and reports/a_dfre_1_sections.md keep the earlier attempts in seven stages and in four sections, which did not route.
 
