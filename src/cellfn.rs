@@ -84,7 +84,7 @@ fn control(text: &str, inputs: &[String]) -> Result<Control, String> {
 }
 
 impl CellFn {
-    fn build(
+    pub(crate) fn build(
         name: &str,
         area: f64,
         inputs: Vec<String>,

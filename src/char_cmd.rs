@@ -110,9 +110,12 @@ fn load_cell(o: &Options) -> Result<CellFn, String> {
 
 /// A table's job and how its results become tables.
 enum Plan {
-    Delay { plan: DelayPlan, points: Vec<(f64, f64)>, probe: bool },
+    Delay { plan: DelayPlan, points: Vec<(f64, f64)> },
     Constraint { plan: ConstraintPlan, points: Vec<(f64, f64)> },
-    Pins { quiet: Vec<(String, bool)> },
+    /// one pin in each of its states, at the smallest slew
+    PinProbe { states: Vec<PinState> },
+    /// each pin in the state where it loads most, at every slew
+    Pins { states: Vec<PinState> },
     Settle,
     Leakage,
 }
@@ -171,10 +174,6 @@ fn delay_points() -> Vec<(f64, f64)> {
     out
 }
 
-fn probe_points() -> Vec<(f64, f64)> {
-    vec![(SLEWS[0], LOADS[0]), (SLEWS[SLEWS.len() - 1], LOADS[LOADS.len() - 1])]
-}
-
 /// Constraint points in a snake, so that each starts from its neighbour.
 fn constraint_points() -> Vec<(f64, f64)> {
     let (a, z) = (CONSTRAINT_SLEWS[0], CONSTRAINT_SLEWS[1]);
@@ -188,18 +187,25 @@ fn pulse_points() -> Vec<(f64, f64)> {
 fn plans(ctx: &Context) -> Result<Vec<Task>, String> {
     let cell = ctx.cell;
     let mut tasks = Vec::new();
-    let delay = |plan: DelayPlan, name: &str| -> Result<Task, String> {
-        let probe = plan.sides.len() > 1;
-        let points = if probe { probe_points() } else { delay_points() };
-        let job_name = if probe { format!("probe-{name}") } else { name.to_string() };
-        Ok(Task { job: plan.job(ctx, &job_name, &points)?, plan: Plan::Delay { plan, points, probe } })
+    // Simulate every side state at every point, each state in a job of its
+    // own, because the slowest state differs from point to point.
+    let delay = |plan: DelayPlan, name: &str| -> Result<Vec<Task>, String> {
+        let mut out = Vec::new();
+        for (i, side) in plan.sides.iter().enumerate() {
+            let mut narrowed = plan.clone();
+            narrowed.sides = vec![side.clone()];
+            let job_name = if plan.sides.len() > 1 { format!("{name}.s{i}") } else { name.to_string() };
+            let points = delay_points();
+            out.push(Task { job: narrowed.job(ctx, &job_name, &points)?, plan: Plan::Delay { plan: narrowed, points } });
+        }
+        Ok(out)
     };
     match &cell.flop {
         Some(flop) => {
             for output in &cell.outputs {
-                tasks.push(delay(clock_plan(ctx, output)?, &format!("delay-{}-{}", flop.clock, output.name))?);
+                tasks.extend(delay(clock_plan(ctx, output)?, &format!("delay-{}-{}", flop.clock, output.name))?);
                 if let Some(clear) = &flop.clear {
-                    tasks.push(delay(clear_plan(ctx, output)?, &format!("delay-{}-{}", clear.pin, output.name))?);
+                    tasks.extend(delay(clear_plan(ctx, output)?, &format!("delay-{}-{}", clear.pin, output.name))?);
                 }
             }
             let output = &cell.outputs[0];
@@ -235,13 +241,16 @@ fn plans(ctx: &Context) -> Result<Vec<Task>, String> {
                     if comb_sense(cell, input, output).is_err() {
                         continue;
                     }
-                    tasks.push(delay(comb_plan(ctx, input, output)?, &format!("delay-{input}-{}", output.name))?);
+                    tasks.extend(delay(comb_plan(ctx, input, output)?, &format!("delay-{input}-{}", output.name))?);
                 }
             }
         }
     }
-    let (job, quiet) = pins_job(ctx)?;
-    tasks.push(Task { job, plan: Plan::Pins { quiet } });
+    for pin in &cell.inputs {
+        let states = pin_states(cell, pin)?;
+        let job = pins_job(ctx, &format!("pins-{pin}"), &states, &SLEWS[..1])?;
+        tasks.push(Task { job, plan: Plan::PinProbe { states } });
+    }
     tasks.push(Task { job: leakage_settle_job(ctx)?, plan: Plan::Settle });
     Ok(tasks)
 }
@@ -275,7 +284,7 @@ fn delay_tables(ctx: &Context, plan: &DelayPlan, points: &[(f64, f64)], results:
                 if let Some(rise) = ev.out_rise {
                     d.entry(rise).or_default().push(get("d")?);
                     s.entry(rise).or_default().push(get("t")?);
-                    let energy = event_energy(get("q")?, get("l")?, ev.from.eval(&params), ev.to.eval(&params), vdd, load * 1e-12, Some(rise));
+                    let energy = event_energy(get("q")?, get("l")?, ev.from.eval(&params), ev.to.eval(&params), vdd, load * 1e-12, Some(rise), ev.others_rising);
                     e.entry(rise).or_default().push(energy);
                 }
             }
@@ -409,50 +418,32 @@ pub fn run(args: &[String]) -> Result<(), String> {
     tasks.sort_by_key(|t| std::cmp::Reverse(t.job.trials));
     let jobs: Vec<Job> = tasks.iter().map(|t| t.job.clone()).collect();
     let mut done = run_jobs(jobs, &run_dir, &init, o.jobs)?;
-    // second round: full tables of the side states that the probes chose
+    // second round: every pin at every slew in the state where it loads most
     let mut second = Vec::new();
+    let mut chosen = Vec::new();
     for (task, d) in tasks.iter().zip(done.iter()) {
-        if let Plan::Delay { plan, points, probe: true } = &task.plan {
-            let mut rows = Vec::new();
-            for pi in 0..points.len() {
-                let mut row = Vec::new();
-                for (si, (_, events)) in plan.sides.iter().enumerate() {
-                    // the slowest switching edge of the state
-                    let mut ds = Vec::new();
-                    for (ei, ev) in events.iter().enumerate() {
-                        if ev.out_rise.is_some() {
-                            ds.push(*d.results.get(&format!("p{pi}.s{si}.e{ei}.d")).ok_or("probe value missing")?);
-                        }
-                    }
-                    row.push(worst(&ds)?);
-                }
-                rows.push(row);
+        if let Plan::PinProbe { states } = &task.plan {
+            let mut loads = Vec::new();
+            for ti in 0..states.len() {
+                loads.push(pin_capacitance(ctx.corner.vdd, &d.results, ti)?);
             }
-            // each chosen side state gets its own table, and the worst of
-            // them goes into the Liberty
-            let keep = slowest_states(&rows)?;
-            let labels: Vec<String> = keep.iter().map(|&i| plan.sides[i].0.label.clone()).collect();
-            println!("  {}: slowest side states {}", plan.name, labels.join("; "));
-            let name = task.job.name.trim_start_matches("probe-").to_string();
-            for i in keep {
-                let mut narrowed = plan.clone();
-                narrowed.sides = vec![plan.sides[i].clone()];
-                let points = delay_points();
-                let job_name = format!("{name}.s{i}");
-                second.push(Task { job: narrowed.job(&ctx, &job_name, &points)?, plan: Plan::Delay { plan: narrowed, points, probe: false } });
+            let pick = heaviest_state(&loads)?;
+            for (ti, state) in states.iter().enumerate() {
+                let mark = if ti == pick { "  <- taken" } else { "" };
+                println!("  {}: {:<32} {:.4} fF rising, {:.4} fF falling{mark}", d.name, state.label(), loads[ti].0 * 1e15, loads[ti].1 * 1e15);
             }
+            chosen.push(states[pick].clone());
         }
     }
+    second.push(Task { job: pins_job(&ctx, "pins", &chosen, &SLEWS)?, plan: Plan::Pins { states: chosen } });
     for (task, d) in tasks.iter().zip(done.iter()) {
         if let Plan::Settle = task.plan {
             second.push(Task { job: leakage_job(&ctx, &d.results)?, plan: Plan::Leakage });
         }
     }
-    if !second.is_empty() {
-        let jobs: Vec<Job> = second.iter().map(|t| t.job.clone()).collect();
-        done.extend(run_jobs(jobs, &run_dir, &init, o.jobs)?);
-        tasks.extend(second);
-    }
+    let jobs: Vec<Job> = second.iter().map(|t| t.job.clone()).collect();
+    done.extend(run_jobs(jobs, &run_dir, &init, o.jobs)?);
+    tasks.extend(second);
     let mut trials = 0;
     for d in &done {
         trials += d.trials;
@@ -475,35 +466,46 @@ pub fn run(args: &[String]) -> Result<(), String> {
     Ok(())
 }
 
-fn pin_energy_tables(ctx: &Context, pin_index: usize, results: &BTreeMap<String, f64>) -> Result<(Vec<f64>, Vec<f64>, f64, f64), String> {
+/// Rising and falling capacitance (F) of trial `ti` at the smallest slew, as
+/// the charge from the pin's source over the swing.
+fn pin_capacitance(vdd: f64, results: &BTreeMap<String, f64>, ti: usize) -> Result<(f64, f64), String> {
+    let get = |key: String| results.get(&key).copied().ok_or_else(|| format!("pins: no {key}"));
+    let rise = -get(format!("t{ti}.s0.e0.c"))? / vdd;
+    let fall = get(format!("t{ti}.s0.e1.c"))? / vdd;
+    if rise <= 0.0 || fall <= 0.0 {
+        return Err(format!("pin state {ti} has a capacitance of zero or less ({rise:e} F rising, {fall:e} F falling)"));
+    }
+    Ok((rise, fall))
+}
+
+/// The state whose rising and falling capacitance sum to the most; the
+/// first of equal ones.
+fn heaviest_state(loads: &[(f64, f64)]) -> Result<usize, String> {
+    let sums: Vec<f64> = loads.iter().map(|(r, f)| r + f).collect();
+    let most = worst(&sums)?;
+    Ok(sums.iter().position(|&v| v == most).expect("the greatest is in the list"))
+}
+
+/// Energy tables (pJ) and capacitance (pF) of trial `ti` of the pins run.
+fn pin_energy_tables(ctx: &Context, ti: usize, results: &BTreeMap<String, f64>) -> Result<(Vec<f64>, Vec<f64>, f64, f64), String> {
     let vdd = ctx.corner.vdd;
     let (mut rise, mut fall) = (Vec::new(), Vec::new());
-    let (mut c_rise, mut c_fall) = (0.0, 0.0);
     for (si, &slew) in SLEWS.iter().enumerate() {
         let sd = slew * 1e-9 / crate::spicedeck::SLEW_SHARE;
         let tp = ctx.pin_phase(sd);
         for ei in 0..2 {
-            let key = format!("p{pin_index}.s{si}.e{ei}");
+            let key = format!("t{ti}.s{si}.e{ei}");
             let get = |m: &str| results.get(&format!("{key}.{m}")).copied().ok_or_else(|| format!("pins: no {key}.{m}"));
-            let e = event_energy(get("q")?, get("l")?, 0.0, tp, vdd, 0.0, None);
-            let c = get("c")?;
+            let e = event_energy(get("q")?, get("l")?, 0.0, tp, vdd, 0.0, None, 0);
             if ei == 0 {
                 rise.push(e * 1e12);
-                if si == 0 {
-                    c_rise = -c / vdd * 1e12;
-                }
             } else {
                 fall.push(e * 1e12);
-                if si == 0 {
-                    c_fall = c / vdd * 1e12;
-                }
             }
         }
     }
-    if c_rise <= 0.0 || c_fall <= 0.0 {
-        return Err(format!("pin {} has a capacitance of zero or less ({c_rise} pF rising, {c_fall} pF falling)", ctx.cell.inputs[pin_index]));
-    }
-    Ok((rise, fall, c_rise, c_fall))
+    let (c_rise, c_fall) = pin_capacitance(vdd, results, ti)?;
+    Ok((rise, fall, c_rise * 1e12, c_fall * 1e12))
 }
 
 /// The Liberty cell group.
@@ -545,12 +547,13 @@ fn cell_group(ctx: &Context, source: &str, tasks: &[Task], done: &[Done]) -> Res
     }
     // input pins
     let pins = tasks.iter().zip(done).find(|(t, _)| matches!(t.plan, Plan::Pins { .. })).ok_or("no pins run")?;
-    let quiet = match &pins.0.plan {
-        Plan::Pins { quiet } => quiet.clone(),
+    let states = match &pins.0.plan {
+        Plan::Pins { states } => states.clone(),
         _ => unreachable!(),
     };
-    for (pi, pin) in cell.inputs.iter().enumerate() {
-        let (rise, fall, c_rise, c_fall) = pin_energy_tables(ctx, pi, &pins.1.results)?;
+    for pin in &cell.inputs {
+        let ti = states.iter().position(|s| s.pin == *pin).ok_or_else(|| format!("the pins run has no state of {pin}"))?;
+        let (rise, fall, c_rise, c_fall) = pin_energy_tables(ctx, ti, &pins.1.results)?;
         text += &format!("    pin ({pin}) {{\n      direction : input;\n");
         let is_clock = cell.flop.as_ref().map(|f| f.clock == *pin).unwrap_or(false);
         if is_clock {
@@ -562,8 +565,7 @@ fn cell_group(ctx: &Context, source: &str, tasks: &[Task], done: &[Done]) -> Res
             SLEWS[SLEWS.len() - 1]
         );
         text += &constraint_groups(ctx, pin, tasks, done)?;
-        let is_quiet = quiet.iter().any(|(p, q)| p == pin && *q);
-        if is_quiet {
+        if states[ti].quiet {
             text += "      internal_power () {\n";
             text += &table_1d("rise_power", "passive_energy_template_5x1", &SLEWS, &rise, "        ");
             text += &table_1d("fall_power", "passive_energy_template_5x1", &SLEWS, &fall, "        ");
@@ -646,7 +648,7 @@ fn output_group(ctx: &Context, output: &Output, tasks: &[Task], done: &[Done], _
     // the tables of one arc, from one job or one job per side state
     let mut arcs: Vec<(&DelayPlan, Vec<DelayTables>)> = Vec::new();
     for (task, d) in tasks.iter().zip(done) {
-        let Plan::Delay { plan, points, probe: false } = &task.plan else { continue };
+        let Plan::Delay { plan, points } = &task.plan else { continue };
         if plan.output != output.name {
             continue;
         }
@@ -689,11 +691,69 @@ fn output_group(ctx: &Context, output: &Output, tasks: &[Task], done: &[Done], _
         }
         power += "      }\n";
     }
-    text += &power;
+    if carries_energy(cell, output) {
+        text += &power;
+    }
     text += "    }\n";
     Ok(text)
 }
 
+/// Whether an output's group holds the internal energy of its arcs. Every
+/// output of a flip-flop follows the stored value, so all of them switch in
+/// one event, and a power tool adds the internal power of each output that
+/// switches. The first output alone carries the event, whose energy already
+/// holds the other outputs' inner switching.
+fn carries_energy(cell: &CellFn, output: &Output) -> bool {
+    cell.flop.is_none() || cell.outputs.first().map(|o| o.name == output.name).unwrap_or(false)
+}
+
 fn output_rises_with_iq(cell: &CellFn, output: &Output) -> Result<bool, String> {
     Ok(cell.output_value(output, &BTreeMap::new(), true)? && !cell.output_value(output, &BTreeMap::new(), false)?)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn flop(outputs: &[(&str, &str)]) -> CellFn {
+        CellFn::build(
+            "t",
+            1.0,
+            vec!["CLK".into(), "D".into()],
+            outputs.iter().map(|(n, f)| (n.to_string(), f.to_string())).collect(),
+            Some(("CLK".into(), "D".into(), None, None)),
+        )
+        .unwrap()
+    }
+
+    #[test]
+    fn heaviest_state_in_either_order() {
+        // the larger sum wins wherever it stands, and an equal one keeps the first
+        assert_eq!(heaviest_state(&[(2e-15, 2e-15), (1e-15, 1e-15)]).unwrap(), 0);
+        assert_eq!(heaviest_state(&[(1e-15, 1e-15), (2e-15, 2e-15)]).unwrap(), 1);
+        assert_eq!(heaviest_state(&[(1e-15, 3e-15), (3e-15, 1e-15)]).unwrap(), 0);
+        assert!(heaviest_state(&[]).is_err());
+    }
+
+    #[test]
+    fn capacitance_needs_both_edges() {
+        let mut results = BTreeMap::new();
+        results.insert("t0.s0.e0.c".to_string(), -2.4e-15);
+        results.insert("t0.s0.e1.c".to_string(), 2.4e-15);
+        let (rise, fall) = pin_capacitance(1.2, &results, 0).unwrap();
+        assert!((rise - 2e-15).abs() < 1e-21 && (fall - 2e-15).abs() < 1e-21);
+        // a missing edge or a charge of the wrong sign fails
+        assert!(pin_capacitance(1.2, &results, 1).is_err());
+        results.insert("t0.s0.e0.c".to_string(), 2.4e-15);
+        assert!(pin_capacitance(1.2, &results, 0).is_err());
+    }
+
+    #[test]
+    fn first_output_of_a_flop_carries_the_energy() {
+        let cell = flop(&[("Q", "IQ"), ("Q_N", "IQN")]);
+        assert!(carries_energy(&cell, &cell.outputs[0]));
+        assert!(!carries_energy(&cell, &cell.outputs[1]));
+        let single = flop(&[("Q", "IQ")]);
+        assert!(carries_energy(&single, &single.outputs[0]));
+    }
 }

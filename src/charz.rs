@@ -34,6 +34,11 @@ pub fn steps_for(width: f64, resolution: f64, least: usize) -> usize {
 /// accuracy, and constraint searches use the looser one.
 pub const DELAY_RELTOL: f64 = 1e-4;
 pub const CONSTRAINT_RELTOL: f64 = 1e-3;
+/// Truncation error tolerance of constraint searches. With ngspice's default
+/// of 7 the step grew to its 50 ps limit inside slow ramps, and a hold
+/// boundary at 2.5074 ns slews moved by 24 ps; 0.1 keeps it within the
+/// search's resolution of a 2 ps step at about 1.5 times the run time.
+pub const CONSTRAINT_TRTOL: f64 = 0.1;
 
 /// Times of the start-up sequence of a flip-flop, before the wait factor.
 const T_CLEAR_OFF: f64 = 0.6e-9;
@@ -173,7 +178,7 @@ impl<'a> Context<'a> {
         self.cell
             .outputs
             .iter()
-            .map(|o| (o.name.clone(), if o.name == loaded { "{cl}".to_string() } else { "1f".to_string() }))
+            .map(|o| (o.name.clone(), if o.name == loaded { "{cl}".to_string() } else { format!("{OTHER_LOAD:e}") }))
             .collect()
     }
 }
@@ -182,7 +187,7 @@ impl<'a> Context<'a> {
 /// an optional capture pulse, the data vectors of each phase and the clock
 /// level at the start of the trial. Data and clock levels are parameters.
 /// Returns the waves and the names of the level parameters.
-fn flop_start(ctx: &Context, clear_held: bool) -> (BTreeMap<String, Wave>, Vec<String>) {
+fn flop_start(ctx: &Context) -> (BTreeMap<String, Wave>, Vec<String>) {
     let cell = ctx.cell;
     let flop = cell.flop.as_ref().expect("flip-flop");
     let k = ctx.k();
@@ -217,9 +222,7 @@ fn flop_start(ctx: &Context, clear_held: bool) -> (BTreeMap<String, Wave>, Vec<S
     for control in [&flop.clear, &flop.preset].into_iter().flatten() {
         let active = if control.active { Level::High } else { Level::Low };
         let inactive = if control.active { Level::Low } else { Level::High };
-        let edges = if clear_held && Some(control) == flop.clear.as_ref() {
-            vec![]
-        } else if Some(control) == flop.clear.as_ref() {
+        let edges = if Some(control) == flop.clear.as_ref() {
             vec![Edge::Step { t: Lin::at(T_CLEAR_OFF * k), ramp: Ramp::Fast, to: inactive.clone() }]
         } else {
             // a preset is never used to start, so it stays inactive
@@ -276,6 +279,8 @@ pub struct Event {
     /// energy window
     pub from: Lin,
     pub to: Lin,
+    /// other outputs that rise in the event, each with its fixed 1 fF load
+    pub others_rising: usize,
 }
 
 /// A delay table: related pin, output, waves and, for each side state, the
@@ -352,14 +357,30 @@ impl DelayPlan {
     }
 }
 
+/// Load of every output that is not measured (F).
+pub const OTHER_LOAD: f64 = 1e-15;
+
 /// Energy of one event from raw results (J): supply energy less leakage over
-/// the window, less the load's CV2 where the output rose.
-pub fn event_energy(q: f64, leak: f64, from: f64, to: f64, vdd: f64, load_f: f64, out_rise: Option<bool>) -> f64 {
-    let supplied = -vdd * (q - leak * (to - from));
+/// the window, less the CV2 of each load that an output charged, the measured
+/// output's where it rose and the other outputs' `others_rising` fixed loads.
+pub fn event_energy(q: f64, leak: f64, from: f64, to: f64, vdd: f64, load_f: f64, out_rise: Option<bool>, others_rising: usize) -> f64 {
+    let supplied = -vdd * (q - leak * (to - from)) - others_rising as f64 * OTHER_LOAD * vdd * vdd;
     match out_rise {
         Some(true) => supplied - load_f * vdd * vdd,
         _ => supplied,
     }
+}
+
+/// Outputs other than `output` that rise from inputs and state `from` to
+/// inputs and state `to`.
+fn others_rising(cell: &CellFn, output: &Output, from: (&BTreeMap<String, bool>, bool), to: (&BTreeMap<String, bool>, bool)) -> Result<usize, String> {
+    let mut count = 0;
+    for other in cell.outputs.iter().filter(|o| o.name != output.name) {
+        if !cell.output_value(other, from.0, from.1)? && cell.output_value(other, to.0, to.1)? {
+            count += 1;
+        }
+    }
+    Ok(count)
 }
 
 /// The greatest value, which is the worst for a delay, a slew or a
@@ -370,29 +391,13 @@ pub fn worst(values: &[f64]) -> Result<f64, String> {
     Ok(it.fold(first, f64::max))
 }
 
-/// Side states of an arc that a probe must choose among: at the first and
-/// the last point the slowest state, in index order.
-pub fn slowest_states(delays: &[Vec<f64>]) -> Result<Vec<usize>, String> {
-    // delays[point][state]
-    let mut chosen = Vec::new();
-    for row in delays {
-        let w = worst(row)?;
-        let i = row.iter().position(|&d| d == w).expect("worst is in the row");
-        if !chosen.contains(&i) {
-            chosen.push(i);
-        }
-    }
-    chosen.sort();
-    Ok(chosen)
-}
-
 /// Clock to output of a flip-flop. Side states pair a vector that loads 1
 /// with one that loads 0.
 pub fn clock_plan(ctx: &Context, output: &Output) -> Result<DelayPlan, String> {
     let cell = ctx.cell;
     let flop = cell.flop.as_ref().ok_or("not a flip-flop")?;
     let k = ctx.k();
-    let (mut waves, mut names) = flop_start(ctx, false);
+    let (mut waves, mut names) = flop_start(ctx);
     // wait one phase so that the output settles with its load first
     let t1 = Lin::at(T_START * k + 0.2e-9).tp(1.0).sc(0.5);
     // data change to the second vector between the first fall and the second rise
@@ -423,9 +428,14 @@ pub fn clock_plan(ctx: &Context, output: &Output) -> Result<DelayPlan, String> {
             let switch = |from: bool, to: bool| if from == to { None } else { Some(to) };
             let win = |i: f64| (t1.tp(i).sc(-0.5), t1.tp(i + 1.0).sc(-0.5));
             let mut events = Vec::new();
-            for (i, out_rise) in [(0.0, switch(o0, o1)), (2.0, switch(o1, o0)), (4.0, None)] {
+            let none = BTreeMap::new();
+            for (i, out_rise, others) in [
+                (0.0, switch(o0, o1), others_rising(cell, output, (&none, false), (&none, true))?),
+                (2.0, switch(o1, o0), others_rising(cell, output, (&none, true), (&none, false))?),
+                (4.0, None, 0),
+            ] {
                 let (from, to) = win(i);
-                events.push(Event { related_rise: true, out_rise, from, to });
+                events.push(Event { related_rise: true, out_rise, from, to, others_rising: others });
             }
             sides.push((Side { levels, label: format!("load {} then {}", describe(up), describe(down)) }, events));
         }
@@ -451,7 +461,7 @@ pub fn clear_plan(ctx: &Context, output: &Output) -> Result<DelayPlan, String> {
     let flop = cell.flop.as_ref().ok_or("not a flip-flop")?;
     let clear = flop.clear.as_ref().ok_or("no clear")?;
     let k = ctx.k();
-    let (mut waves, names) = flop_start(ctx, false);
+    let (mut waves, names) = flop_start(ctx);
     // wait one phase so that the output settles with its load first
     let t1 = Lin::at(T_START * k + 0.2e-9).tp(1.0).sc(0.5);
     let active = if clear.active { Level::High } else { Level::Low };
@@ -469,11 +479,13 @@ pub fn clear_plan(ctx: &Context, output: &Output) -> Result<DelayPlan, String> {
             let levels = flop_levels(cell, true, clock_high, &data)?;
             let win = |i: f64| (t1.tp(i).sc(-0.5), t1.tp(i + 1.0).sc(-0.5));
             let mut events = Vec::new();
-            for (i, out_rise) in [(0.0, if o1 != o0 { Some(o0) } else { None }), (1.0, None), (2.0, None), (3.0, None)] {
+            let none = BTreeMap::new();
+            let cleared = others_rising(cell, output, (&none, true), (&none, false))?;
+            for (i, out_rise, others) in [(0.0, if o1 != o0 { Some(o0) } else { None }, cleared), (1.0, None, 0), (2.0, None, 0), (3.0, None, 0)] {
                 let (from, to) = win(i);
                 // even events assert the clear, odd ones release it
                 let related_rise = ((i as usize) % 2 == 0) == clear.active;
-                events.push(Event { related_rise, out_rise, from, to });
+                events.push(Event { related_rise, out_rise, from, to, others_rising: others });
             }
             sides.push((Side { levels, label: format!("{}={} {}", flop.clock, b(clock_high) as i32, describe(&data)) }, events));
         }
@@ -522,9 +534,13 @@ pub fn comb_plan(ctx: &Context, input: &str, output: &Output) -> Result<DelayPla
         let win = |i: f64| (t1.tp(i).sc(-0.5), t1.tp(i + 1.0).sc(-0.5));
         let (f0, t0) = win(0.0);
         let (f1, t1w) = win(1.0);
+        let mut low = v.clone();
+        low.insert(input.to_string(), false);
+        let mut high = v.clone();
+        high.insert(input.to_string(), true);
         let events = vec![
-            Event { related_rise: true, out_rise: Some(y1), from: f0, to: t0 },
-            Event { related_rise: false, out_rise: Some(y0), from: f1, to: t1w },
+            Event { related_rise: true, out_rise: Some(y1), from: f0, to: t0, others_rising: others_rising(cell, output, (&low, false), (&high, false))? },
+            Event { related_rise: false, out_rise: Some(y0), from: f1, to: t1w, others_rising: others_rising(cell, output, (&high, false), (&low, false))? },
         ];
         sides.push((Side { levels, label: describe(&v) }, events));
     }
@@ -619,7 +635,7 @@ impl ConstraintPlan {
     pub fn job(&self, ctx: &Context, job_name: &str, points: &[(f64, f64)]) -> Result<Job, String> {
         let vdd = ctx.vdd();
         let loads = ctx.output_loads(&self.output);
-        let mut deck = ctx.header(&format!("constraint {} ({:?})", self.name, self.kind), &self.waves, &self.level_names, &loads, CONSTRAINT_RELTOL, "");
+        let mut deck = ctx.header(&format!("constraint {} ({:?})", self.name, self.kind), &self.waves, &self.level_names, &loads, CONSTRAINT_RELTOL, &format!(" trtol={CONSTRAINT_TRTOL}"));
         deck += ".control\n";
         let mut expected = Vec::new();
         let mut trials = 0;
@@ -743,7 +759,7 @@ pub fn data_constraint_plan(ctx: &Context, pin: &str, rising: bool, kind: Constr
     let cell = ctx.cell;
     let flop = cell.flop.as_ref().ok_or("not a flip-flop")?;
     let k = ctx.k();
-    let (mut waves, mut names) = flop_start(ctx, false);
+    let (mut waves, mut names) = flop_start(ctx);
     // the constrained pin moves once more in the trial
     let (t_related, low, high, edge) = match kind {
         ConstraintKind::Setup => {
@@ -793,31 +809,59 @@ pub fn data_constraint_plan(ctx: &Context, pin: &str, rising: bool, kind: Constr
     })
 }
 
-/// Recovery or removal of the clear's release to the rising clock.
+/// Recovery or removal of the clear's release to the rising clock. Each data
+/// vector is tried from two histories: the clear held since time 0 with every
+/// input at its trial level, so that the transient starts from the settled
+/// operating point, and a clear asserted at T_SET on a stored 1. The settled
+/// start needs the earliest release and the recent one the latest, and the
+/// table takes the greater over both.
 pub fn release_plan(ctx: &Context, kind: ConstraintKind, output: &Output) -> Result<ConstraintPlan, String> {
     let cell = ctx.cell;
     let flop = cell.flop.as_ref().ok_or("not a flip-flop")?;
     let clear = flop.clear.as_ref().ok_or("no clear")?;
     let k = ctx.k();
-    let (mut waves, names) = flop_start(ctx, true);
+    let (mut waves, mut names) = flop_start(ctx);
     let tc = Lin::at(T_START * k + 0.1e-9 + 1.5e-9 * k).sc(0.5).sd(1.0);
     let (low, high, edge) = match kind {
         ConstraintKind::Recovery => (Lin::at(-1.0e-9 * k).sc(-0.5).sd(-0.5), Lin::at(1.5e-9 * k).sc(0.5).sd(0.5), tc.tv(-1.0)),
         ConstraintKind::Removal => (Lin::at(-1.5e-9 * k).sc(-0.5).sd(-0.5), Lin::at(1.0e-9 * k).sc(0.5).sd(0.5), tc.tv(1.0)),
         _ => return Err("not a release constraint".into()),
     };
-    let inactive = if clear.active { Level::Low } else { Level::High };
-    waves.get_mut(&clear.pin).unwrap().edges.push(Edge::Step { t: edge, ramp: Ramp::Data, to: inactive });
+    let (active, inactive) = if clear.active { (Level::High, Level::Low) } else { (Level::Low, Level::High) };
+    let history = lv(&clear.pin, 0);
+    waves.insert(
+        clear.pin.clone(),
+        Wave {
+            start: active.clone(),
+            edges: vec![
+                Edge::Step { t: Lin::at(T_CLEAR_OFF * k), ramp: Ramp::Fast, to: Level::Param(history.clone()) },
+                Edge::Step { t: Lin::at(T_SET * k), ramp: Ramp::Fast, to: active },
+                Edge::Step { t: edge, ramp: Ramp::Data, to: inactive },
+            ],
+        },
+    );
+    names.push(history.clone());
     waves.get_mut(&flop.clock).unwrap().edges.push(Edge::Step { t: tc, ramp: Ramp::Clock, to: Level::High });
+    let stored = kind == ConstraintKind::Recovery;
+    let expect_high = cell.output_value(output, &BTreeMap::new(), stored)?;
+    let start_high = cell.output_value(output, &BTreeMap::new(), false)?;
     let mut sides = Vec::new();
     for data in cell.loading(false, true)? {
+        // settled: no capture pulse, and every input at its trial level
         let mut levels = flop_levels(cell, false, false, &data)?;
-        // no capture pulse: the clear is held until the trial
         levels.insert(lv(&flop.clock, 0), 0.0);
-        let stored = kind == ConstraintKind::Recovery;
-        let expect_high = cell.output_value(output, &BTreeMap::new(), stored)?;
-        let start_high = cell.output_value(output, &BTreeMap::new(), false)?;
-        sides.push(CSide { side: Side { levels, label: describe(&data) }, expect_high, steady: start_high == expect_high });
+        for pin in cell.data_pins() {
+            for phase in [0, 1] {
+                levels.insert(lv(&pin, phase), b(data[&pin]));
+            }
+        }
+        levels.insert(history.clone(), b(clear.active));
+        sides.push(CSide { side: Side { levels, label: format!("{} settled", describe(&data)) }, expect_high, steady: start_high == expect_high });
+
+        // recent: a 1 stored with the clear released, then cleared at T_SET
+        let mut levels = flop_levels(cell, true, false, &data)?;
+        levels.insert(history.clone(), b(!clear.active));
+        sides.push(CSide { side: Side { levels, label: format!("{} cleared from 1", describe(&data)) }, expect_high, steady: start_high == expect_high });
     }
     Ok(ConstraintPlan {
         name: format!("{}-{}", if kind == ConstraintKind::Recovery { "recovery" } else { "removal" }, clear.pin),
@@ -840,7 +884,7 @@ pub fn pulse_plan(ctx: &Context, pin: &str, high_pulse: bool, output: &Output) -
     let cell = ctx.cell;
     let flop = cell.flop.as_ref().ok_or("not a flip-flop")?;
     let k = ctx.k();
-    let (mut waves, names) = flop_start(ctx, false);
+    let (mut waves, names) = flop_start(ctx);
     let tc = Lin::at(T_START * k + 0.2e-9).sc(0.5);
     let to = if high_pulse { Level::High } else { Level::Low };
     waves.get_mut(pin).ok_or_else(|| format!("no pin {pin}"))?.edges.push(Edge::Pulse { t: tc, ramp: Ramp::Clock, to });
@@ -885,12 +929,29 @@ pub fn pulse_plan(ctx: &Context, pin: &str, high_pulse: bool, output: &Output) -
 
 // ---------------------------------------------------------------- pins and leakage
 
-/// A state in which toggling the pin moves no output: for a flip-flop the
-/// clock low (or, for the clock, data that keep the state) and state 0.
-fn quiet_state(cell: &CellFn, pin: &str) -> Result<(BTreeMap<String, bool>, bool, bool), String> {
-    // returns (other inputs, iq, quiet)
+/// One input toggled alone: the other inputs, the stored value, and whether
+/// the toggle moves no output.
+#[derive(Clone, Debug)]
+pub struct PinState {
+    pub pin: String,
+    pub others: BTreeMap<String, bool>,
+    pub iq: bool,
+    pub quiet: bool,
+}
+
+impl PinState {
+    pub fn label(&self) -> String {
+        format!("{} Q={}", describe(&self.others), b(self.iq) as i32)
+    }
+}
+
+/// Every state in which toggling the pin moves no output and, in a
+/// flip-flop, stores nothing new. A pin without such a state gets the first
+/// state, marked as not quiet.
+pub fn pin_states(cell: &CellFn, pin: &str) -> Result<Vec<PinState>, String> {
     let others: Vec<String> = cell.inputs.iter().filter(|p| *p != pin).cloned().collect();
-    let mut fallback = None;
+    let mut quiet = Vec::new();
+    let mut first = None;
     for v in assignments(&others) {
         for iq in [false, true] {
             if cell.flop.is_none() && iq {
@@ -900,57 +961,56 @@ fn quiet_state(cell: &CellFn, pin: &str) -> Result<(BTreeMap<String, bool>, bool
             lo.insert(pin.to_string(), false);
             let mut hi = v.clone();
             hi.insert(pin.to_string(), true);
-            let mut quiet = true;
+            let mut moves = false;
             for o in &cell.outputs {
                 if cell.output_value(o, &lo, iq)? != cell.output_value(o, &hi, iq)? {
-                    quiet = false;
+                    moves = true;
                 }
             }
             if let Some(f) = &cell.flop {
-                let data: BTreeMap<String, bool> = v.iter().filter(|(p, _)| cell.data_pins().contains(p)).map(|(p, x)| (p.clone(), *x)).collect();
-                let clear_on = f.clear.as_ref().map(|c| if c.pin == pin { true } else { v[&c.pin] == c.active }).unwrap_or(false);
+                // a held clear allows state 0 alone, and a preset is never held
+                let clear_held = f.clear.as_ref().map(|c| c.pin != pin && v[&c.pin] == c.active).unwrap_or(false);
+                let preset_held = f.preset.as_ref().map(|p| p.pin != pin && v[&p.pin] == p.active).unwrap_or(false);
+                if clear_held && iq || preset_held {
+                    continue;
+                }
                 if *pin == f.clock {
-                    quiet &= clear_on && !iq || cell.next_state(&data, iq)? == iq;
+                    let data: BTreeMap<String, bool> = v.iter().filter(|(p, _)| cell.data_pins().contains(p)).map(|(p, x)| (p.clone(), *x)).collect();
+                    moves |= !clear_held && cell.next_state(&data, iq)? != iq;
                 } else if f.clear.as_ref().map(|c| c.pin == pin).unwrap_or(false) {
-                    quiet &= !iq;
-                } else {
-                    // a data pin with the clock low
-                    quiet &= !v[&f.clock];
-                }
-                if f.clear.as_ref().map(|c| c.pin != pin && v[&c.pin] == c.active).unwrap_or(false) {
-                    // prefer states with the clear released
-                    continue;
-                }
-                if f.clear.as_ref().map(|c| c.pin == pin).unwrap_or(false) && iq {
-                    continue;
+                    moves |= iq;
+                } else if f.preset.as_ref().map(|p| p.pin == pin).unwrap_or(false) {
+                    moves = true;
                 }
             }
-            if quiet {
-                return Ok((v, iq, true));
+            let state = PinState { pin: pin.to_string(), others: v.clone(), iq, quiet: !moves };
+            if first.is_none() {
+                first = Some(PinState { quiet: false, ..state.clone() });
             }
-            if fallback.is_none() {
-                fallback = Some((v.clone(), iq));
+            if !moves {
+                quiet.push(state);
             }
         }
     }
-    let (v, iq) = fallback.ok_or_else(|| format!("{}: no state for pin {pin}", cell.name))?;
-    Ok((v, iq, false))
+    if quiet.is_empty() {
+        return Ok(vec![first.ok_or_else(|| format!("{}: no state for pin {pin}", cell.name))?]);
+    }
+    Ok(quiet)
 }
 
-/// Capacitance and energy of each input toggled alone, at every slew of
-/// SLEWS, in a state where its toggling moves no output.
-pub fn pins_job(ctx: &Context) -> Result<(Job, Vec<(String, bool)>), String> {
+/// Capacitance and energy of inputs toggled alone, one trial for each state
+/// and slew. Results are keyed t{state}.s{slew}.e{edge}.
+pub fn pins_job(ctx: &Context, name: &str, states: &[PinState], slews: &[f64]) -> Result<Job, String> {
     let cell = ctx.cell;
     let k = ctx.k();
     let mut expected = Vec::new();
     let mut trials = 0;
-    let mut quiet_pins = Vec::new();
     // every pin pulses to its own level parameter, which equals its resting
     // level for all pins but the one being measured
     let t1 = Lin::at(if cell.flop.is_some() { T_START * k } else { 0.3e-9 } + 0.2e-9).sd(0.5);
     let mut waves = BTreeMap::new();
     let mut names = Vec::new();
-    let (base_waves, base_names) = if cell.flop.is_some() { flop_start(ctx, false) } else { (BTreeMap::new(), vec![]) };
+    let (base_waves, base_names) = if cell.flop.is_some() { flop_start(ctx) } else { (BTreeMap::new(), vec![]) };
     for pin in &cell.inputs {
         let mut w = base_waves.get(pin).cloned().unwrap_or_else(|| Wave::steady(Level::Param(lv(pin, 2))));
         let rest = match base_waves.get(pin) {
@@ -982,17 +1042,17 @@ pub fn pins_job(ctx: &Context) -> Result<(Job, Vec<(String, bool)>), String> {
     names.sort();
     names.dedup();
     let loads: BTreeMap<String, String> = cell.outputs.iter().map(|o| (o.name.clone(), "{cl}".to_string())).collect();
-    let mut text = ctx.header("pins", &waves, &names, &loads, DELAY_RELTOL, "");
+    let mut text = ctx.header(name, &waves, &names, &loads, DELAY_RELTOL, "");
     text += ".control\n";
-    for (pi, pin) in cell.inputs.iter().enumerate() {
-        let (others, iq, quiet) = quiet_state(cell, pin)?;
-        quiet_pins.push((pin.clone(), quiet));
+    for (ti, state) in states.iter().enumerate() {
+        let pin = &state.pin;
+        let others = &state.others;
         // levels: the pin rests low and pulses high
         let mut levels: BTreeMap<String, f64> = BTreeMap::new();
         if let Some(f) = &cell.flop {
             let data: BTreeMap<String, bool> = cell.data_pins().iter().map(|p| (p.clone(), if p == pin { false } else { others[p] })).collect();
             let clock_high = if *pin == f.clock { false } else { others[&f.clock] };
-            levels.extend(flop_levels(cell, iq, clock_high, &data)?);
+            levels.extend(flop_levels(cell, state.iq, clock_high, &data)?);
             if let Some(c) = &f.clear {
                 if c.pin != *pin {
                     levels.insert(lv(&c.pin, 9), b(others[&c.pin]));
@@ -1008,16 +1068,16 @@ pub fn pins_job(ctx: &Context) -> Result<(Job, Vec<(String, bool)>), String> {
         for p in &cell.inputs {
             levels.insert(lv(p, 8), if p == pin { 1.0 } else { levels.get(&rest_name(cell, p)).copied().unwrap_or(0.0) });
         }
-        text += &format!("* pin {pin}: {} Q={}\n", describe(&others), b(iq) as i32);
+        text += &format!("* state {ti}: pin {pin}, {}\n", state.label());
         for (name, value) in &levels {
             text += &format!("alterparam {name}={value}\n");
         }
-        for (si, &slew) in SLEWS.iter().enumerate() {
+        for (si, &slew) in slews.iter().enumerate() {
             let sd = slew * 1e-9 / SLEW_SHARE;
             let tp = ctx.pin_phase(sd);
             let params = Params { tp, sc: sd, sd, tv: 0.0, cl: LOADS[0] * 1e-12, levels: BTreeMap::new() };
             for wave in waves.values() {
-                wave.check_order(&params).map_err(|e| format!("{} pins: {e}", cell.name))?;
+                wave.check_order(&params).map_err(|e| format!("{} {name}: {e}", cell.name))?;
             }
             text += &format!("alterparam tp={tp:e}\nalterparam sd={sd:e}\nalterparam sc={sd:e}\nalterparam cl={:e}\nreset\n", LOADS[0] * 1e-12);
             text += &ctx.tran(t1.tp(2.0).sd(-0.5).eval(&params), sd.min(super::spicedeck::FAST_RAMP));
@@ -1026,7 +1086,7 @@ pub fn pins_job(ctx: &Context) -> Result<(Job, Vec<(String, bool)>), String> {
                 let from = t1.tp(*i).sd(-0.5).eval(&params);
                 let to = t1.tp(i + 1.0).sd(-0.5).eval(&params);
                 let tail = to - 0.15 * (to - from);
-                let key = format!("p{pi}.s{si}.e{ei}");
+                let key = format!("t{ti}.s{si}.e{ei}");
                 text += &format!("meas tran m_c_{ei} integ i(v{}) from={from:e} to={to:e}\n", node(pin));
                 text += &format!("meas tran m_q_{ei} integ i(vvdd) from={from:e} to={to:e}\n");
                 text += &format!("meas tran m_l_{ei} avg i(vvdd) from={tail:e} to={to:e}\n");
@@ -1039,7 +1099,7 @@ pub fn pins_job(ctx: &Context) -> Result<(Job, Vec<(String, bool)>), String> {
         }
     }
     text += "quit\n.endc\n.end\n";
-    Ok((Job { name: "pins".into(), deck: text, expected, trials }, quiet_pins))
+    Ok(Job { name: name.to_string(), deck: text, expected, trials })
 }
 
 fn rest_name(cell: &CellFn, pin: &str) -> String {
@@ -1091,7 +1151,7 @@ pub fn leak_when(cell: &CellFn, state: &LeakState) -> Result<String, String> {
 pub fn leakage_settle_job(ctx: &Context) -> Result<Job, String> {
     let cell = ctx.cell;
     let k = ctx.k();
-    let (mut waves, mut names) = if cell.flop.is_some() { flop_start(ctx, false) } else { (BTreeMap::new(), vec![]) };
+    let (mut waves, mut names) = if cell.flop.is_some() { flop_start(ctx) } else { (BTreeMap::new(), vec![]) };
     for pin in &cell.inputs {
         let level = Level::Param(lv(pin, 9));
         names.push(lv(pin, 9));
@@ -1296,23 +1356,104 @@ mod tests {
         assert!(worst(&[]).is_err());
     }
 
+    fn enable_flop(outputs: &[(&str, &str)]) -> CellFn {
+        CellFn::build(
+            "t",
+            1.0,
+            vec!["CLK".into(), "D".into(), "DE".into(), "RESET_B".into()],
+            outputs.iter().map(|(n, f)| (n.to_string(), f.to_string())).collect(),
+            Some(("CLK".into(), "(D&DE)|(IQ&!DE)".into(), Some("!RESET_B".into()), None)),
+        )
+        .unwrap()
+    }
+
     #[test]
-    fn slowest_state_in_either_order() {
-        // the larger delay is picked whether it comes first or second
-        assert_eq!(slowest_states(&[vec![2.0, 1.0], vec![3.0, 1.0]]).unwrap(), vec![0]);
-        assert_eq!(slowest_states(&[vec![1.0, 2.0], vec![1.0, 3.0]]).unwrap(), vec![1]);
-        assert_eq!(slowest_states(&[vec![1.0, 2.0], vec![3.0, 1.0]]).unwrap(), vec![0, 1]);
-        assert!(slowest_states(&[vec![]]).is_err());
+    fn pin_states_of_an_enable_flop() {
+        let cell = enable_flop(&[("Q", "IQ")]);
+        // D moves nothing without an edge: 16 states less the 4 with the
+        // clear held and state 1
+        let d = pin_states(&cell, "D").unwrap();
+        assert_eq!(d.len(), 12);
+        assert!(d.iter().all(|s| s.quiet));
+        assert!(d.iter().any(|s| s.others["CLK"] && s.others["DE"] && s.others["RESET_B"]));
+        // a clock edge must store the present state: 7 states of state 0
+        // (not D = DE = 1 with the clear released) and 3 of state 1
+        let clock = pin_states(&cell, "CLK").unwrap();
+        assert_eq!(clock.len(), 10);
+        assert!(!clock.iter().any(|s| !s.iq && s.others["D"] && s.others["DE"] && s.others["RESET_B"]));
+        assert!(!clock.iter().any(|s| s.iq && !s.others["D"] && s.others["DE"]));
+        // the clear may toggle in state 0 alone
+        let clear = pin_states(&cell, "RESET_B").unwrap();
+        assert_eq!(clear.len(), 8);
+        assert!(clear.iter().all(|s| !s.iq));
+    }
+
+    #[test]
+    fn complementary_output_rises_when_the_state_falls() {
+        let cell = enable_flop(&[("Q", "IQ"), ("Q_N", "IQN")]);
+        let none = BTreeMap::new();
+        let q = &cell.outputs[0];
+        let q_n = &cell.outputs[1];
+        assert_eq!(others_rising(&cell, q, (&none, true), (&none, false)).unwrap(), 1);
+        assert_eq!(others_rising(&cell, q, (&none, false), (&none, true)).unwrap(), 0);
+        assert_eq!(others_rising(&cell, q_n, (&none, false), (&none, true)).unwrap(), 1);
+        assert_eq!(others_rising(&cell, q_n, (&none, true), (&none, false)).unwrap(), 0);
+    }
+
+    #[test]
+    fn constraint_options_hold_a_slow_boundary() {
+        // hold of D rising of the kit's sg13g2_dfrbpq_1 schematic at 2.5074 ns
+        // data and clock slews, where the step grows longest
+        let corner = Corner::read(std::path::Path::new("signoff/iterflop.limits.toml"), "typ_1p20V_25C").unwrap();
+        let kit = crate::spicedeck::kit_ngspice().unwrap();
+        let lib = crate::liberty::read(&crate::cellfn::kit_liberty(&corner.name).unwrap()).unwrap();
+        let cell = CellFn::from_liberty(&lib, "sg13g2_dfrbpq_1").unwrap();
+        let spice = kit.join("../../libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice");
+        let netlist = crate::spicedeck::read_netlist(&spice, &cell.name).unwrap();
+        let dir = rc_dir("step");
+        std::fs::create_dir_all(&dir).unwrap();
+        let netlist_path = dir.join("netlist.spice");
+        std::fs::write(&netlist_path, &netlist.text).unwrap();
+        let ctx = Context { cell: &cell, corner: &corner, netlist: &netlist, netlist_path: netlist_path.display().to_string(), models: corner.model_lines(&kit) };
+        let plan = data_constraint_plan(&ctx, "D", true, ConstraintKind::Hold, &cell.outputs[0]).unwrap();
+        let job = plan.job(&ctx, "hold", &[(CONSTRAINT_SLEWS[1], CONSTRAINT_SLEWS[1])]).unwrap();
+
+        // run the characteriser's deck, the former options and those with a
+        // 3 ps step as the reference (2 ps stopped on a step too small)
+        let former = job.deck.replace(&format!(" trtol={CONSTRAINT_TRTOL}"), "");
+        let reference = former.replace(" 0 5e-11\n", " 0 3e-12\n");
+        assert!(reference != former && former != job.deck, "the deck's step or options were not found");
+        let init = crate::spicedeck::spiceinit(&kit);
+        let runs: Vec<_> = [("chosen", job.deck.clone()), ("reference", reference), ("former", former)]
+            .into_iter()
+            .map(|(name, deck)| {
+                let (dir, init, expected) = (dir.join(name), init.clone(), job.expected.clone());
+                std::thread::spawn(move || {
+                    let results = crate::spicedeck::run(&dir, &deck, &init, &expected).unwrap();
+                    worst(&results.values().copied().collect::<Vec<_>>()).unwrap()
+                })
+            })
+            .collect();
+        let values: Vec<f64> = runs.into_iter().map(|r| r.join().unwrap()).collect();
+        println!("hold of D rising: {:.2} ps chosen, {:.2} ps with a 3 ps step, {:.2} ps with the former options", values[0] * 1e12, values[1] * 1e12, values[2] * 1e12);
+        // 0.0 ps and 7.9 ps from the reference when first measured
+        assert!((values[0] - values[1]).abs() <= RESOLUTION, "chosen options miss the reference");
+        assert!((values[2] - values[1]).abs() > RESOLUTION, "the former options no longer miss, so this case shows nothing");
+        std::fs::remove_dir_all(&dir).unwrap();
     }
 
     #[test]
     fn energy_less_leakage_and_load() {
         // 30 fC from 1.2 V, 100 nA of leakage over 1 ns (0.1 fC), 10 fF charged
-        let e = event_energy(-30e-15, -100e-9, 0.0, 1e-9, 1.2, 10e-15, Some(true));
+        let e = event_energy(-30e-15, -100e-9, 0.0, 1e-9, 1.2, 10e-15, Some(true), 0);
         let hand = 1.2 * (30e-15 - 0.1e-15) - 10e-15 * 1.44;
         assert!((e - hand).abs() < 1e-20, "{e} {hand}");
         // a falling output keeps the load's charge out of the supply
-        let e = event_energy(-30e-15, 0.0, 0.0, 1e-9, 1.2, 10e-15, Some(false));
+        let e = event_energy(-30e-15, 0.0, 0.0, 1e-9, 1.2, 10e-15, Some(false), 0);
         assert!((e - 36e-15).abs() < 1e-20);
+        // a complementary output that rises charges its own 1 fF, which a power
+        // tool counts on that net: 36 fJ less 1.44 fJ
+        let e = event_energy(-30e-15, 0.0, 0.0, 1e-9, 1.2, 10e-15, Some(false), 1);
+        assert!((e - 34.56e-15).abs() < 1e-20, "{e}");
     }
 }
