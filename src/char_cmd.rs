@@ -478,12 +478,18 @@ fn pin_capacitance(vdd: f64, results: &BTreeMap<String, f64>, ti: usize) -> Resu
     Ok((rise, fall))
 }
 
+/// Share of the greatest capacitance within which two pin states count as
+/// equal. Equivalent states differ by up to 0.3% from run to run, and a pick
+/// among them by that noise took states of different energy at the two
+/// corners (B_dfre_1's D, 25 and 50 fJ).
+pub const CAPACITANCE_TIE: f64 = 0.005;
+
 /// The state whose rising and falling capacitance sum to the most; the
-/// first of equal ones.
+/// first of those within CAPACITANCE_TIE of it.
 fn heaviest_state(loads: &[(f64, f64)]) -> Result<usize, String> {
     let sums: Vec<f64> = loads.iter().map(|(r, f)| r + f).collect();
     let most = worst(&sums)?;
-    Ok(sums.iter().position(|&v| v == most).expect("the greatest is in the list"))
+    Ok(sums.iter().position(|&v| v >= most * (1.0 - CAPACITANCE_TIE)).expect("the greatest is in the list"))
 }
 
 /// Energy tables (pJ) and capacitance (pF) of trial `ti` of the pins run.
@@ -732,6 +738,9 @@ mod tests {
         assert_eq!(heaviest_state(&[(2e-15, 2e-15), (1e-15, 1e-15)]).unwrap(), 0);
         assert_eq!(heaviest_state(&[(1e-15, 1e-15), (2e-15, 2e-15)]).unwrap(), 1);
         assert_eq!(heaviest_state(&[(1e-15, 3e-15), (3e-15, 1e-15)]).unwrap(), 0);
+        // within the tie share the first is kept, just past it the heavier wins
+        assert_eq!(heaviest_state(&[(0.996e-15, 0.996e-15), (1e-15, 1e-15)]).unwrap(), 0);
+        assert_eq!(heaviest_state(&[(0.994e-15, 0.994e-15), (1e-15, 1e-15)]).unwrap(), 1);
         assert!(heaviest_state(&[]).is_err());
     }
 
