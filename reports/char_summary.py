@@ -1,54 +1,15 @@
 #!/usr/bin/env python3
 """Characterisation summary table from Liberty files written by iterflop."""
 
+import os
 import re
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+from liberty import LibertyError, children, parse, table  # noqa: E402
+
 SLEW = 1  # index of 0.0966 ns
 LOAD = 1  # index of 0.0234 pF
-
-
-def parse(text):
-    """Group tree of a Liberty file: (kind, args, attrs, groups)."""
-    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S).replace("\\\n", " ")
-    tokens = re.findall(r'"[^"]*"|[{}();:,]|[^\s{}();:,"]+', text)
-    root = ("", [], {}, [])
-    stack = [root]
-    i = 0
-    while i < len(tokens):
-        tok = tokens[i]
-        if tok == "}":
-            stack.pop()
-            i += 1
-        elif tokens[i + 1] == ":":
-            end = tokens.index(";", i)
-            stack[-1][2][tok] = " ".join(t.strip('"') for t in tokens[i + 2:end])
-            i = end + 1
-        elif tokens[i + 1] == "(":
-            end = tokens.index(")", i)
-            args = [t.strip('"') for t in tokens[i + 2:end] if t != ","]
-            if tokens[end + 1] == "{":
-                group = (tok, args, {}, [])
-                stack[-1][3].append(group)
-                stack.append(group)
-                i = end + 2
-            else:
-                stack[-1][2][tok] = args
-                i = end + 2
-        else:
-            raise SystemExit(f"char_summary: cannot read token '{tok}'")
-    if len(stack) != 1:
-        raise SystemExit("char_summary: unbalanced braces")
-    return root[3][0]
-
-
-def children(group, kind):
-    return [g for g in group[3] if g[0] == kind]
-
-
-def table(group):
-    rows = group[2]["values"]
-    return [[float(v) for v in row.split(",")] for row in rows]
 
 
 def timing(cell, pin, related, kind):
@@ -113,7 +74,10 @@ def main():
     for arg in sys.argv[1:]:
         label, path = arg.split("=", 1)
         with open(path) as f:
-            library = parse(f.read())
+            try:
+                library = parse(f.read())
+            except LibertyError as e:
+                raise SystemExit(f"char_summary: {path}: {e}")
         found = re.search(r"(typ|slow|fast)_\d+p\d+V_m?\d+C", library[1][0])
         if not found:
             raise SystemExit(f"char_summary: no corner in the library name {library[1][0]}")
