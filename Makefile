@@ -268,7 +268,7 @@ test:
 check: unit benches models reference cases-models cases-signoff signoff
 
 unit:
-	@$(call stage,unit,$(CARGO) test --release --locked -j $(JOBS) && python3 tests/char_summary_test.py && $(VENV)/bin/python tests/solve_parameters_test.py)
+	@$(call stage,unit,$(CARGO) test --release --locked -j $(JOBS) && python3 tests/char_summary_test.py && python3 tests/liberty_check_test.py && $(VENV)/bin/python tests/solve_parameters_test.py)
 
 benches:
 	@$(call stage,benches,status=0; for corner in typ slow; do for cell in A_dfre_1 B_dfre_1; do \
