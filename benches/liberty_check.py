@@ -466,10 +466,15 @@ BENCHES = ("capacitance", "driven_setup", "hold", "release", "clear_slew", "ener
 RELEASE_POINTS = ((FAST, FAST), (FAST, SLOW), (SLOW, FAST), (SLOW, SLOW))
 
 
-# Largest transient step of each bench. The bisections take the step below
-# which a five times smaller one no longer moves a boundary by more than the
-# search's resolution; the charges come from integrators, which do not depend
-# on the step.
+# Largest transient step of each bench. With the header and extracted netlist
+# that `signoff sim signoff/iterflop.toml hold_a` wrote at commit 557b8f6,
+# `benches/liberty_check.py hold A_dfre_1 --max-step S` gave a hold of D rising
+# of -206.3, -185.1, -183.7, -183.7 and -183.7 ps for steps of 50, 10, 5, 2 and
+# 1 ps at typ_1p20V_25C, on a bisection grid of 0.66 ps, and -312.5, -311.7,
+# -311.7 and -311.7 ps for 10, 5, 2 and 1 ps at slow_1p08V_125C (grid 0.82 ps).
+# A step five times smaller than 5 ps no longer moves the boundary, so the
+# bisections and slews take 5 ps. The charges come from integrator nodes, which
+# gave the same capacitances within 0.05% at 10 ps and 1 ps.
 MAX_STEPS = {"capacitance": 10e-12, "driven_setup": 5e-12, "hold": 5e-12, "release": 5e-12, "clear_slew": 5e-12,
              "energy": 10e-12}
 
