@@ -104,6 +104,25 @@ The index slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and the loads 0.
 
 `iterflop verilog CELL --out FILE [--lib LIBERTY]` writes a cell's Verilog model. Each function becomes a user-defined primitive, so that an unknown input that cannot change the result leaves the output known (A_dfre_1 with DE unknown and D equal to Q keeps Q), and a failed timing check sets the state to x. With `--lib`, the specify block takes each path delay from the typical Liberty at the smallest slew and 23.4 fF, setup and hold as the greater of the rising and falling constraint at the smallest slews, and recovery, removal and pulse widths in the same way. `make` writes build/verilog/CELL.v for every cell, with a specify block once the cell has a Liberty, and `make views` copies it into verilog/, where the sign-off compares it with the rebuilt one.
 
+### Re-simulation benches
+
+The sign-off configuration carries benches of its own that simulate figures of the committed Liberty again on the netlists that `signoff extract` writes, in ways that the characteriser does not use. benches/liberty_check.py writes and runs their ngspice decks, and `signoff` runs each bench once per corner in its own folder. To run one while you work, use `signoff sim signoff/iterflop.toml hold_a --corner typ_1p20V_25C`. Each bench prints the simulated and the Liberty value of every figure as well as the figure that its row judges.
+
+| Bench | Cell | Figure |
+|---|---|---|
+| cap_a, cap_b | A_dfre_1, B_dfre_1 | rising and falling capacitance of every input, as charge from an 18.6 ps ramp over the swing, in every state of the other inputs and the stored value in which the pin moves no output, the greatest against rise_capacitance and fall_capacitance |
+| setup_driven_a | A_dfre_1 | setup of D rising and falling with D driven by the kit's sg13g2_buf_1 on a supply of its own (96.6 ps input ramp, 18.6 ps clock, DE and RESET_B high, 4 fF on Q), from the pin's own middle crossing, against the setup table at the pin's own slew |
+| hold_a | A_dfre_1 | hold of D rising at data and clock slews of 2.5074 ns |
+| release_a, release_b | A_dfre_1, B_dfre_1 | recovery and removal of RESET_B after a reset held from the operating point, at every point of the table for A_dfre_1 and at the 18.6 ps RESET_B slew for B_dfre_1 |
+| clear_slew_a | A_dfre_1 | transition of Q after RESET_B falls, in every level of CLK, D and DE, at RESET_B slews of 18.6, 329.4 and 2507.4 ps and loads of 23.4 and 64.8 fF |
+| energy_b | B_dfre_1 | supply energy of a capture of 1 with the clock low and of a clear from 1 with the clock high (18.6 ps slews, 1 fF on each output), less leakage and the CV squared of every output load that rises, against the sum of both outputs' internal power tables for that event |
+
+A time is judged by its error in units of its tolerance, (simulated - Liberty) / max(2 ps, 5% of the simulated value). A setup, hold, recovery or removal row allows at most 1, because only an optimistic table lets a path pass that fails, and a slew row allows -1 to 1. A capacitance or an energy is judged by the ratio of the simulated to the Liberty value, which must lie between 0.95 and 1.05. Where a figure is the greatest over side states, every state's own value is printed too.
+
+Every state or trial of a bench is an instance of the cell with sources of its own, and the instances of one step share a deck. A flip-flop is first cleared, released and clocked with data that load the stored value wanted, and its inputs reach their levels by 3 ns (6 ns at the slow corner). The recovery and removal trials start instead with RESET_B low, CLK low and D and DE at their levels from time 0. Inputs are straight ramps whose full length is the slew divided by 0.6. A constraint is bisected in all its side states side by side, one deck for each step, from a bracket whose low end must fail and high end pass, until the bracket is narrower than 1 ps, and the figure is the passing end. A trial passes by the characteriser's rule. The constraint and slew decks take a largest time step of 5 ps, because with it the hold of D rising at 2.5074 ns slews equals that of 2 ps and 1 ps steps to within the bisection's resolution at both corners. The capacitance and energy benches take their charges from integrator nodes, which the solver integrates with the circuit's own formula, so a step of 10 ps serves them.
+
+A failed ngspice run, a measure that does not trigger, a results line that does not parse, a missing Liberty table, an output that moves where it must not or a bracket that does not hold stops a bench with a non-zero exit, and its rows then fail. tests/liberty_check_test.py, which `make test` runs, checks each kind of figure against a hand calculation on an ideal flip-flop built from switches.
+
 ## Tools
 
 The kit must be installed under $PDK_ROOT. The following tools must be on your PATH:
