@@ -384,24 +384,25 @@ def clear_slew(setup, library, progress=print):
 # ---------------------------------------------------------------- event energy
 
 def measure_events(setup, slew, load, progress=print):
-    """Supply energy of a capture of 1 and of a clear from 1, each cell on its
-    own supply: {event: (joules, {output: rises})}."""
+    """Supply energy of a capture of 1, and the mean supply energy of a clear
+    from 1 over every level of the clock and the data, each event on its own
+    supply: {event: (joules, {output: rises})}."""
     f, k, vdd = setup.function, setup.wait, setup.vdd
     ramp = full_ramp(slew)
     edge = T_READY * k + 0.2e-9 + ramp / 2
     window = 2.0e-9 * k
     start = edge - ramp / 2
     quiet = 0.5e-9 * k
-    data = f.loading(1)
     inactive = 1 - f.clear_active
-    # the capture starts with the clock low and the clear with it high
-    events = {
-        "capture": (0, 0, f.clock, vdd),
-        "clear": (1, 1, f.clear, f.clear_active * vdd),
-    }
+    # the capture starts with the clock low; the clears start from each side state
+    events = {"capture": (0, f.clock, vdd, dict(f.loading(1), **{f.clock: 0, f.clear: inactive}))}
+    for clock in (0, 1):
+        for data in assignments(f.data):
+            levels = dict(data, **{f.clock: clock, f.clear: inactive})
+            events[f"clear_{describe(dict(data, **{f.clock: clock}))}"] = (1, f.clear, f.clear_active * vdd, levels)
     deck = Deck(setup, "event energy")
-    for tag, (iq, clock, pin, level) in events.items():
-        waves = flop_waves(setup, iq, dict(data, **{f.clock: clock, f.clear: inactive}))
+    for tag, (iq, pin, level, levels) in events.items():
+        waves = flop_waves(setup, iq, levels)
         waves[pin].step(edge, ramp, level)
         supply = f"vdd_{tag}"
         deck.lines.append(f"vsupply_{tag} {supply} 0 {{vdd}}")
@@ -415,8 +416,8 @@ def measure_events(setup, slew, load, progress=print):
             deck.measure(f"{tag}.{o}.after", value_at(f"{o.lower()}_{tag}", start + window))
     deck.until(start + window + quiet + 10e-12)
     results = run(deck, "events")
-    out = {}
-    for tag, (iq, clock, pin, level) in events.items():
+    measured = {}
+    for tag, (iq, pin, level, levels) in events.items():
         after_iq = 1 if tag == "capture" else 0
         moves = {}
         for o in f.outputs:
@@ -431,9 +432,20 @@ def measure_events(setup, slew, load, progress=print):
         rising = [load for o, up in moves.items() if up]
         flow = charge(results[f"{tag}.q0"], results[f"{tag}.q1"])
         energy = event_energy(flow, results[f"{tag}.leakage"], window, vdd, rising)
-        out[tag] = (energy, moves)
+        measured[tag] = (energy, moves)
         progress(f"energy: {setup.cell} {tag}, {energy * 1e15:.2f} fJ")
-    return out
+    clears = [value for tag, value in measured.items() if tag.startswith("clear_")]
+    return {"capture": measured["capture"], "clear": mean_event(clears)}
+
+
+def mean_event(events):
+    """Mean energy of events that move the same outputs the same way."""
+    if not events:
+        raise BenchError("no event to take the mean of")
+    moves = events[0][1]
+    if any(other != moves for _, other in events):
+        raise BenchError("the events move different outputs")
+    return (sum(energy for energy, _ in events) / len(events), moves)
 
 
 def energy(setup, library, progress=print):

@@ -208,6 +208,10 @@ def greatest_tests():
     for sides in ([(5.0, 30.0), (7.0, 40.0)], [(7.0, 40.0), (5.0, 30.0)]):
         check(f"worst side of {sides} keeps its own slew", bench.worst_side(sides) == (7.0, 40.0))
     check("worst side of nothing fails", fails(lambda: bench.worst_side([])))
+    up = {"Q": False, "Q_N": True}
+    check("mean of two clears", bench.mean_event([(30e-15, up), (50e-15, up)]) == (40e-15, up))
+    check("mean of clears that move different outputs fails", fails(lambda: bench.mean_event([(30e-15, up), (50e-15, {"Q": False})])))
+    check("mean of no clear fails", fails(lambda: bench.mean_event([])))
 
 
 def pass_rule_tests():

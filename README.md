@@ -115,7 +115,7 @@ The sign-off configuration carries benches of its own that simulate figures of t
 | hold_a | A_dfre_1 | hold of D rising at data and clock slews of 2.5074 ns |
 | release_a, release_b | A_dfre_1, B_dfre_1 | recovery and removal of RESET_B after a reset held from the operating point, at every point of the table for A_dfre_1 and at the 18.6 ps RESET_B slew for B_dfre_1 |
 | clear_slew_a | A_dfre_1 | transition of Q after RESET_B falls, in every level of CLK, D and DE, at RESET_B slews of 18.6, 329.4 and 2507.4 ps and loads of 23.4 and 64.8 fF |
-| energy_b | B_dfre_1 | supply energy of a capture of 1 with the clock low and of a clear from 1 with the clock high (18.6 ps slews, 1 fF on each output), less leakage and the CV squared of every output load that rises, against the sum of both outputs' internal power tables for that event |
+| energy_b | B_dfre_1 | supply energy of a capture of 1 with the clock low, and of a clear from 1 as the mean over every level of CLK, D and DE as the characteriser takes it (18.6 ps slews, 1 fF on each output), less leakage and the CV squared of every output load that rises, against the sum of both outputs' internal power tables for that event |
 
 A time is judged by its error in units of its tolerance, (simulated - Liberty) / max(2 ps, 5% of the simulated value). A setup, hold, recovery or removal row allows at most 1, because only an optimistic table lets a path pass that fails, and a slew row allows -1 to 1. A capacitance or an energy is judged by the ratio of the simulated to the Liberty value, which must lie between 0.95 and 1.05. Where a figure is the greatest over side states, every state's own value is printed too.
 
