@@ -9,9 +9,14 @@ MP2 clkp clkn VDD VDD sg13_lv_pmos w=0.74u l=0.13u
 * enable inverter
 MN3 den DE VSS VSS sg13_lv_nmos w=0.42u l=0.13u
 MP3 den DE VDD VDD sg13_lv_pmos w=0.42u l=0.13u
+* input buffer, so that D drives a gate in every state
+MN17 dn D VSS VSS sg13_lv_nmos w=0.42u l=0.13u
+MP17 dn D VDD VDD sg13_lv_pmos w=0.64u l=0.13u
+MN18 db dn VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP18 db dn VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 * enable mux
-MN4 D DE dm VSS sg13_lv_nmos w=0.42u l=0.13u
-MP4 D den dm VDD sg13_lv_pmos w=0.42u l=0.13u
+MN4 db DE dm VSS sg13_lv_nmos w=0.42u l=0.13u
+MP4 db den dm VDD sg13_lv_pmos w=0.42u l=0.13u
 MN5 sf den dm VSS sg13_lv_nmos w=0.42u l=0.13u
 MP5 sf DE dm VDD sg13_lv_pmos w=0.42u l=0.13u
 * master input gate, open while CLK is low

@@ -20,7 +20,7 @@ import sys
 import time
 
 STAGES = {
-    "enable": ["MN3", "MP3", "MN4", "MP4", "MN5", "MP5"],
+    "enable": ["MN17", "MP17", "MN18", "MP18", "MN3", "MP3", "MN4", "MP4", "MN5", "MP5"],
     "master_gate": ["MN6", "MP6"],
     "master": ["MP9", "MP10", "MN10", "MN9", "MN7", "MN8", "MP7", "MP8"],
     "slave_gate": ["MN11", "MP11"],
@@ -37,7 +37,7 @@ ORDERS = [
     ["enable flipped"] + FLOP,
     FLOP + ["enable flipped"],
 ]
-COLUMNS = {"enable": [4, 5, 6], "master_gate": [2], "master": [8, 9, 10], "slave_gate": [3], "slave": [5, 6], "output": [2, 3], "clock": [3, 4]}
+COLUMNS = {"enable": [6, 7, 8], "master_gate": [2], "master": [8, 9, 10], "slave_gate": [3], "slave": [5, 6], "output": [2, 3], "clock": [3, 4]}
 
 # first width to try, from 0.48 um sites, 0.52 um columns and 0.18 um margins (the frame's columns are 0.51 um, and a
 # width too narrow for the joined stages is tried again at the width that they need)

@@ -12,6 +12,7 @@ These are runs of `iterflop explore` on this machine, each in a run folder of it
 | 6 | lat_t in two sections (then tests/cases/lat_t/sections.toml) | `explore lat_t --sites 15 --widest 20 --jobs 4 --placements 4` | 9f6ef93 | 2 to 5 | 2 | 4 | 3 min |
 | 7 | A_dfre_1 in seven stages, with dff_t's stage columns and order from run 5 | `explore A_dfre_1 --sites 33 --widest 37 --jobs 6 --placements 6` | 9f6ef93 | 2 to 7 | 8 | 48 | 33 min |
 | 8 | A_dfre_1 in seven stages, each given its columns (tests/cases/screen_stages.py) | `tests/cases/screen_stages.py BIN OUT 0,1,2,3,4,5 400 2` | the commit of this row, without the later changes of rows 100 and 103, which change no layout | 0 to 5 | 15 ended, stopped | 15 | 13 min |
+| 9 | A_dfre_1 with its input buffer (36 transistors) in seven stages, each given its columns (tests/cases/screen_stages.py) | `tests/cases/screen_stages.py BIN OUT 0,1,2,3,4,5 30 2` | the commit of this row | 0 to 5 | 30 ended | 30 | 10 min |
 
 ## A_dfre_1 in sections
 
@@ -71,3 +72,21 @@ Run 8 is not a run of `explore`. tests/cases/screen_stages.py lays out stage pla
 Here flop is slave, output flipped, slave_gate, master, master_gate and clock. Placement 6 routes at 36 sites from a negotiated route that breaks no constraint, and it is committed in cells/A_dfre_1/layout.toml. The kit builds the same function from sg13g2_dfrbpq_1 and sg13g2_mux2_1 in 37 sites. Placement 9 ended in the readback check, which found a Metal2 piece below the kit's least area that the routing model had allowed, and it is listed in signoff/pending. The copy of the committed source with the rule fault cnt_f_spacing (Cnt_f one grid step below the kit's) does not route (undecided), because the narrower contacted gate pitch gives another grid.
 
 An earlier screen of the same kind is not in the table, because its binary had the notch bridges but not the notch rule of touching items. It ended 26 placements in eight orders, four of them with the clock stage between master and slave. Four routed, at 37 to 39 sites, and the two of them that were run through the kit's DRC failed Gat.b (row 95).
+
+## A_dfre_1 with its input buffer, screened
+
+Run 9 screened the 36-transistor A_dfre_1, whose D drives an input buffer (MN17, MP17, MN18 and MP18) in the enable stage, with enable given 6 to 8 columns and the other stages as in run 8. All 30 placements ended: 8 routed, 7 were undecided and 15 were stopped with more than 2 broken constraints after the negotiated route.
+
+| Placement | Order | Columns (enable, master, slave, output, clock) | Sites | Metal2 | Outcome |
+|---|---|---|---|---|---|
+| 6 | enable, flop | 6, 8, 5, 3, 3 | 38 | 58.80 um | routed, committed |
+| 18 | enable, flop | 6, 9, 5, 3, 4 | 39 | 51.72 um | routed |
+| 3 | enable, flop | 8, 9, 5, 2, 4 | 40 | 47.76 um | routed |
+| 16 | enable flipped, flop | 7, 10, 5, 2, 4 | 40 | 64.20 um | routed |
+| 22 | enable, flop | 7, 8, 5, 3, 4 | 40 | 63.84 um | routed |
+| 19 | enable flipped, flop | 8, 10, 5, 3, 3 | 41 | 61.26 um | routed |
+| 29 | flop, enable flipped | 7, 10, 6, 3, 4 | 41 | 60.24 um | routed |
+| 10 | flop, enable flipped | 8, 10, 6, 3, 3 | 42 | 63.36 um | routed |
+| 21 | enable flipped, flop | 7, 9, 5, 2, 3 | 38 | | undecided |
+
+Placement 6 is placement 6 of run 8 with two more enable columns, and its negotiated route breaks no constraint. It is committed in cells/A_dfre_1/layout.toml at 38 sites (68.9 um2), where the kit builds the same function from sg13g2_dfrbpq_1 and sg13g2_mux2_1 in 37 sites. The copy with the rule fault cnt_f_spacing stays undecided at 38 sites, as it was at 36.
