@@ -258,8 +258,11 @@ fn flop_levels(cell: &CellFn, iq: bool, clock_high: bool, data: &BTreeMap<String
         levels.insert(lv(&pin, 1), b(keep[&pin]));
         levels.insert(lv(&pin, 2), b(*data.get(&pin).ok_or_else(|| format!("no level for {pin}"))?));
     }
-    // a capture pulse is needed for state 1, or without a clear
-    levels.insert(lv(&flop.clock, 0), b(iq || !has_clear));
+    // Clock the state in with a capture pulse in every side state, as in a
+    // register that runs. Started from the clear alone, A_dfre_1's setup of D
+    // rising was 20 ps shorter, because the clocked stages kept the charge of
+    // the operating point.
+    levels.insert(lv(&flop.clock, 0), 1.0);
     levels.insert(lv(&flop.clock, 1), b(clock_high));
     Ok(levels)
 }
