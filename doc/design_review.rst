@@ -310,7 +310,7 @@ A cell of more than about 20 transistors is built from sections of latch size jo
    * - 48
      - A bisection that starts from its neighbour's result took six steps, as the plan's Characterisation section has it. In a 2 by 2 constraint table at the slew index ends the neighbour lies 4.15 ns of ramp away, so the warm bracket was about 4.35 ns wide and six steps left 68 ps. The same decks run with six steps and with steps down to 1 ps gave values at the three later points that were 24 to 65 ps too large (A_dfre_1's removal before layout, and sg13g2_dfrbpq_1's).
      - high
-     - Every search takes at least six steps from a neighbour and ten from the first bracket, and more where the bracket is wide, until one step is within 2 ps (4 ps at the slow corner), at most 16. The count is fixed before the run from the bracket widths. The warm bracket holds a quarter of the ramps' move either side plus 0.1 ns, because constraints moved by at most a fifth of it, and a bracket that misses falls back to the first one. The simulator itself moves a result by about 0.6 ps between ``reltol=1e-3`` and ``1e-4``, so a finer step buys nothing.
+     - Every search takes at least six steps from a neighbour and ten from the first bracket, and more where the bracket is wide, until one step is within 2 ps (4 ps at the slow corner), at most 16. The count is fixed before the run from the bracket widths. The warm bracket holds a quarter of the ramps' move either side plus 0.1 ns, because constraints moved by at most a fifth of it, and a bracket that misses falls back to the first one. At 2.5074 ns slews the largest step moved a boundary by up to 24 ps, so constraint trials set ``trtol=0.1`` (row 107).
      - The Rust tests of the step count, the RC stage's bisection and a warm bracket that misses, and the reference cells' arcs check in ``make test``.
    * - 49
      - A warm bracket of a pulse width could reach below minus one ramp, where the pulse's breakpoints are out of order. ngspice only warned (non-increasing PWL time points), and the run went on. It happened in four pulse tables of the kit cell and A_dfre_1. The values held, because such a trial fails as a low end should.
@@ -672,3 +672,33 @@ B_dfre_1 is the first B cell. Its characterisation found the case below.
      - medium
      - Every transient deck of ``iterflop char`` sets ``rshunt=1e15``. The table gave the same eight values with and without the shunt, and a log that says singular still fails the run.
      - The characterisation of B_dfre_1 at both corners in ``make``.
+
+Liberty against a driven cell
+-----------------------------
+
+Benches that compare the shipped Liberty with fresh simulations found the cases below, and a review of the fix added the removal history of row 107.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 106
+     - A_dfre_1's D fed the enable gate, loading 13 fF against Liberty's 1.65 fF, and kit-driven setup exceeded Liberty by 26 to 39 ps.
+     - high
+     - An input buffer on D, capacitance from the heaviest quiet state, and a capture pulse in every side state.
+     - Capacitance and driven-setup bench rows.
+   * - 107
+     - Steps of 50 ps in slow ramps, unsettled recovery starts and probe-chosen clear states made hold, recovery and clear slew optimistic.
+     - high
+     - ``trtol=0.1``, two release histories, every side state at every point.
+     - Bench rows, the Rust slow-hold test.
+   * - 108
+     - B_dfre_1's Q and Q_N each held the whole event energy, which OpenSTA adds twice.
+     - medium
+     - Q alone carries it, less rising outputs' CV squared.
+     - Energy bench rows.

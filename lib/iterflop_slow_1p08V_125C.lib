@@ -62,102 +62,102 @@ library (iterflop_slow_1p08V_125C) {
   }
   /* A_dfre_1 at slow_1p08V_125C, characterised by iterflop char on build/extracted/A_dfre_1.spice */
   cell (A_dfre_1) {
-    area : 65.3184;
-    cell_leakage_power : 1582.1071;
+    area : 68.9472;
+    cell_leakage_power : 2050.5233;
     leakage_power () {
-      value : 1357.8100;
+      value : 1893.8100;
       when : "!CLK&!D&!DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 1437.9600;
+      value : 1973.9600;
       when : "!CLK&!D&!DE&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1681.3300;
+      value : 2217.3300;
       when : "!CLK&!D&!DE&RESET_B&Q";
     }
     leakage_power () {
-      value : 1466.0200;
+      value : 2002.0200;
       when : "!CLK&!D&DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 1546.1700;
+      value : 2082.1700;
       when : "!CLK&!D&DE&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1896.7700;
+      value : 2432.7700;
       when : "!CLK&!D&DE&RESET_B&Q";
     }
     leakage_power () {
-      value : 1495.0000;
+      value : 1895.8300;
       when : "!CLK&D&!DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 1575.1600;
+      value : 1975.9900;
       when : "!CLK&D&!DE&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1457.7700;
+      value : 1858.6000;
       when : "!CLK&D&!DE&RESET_B&Q";
     }
     leakage_power () {
-      value : 1437.2300;
+      value : 1838.0700;
       when : "!CLK&D&DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 1936.8900;
+      value : 2337.7300;
       when : "!CLK&D&DE&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1565.9800;
+      value : 1966.8100;
       when : "!CLK&D&DE&RESET_B&Q";
     }
     leakage_power () {
-      value : 1486.0300;
+      value : 2022.0300;
       when : "CLK&!D&!DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 1535.3300;
+      value : 2071.3300;
       when : "CLK&!D&!DE&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1467.2200;
+      value : 2003.2200;
       when : "CLK&!D&!DE&RESET_B&Q";
     }
     leakage_power () {
-      value : 1594.2400;
+      value : 2130.2400;
       when : "CLK&!D&DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 1643.5400;
+      value : 2179.5400;
       when : "CLK&!D&DE&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1885.6800;
+      value : 2421.6800;
       when : "CLK&!D&DE&RESET_B&Q";
     }
     leakage_power () {
-      value : 1623.2200;
+      value : 2024.0600;
       when : "CLK&D&!DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 1672.5200;
+      value : 2073.3600;
       when : "CLK&D&!DE&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1243.6700;
+      value : 1644.5000;
       when : "CLK&D&!DE&RESET_B&Q";
     }
     leakage_power () {
-      value : 1781.9200;
+      value : 2182.7500;
       when : "CLK&D&DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 1831.2300;
+      value : 2232.0500;
       when : "CLK&D&DE&RESET_B&!Q";
     }
     leakage_power () {
-      value : 1351.8800;
+      value : 1752.7100;
       when : "CLK&D&DE&RESET_B&Q";
     }
     ff (IQ,IQN) {
@@ -168,38 +168,38 @@ library (iterflop_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.002438;
-      rise_capacitance : 0.002435;
-      fall_capacitance : 0.002441;
+      capacitance : 0.002448;
+      rise_capacitance : 0.002447;
+      fall_capacitance : 0.002449;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_template_2) {
           index_1 ("0.018600, 2.507400");
-          values ("0.296899, 0.945891");
+          values ("0.302817, 1.031090");
         }
         fall_constraint (mpw_constraint_template_2) {
           index_1 ("0.018600, 2.507400");
-          values ("0.299858, 0.948236");
+          values ("0.335366, 1.039360");
         }
       }
       internal_power () {
         rise_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.009807, 0.009612, 0.009436, 0.010044, 0.011313");
+          values ("0.010674, 0.010475, 0.010216, 0.010701, 0.011907");
         }
         fall_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.013719, 0.013520, 0.013383, 0.013947, 0.015169");
+          values ("0.015368, 0.015170, 0.014956, 0.015406, 0.016580");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.001680;
-      rise_capacitance : 0.001684;
-      fall_capacitance : 0.001676;
+      capacitance : 0.002564;
+      rise_capacitance : 0.002564;
+      fall_capacitance : 0.002564;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -208,16 +208,16 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.186097, -0.323672", \
-            "1.014800, 0.567838" \
+            "0.356643, -0.182129", \
+            "0.900245, 0.359059" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.134191, -0.066340", \
-            "0.909732, 0.723697" \
+            "0.292379, 0.036284", \
+            "0.790079, 0.531566" \
           );
         }
       }
@@ -228,35 +228,35 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.087229, 0.369396", \
-            "-0.647746, -0.324001" \
+            "-0.205871, 0.255591", \
+            "-0.749474, -0.283182" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.099588, 0.100938", \
-            "-0.657690, -0.592458" \
+            "-0.250362, -0.006346", \
+            "-0.745645, -0.499214" \
           );
         }
       }
       internal_power () {
         rise_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("-0.000894, -0.000904, -0.000902, -0.000902, -0.000901");
+          values ("0.004432, 0.004289, 0.004244, 0.004870, 0.005987");
         }
         fall_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.000888, 0.000902, 0.000900, 0.000900, 0.000902");
+          values ("0.007451, 0.007313, 0.007275, 0.007902, 0.009028");
         }
       }
     }
     pin (DE) {
       direction : input;
-      capacitance : 0.003205;
-      rise_capacitance : 0.003212;
-      fall_capacitance : 0.003197;
+      capacitance : 0.003379;
+      rise_capacitance : 0.003384;
+      fall_capacitance : 0.003375;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -265,16 +265,16 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.228116, -0.051506", \
-            "0.825505, 0.588738" \
+            "0.280021, -0.067526", \
+            "0.855390, 0.584797" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.252833, 0.074047", \
-            "0.992026, 0.634564" \
+            "0.225644, -0.011131", \
+            "0.911293, 0.515561" \
           );
         }
       }
@@ -285,35 +285,35 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.146550, 0.281723", \
-            "-0.723340, -0.213561" \
+            "-0.186097, 0.258807", \
+            "-0.734177, -0.190575" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.245418, 0.208785", \
-            "-0.818125, -0.569172" \
+            "-0.200928, 0.258114", \
+            "-0.754694, -0.466692" \
           );
         }
       }
       internal_power () {
         rise_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("-0.000122, -0.000234, -0.000253, 0.000127, 0.000812");
+          values ("0.009267, 0.009128, 0.009092, 0.009665, 0.010874");
         }
         fall_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.004688, 0.004551, 0.004568, 0.004932, 0.005591");
+          values ("0.013238, 0.013063, 0.013034, 0.013650, 0.014867");
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.005005;
-      rise_capacitance : 0.005005;
-      fall_capacitance : 0.005006;
+      capacitance : 0.007071;
+      rise_capacitance : 0.007067;
+      fall_capacitance : 0.007075;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -322,8 +322,8 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.090732, -0.643992", \
-            "0.474618, -0.056904" \
+            "-0.112977, -0.690406", \
+            "0.457200, -0.117812" \
           );
         }
       }
@@ -334,8 +334,8 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.093203, 0.646472", \
-            "-0.472148, 0.059375" \
+            "0.122864, 0.695458", \
+            "-0.449736, 0.125275" \
           );
         }
       }
@@ -344,17 +344,17 @@ library (iterflop_slow_1p08V_125C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint_template_2) {
           index_1 ("0.018600, 2.507400");
-          values ("0.453724, 1.512150");
+          values ("0.427093, 1.463130");
         }
       }
       internal_power () {
         rise_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("-0.002208, -0.002217, -0.002216, -0.002216, -0.002215");
+          values ("-0.000616, -0.000750, -0.000849, -0.000692, -0.000231");
         }
         fall_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.002211, 0.002217, 0.002214, 0.002206, 0.002206");
+          values ("0.007887, 0.007729, 0.007660, 0.007935, 0.008475");
         }
       }
     }
@@ -370,44 +370,44 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.393198, 0.602847, 0.885162, 1.633170, 2.410930", \
-            "0.428649, 0.638281, 0.920773, 1.668710, 2.446380", \
-            "0.527027, 0.736535, 1.018890, 1.766970, 2.544640", \
-            "0.758150, 0.967766, 1.250190, 1.998190, 2.775820", \
-            "0.939610, 1.149160, 1.431620, 2.179650, 2.957320" \
+            "0.383525, 0.592113, 0.877014, 1.625490, 2.403320", \
+            "0.419054, 0.627590, 0.912514, 1.660980, 2.438780", \
+            "0.519133, 0.727598, 1.012540, 1.761030, 2.538890", \
+            "0.768353, 0.976778, 1.261710, 2.010180, 2.788030", \
+            "0.968280, 1.176660, 1.461640, 2.210070, 2.987960" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.074910, 0.276828, 0.639291, 1.692700, 2.802820", \
-            "0.074552, 0.277007, 0.639774, 1.692580, 2.802810", \
-            "0.075090, 0.276943, 0.639784, 1.692760, 2.802770", \
-            "0.075329, 0.277004, 0.639585, 1.692760, 2.802770", \
-            "0.075291, 0.276944, 0.639605, 1.692780, 2.802820" \
+            "0.071251, 0.280461, 0.643594, 1.694890, 2.804840", \
+            "0.071247, 0.280448, 0.643599, 1.694880, 2.804910", \
+            "0.071262, 0.280436, 0.643536, 1.694890, 2.804910", \
+            "0.071233, 0.280352, 0.643619, 1.694880, 2.804910", \
+            "0.071166, 0.280592, 0.643643, 1.694690, 2.804840" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.309060, 0.497751, 0.707931, 1.210340, 1.726240", \
-            "0.344520, 0.533274, 0.743551, 1.245890, 1.761790", \
-            "0.441068, 0.629453, 0.839825, 1.342190, 1.858100", \
-            "0.673692, 0.861848, 1.072300, 1.575000, 2.091040", \
-            "0.863045, 1.053120, 1.263980, 1.766790, 2.282840" \
+            "0.305801, 0.494371, 0.705171, 1.206770, 1.722720", \
+            "0.341623, 0.530198, 0.741048, 1.242570, 1.758490", \
+            "0.441323, 0.629795, 0.840637, 1.342170, 1.858130", \
+            "0.692271, 0.880208, 1.091030, 1.592840, 2.108960", \
+            "0.899755, 1.089890, 1.300980, 1.802800, 2.318940" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.075190, 0.222083, 0.437209, 1.072350, 1.761490", \
-            "0.075353, 0.222010, 0.436992, 1.072360, 1.761430", \
-            "0.075281, 0.221990, 0.437051, 1.072370, 1.761430", \
-            "0.075672, 0.222298, 0.436629, 1.072310, 1.761430", \
-            "0.080239, 0.223724, 0.437469, 1.072340, 1.761420" \
+            "0.073872, 0.227776, 0.440125, 1.075510, 1.765450", \
+            "0.073778, 0.227660, 0.440140, 1.075520, 1.765360", \
+            "0.073931, 0.227617, 0.440140, 1.075490, 1.765450", \
+            "0.075521, 0.228016, 0.440503, 1.075740, 1.765390", \
+            "0.082238, 0.229530, 0.440884, 1.075710, 1.765510" \
           );
         }
       }
@@ -419,22 +419,22 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.372110, 0.567821, 0.772045, 1.271130, 1.787650", \
-            "0.404724, 0.600311, 0.804738, 1.303900, 1.820480", \
-            "0.492174, 0.687718, 0.892218, 1.391640, 1.908370", \
-            "0.854954, 1.041170, 1.253980, 1.757720, 2.274170", \
-            "1.175600, 1.375860, 1.591790, 2.096290, 2.612420" \
+            "0.351933, 0.547790, 0.751440, 1.251480, 1.768040", \
+            "0.383879, 0.579785, 0.783590, 1.283260, 1.799900", \
+            "0.483427, 0.666936, 0.870666, 1.369510, 1.886310", \
+            "0.848960, 1.036740, 1.235140, 1.733390, 2.249850", \
+            "1.166420, 1.369780, 1.570380, 2.069350, 2.585730" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.083288, 0.224493, 0.439119, 1.071740, 1.759520", \
-            "0.082965, 0.224422, 0.438722, 1.071240, 1.759160", \
-            "0.083163, 0.224166, 0.438652, 1.071050, 1.759060", \
-            "0.100420, 0.233715, 0.439253, 1.071030, 1.758960", \
-            "0.129966, 0.259114, 0.444771, 1.071970, 1.758860" \
+            "0.084168, 0.228875, 0.437623, 1.073300, 1.762390", \
+            "0.084028, 0.228877, 0.437847, 1.073310, 1.762420", \
+            "0.084197, 0.228782, 0.437870, 1.073280, 1.762370", \
+            "0.104087, 0.242298, 0.441216, 1.073310, 1.762340", \
+            "0.138977, 0.276044, 0.455368, 1.075790, 1.763350" \
           );
         }
       }
@@ -444,22 +444,22 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.023549, 0.023536, 0.023711, 0.023794, 0.023797", \
-            "0.023342, 0.023331, 0.023502, 0.023587, 0.023593", \
-            "0.023162, 0.023167, 0.023327, 0.023414, 0.023422", \
-            "0.023860, 0.023857, 0.024030, 0.024113, 0.024124", \
-            "0.025224, 0.025208, 0.025410, 0.025477, 0.025488" \
+            "0.023015, 0.023101, 0.023307, 0.023428, 0.023445", \
+            "0.022816, 0.022897, 0.023106, 0.023223, 0.023240", \
+            "0.022578, 0.022652, 0.022866, 0.022986, 0.023008", \
+            "0.023189, 0.023274, 0.023479, 0.023598, 0.023621", \
+            "0.024521, 0.024588, 0.024822, 0.024927, 0.024950" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.019071, 0.019283, 0.019360, 0.019418, 0.019450", \
-            "0.018861, 0.019075, 0.019160, 0.019213, 0.019239", \
-            "0.018601, 0.018804, 0.018889, 0.018947, 0.018972", \
-            "0.019107, 0.019258, 0.019358, 0.019421, 0.019452", \
-            "0.020384, 0.020483, 0.020572, 0.020651, 0.020683" \
+            "0.021040, 0.021276, 0.021367, 0.021431, 0.021463", \
+            "0.020834, 0.021076, 0.021165, 0.021230, 0.021253", \
+            "0.020504, 0.020732, 0.020827, 0.020889, 0.020917", \
+            "0.020915, 0.021079, 0.021184, 0.021260, 0.021293", \
+            "0.022129, 0.022239, 0.022343, 0.022436, 0.022458" \
           );
         }
       }
@@ -469,11 +469,11 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.019348, 0.019438, 0.019510, 0.019586, 0.019626", \
-            "0.019289, 0.019377, 0.019448, 0.019525, 0.019561", \
-            "0.019193, 0.019262, 0.019343, 0.019427, 0.019463", \
-            "0.019049, 0.018959, 0.019016, 0.019112, 0.019154", \
-            "0.019486, 0.019196, 0.019193, 0.019266, 0.019309" \
+            "0.022301, 0.022466, 0.022571, 0.022669, 0.022715", \
+            "0.022162, 0.022319, 0.022431, 0.022526, 0.022569", \
+            "0.022001, 0.022138, 0.022256, 0.022361, 0.022406", \
+            "0.021970, 0.021913, 0.022014, 0.022140, 0.022193", \
+            "0.022652, 0.022368, 0.022399, 0.022504, 0.022560" \
           );
         }
       }
@@ -587,16 +587,16 @@ library (iterflop_slow_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.004987;
-      rise_capacitance : 0.004989;
-      fall_capacitance : 0.004986;
+      capacitance : 0.004978;
+      rise_capacitance : 0.004975;
+      fall_capacitance : 0.004981;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_template_2) {
           index_1 ("0.018600, 2.507400");
-          values ("0.243637, 0.879612");
+          values ("0.240678, 0.877352");
         }
         fall_constraint (mpw_constraint_template_2) {
           index_1 ("0.018600, 2.507400");
@@ -606,19 +606,19 @@ library (iterflop_slow_1p08V_125C) {
       internal_power () {
         rise_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.016899, 0.016459, 0.016154, 0.017131, 0.019305");
+          values ("0.016931, 0.016480, 0.016165, 0.017172, 0.019365");
         }
         fall_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.023540, 0.023279, 0.023332, 0.024075, 0.025550");
+          values ("0.022991, 0.022738, 0.022795, 0.023544, 0.025028");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.001460;
-      rise_capacitance : 0.001420;
-      fall_capacitance : 0.001500;
+      capacitance : 0.002122;
+      rise_capacitance : 0.002117;
+      fall_capacitance : 0.002127;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -627,16 +627,16 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.485170, 0.241155", \
-            "1.074680, 0.833078" \
+            "0.482698, 0.241113", \
+            "1.072220, 0.830619" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.361587, 0.214216", \
-            "0.854457, 0.692586" \
+            "0.359115, 0.211740", \
+            "0.854402, 0.690112" \
           );
         }
       }
@@ -647,35 +647,35 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.475284, -0.236104", \
-            "-1.055130, -0.815945" \
+            "-0.475284, -0.236096", \
+            "-1.057540, -0.815938" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.304738, -0.167027", \
-            "-0.797606, -0.638150" \
+            "-0.302266, -0.164557", \
+            "-0.797553, -0.635679" \
           );
         }
       }
       internal_power () {
         rise_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("-0.001072, -0.001082, -0.001087, -0.001101, -0.001128");
+          values ("0.007965, 0.007870, 0.007787, 0.008312, 0.009370");
         }
         fall_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.001296, 0.001309, 0.001313, 0.001310, 0.001312");
+          values ("0.012161, 0.012050, 0.011922, 0.012140, 0.012950");
         }
       }
     }
     pin (DE) {
       direction : input;
-      capacitance : 0.003279;
-      rise_capacitance : 0.003302;
-      fall_capacitance : 0.003255;
+      capacitance : 0.003602;
+      rise_capacitance : 0.003603;
+      fall_capacitance : 0.003602;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -684,16 +684,16 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.465397, 0.243819", \
-            "1.011430, 0.772245" \
+            "0.465397, 0.241403", \
+            "1.013850, 0.774665" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.549434, 0.305420", \
-            "1.056800, 0.815199" \
+            "0.544491, 0.302900", \
+            "1.054280, 0.812679" \
           );
         }
       }
@@ -704,35 +704,35 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.386303, -0.223757", \
-            "-0.777695, -0.632736" \
+            "-0.383832, -0.223762", \
+            "-0.777641, -0.630263" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.336870, -0.194325", \
-            "-0.803161, -0.646119" \
+            "-0.334398, -0.191857", \
+            "-0.803107, -0.643651" \
           );
         }
       }
       internal_power () {
         rise_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.000235, 0.000123, 0.000124, 0.000518, 0.001226");
+          values ("0.008088, 0.007905, 0.007825, 0.008569, 0.010164");
         }
         fall_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.003819, 0.003691, 0.003712, 0.004091, 0.004770");
+          values ("0.014786, 0.014611, 0.014587, 0.015265, 0.016743");
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.010854;
-      rise_capacitance : 0.010861;
-      fall_capacitance : 0.010847;
+      capacitance : 0.010852;
+      rise_capacitance : 0.010836;
+      fall_capacitance : 0.010869;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -741,8 +741,8 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.267663, 0.081629", \
-            "0.767777, 0.540673" \
+            "0.272606, 0.093825", \
+            "0.775141, 0.545620" \
           );
         }
       }
@@ -753,8 +753,8 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.265191, -0.079159", \
-            "-0.765306, -0.538203" \
+            "-0.262719, -0.079101", \
+            "-0.765251, -0.533313" \
           );
         }
       }
@@ -763,17 +763,17 @@ library (iterflop_slow_1p08V_125C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint_template_2) {
           index_1 ("0.018600, 2.507400");
-          values ("0.258432, 1.354490");
+          values ("0.261391, 1.354830");
         }
       }
       internal_power () {
         rise_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("-0.005077, -0.005083, -0.005070, -0.005074, -0.005072");
+          values ("-0.005061, -0.005071, -0.005059, -0.005050, -0.005042");
         }
         fall_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.005089, 0.005026, 0.004999, 0.004969, 0.004962");
+          values ("0.005104, 0.005032, 0.005000, 0.004958, 0.004944");
         }
       }
     }
@@ -789,32 +789,32 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.505529, 0.627038, 0.808128, 1.305320, 1.822960", \
-            "0.540493, 0.661956, 0.843058, 1.340290, 1.857850", \
-            "0.631161, 0.752673, 0.933786, 1.430940, 1.948570", \
-            "0.842145, 0.963675, 1.144670, 1.641850, 2.159550", \
-            "1.029180, 1.150700, 1.331820, 1.828970, 2.346570" \
+            "0.505481, 0.626986, 0.808142, 1.305310, 1.822880", \
+            "0.540448, 0.661951, 0.843084, 1.340270, 1.857880", \
+            "0.631108, 0.752624, 0.933800, 1.430980, 1.948600", \
+            "0.842141, 0.963656, 1.144690, 1.641850, 2.159560", \
+            "1.029100, 1.150680, 1.331760, 1.828950, 2.346560" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.040665, 0.169019, 0.419365, 1.128550, 1.869340", \
-            "0.040956, 0.169031, 0.419478, 1.128560, 1.869340", \
-            "0.040697, 0.169124, 0.419426, 1.128550, 1.869340", \
-            "0.040696, 0.168693, 0.418597, 1.128460, 1.869400", \
-            "0.040678, 0.169162, 0.418876, 1.128390, 1.869240" \
+            "0.040753, 0.169020, 0.419353, 1.128540, 1.869340", \
+            "0.040747, 0.169032, 0.419461, 1.128550, 1.869340", \
+            "0.040724, 0.169171, 0.418921, 1.128310, 1.869350", \
+            "0.040696, 0.168694, 0.418614, 1.128460, 1.869400", \
+            "0.040670, 0.169221, 0.418936, 1.128400, 1.869300" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.352703, 0.458368, 0.617976, 1.042130, 1.481790", \
-            "0.387642, 0.493247, 0.652931, 1.077130, 1.516690", \
-            "0.478294, 0.583920, 0.743592, 1.167750, 1.607360", \
-            "0.689276, 0.794910, 0.954576, 1.378710, 1.818250", \
+            "0.352690, 0.458368, 0.617999, 1.042150, 1.481760", \
+            "0.387641, 0.493247, 0.652968, 1.077100, 1.516740", \
+            "0.478316, 0.583921, 0.743614, 1.167730, 1.607350", \
+            "0.689276, 0.794909, 0.954582, 1.378710, 1.818280", \
             "0.877453, 0.983108, 1.142740, 1.566920, 2.006520" \
           );
         }
@@ -822,10 +822,10 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.032791, 0.140856, 0.341254, 0.900791, 1.488970", \
-            "0.032762, 0.140813, 0.341384, 0.900817, 1.488910", \
-            "0.032728, 0.140854, 0.341369, 0.900856, 1.488960", \
-            "0.032791, 0.140858, 0.341246, 0.900574, 1.489000", \
+            "0.032785, 0.140856, 0.341308, 0.900622, 1.488970", \
+            "0.032757, 0.140814, 0.341383, 0.900687, 1.488940", \
+            "0.032768, 0.140854, 0.341383, 0.900675, 1.488960", \
+            "0.032791, 0.140857, 0.341099, 0.900575, 1.489110", \
             "0.032855, 0.140862, 0.341279, 0.900862, 1.488940" \
           );
         }
@@ -838,22 +838,22 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.177686, 0.300447, 0.464698, 0.888788, 1.328290", \
-            "0.211985, 0.334739, 0.499012, 0.923239, 1.362740", \
-            "0.320671, 0.442841, 0.607043, 1.031340, 1.470890", \
-            "0.636046, 0.790030, 0.958064, 1.381200, 1.820570", \
-            "0.896295, 1.089100, 1.266510, 1.688410, 2.127360" \
+            "0.177686, 0.300475, 0.464795, 0.888857, 1.328290", \
+            "0.211985, 0.334739, 0.499209, 0.923239, 1.362740", \
+            "0.320683, 0.442897, 0.607172, 1.031400, 1.470900", \
+            "0.636046, 0.790113, 0.958215, 1.381210, 1.820570", \
+            "0.896295, 1.089140, 1.266640, 1.688410, 2.127360" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.044238, 0.154877, 0.347819, 0.902234, 1.489760", \
-            "0.044270, 0.154960, 0.347945, 0.902263, 1.489760", \
-            "0.044270, 0.154984, 0.347663, 0.902273, 1.489670", \
-            "0.075671, 0.178564, 0.353775, 0.902069, 1.489730", \
-            "0.105248, 0.215786, 0.367821, 0.902761, 1.490180" \
+            "0.044238, 0.154972, 0.347900, 0.902234, 1.489920", \
+            "0.044305, 0.155033, 0.348081, 0.902263, 1.489920", \
+            "0.044280, 0.155003, 0.347795, 0.902273, 1.489960", \
+            "0.075671, 0.178564, 0.353844, 0.902069, 1.489920", \
+            "0.105406, 0.215790, 0.368071, 0.902761, 1.490370" \
           );
         }
       }
@@ -863,22 +863,22 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.036823, 0.037075, 0.037225, 0.037388, 0.037428", \
-            "0.036396, 0.036650, 0.036802, 0.036957, 0.037003", \
-            "0.036097, 0.036355, 0.036516, 0.036670, 0.036719", \
-            "0.037095, 0.037337, 0.037497, 0.037668, 0.037719", \
-            "0.039246, 0.039500, 0.039679, 0.039819, 0.039873" \
+            "0.036821, 0.037076, 0.037225, 0.037386, 0.037429", \
+            "0.036399, 0.036649, 0.036803, 0.036957, 0.037005", \
+            "0.036102, 0.036357, 0.036514, 0.036674, 0.036722", \
+            "0.037096, 0.037336, 0.037497, 0.037669, 0.037717", \
+            "0.039242, 0.039500, 0.039672, 0.039821, 0.039870" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.035937, 0.036269, 0.036388, 0.036495, 0.036553", \
-            "0.035498, 0.035838, 0.035952, 0.036062, 0.036100", \
-            "0.035187, 0.035526, 0.035647, 0.035751, 0.035788", \
-            "0.036176, 0.036494, 0.036612, 0.036703, 0.036748", \
-            "0.038344, 0.038660, 0.038775, 0.038861, 0.038896" \
+            "0.034767, 0.035102, 0.035227, 0.035329, 0.035384", \
+            "0.034331, 0.034672, 0.034788, 0.034894, 0.034940", \
+            "0.034021, 0.034360, 0.034488, 0.034583, 0.034623", \
+            "0.035010, 0.035327, 0.035451, 0.035537, 0.035581", \
+            "0.037177, 0.037494, 0.037609, 0.037694, 0.037729" \
           );
         }
       }
@@ -888,11 +888,11 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.051698, 0.052005, 0.052160, 0.052277, 0.052343", \
-            "0.051262, 0.051566, 0.051725, 0.051849, 0.051904", \
-            "0.050646, 0.050869, 0.051055, 0.051194, 0.051267", \
-            "0.050804, 0.050781, 0.050936, 0.051095, 0.051172", \
-            "0.052599, 0.052321, 0.052377, 0.052500, 0.052574" \
+            "0.045024, 0.045332, 0.045462, 0.045566, 0.045619", \
+            "0.044605, 0.044903, 0.045042, 0.045147, 0.045195", \
+            "0.043944, 0.044164, 0.044322, 0.044452, 0.044510", \
+            "0.043963, 0.043935, 0.044064, 0.044211, 0.044277", \
+            "0.045884, 0.045607, 0.045647, 0.045767, 0.045836" \
           );
         }
       }
@@ -909,10 +909,10 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.592359, 0.735129, 0.920079, 1.417400, 1.934930", \
-            "0.627269, 0.770070, 0.954888, 1.452320, 1.969900", \
-            "0.718019, 0.860717, 1.045690, 1.542930, 2.060600", \
-            "0.929153, 1.071660, 1.256700, 1.753990, 2.271510", \
+            "0.592451, 0.734954, 0.920049, 1.417400, 1.935000", \
+            "0.627269, 0.770077, 0.955037, 1.452280, 1.969920", \
+            "0.718079, 0.860718, 1.045690, 1.543020, 2.060580", \
+            "0.929153, 1.071500, 1.256720, 1.753980, 2.271510", \
             "1.117390, 1.260080, 1.444750, 1.942240, 2.459730" \
           );
         }
@@ -920,10 +920,10 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.055243, 0.182110, 0.423907, 1.129160, 1.869690", \
-            "0.055202, 0.181898, 0.423772, 1.129070, 1.869700", \
-            "0.055209, 0.181875, 0.423937, 1.129070, 1.869830", \
-            "0.055141, 0.182057, 0.423900, 1.129070, 1.869910", \
+            "0.054718, 0.182018, 0.423911, 1.129170, 1.869810", \
+            "0.055209, 0.182468, 0.423904, 1.129180, 1.869900", \
+            "0.055120, 0.181887, 0.423930, 1.129010, 1.869850", \
+            "0.055141, 0.181873, 0.423881, 1.129080, 1.869910", \
             "0.055251, 0.181793, 0.423802, 1.129170, 1.869860" \
           );
         }
@@ -931,22 +931,22 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.363953, 0.480879, 0.639957, 1.062460, 1.502150", \
-            "0.398843, 0.515822, 0.674954, 1.097420, 1.537090", \
-            "0.489552, 0.606496, 0.765635, 1.188070, 1.627760", \
-            "0.700573, 0.817499, 0.976591, 1.399080, 1.838730", \
-            "0.887569, 1.004560, 1.163690, 1.586160, 2.025860" \
+            "0.363894, 0.480852, 0.639947, 1.062460, 1.502140", \
+            "0.398865, 0.515806, 0.674930, 1.097410, 1.537070", \
+            "0.489534, 0.606508, 0.765619, 1.188060, 1.627790", \
+            "0.700569, 0.817483, 0.976630, 1.399070, 1.838720", \
+            "0.887549, 1.004560, 1.163650, 1.586090, 2.025770" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.038936, 0.146388, 0.339719, 0.898873, 1.489030", \
-            "0.039046, 0.146369, 0.339711, 0.898972, 1.489020", \
-            "0.039030, 0.146359, 0.339704, 0.898808, 1.489020", \
-            "0.038990, 0.146319, 0.339691, 0.898694, 1.488980", \
-            "0.039103, 0.146401, 0.339680, 0.898754, 1.489000" \
+            "0.038861, 0.146353, 0.339872, 0.898968, 1.488990", \
+            "0.038854, 0.146295, 0.339583, 0.898943, 1.489030", \
+            "0.038832, 0.146372, 0.339106, 0.898837, 1.489020", \
+            "0.038990, 0.146424, 0.339850, 0.898686, 1.488840", \
+            "0.038986, 0.146401, 0.339685, 0.898754, 1.489000" \
           );
         }
       }
@@ -969,50 +969,11 @@ library (iterflop_slow_1p08V_125C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.057345, 0.180398, 0.417610, 1.128760, 1.869820", \
-            "0.056818, 0.180440, 0.417906, 1.129060, 1.869930", \
-            "0.056933, 0.180453, 0.418249, 1.129040, 1.869820", \
-            "0.057486, 0.179964, 0.418152, 1.128960, 1.869870", \
-            "0.060324, 0.180841, 0.417305, 1.127140, 1.868560" \
-          );
-        }
-      }
-      internal_power () {
-        related_pin : "CLK";
-        rise_power (energy_template_5x5) {
-          index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
-          values ( \
-            "0.034770, 0.034953, 0.035093, 0.035218, 0.035243", \
-            "0.034331, 0.034520, 0.034664, 0.034783, 0.034798", \
-            "0.034021, 0.034208, 0.034353, 0.034459, 0.034487", \
-            "0.035010, 0.035159, 0.035293, 0.035410, 0.035428", \
-            "0.037177, 0.037350, 0.037509, 0.037583, 0.037595" \
-          );
-        }
-        fall_power (energy_template_5x5) {
-          index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
-          values ( \
-            "0.037989, 0.038297, 0.038388, 0.038474, 0.038502", \
-            "0.037562, 0.037874, 0.037965, 0.038041, 0.038074", \
-            "0.037263, 0.037577, 0.037679, 0.037756, 0.037792", \
-            "0.038262, 0.038579, 0.038679, 0.038766, 0.038802", \
-            "0.040412, 0.040722, 0.040825, 0.040911, 0.040946" \
-          );
-        }
-      }
-      internal_power () {
-        related_pin : "RESET_B";
-        rise_power (energy_template_5x5) {
-          index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
-          values ( \
-            "0.051291, 0.051379, 0.051474, 0.051658, 0.051698", \
-            "0.050832, 0.050912, 0.051015, 0.051205, 0.051239", \
-            "0.050113, 0.050180, 0.050296, 0.050479, 0.050515", \
-            "0.050098, 0.050137, 0.050261, 0.050476, 0.050509", \
-            "0.052105, 0.052104, 0.052247, 0.052413, 0.052469" \
+            "0.057345, 0.183133, 0.423597, 1.129220, 1.869960", \
+            "0.056818, 0.183196, 0.423785, 1.129220, 1.869930", \
+            "0.056933, 0.183285, 0.423825, 1.129210, 1.869920", \
+            "0.057486, 0.182673, 0.423521, 1.129190, 1.869940", \
+            "0.060324, 0.184100, 0.422805, 1.127140, 1.868560" \
           );
         }
       }

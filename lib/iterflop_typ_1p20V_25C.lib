@@ -62,102 +62,102 @@ library (iterflop_typ_1p20V_25C) {
   }
   /* A_dfre_1 at typ_1p20V_25C, characterised by iterflop char on build/extracted/A_dfre_1.spice */
   cell (A_dfre_1) {
-    area : 65.3184;
-    cell_leakage_power : 319.8719;
+    area : 68.9472;
+    cell_leakage_power : 410.1324;
     leakage_power () {
-      value : 268.0720;
+      value : 365.4830;
       when : "!CLK&!D&!DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 291.0300;
+      value : 388.4400;
       when : "!CLK&!D&!DE&RESET_B&!Q";
     }
     leakage_power () {
-      value : 337.5810;
+      value : 434.9920;
       when : "!CLK&!D&!DE&RESET_B&Q";
     }
     leakage_power () {
-      value : 287.7470;
+      value : 385.1570;
       when : "!CLK&!D&DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 310.7040;
+      value : 408.1140;
       when : "!CLK&!D&DE&RESET_B&!Q";
     }
     leakage_power () {
-      value : 365.7410;
+      value : 463.1520;
       when : "!CLK&!D&DE&RESET_B&Q";
     }
     leakage_power () {
-      value : 300.5370;
+      value : 383.6480;
       when : "!CLK&D&!DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 323.4950;
+      value : 406.6050;
       when : "!CLK&D&!DE&RESET_B&!Q";
     }
     leakage_power () {
-      value : 305.2560;
+      value : 388.3670;
       when : "!CLK&D&!DE&RESET_B&Q";
     }
     leakage_power () {
-      value : 312.7000;
+      value : 395.8100;
       when : "!CLK&D&DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 399.4730;
+      value : 482.5830;
       when : "!CLK&D&DE&RESET_B&!Q";
     }
     leakage_power () {
-      value : 324.9300;
+      value : 408.0410;
       when : "!CLK&D&DE&RESET_B&Q";
     }
     leakage_power () {
-      value : 280.6610;
+      value : 378.0720;
       when : "CLK&!D&!DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 298.4970;
+      value : 395.9080;
       when : "CLK&!D&!DE&RESET_B&!Q";
     }
     leakage_power () {
-      value : 314.3980;
+      value : 411.8110;
       when : "CLK&!D&!DE&RESET_B&Q";
     }
     leakage_power () {
-      value : 300.3350;
+      value : 397.7460;
       when : "CLK&!D&DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 318.1710;
+      value : 415.5820;
       when : "CLK&!D&DE&RESET_B&!Q";
     }
     leakage_power () {
-      value : 371.4740;
+      value : 468.8850;
       when : "CLK&!D&DE&RESET_B&Q";
     }
     leakage_power () {
-      value : 313.1260;
+      value : 396.2370;
       when : "CLK&D&!DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 330.9620;
+      value : 414.0730;
       when : "CLK&D&!DE&RESET_B&!Q";
     }
     leakage_power () {
-      value : 282.0750;
+      value : 365.1830;
       when : "CLK&D&!DE&RESET_B&Q";
     }
     leakage_power () {
-      value : 360.1880;
+      value : 443.2980;
       when : "CLK&D&DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 378.0240;
+      value : 461.1340;
       when : "CLK&D&DE&RESET_B&!Q";
     }
     leakage_power () {
-      value : 301.7490;
+      value : 384.8570;
       when : "CLK&D&DE&RESET_B&Q";
     }
     ff (IQ,IQN) {
@@ -168,38 +168,38 @@ library (iterflop_typ_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.002526;
-      rise_capacitance : 0.002528;
-      fall_capacitance : 0.002525;
+      capacitance : 0.002531;
+      rise_capacitance : 0.002533;
+      fall_capacitance : 0.002530;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_template_2) {
           index_1 ("0.018600, 2.507400");
-          values ("0.178803, 0.637755");
+          values ("0.183285, 0.702247");
         }
         fall_constraint (mpw_constraint_template_2) {
           index_1 ("0.018600, 2.507400");
-          values ("0.186273, 0.668003");
+          values ("0.207193, 0.732835");
         }
       }
       internal_power () {
         rise_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.012029, 0.011700, 0.011786, 0.013826, 0.017343");
+          values ("0.013122, 0.012757, 0.012703, 0.014589, 0.018035");
         }
         fall_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.017007, 0.016743, 0.016873, 0.018938, 0.022465");
+          values ("0.019036, 0.018750, 0.018731, 0.020691, 0.024189");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.001645;
-      rise_capacitance : 0.001648;
-      fall_capacitance : 0.001643;
+      capacitance : 0.002637;
+      rise_capacitance : 0.002639;
+      fall_capacitance : 0.002635;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -208,16 +208,16 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.109891, -0.244313", \
-            "0.682832, 0.398581" \
+            "0.213722, -0.159354", \
+            "0.597904, 0.221496" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.077365, -0.055872", \
-            "0.619222, 0.517069" \
+            "0.174942, 0.002838", \
+            "0.522480, 0.349265" \
           );
         }
       }
@@ -228,35 +228,35 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.049844, 0.267721", \
-            "-0.371842, -0.207509" \
+            "-0.123652, 0.196132", \
+            "-0.504501, -0.182500" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.057350, 0.071447", \
-            "-0.392677, -0.420438" \
+            "-0.151174, 0.013159", \
+            "-0.496492, -0.332160" \
           );
         }
       }
       internal_power () {
         rise_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("-0.001082, -0.001089, -0.001087, -0.001088, -0.001087");
+          values ("0.005407, 0.005209, 0.005434, 0.007381, 0.010470");
         }
         fall_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.001076, 0.001086, 0.001086, 0.001085, 0.001086");
+          values ("0.009221, 0.009050, 0.009306, 0.011320, 0.014447");
         }
       }
     }
     pin (DE) {
       direction : input;
-      capacitance : 0.003299;
-      rise_capacitance : 0.003301;
-      fall_capacitance : 0.003296;
+      capacitance : 0.003498;
+      rise_capacitance : 0.003496;
+      fall_capacitance : 0.003499;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -265,16 +265,16 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.138664, -0.045871", \
-            "0.540393, 0.394937" \
+            "0.168688, -0.062351", \
+            "0.564995, 0.394003" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.151174, 0.035698", \
-            "0.701486, 0.444305" \
+            "0.133660, -0.024010", \
+            "0.645377, 0.357952" \
           );
         }
       }
@@ -285,35 +285,35 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.086122, 0.216790", \
-            "-0.462745, -0.107435" \
+            "-0.107389, 0.205642", \
+            "-0.462794, -0.085273" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.146170, 0.168058", \
-            "-0.559642, -0.430421" \
+            "-0.121150, 0.194186", \
+            "-0.517703, -0.353217" \
           );
         }
       }
       internal_power () {
         rise_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("-0.000236, -0.000364, -0.000234, 0.000969, 0.002914");
+          values ("0.011289, 0.011133, 0.011287, 0.013295, 0.016817");
         }
         fall_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.005783, 0.005654, 0.005844, 0.007056, 0.008983");
+          values ("0.016263, 0.016056, 0.016296, 0.018488, 0.022051");
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.005107;
-      rise_capacitance : 0.005106;
-      fall_capacitance : 0.005108;
+      capacitance : 0.007177;
+      rise_capacitance : 0.007170;
+      fall_capacitance : 0.007184;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -322,8 +322,8 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.056489, -0.438452", \
-            "0.349900, -0.025399" \
+            "-0.068999, -0.474277", \
+            "0.332948, -0.074551" \
           );
         }
       }
@@ -334,8 +334,8 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.057740, 0.439701", \
-            "-0.348649, 0.026649" \
+            "0.074003, 0.475946", \
+            "-0.329058, 0.078441" \
           );
         }
       }
@@ -344,17 +344,17 @@ library (iterflop_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint_template_2) {
           index_1 ("0.018600, 2.507400");
-          values ("0.283393, 1.073280");
+          values ("0.266957, 1.039290");
         }
       }
       internal_power () {
         rise_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("-0.002786, -0.002797, -0.002792, -0.002798, -0.002797");
+          values ("-0.000866, -0.001064, -0.001090, -0.000329, 0.001204");
         }
         fall_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.002790, 0.002792, 0.002789, 0.002786, 0.002783");
+          values ("0.009694, 0.009487, 0.009585, 0.010574, 0.012258");
         }
       }
     }
@@ -370,44 +370,44 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.238949, 0.370266, 0.550091, 1.028130, 1.524930", \
-            "0.273208, 0.404475, 0.584368, 1.062390, 1.559210", \
-            "0.350768, 0.482084, 0.661936, 1.139960, 1.636720", \
-            "0.506942, 0.638272, 0.818161, 1.296120, 1.792900", \
-            "0.621149, 0.752356, 0.932279, 1.410270, 1.907030" \
+            "0.233667, 0.364405, 0.545705, 1.024000, 1.520770", \
+            "0.267934, 0.398674, 0.579912, 1.058270, 1.555090", \
+            "0.349235, 0.479984, 0.661197, 1.139510, 1.636360", \
+            "0.520078, 0.650759, 0.832021, 1.310280, 1.807130", \
+            "0.646522, 0.777031, 0.958325, 1.436600, 1.933400" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.045574, 0.176380, 0.412726, 1.094320, 1.811950", \
-            "0.045597, 0.176331, 0.412543, 1.094320, 1.811760", \
-            "0.045559, 0.176382, 0.412792, 1.094320, 1.811940", \
-            "0.045543, 0.176354, 0.412154, 1.094300, 1.811860", \
-            "0.045352, 0.176314, 0.412676, 1.094320, 1.811950" \
+            "0.043465, 0.178217, 0.414299, 1.095380, 1.813040", \
+            "0.043456, 0.178151, 0.414910, 1.095380, 1.812980", \
+            "0.043472, 0.178053, 0.414771, 1.095380, 1.813070", \
+            "0.043423, 0.178196, 0.414066, 1.095360, 1.813060", \
+            "0.043435, 0.178062, 0.414867, 1.095410, 1.813050" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.190555, 0.307072, 0.435519, 0.737063, 1.044780", \
-            "0.224516, 0.340922, 0.469344, 0.770926, 1.078650", \
-            "0.300918, 0.417189, 0.545615, 0.847223, 1.154920", \
-            "0.461291, 0.577759, 0.706343, 1.008100, 1.315850", \
-            "0.582904, 0.703275, 0.832481, 1.134350, 1.442120" \
+            "0.188533, 0.305029, 0.433588, 0.734378, 1.042140", \
+            "0.222984, 0.339502, 0.467997, 0.768777, 1.076580", \
+            "0.303890, 0.420135, 0.548631, 0.849383, 1.157240", \
+            "0.478976, 0.595527, 0.724068, 1.024930, 1.332810", \
+            "0.613408, 0.734393, 0.863324, 1.164170, 1.472060" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.045356, 0.136650, 0.266610, 0.647467, 1.060090", \
-            "0.045478, 0.136655, 0.266601, 0.647467, 1.060050", \
-            "0.045088, 0.136762, 0.267229, 0.647437, 1.060090", \
-            "0.047036, 0.137211, 0.266673, 0.647372, 1.059930", \
-            "0.052678, 0.139695, 0.267468, 0.647579, 1.060310" \
+            "0.044705, 0.140023, 0.269296, 0.648728, 1.062550", \
+            "0.044686, 0.140014, 0.269155, 0.648674, 1.062530", \
+            "0.044606, 0.139929, 0.269434, 0.648621, 1.062510", \
+            "0.047706, 0.140591, 0.269532, 0.649086, 1.062370", \
+            "0.054972, 0.143384, 0.270201, 0.648875, 1.062550" \
           );
         }
       }
@@ -419,22 +419,22 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.231527, 0.352697, 0.476718, 0.774990, 1.082910", \
-            "0.260350, 0.381612, 0.505730, 0.804042, 1.112130", \
-            "0.347646, 0.459536, 0.587593, 0.889557, 1.197520", \
-            "0.620903, 0.741855, 0.872802, 1.174600, 1.482450", \
-            "0.835988, 0.965645, 1.098190, 1.400390, 1.708260" \
+            "0.219382, 0.340913, 0.464244, 0.763088, 1.071100", \
+            "0.247998, 0.369407, 0.492861, 0.791401, 1.099440", \
+            "0.345466, 0.456226, 0.576482, 0.874366, 1.182310", \
+            "0.615909, 0.738266, 0.859688, 1.158010, 1.465820", \
+            "0.828442, 0.960301, 1.082660, 1.380570, 1.688790" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.051408, 0.138029, 0.267364, 0.646040, 1.058680", \
-            "0.051372, 0.138196, 0.267099, 0.646276, 1.058380", \
-            "0.051809, 0.137877, 0.266866, 0.645871, 1.058480", \
-            "0.074611, 0.153603, 0.269854, 0.645677, 1.058350", \
-            "0.098571, 0.172560, 0.273202, 0.646862, 1.058680" \
+            "0.052301, 0.140687, 0.265389, 0.646972, 1.060420", \
+            "0.052312, 0.140640, 0.265524, 0.646987, 1.060400", \
+            "0.052654, 0.140642, 0.265523, 0.646935, 1.060440", \
+            "0.079476, 0.162402, 0.273746, 0.648016, 1.060430", \
+            "0.107859, 0.189866, 0.284050, 0.649699, 1.061790" \
           );
         }
       }
@@ -444,22 +444,22 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.029067, 0.028994, 0.029106, 0.028989, 0.028353", \
-            "0.028720, 0.028635, 0.028763, 0.028635, 0.028016", \
-            "0.028825, 0.028748, 0.028872, 0.028792, 0.028164", \
-            "0.031025, 0.030969, 0.031091, 0.031144, 0.030713", \
-            "0.034719, 0.034629, 0.034762, 0.034929, 0.034714" \
+            "0.028364, 0.028400, 0.028565, 0.028495, 0.027860", \
+            "0.027992, 0.028025, 0.028194, 0.028133, 0.027525", \
+            "0.028003, 0.028029, 0.028195, 0.028174, 0.027550", \
+            "0.030117, 0.030187, 0.030315, 0.030430, 0.030026", \
+            "0.033780, 0.033782, 0.033935, 0.034167, 0.033971" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.023528, 0.023750, 0.023853, 0.023913, 0.023939", \
-            "0.023149, 0.023372, 0.023468, 0.023531, 0.023558", \
-            "0.023106, 0.023312, 0.023413, 0.023489, 0.023513", \
-            "0.025098, 0.025207, 0.025317, 0.025400, 0.025431", \
-            "0.028763, 0.028769, 0.028873, 0.028952, 0.028991" \
+            "0.025927, 0.026194, 0.026301, 0.026370, 0.026399", \
+            "0.025527, 0.025796, 0.025899, 0.025965, 0.025997", \
+            "0.025371, 0.025615, 0.025726, 0.025805, 0.025835", \
+            "0.027246, 0.027370, 0.027494, 0.027578, 0.027614", \
+            "0.030870, 0.030854, 0.030966, 0.031074, 0.031099" \
           );
         }
       }
@@ -469,11 +469,11 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.024022, 0.024061, 0.024137, 0.024213, 0.024248", \
-            "0.023936, 0.023972, 0.024048, 0.024129, 0.024164", \
-            "0.023756, 0.023733, 0.023814, 0.023909, 0.023952", \
-            "0.024369, 0.023937, 0.023922, 0.023994, 0.024030", \
-            "0.026170, 0.025349, 0.025198, 0.025189, 0.025213" \
+            "0.027631, 0.027753, 0.027878, 0.027976, 0.028022", \
+            "0.027422, 0.027541, 0.027667, 0.027774, 0.027818", \
+            "0.027228, 0.027270, 0.027406, 0.027529, 0.027585", \
+            "0.028313, 0.027876, 0.027909, 0.028020, 0.028074", \
+            "0.030824, 0.029930, 0.029820, 0.029860, 0.029901" \
           );
         }
       }
@@ -572,7 +572,7 @@ library (iterflop_typ_1p20V_25C) {
       when : "CLK&D&DE&!RESET_B&!Q";
     }
     leakage_power () {
-      value : 864.5270;
+      value : 864.5260;
       when : "CLK&D&DE&RESET_B&!Q";
     }
     leakage_power () {
@@ -587,38 +587,38 @@ library (iterflop_typ_1p20V_25C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.005166;
-      rise_capacitance : 0.005166;
-      fall_capacitance : 0.005165;
+      capacitance : 0.005160;
+      rise_capacitance : 0.005159;
+      fall_capacitance : 0.005162;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (mpw_constraint_template_2) {
           index_1 ("0.018600, 2.507400");
-          values ("0.148920, 0.663110");
+          values ("0.147426, 0.662684");
         }
         fall_constraint (mpw_constraint_template_2) {
           index_1 ("0.018600, 2.507400");
-          values ("0.426831, 1.294760");
+          values ("0.426831, 1.293500");
         }
       }
       internal_power () {
         rise_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.020752, 0.020112, 0.020194, 0.023727, 0.029616");
+          values ("0.020826, 0.020181, 0.020278, 0.023849, 0.029802");
         }
         fall_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.029340, 0.029098, 0.029497, 0.031985, 0.036643");
+          values ("0.028579, 0.028338, 0.028745, 0.031235, 0.035903");
         }
       }
     }
     pin (D) {
       direction : input;
-      capacitance : 0.001500;
-      rise_capacitance : 0.001463;
-      fall_capacitance : 0.001537;
+      capacitance : 0.002197;
+      rise_capacitance : 0.002192;
+      fall_capacitance : 0.002201;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -627,16 +627,16 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.292534, 0.190384", \
-            "0.720017, 0.616758" \
+            "0.292534, 0.189273", \
+            "0.721128, 0.616756" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.219977, 0.185559", \
-            "0.568630, 0.516444" \
+            "0.219977, 0.183342", \
+            "0.569741, 0.515335" \
           );
         }
       }
@@ -647,35 +647,35 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.288781, -0.186635", \
-            "-0.710715, -0.607455" \
+            "-0.288781, -0.186634", \
+            "-0.712936, -0.608565" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.184950, -0.154974", \
-            "-0.528051, -0.476975" \
+            "-0.184950, -0.153865", \
+            "-0.530271, -0.475865" \
           );
         }
       }
       internal_power () {
         rise_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("-0.001404, -0.001416, -0.001425, -0.001462, -0.001520");
+          values ("0.009566, 0.009418, 0.009532, 0.011232, 0.014085");
         }
         fall_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.001657, 0.001671, 0.001678, 0.001675, 0.001676");
+          values ("0.015169, 0.014986, 0.014945, 0.016260, 0.018912");
         }
       }
     }
     pin (DE) {
       direction : input;
-      capacitance : 0.003401;
-      rise_capacitance : 0.003431;
-      fall_capacitance : 0.003372;
+      capacitance : 0.003738;
+      rise_capacitance : 0.003729;
+      fall_capacitance : 0.003746;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -684,16 +684,16 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.282526, 0.201963", \
-            "0.664491, 0.561227" \
+            "0.282526, 0.200852", \
+            "0.666712, 0.562339" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.333816, 0.229453", \
-            "0.703567, 0.600307" \
+            "0.332565, 0.228202", \
+            "0.703427, 0.599056" \
           );
         }
       }
@@ -704,35 +704,35 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.236240, -0.179130", \
-            "-0.483849, -0.447207" \
+            "-0.234989, -0.179129", \
+            "-0.484820, -0.447069" \
           );
         }
         fall_constraint (constraint_template_2x2) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.204966, -0.172770", \
-            "-0.533634, -0.484776" \
+            "-0.204966, -0.170549", \
+            "-0.535854, -0.483666" \
           );
         }
       }
       internal_power () {
         rise_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.000197, 0.000081, 0.000233, 0.001476, 0.003453");
+          values ("0.009629, 0.009406, 0.009589, 0.012272, 0.016866");
         }
         fall_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.004748, 0.004648, 0.004854, 0.006095, 0.008048");
+          values ("0.018398, 0.018221, 0.018481, 0.021100, 0.025594");
         }
       }
     }
     pin (RESET_B) {
       direction : input;
-      capacitance : 0.011136;
+      capacitance : 0.011142;
       rise_capacitance : 0.011132;
-      fall_capacitance : 0.011140;
+      fall_capacitance : 0.011151;
       max_transition : 2.5074;
       timing () {
         related_pin : "CLK";
@@ -741,8 +741,8 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "0.163684, 0.105944", \
-            "0.507892, 0.407960" \
+            "0.166186, 0.114005", \
+            "0.511509, 0.406026" \
           );
         }
       }
@@ -753,8 +753,8 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 2.507400");
           index_2 ("0.018600, 2.507400");
           values ( \
-            "-0.162433, -0.104693", \
-            "-0.507749, -0.407818" \
+            "-0.159931, -0.103305", \
+            "-0.508582, -0.401987" \
           );
         }
       }
@@ -763,17 +763,17 @@ library (iterflop_typ_1p20V_25C) {
         timing_type : min_pulse_width;
         fall_constraint (mpw_constraint_template_2) {
           index_1 ("0.018600, 2.507400");
-          values ("0.163862, 1.005120");
+          values ("0.163862, 1.005690");
         }
       }
       internal_power () {
         rise_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("-0.006376, -0.006379, -0.006373, -0.006381, -0.006384");
+          values ("-0.006374, -0.006377, -0.006366, -0.006365, -0.006354");
         }
         fall_power (passive_energy_template_5x1) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          values ("0.006404, 0.006324, 0.006303, 0.006270, 0.006258");
+          values ("0.006414, 0.006334, 0.006302, 0.006244, 0.006214");
         }
       }
     }
@@ -789,44 +789,44 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.314872, 0.392415, 0.508217, 0.825563, 1.155790", \
-            "0.348079, 0.425604, 0.541413, 0.858748, 1.189050", \
-            "0.415571, 0.493116, 0.608864, 0.926364, 1.256580", \
-            "0.567240, 0.644666, 0.760511, 1.077720, 1.408160", \
-            "0.706896, 0.784436, 0.899957, 1.217540, 1.547890" \
+            "0.314877, 0.392421, 0.508220, 0.825639, 1.155860", \
+            "0.348062, 0.425609, 0.541390, 0.858649, 1.189070", \
+            "0.415583, 0.493126, 0.608903, 0.926261, 1.256500", \
+            "0.567169, 0.644737, 0.760380, 1.077720, 1.408080", \
+            "0.706880, 0.784464, 0.900284, 1.217680, 1.547840" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.025527, 0.109005, 0.271786, 0.730415, 1.209150", \
-            "0.025482, 0.109130, 0.271804, 0.730419, 1.209410", \
-            "0.025613, 0.109137, 0.272279, 0.729944, 1.209370", \
-            "0.025552, 0.108733, 0.272349, 0.729974, 1.209410", \
-            "0.025622, 0.109416, 0.271637, 0.730403, 1.209330" \
+            "0.025542, 0.108870, 0.271801, 0.729783, 1.209190", \
+            "0.025478, 0.109098, 0.271682, 0.730353, 1.209400", \
+            "0.025492, 0.108875, 0.272355, 0.730418, 1.209160", \
+            "0.025597, 0.108700, 0.271969, 0.730002, 1.209140", \
+            "0.025615, 0.109124, 0.271834, 0.730105, 1.209410" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.219118, 0.284386, 0.380248, 0.634025, 0.896935", \
-            "0.252309, 0.317575, 0.413444, 0.667215, 0.930067", \
-            "0.319838, 0.385116, 0.480981, 0.734714, 0.997647", \
-            "0.471834, 0.537083, 0.632965, 0.886750, 1.149630", \
-            "0.612260, 0.677578, 0.773438, 1.027330, 1.290100" \
+            "0.219125, 0.284359, 0.380248, 0.634021, 0.896961", \
+            "0.252309, 0.317578, 0.413428, 0.667239, 0.930066", \
+            "0.319836, 0.385107, 0.480978, 0.734806, 0.997599", \
+            "0.471842, 0.537084, 0.632982, 0.886730, 1.149600", \
+            "0.612283, 0.677525, 0.773438, 1.027220, 1.290130" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.020422, 0.085889, 0.206202, 0.543877, 0.898471", \
-            "0.020458, 0.085909, 0.206189, 0.544045, 0.898163", \
-            "0.020461, 0.085908, 0.206196, 0.543565, 0.898050", \
-            "0.020488, 0.085939, 0.206158, 0.543689, 0.898442", \
-            "0.020520, 0.085919, 0.206203, 0.544117, 0.898111" \
+            "0.020434, 0.085895, 0.206203, 0.543843, 0.898467", \
+            "0.020458, 0.085906, 0.206153, 0.544037, 0.898128", \
+            "0.020460, 0.085903, 0.206197, 0.544085, 0.898259", \
+            "0.020479, 0.085912, 0.206199, 0.543377, 0.898093", \
+            "0.020519, 0.085907, 0.206203, 0.543646, 0.898097" \
           );
         }
       }
@@ -838,22 +838,22 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.113741, 0.190077, 0.288960, 0.542848, 0.805645", \
-            "0.147250, 0.223531, 0.322441, 0.576294, 0.839109", \
-            "0.246130, 0.324348, 0.423031, 0.676991, 0.939797", \
-            "0.472146, 0.582057, 0.686824, 0.939760, 1.202290", \
-            "0.662887, 0.798140, 0.909773, 1.161360, 1.423680" \
+            "0.113741, 0.190105, 0.289077, 0.542933, 0.805645", \
+            "0.147255, 0.223557, 0.322481, 0.576422, 0.839156", \
+            "0.246134, 0.324382, 0.423147, 0.677031, 0.939818", \
+            "0.472380, 0.582136, 0.686982, 0.939765, 1.202290", \
+            "0.662890, 0.798249, 0.909793, 1.161360, 1.423680" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.027532, 0.095114, 0.210363, 0.544665, 0.898844", \
-            "0.027597, 0.095175, 0.210399, 0.544858, 0.898467", \
-            "0.031971, 0.095901, 0.210138, 0.544563, 0.898540", \
-            "0.056978, 0.123750, 0.219327, 0.544522, 0.898661", \
-            "0.077082, 0.151115, 0.229519, 0.545833, 0.899415" \
+            "0.027585, 0.095133, 0.210431, 0.545045, 0.898940", \
+            "0.027597, 0.095227, 0.210431, 0.545037, 0.899000", \
+            "0.032029, 0.096041, 0.210180, 0.544904, 0.898965", \
+            "0.056994, 0.123930, 0.219479, 0.544714, 0.899096", \
+            "0.077174, 0.151156, 0.229519, 0.545833, 0.899485" \
           );
         }
       }
@@ -863,22 +863,22 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.045533, 0.045778, 0.045790, 0.046137, 0.046211", \
-            "0.044905, 0.045129, 0.045163, 0.045524, 0.045592", \
-            "0.044994, 0.045216, 0.045252, 0.045633, 0.045696", \
-            "0.048530, 0.048789, 0.048979, 0.049125, 0.049230", \
-            "0.054403, 0.054658, 0.054639, 0.055058, 0.055102" \
+            "0.045530, 0.045782, 0.045800, 0.046153, 0.046218", \
+            "0.044906, 0.045139, 0.045169, 0.045523, 0.045588", \
+            "0.044991, 0.045243, 0.045246, 0.045632, 0.045702", \
+            "0.048530, 0.048790, 0.049050, 0.049125, 0.049229", \
+            "0.054406, 0.054622, 0.054658, 0.055066, 0.055101" \
           );
         }
         fall_power (energy_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.044498, 0.044907, 0.045061, 0.045166, 0.045213", \
-            "0.043859, 0.044260, 0.044408, 0.044512, 0.044566", \
-            "0.043951, 0.044349, 0.044490, 0.044598, 0.044643", \
-            "0.047485, 0.047860, 0.047995, 0.048088, 0.048131", \
-            "0.053360, 0.053731, 0.053857, 0.053950, 0.053986" \
+            "0.043046, 0.043464, 0.043621, 0.043726, 0.043774", \
+            "0.042419, 0.042823, 0.042968, 0.043076, 0.043129", \
+            "0.042519, 0.042911, 0.043050, 0.043156, 0.043202", \
+            "0.046044, 0.046419, 0.046560, 0.046648, 0.046692", \
+            "0.051922, 0.052282, 0.052417, 0.052509, 0.052547" \
           );
         }
       }
@@ -888,11 +888,11 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.063661, 0.063999, 0.064191, 0.064294, 0.064347", \
-            "0.063058, 0.063373, 0.063563, 0.063687, 0.063739", \
-            "0.062471, 0.062621, 0.062827, 0.062980, 0.063052", \
-            "0.065273, 0.064875, 0.064940, 0.065067, 0.065136", \
-            "0.071685, 0.070782, 0.070710, 0.070753, 0.070816" \
+            "0.055797, 0.056153, 0.056319, 0.056425, 0.056476", \
+            "0.055191, 0.055524, 0.055692, 0.055817, 0.055868", \
+            "0.054477, 0.054624, 0.054814, 0.054973, 0.055038", \
+            "0.057388, 0.057004, 0.057061, 0.057200, 0.057268", \
+            "0.063940, 0.063041, 0.062964, 0.063028, 0.063089" \
           );
         }
       }
@@ -909,44 +909,44 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.362509, 0.452236, 0.570263, 0.887944, 1.218150", \
-            "0.395638, 0.485422, 0.603469, 0.921052, 1.251350", \
-            "0.463223, 0.552980, 0.671062, 0.988690, 1.318900", \
-            "0.615333, 0.705056, 0.823038, 1.140750, 1.470840", \
-            "0.755811, 0.845574, 0.963607, 1.281240, 1.611370" \
+            "0.362450, 0.452201, 0.570307, 0.887859, 1.218130", \
+            "0.395638, 0.485419, 0.603484, 0.921057, 1.251350", \
+            "0.463228, 0.552980, 0.671104, 0.988621, 1.318900", \
+            "0.615336, 0.705058, 0.823105, 1.140520, 1.470940", \
+            "0.755795, 0.845574, 0.963622, 1.281240, 1.611370" \
           );
         }
         rise_transition (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.033534, 0.116473, 0.273920, 0.730808, 1.209380", \
-            "0.033521, 0.116505, 0.273453, 0.730789, 1.209390", \
-            "0.033543, 0.116291, 0.274693, 0.730809, 1.209400", \
-            "0.033313, 0.116602, 0.273264, 0.730500, 1.209550", \
-            "0.033318, 0.116569, 0.274752, 0.730819, 1.209630" \
+            "0.033540, 0.116593, 0.274660, 0.730803, 1.209500", \
+            "0.033521, 0.116610, 0.274717, 0.730810, 1.209380", \
+            "0.033543, 0.116297, 0.274045, 0.730810, 1.209400", \
+            "0.033319, 0.116603, 0.273258, 0.730694, 1.209670", \
+            "0.033472, 0.116572, 0.273267, 0.730819, 1.209630" \
           );
         }
         cell_fall (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.227076, 0.299662, 0.395720, 0.648602, 0.911391", \
-            "0.260306, 0.332853, 0.428920, 0.681742, 0.944530", \
-            "0.327781, 0.400369, 0.496426, 0.749277, 1.012130", \
-            "0.479448, 0.551932, 0.648048, 0.900851, 1.163650", \
-            "0.619108, 0.691741, 0.787770, 1.040600, 1.303460" \
+            "0.227079, 0.299672, 0.395734, 0.648608, 0.911405", \
+            "0.260294, 0.332859, 0.428902, 0.681844, 0.944633", \
+            "0.327815, 0.400371, 0.496424, 0.749237, 1.012120", \
+            "0.479382, 0.551994, 0.648096, 0.900841, 1.163670", \
+            "0.619108, 0.691737, 0.787807, 1.040590, 1.303470" \
           );
         }
         fall_transition (delay_template_5x5) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.024124, 0.089773, 0.205799, 0.543140, 0.898321", \
-            "0.024119, 0.089773, 0.205790, 0.542951, 0.898135", \
-            "0.024014, 0.089729, 0.205680, 0.542758, 0.898245", \
-            "0.024086, 0.089771, 0.205805, 0.542860, 0.898338", \
-            "0.024127, 0.089667, 0.205565, 0.542690, 0.898264" \
+            "0.024124, 0.089773, 0.205812, 0.543011, 0.898217", \
+            "0.024115, 0.089773, 0.205700, 0.543166, 0.898291", \
+            "0.024106, 0.089763, 0.205702, 0.542642, 0.898243", \
+            "0.024195, 0.089666, 0.205460, 0.542469, 0.898108", \
+            "0.024127, 0.089654, 0.205575, 0.542704, 0.898264" \
           );
         }
       }
@@ -969,50 +969,11 @@ library (iterflop_typ_1p20V_25C) {
           index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
           index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
           values ( \
-            "0.034672, 0.115573, 0.270293, 0.730747, 1.209640", \
-            "0.034750, 0.115574, 0.270650, 0.730763, 1.209640", \
-            "0.034766, 0.115600, 0.271238, 0.730297, 1.209720", \
-            "0.035967, 0.115649, 0.270675, 0.729792, 1.209190", \
-            "0.038530, 0.116900, 0.270113, 0.729116, 1.208020" \
-          );
-        }
-      }
-      internal_power () {
-        related_pin : "CLK";
-        rise_power (energy_template_5x5) {
-          index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
-          values ( \
-            "0.043058, 0.043163, 0.043067, 0.043485, 0.043521", \
-            "0.042419, 0.042520, 0.042413, 0.042839, 0.042873", \
-            "0.042511, 0.042606, 0.042528, 0.042909, 0.042952", \
-            "0.046045, 0.046129, 0.046230, 0.046397, 0.046448", \
-            "0.051920, 0.051995, 0.051898, 0.052303, 0.052307" \
-          );
-        }
-        fall_power (energy_template_5x5) {
-          index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
-          values ( \
-            "0.046973, 0.047362, 0.047465, 0.047544, 0.047579", \
-            "0.046345, 0.046727, 0.046841, 0.046928, 0.046963", \
-            "0.046434, 0.046819, 0.046943, 0.047036, 0.047068", \
-            "0.049970, 0.050347, 0.050469, 0.050556, 0.050598", \
-            "0.055843, 0.056219, 0.056333, 0.056420, 0.056460" \
-          );
-        }
-      }
-      internal_power () {
-        related_pin : "RESET_B";
-        rise_power (energy_template_5x5) {
-          index_1 ("0.018600, 0.096600, 0.329400, 1.263000, 2.507400");
-          index_2 ("0.001000, 0.023400, 0.064800, 0.180000, 0.300000");
-          values ( \
-            "0.063540, 0.063566, 0.063370, 0.063858, 0.063910", \
-            "0.062879, 0.062906, 0.062722, 0.063198, 0.063247", \
-            "0.062096, 0.062124, 0.061935, 0.062430, 0.062492", \
-            "0.065123, 0.065086, 0.065039, 0.065357, 0.065442", \
-            "0.072070, 0.071937, 0.071716, 0.072303, 0.072330" \
+            "0.034672, 0.117055, 0.274763, 0.730808, 1.209640", \
+            "0.034750, 0.117103, 0.274662, 0.730811, 1.209690", \
+            "0.034766, 0.117202, 0.273984, 0.730811, 1.209720", \
+            "0.035967, 0.117459, 0.273691, 0.729832, 1.209380", \
+            "0.038530, 0.118817, 0.274802, 0.729550, 1.208070" \
           );
         }
       }

@@ -10,8 +10,8 @@ cd "$(dirname "$0")/.."
 bin=build/target/release/iterflop
 kit_cdl=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl
 corners="typ_1p20V_25C slow_1p08V_125C"
-# A_dfre_1 is laid out in 36 sites of 0.48 um on 3.78 um rows
-a_area=65.3184
+# A_dfre_1 is laid out in 38 sites of 0.48 um on 3.78 um rows
+a_area=68.9472
 
 # Build the reference libraries from the extracted kit cells and test cells
 echo "characterisation: reference libraries"
@@ -37,7 +37,7 @@ commit=$(git rev-parse --short HEAD)
     echo
     echo "Written by \`reports/characterisation.sh $out\` at commit $commit."
     echo
-    echo "Every figure comes from \`iterflop char\` at the corner named in the row. The extracted rows simulate the netlists of \`signoff extract\`, from the kit's layouts and from the generated layouts of A_dfre_1 and of the test cells mux2_t and nand2_t. The schematic rows simulate the CDL netlists without parasitics: cells/A_dfre_1/A_dfre_1.cdl and the kit's sg13g2_stdcell.cdl. A_dfre_1's schematic rows carry the area of its 36-site layout."
+    echo "Every figure comes from \`iterflop char\` at the corner named in the row. The extracted rows simulate the netlists of \`signoff extract\`, from the kit's layouts and from the generated layouts of A_dfre_1 and of the test cells mux2_t and nand2_t. The schematic rows simulate the CDL netlists without parasitics: cells/A_dfre_1/A_dfre_1.cdl and the kit's sg13g2_stdcell.cdl. A_dfre_1's schematic rows carry the area of its 38-site layout."
     echo
     echo "Delays are at an input slew of 0.0966 ns and a load of 23.4 fF. Setup and hold are the greater of the rising and falling constraint at the smallest slews (18.6 ps). Clock energy is the rise plus fall energy of CLK while Q holds, and toggle energy the internal energy of the two clock edges that move Q up and down, both at 18.6 ps. sg13g2_mux2_1 gives its worst delay from any input."
     echo

@@ -78,14 +78,14 @@ module A_dfre_1 (Q, CLK, D, DE, RESET_B);
 
 	// timing
 	specify
-		(posedge CLK => (Q : D)) = (0.370266, 0.307072);
-		(negedge RESET_B => (Q : 1'b0)) = 0.352697;
-		$setuphold (posedge CLK &&& check_D, D &&& check_D, 0.109891, -0.049844, notifier);
-		$setuphold (posedge CLK &&& check_DE, DE &&& check_DE, 0.151174, -0.086122, notifier);
-		$recrem (posedge RESET_B, posedge CLK, -0.056489, 0.05774, notifier);
-		$width (posedge CLK, 0.178803, 0, notifier);
-		$width (negedge CLK, 0.186273, 0, notifier);
-		$width (negedge RESET_B, 0.283393, 0, notifier);
+		(posedge CLK => (Q : D)) = (0.364405, 0.305029);
+		(negedge RESET_B => (Q : 1'b0)) = 0.340913;
+		$setuphold (posedge CLK &&& check_D, D &&& check_D, 0.213722, -0.123652, notifier);
+		$setuphold (posedge CLK &&& check_DE, DE &&& check_DE, 0.168688, -0.107389, notifier);
+		$recrem (posedge RESET_B, posedge CLK, -0.068999, 0.074003, notifier);
+		$width (posedge CLK, 0.183285, 0, notifier);
+		$width (negedge CLK, 0.207193, 0, notifier);
+		$width (negedge RESET_B, 0.266957, 0, notifier);
 	endspecify
 
 endmodule

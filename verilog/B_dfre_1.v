@@ -79,14 +79,14 @@ module B_dfre_1 (Q, Q_N, CLK, D, DE, RESET_B);
 
 	// timing
 	specify
-		(posedge CLK => (Q : D)) = (0.392415, 0.284386);
-		(negedge RESET_B => (Q : 1'b0)) = 0.190077;
-		(posedge CLK => (Q_N : D)) = (0.452236, 0.299662);
+		(posedge CLK => (Q : D)) = (0.392421, 0.284359);
+		(negedge RESET_B => (Q : 1'b0)) = 0.190105;
+		(posedge CLK => (Q_N : D)) = (0.452201, 0.299672);
 		(negedge RESET_B => (Q_N : 1'b1)) = 0.364819;
 		$setuphold (posedge CLK &&& check_D, D &&& check_D, 0.292534, -0.18495, notifier);
-		$setuphold (posedge CLK &&& check_DE, DE &&& check_DE, 0.333816, -0.204966, notifier);
-		$recrem (posedge RESET_B, posedge CLK, 0.163684, -0.162433, notifier);
-		$width (posedge CLK, 0.14892, 0, notifier);
+		$setuphold (posedge CLK &&& check_DE, DE &&& check_DE, 0.332565, -0.204966, notifier);
+		$recrem (posedge RESET_B, posedge CLK, 0.166186, -0.159931, notifier);
+		$width (posedge CLK, 0.147426, 0, notifier);
 		$width (negedge CLK, 0.426831, 0, notifier);
 		$width (negedge RESET_B, 0.163862, 0, notifier);
 	endspecify

@@ -89,14 +89,22 @@ The library header follows the kit's Liberty: ns, pF, pJ and pW, delays between 
 
 | Group | Index | Method |
 |---|---|---|
-| clock-to-output, clear-to-output and combinational delay and slew | 5 input slews by 5 loads | one transient per point and side state, at `reltol=1e-4` |
-| output internal energy | 5 by 5, with the delay | supply energy over the switching phase, less leakage and the load's CV squared where the output rises |
-| setup and hold of every data pin, recovery and removal of the clear | 2 by 2, data slew by clock slew at the index ends | bisection at `reltol=1e-3` |
-| minimum pulse width of the clock (high and low) and the clear | 2 clock slews at the index ends | bisection at `reltol=1e-3` |
-| input capacitance and input internal energy | 5 input slews | charge from the pin's source over the swing, and supply energy, in a state where no output moves |
+| clock-to-output, clear-to-output and combinational delay and slew | 5 input slews by 5 loads | one transient per point and side state, at `reltol=1e-4`, and at each point the slowest delay and the slowest slew of all side states |
+| output internal energy | 5 by 5, with the delay | supply energy over the switching phase, less leakage and the CV squared of each load that an output charges, as the mean of the side states; a flip-flop's first output alone carries it |
+| setup and hold of every data pin, recovery and removal of the clear | 2 by 2, data slew by clock slew at the index ends | bisection at `reltol=1e-3` and `trtol=0.1` |
+| minimum pulse width of the clock (high and low) and the clear | 2 clock slews at the index ends | bisection at `reltol=1e-3` and `trtol=0.1` |
+| input capacitance and input internal energy | 5 input slews | charge from the pin's source over the swing, and supply energy, in the state where the pin loads most of those where no output moves |
 | leakage | every input state and stored state | operating point of all states in one netlist, started from each state's settled node voltages |
 
-The index slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. Every transient deck sets `rshunt=1e15`, because a node between two off devices of a NAND stack left B_dfre_1's operating point singular at the slow corner, and a log that says singular fails the run. The shunt carries about 1 fA, and the setup table where the warning appeared gave the same eight values with and without it. Each table is one ngspice process with one thread and its own folder under build/char/run/, and as many processes run at once as there are cores (`--jobs N` sets fewer). Its `.control` block loads the models once and steps the points, side states and bisection trials with `alterparam` and `reset`. A bisection's first point starts from a bracket whose low end must fail and whose high end must pass, and takes at least 10 steps. Each later point starts from its neighbour's result with a bracket of a quarter of the ramps' move plus 0.1 ns either side, kept inside the first bracket, checks both ends and takes at least 6 steps, and falls back to the first bracket where the ends do not hold. A wide bracket takes more steps, at most 16, until one step is within 2 ps (4 ps at the slow corner), because the neighbours of a 2 by 2 table lie 4.15 ns of ramp apart. A pulse narrower than its ramp is a triangle that does not reach the other rail, and its width is taken between its two crossings of the middle. The table gives the passing end. A constraint trial passes when the output settles within 10% of the expected rail by a fixed time after the clock and, where it starts at that rail, never crosses the middle. Where an arc has several side states, two probe points (smallest slew and load, largest slew and load) pick the slowest, and each chosen state gets its own table, of which the Liberty takes the greater. A failed measure, an ngspice error, a results line that does not parse, a bracket that does not hold or a missing value stops the run with a non-zero exit.
+The index slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. Every transient deck sets `rshunt=1e15`, because a node between two off devices of a NAND stack left B_dfre_1's operating point singular at the slow corner, and a log that says singular fails the run. The shunt carries about 1 fA, and the setup table where the warning appeared gave the same eight values with and without it. Each table is one ngspice process with one thread and its own folder under build/char/run/, and as many processes run at once as there are cores (`--jobs N` sets fewer). Its `.control` block loads the models once and steps the points, side states and bisection trials with `alterparam` and `reset`. A bisection's first point starts from a bracket whose low end must fail and whose high end must pass, and takes at least 10 steps. Each later point starts from its neighbour's result with a bracket of a quarter of the ramps' move plus 0.1 ns either side, kept inside the first bracket, checks both ends and takes at least 6 steps, and falls back to the first bracket where the ends do not hold. A wide bracket takes more steps, at most 16, until one step is within 2 ps (4 ps at the slow corner), because the neighbours of a 2 by 2 table lie 4.15 ns of ramp apart. A pulse narrower than its ramp is a triangle that does not reach the other rail, and its width is taken between its two crossings of the middle. The table gives the passing end. A constraint trial passes when the output settles within 10% of the expected rail by a fixed time after the clock and, where it starts at that rail, never crosses the middle. Every side state of an arc gets its own table over all 25 points, and each point of the Liberty takes the slowest delay and the slowest slew over the side states, because the slowest state differs from point to point (A_dfre_1's slowest clear slew and its slowest clear delay come from different states at the middle loads).
+
+Each input is toggled at the smallest slew in every state of the other inputs and the stored value in which its toggle moves no output, and the state with the largest capacitance is then run at every slew for the capacitance and the energy table. A_dfre_1's and B_dfre_1's D and DE load more with the enable open, where they drive a gate whose output moves.
+
+Recovery and removal are searched from two histories of the clear and the greater figure is taken. In one the clear is held from time 0 with every input at its trial level, so the transient starts from the settled operating point, which needs the earliest release. In the other a stored 1 is cleared 2.1 ns (4.2 ns at the slow corner) before the trial, which needs the latest removal. Every other search and every delay starts from the start-up sequence, in which the clear is released and a capture pulse stores the side state's value, as in a register that runs. Started from the clear alone, A_dfre_1's setup of D rising at 18.6 ps slews was 192.5 ps at the typical corner against 213.7 ps with the pulse (two runs of `make`, without and with it), and the bench of D driven by a kit buffer found 219.7 ps.
+
+Constraint trials set `trtol=0.1`. With ngspice's default truncation tolerance the step grew to its 50 ps limit inside the 2.5074 ns ramps, and A_dfre_1's hold of D rising moved by 24 ps. With 0.1 the boundaries of the constraint decks in reports/constraint_step.md lie within one search step of the same decks run with a 2 ps largest step, at 1.7 times the run time of A_dfre_1's typical hold deck, and a Rust test holds the hold of D rising of the kit's sg13g2_dfrbpq_1 schematic at 2.5074 ns slews to a 3 ps run.
+
+A flip-flop's outputs all follow the stored value, so every event switches all of them, and a power tool such as OpenSTA adds the internal power of each output that switches (it ignores `equal_or_opposite_output`). The first output (Q) therefore carries the energy of each event, less the CV squared of the other outputs' loads that rise, and the other outputs hold no internal_power group of their own. A failed measure, an ngspice error, a results line that does not parse, a bracket that does not hold or a missing value stops the run with a non-zero exit.
 
 `make` characterises the kit's sg13g2_dfrbpq_1 and sg13g2_mux2_1 in the same way into build/lib/reference_CORNER.lib, from their `signoff extract` netlists, so that every comparison with the kit is made with the same method. The kit's own Liberty is not like for like, because its clock energy includes the load's CV squared and its clock-to-Q differs from ngspice on the extracted cell by about 12%. `make test` runs the sign-off's logic, liberty and arcs checks on these reference libraries and their Verilog models.
 
@@ -163,29 +171,29 @@ The cells are tapless. They rely on the substrate and well ties that every kit c
 
 ## Results
 
-A_dfre_1 has 32 transistors (sg13_lv devices at 1.2 V, L = 0.13 um). Its schematic passes the function testbench at both corners. The table gives the clock-to-Q delay from CLK at 50% to Q at 50%, with 80 ps input ramps and 4 fF on Q, as printed by `benches/run_function.sh typ` and `benches/run_function.sh slow`.
+A_dfre_1 has 36 transistors (sg13_lv devices at 1.2 V, L = 0.13 um). D drives an input buffer of two inverters (0.42 and 0.64 um, then 0.74 and 1.12 um), whose output feeds the enable transmission gate, so D loads one gate in every state. Its schematic passes the function testbench at both corners. The table gives the clock-to-Q delay from CLK at 50% to Q at 50%, with 80 ps input ramps and 4 fF on Q, as printed by `benches/run_function.sh typ` and `benches/run_function.sh slow`.
 
 | Corner | CLK to Q rising | CLK to Q falling |
 |---|---|---|
-| typ_1p20V_25C | 186.0 ps | 183.5 ps |
-| slow_1p08V_125C | 290.8 ps | 283.2 ps |
+| typ_1p20V_25C | 186.1 ps | 183.4 ps |
+| slow_1p08V_125C | 291.0 ps | 282.9 ps |
 
 These are schematic figures without parasitics.
 
-The library's Liberty comes from the extracted layouts. The table gives A_dfre_1's and B_dfre_1's figures from lib/iterflop_CORNER.lib beside the kit's sg13g2_dfrbpq_1 from build/lib/reference_CORNER.lib, both written by `make` from `signoff extract` netlists and summarised by `python3 reports/char_summary.py`, with the same points as the schematic table below. The kit's pair of sg13g2_dfrbpq_1 and sg13g2_mux2_1 takes 67.1 um2 (37 sites).
+The library's Liberty comes from the extracted layouts. The table gives A_dfre_1's and B_dfre_1's figures from lib/iterflop_CORNER.lib beside the kit's sg13g2_dfrbpq_1 from build/lib/reference_CORNER.lib, both written by `make` from `signoff extract` netlists and summarised by `python3 reports/char_summary.py`, with the same points as the schematic table below. The kit's pair of sg13g2_dfrbpq_1 and sg13g2_mux2_1 takes 67.1 um2 (37 sites). The figures are those of the commit that holds this README, from `make`.
 
 | Corner | Cell (extracted) | Area | Clock-to-Q | Setup D | Hold D | CLK capacitance | Clock energy |
 |---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | A_dfre_1 | 65.3 um2 | 404.5 ps | 109.9 ps | -49.8 ps | 2.5 fF | 29.0 fJ |
-| typ_1p20V_25C | sg13g2_dfrbpq_1 | 49.0 um2 | 232.7 ps | 117.4 ps | -86.1 ps | 3.3 fF | 22.6 fJ |
-| slow_1p08V_125C | A_dfre_1 | 65.3 um2 | 638.3 ps | 186.1 ps | -87.2 ps | 2.4 fF | 23.5 fJ |
-| slow_1p08V_125C | sg13g2_dfrbpq_1 | 49.0 um2 | 357.1 ps | 191.0 ps | -141.6 ps | 3.2 fF | 18.3 fJ |
-| typ_1p20V_25C | B_dfre_1 | 101.6 um2 | 425.6 ps | 292.5 ps | -185.0 ps | 5.2 fF | 50.1 fJ |
-| slow_1p08V_125C | B_dfre_1 | 101.6 um2 | 662.0 ps | 485.2 ps | -304.7 ps | 5.0 fF | 40.4 fJ |
+| typ_1p20V_25C | A_dfre_1 | 68.9 um2 | 398.7 ps | 213.7 ps | -123.7 ps | 2.5 fF | 32.2 fJ |
+| typ_1p20V_25C | sg13g2_dfrbpq_1 | 49.0 um2 | 232.7 ps | 118.6 ps | -86.1 ps | 3.3 fF | 22.0 fJ |
+| slow_1p08V_125C | A_dfre_1 | 68.9 um2 | 627.6 ps | 356.6 ps | -205.9 ps | 2.4 fF | 26.0 fJ |
+| slow_1p08V_125C | sg13g2_dfrbpq_1 | 49.0 um2 | 357.1 ps | 193.5 ps | -141.6 ps | 3.2 fF | 17.8 fJ |
+| typ_1p20V_25C | B_dfre_1 | 101.6 um2 | 425.6 ps | 292.5 ps | -185.0 ps | 5.2 fF | 49.4 fJ |
+| slow_1p08V_125C | B_dfre_1 | 101.6 um2 | 662.0 ps | 482.7 ps | -302.3 ps | 5.0 fF | 39.9 fJ |
 
-After extraction A_dfre_1's clock-to-Q at the typical corner is about 100 ps longer than its schematic's (304.8 ps) and its clock energy 13.6 fJ higher, while the kit's extracted cell stays within 12 ps and 3 fJ of its schematic. The layout carries 57 um of Metal2, because the mux output dm runs from the enable stage at one end of the cell to master_gate near the other, and the clock nets run from the clock stage at that end back to the slave stage.
+After extraction A_dfre_1's clock-to-Q at the typical corner is about 94 ps longer than its schematic's (304.8 ps) and its clock energy 17.0 fJ higher, while the kit's extracted cell stays within 12 ps and 3 fJ of its schematic. The layout carries 58.8 um of Metal2, because the mux output dm runs from the enable stage at one end of the cell to master_gate near the other, and the clock nets run from the clock stage at that end back to the slave stage.
 
-B_dfre_1 has 64 transistors against A_dfre_1's 32. It is 56% larger, its clock-to-Q is 21 ps longer at the typical corner, its setup time of D is 183 ps longer, its CLK capacitance is twice A_dfre_1's and its clock energy 1.7 times. The setup time is long because D passes the enable select, an inverter and the master's steering NAND and cross-coupled pair before the master closes. What B_dfre_1 buys is a race margin that is positive at both edges, both corners and every clock slew of the index (see Race margin), where A_dfre_1's clock inverters overlap by 61 to 228 ps. Its schematic passes its own function testbench at both corners (benches/b_dfre_1_function.sp, run by `benches/run_function.sh typ B_dfre_1` and `slow`), which also checks Q_N and clocks the cell with RESET_B held low.
+B_dfre_1 has 64 transistors against A_dfre_1's 36. It is 47% larger, its clock-to-Q is 27 ps longer at the typical corner, its setup time of D is 79 ps longer, its CLK capacitance is twice A_dfre_1's and its clock energy 1.5 times. The setup time is long because D passes the enable select, an inverter and the master's steering NAND and cross-coupled pair before the master closes. What B_dfre_1 buys is a race margin that is positive at both edges, both corners and every clock slew of the index (see Race margin), where A_dfre_1's clock inverters overlap by 70 to 255 ps. Its schematic passes its own function testbench at both corners (benches/b_dfre_1_function.sp, run by `benches/run_function.sh typ B_dfre_1` and `slow`), which also checks Q_N and clocks the cell with RESET_B held low.
 
 ### Race margin
 
@@ -195,23 +203,23 @@ benches/race.sp measures B_dfre_1's race margin and benches/race_a.sp A_dfre_1's
 |---|---|---|---|---|---|
 | typ_1p20V_25C | B_dfre_1 | 40.8 | 138.6 | 327.2 | 557.7 |
 | slow_1p08V_125C | B_dfre_1 | 66.8 | 221.5 | 350.7 | 675.8 |
-| typ_1p20V_25C | A_dfre_1 | -61.0 | -60.8 | -155.5 | -143.2 |
-| slow_1p08V_125C | A_dfre_1 | -98.6 | -99.4 | -228.1 | -213.3 |
+| typ_1p20V_25C | A_dfre_1 | -71.5 | -70.4 | -174.2 | -160.5 |
+| slow_1p08V_125C | A_dfre_1 | -113.1 | -115.0 | -254.6 | -237.9 |
 
 B_dfre_1 keeps its master closed before its slave opens in two ways. Its master receiver is a NOR of CLK and the slave's enable, so the master opens only once the slave has closed, and the slave's enable comes from CLK through two inverters against the master's one. The two receivers also switch at different points (0.636 V for the slave's, 0.535 V for the master's at the typical corner), so the margin grows with the clock's transition time. A_dfre_1 makes clkn and clkp with two inverters, and both transmission gates overlap for the delay between them. The hand calculation in benches/race.sp gives 352 ps for B_dfre_1's rising edge at the largest slew from the two switching points and the clock slope alone, 7% above the extracted figure.
 
-`iterflop char` has characterised the schematic of A_dfre_1 beside the kit's sg13g2_dfrbpq_1, its nearest kit cell without the enable, on both cells' schematics, so that the comparison is like for like. The table gives figures from reports/characterisation.md, written by `reports/characterisation.sh` at commit 98fc7ac. Clock-to-Q is the greater of rise and fall at a 96.6 ps input slew and 23.4 fF. Setup and hold of D are taken at 18.6 ps slews. Clock energy is the rise plus fall energy of CLK while Q holds.
+`iterflop char` has characterised the schematic of A_dfre_1 beside the kit's sg13g2_dfrbpq_1, its nearest kit cell without the enable, on both cells' schematics, so that the comparison is like for like. The table gives figures from reports/characterisation.md, written by `reports/characterisation.sh`, which names its commit. Clock-to-Q is the greater of rise and fall at a 96.6 ps input slew and 23.4 fF. Setup and hold of D are taken at 18.6 ps slews. Clock energy is the rise plus fall energy of CLK while Q holds.
 
 | Corner | Cell (schematic) | Clock-to-Q | Setup D | Hold D | CLK capacitance | Clock energy |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | A_dfre_1 | 304.8 ps | 66.1 ps | -21.1 ps | 2.8 fF | 15.4 fJ |
-| typ_1p20V_25C | sg13g2_dfrbpq_1 | 244.8 ps | 94.9 ps | -56.1 ps | 3.7 fF | 19.9 fJ |
-| slow_1p08V_125C | A_dfre_1 | 468.5 ps | 111.9 ps | -40.3 ps | 2.7 fF | 12.3 fJ |
-| slow_1p08V_125C | sg13g2_dfrbpq_1 | 365.6 ps | 156.4 ps | -89.7 ps | 3.6 fF | 15.9 fJ |
+| typ_1p20V_25C | A_dfre_1 | 304.8 ps | 147.4 ps | -92.4 ps | 2.8 fF | 15.2 fJ |
+| typ_1p20V_25C | sg13g2_dfrbpq_1 | 244.9 ps | 94.9 ps | -57.4 ps | 3.7 fF | 19.7 fJ |
+| slow_1p08V_125C | A_dfre_1 | 468.7 ps | 245.4 ps | -151.5 ps | 2.7 fF | 12.1 fJ |
+| slow_1p08V_125C | sg13g2_dfrbpq_1 | 365.6 ps | 158.9 ps | -89.7 ps | 3.5 fF | 15.7 fJ |
 
-A_dfre_1 holds the enable mux that the kit's pair places in a separate sg13g2_mux2_1 (18.1 um2 and a worst delay of 232 ps at the same point). Its schematic clock-to-Q is about 25% longer than the kit's, because its output inverter (0.64 um NMOS, 0.74 um PMOS) is narrower than the kit's (0.74 um, 1.12 um). These are pre-layout figures, written when A_dfre_1's layout source still held it to 27 sites, and the figures of its extracted 36-site layout are in the table of extracted cells above.
+A_dfre_1 holds the enable mux that the kit's pair places in a separate sg13g2_mux2_1 (18.1 um2 and a worst delay of 232 ps at the same point). Its schematic clock-to-Q is about 25% longer than the kit's, because its output inverter (0.64 um NMOS, 0.74 um PMOS) is narrower than the kit's (0.74 um, 1.12 um). Its setup of D is 52 ps longer than the kit's, because D passes the input buffer and then the enable and master transmission gates before the master's NAND, where the kit's D drives the NAND of its reset directly. The figures of its extracted 38-site layout are in the table of extracted cells above.
 
-A_dfre_1 is laid out in one model from seven stages (enable, master_gate, master, slave_gate, slave, output and clock) at 36 sites, 65.3 um2. The stage order is enable, slave, output flipped, slave_gate, master, master_gate and clock, and each stage takes the columns that the layout source gives it. The kit builds the same function from sg13g2_dfrbpq_1 (27 sites) and sg13g2_mux2_1 (10 sites), 37 sites in all. The width, the columns and the order come from a screen of stage placements (reports/explore_runs.md, run 8), and the layout takes about 250 s on one core. reports/a_dfre_1_one_model.md and reports/a_dfre_1_sections.md keep the earlier attempts in seven stages and in four sections, which did not route.
+A_dfre_1 is laid out in one model from seven stages (enable with the input buffer, master_gate, master, slave_gate, slave, output and clock) at 38 sites, 68.9 um2. The stage order is enable, slave, output flipped, slave_gate, master, master_gate and clock, and each stage takes the columns that the layout source gives it. The kit builds the same function from sg13g2_dfrbpq_1 (27 sites) and sg13g2_mux2_1 (10 sites), 37 sites in all. The width, the columns and the order come from a screen of stage placements (reports/explore_runs.md, run 9), and the layout took 111 s on one core (`taskset -c 7 make layout-A_dfre_1`). reports/a_dfre_1_one_model.md and reports/a_dfre_1_sections.md keep the earlier attempts in seven stages and in four sections, which did not route.
 
 B_dfre_1 is laid out in one model from seven stages (enable, master_steering, master_pair, clock, slave_steering, slave_pair and output) at 56 sites, 101.6 um2, in the stage order that the order model chooses, with the columns that its layout source gives each stage. That width was the first tried, and it routed from a negotiated route that breaks no constraint. No narrower width has been tried. The kit builds the same function with Q_N from sg13g2_dfrbp_1 (29 sites) and sg13g2_mux2_1, 39 sites in all. The layout took 435 s on one core beside other runs and 370 s under `taskset -c 0,1`, against the 4 minutes on one core that the plan allows each cell.
 
