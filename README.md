@@ -98,7 +98,7 @@ The library header follows the kit's Liberty: ns, pF, pJ and pW, delays between 
 
 The index slews are 0.0186, 0.0966, 0.3294, 1.263 and 2.5074 ns and the loads 0.001, 0.0234, 0.0648, 0.18 and 0.3 pF. Every transient deck sets `rshunt=1e15`, because a node between two off devices of a NAND stack left B_dfre_1's operating point singular at the slow corner, and a log that says singular fails the run. The shunt carries about 1 fA, and the setup table where the warning appeared gave the same eight values with and without it. Each table is one ngspice process with one thread and its own folder under build/char/run/, and as many processes run at once as there are cores (`--jobs N` sets fewer). Its `.control` block loads the models once and steps the points, side states and bisection trials with `alterparam` and `reset`. A bisection's first point starts from a bracket whose low end must fail and whose high end must pass, and takes at least 10 steps. Each later point starts from its neighbour's result with a bracket of a quarter of the ramps' move plus 0.1 ns either side, kept inside the first bracket, checks both ends and takes at least 6 steps, and falls back to the first bracket where the ends do not hold. A wide bracket takes more steps, at most 16, until one step is within 2 ps (4 ps at the slow corner), because the neighbours of a 2 by 2 table lie 4.15 ns of ramp apart. A pulse narrower than its ramp is a triangle that does not reach the other rail, and its width is taken between its two crossings of the middle. The table gives the passing end. A constraint trial passes when the output settles within 10% of the expected rail by a fixed time after the clock and, where it starts at that rail, never crosses the middle. Every side state of an arc gets its own table over all 25 points, and each point of the Liberty takes the slowest delay and the slowest slew over the side states, because the slowest state differs from point to point (A_dfre_1's slowest clear slew and its slowest clear delay come from different states at the middle loads).
 
-Each input is toggled at the smallest slew in every state of the other inputs and the stored value in which its toggle moves no output, and the state with the largest capacitance is then run at every slew for the capacitance and the energy table. States within 0.5% of the largest count as equal and the first of them is taken, with the other inputs counted up from all low in the order of the cell's inputs and state 0 before state 1, because equivalent states differ by up to 0.3% from run to run and a pick by that noise gave B_dfre_1's D an energy of 25 fJ at one corner and 50 fJ at the other. A_dfre_1's and B_dfre_1's D and DE load more with the enable open, where they drive a gate whose output moves.
+Each input is toggled at the smallest slew in every state of the other inputs and the stored value in which its toggle moves no output, and the state with the largest capacitance is then run at every slew for the capacitance and the energy table. States within 0.5% of the largest count as equal and the first of them is taken, with the other inputs counted up from all low in the order of the cell's inputs and state 0 before state 1, because equivalent states differ by up to 0.3% from run to run and a pick by that noise gave B_dfre_1's D an energy of 25 fJ at one corner and 50 fJ at the other. B_dfre_1's D and DE and A_dfre_1's DE load more in the states where the gate that they drive has an output that moves, by up to 1.5 times for B_dfre_1's D.
 
 Recovery and removal are searched from two histories of the clear and the greater figure is taken. In one the clear is held from time 0 with every input at its trial level, so the transient starts from the settled operating point, which needs the earliest release. In the other a stored 1 is cleared 2.1 ns (4.2 ns at the slow corner) before the trial, which needs the latest removal. Every other search and every delay starts from the start-up sequence, in which the clear is released and a capture pulse stores the side state's value, as in a register that runs. Started from the clear alone, A_dfre_1's setup of D rising at 18.6 ps slews was 192.5 ps at the typical corner against 213.7 ps with the pulse (two runs of `make`, without and with it), and the bench of D driven by a kit buffer found 219.7 ps.
 
